@@ -1,0 +1,1 @@
+"""Manrail measurement and design scripts."""

@@ -1,0 +1,68 @@
+"""Model header for standalone ngspice runs, matching the sign-off corners."""
+
+import os
+from pathlib import Path
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "nom"},
+    "slow": {"process": "ss", "vdd": 1.5, "temp": -40, "rescap": "high"},
+    "fast": {"process": "ff", "vdd": 1.95, "temp": 85, "rescap": "low"},
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not kit.is_dir():
+        raise RuntimeError(f"no sky130A combined models under {root}")
+    return kit
+
+
+def header(corner="tt", temp=None, vdd=None, mismatch=False):
+    """Model includes, temperature and supply for one corner."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    spec = CORNERS[corner]
+    kit = pdk_root()
+    process = spec["process"]
+    level = spec["rescap"]
+    rescap = "typical" if level == "nom" else level
+    switch = 1 if mismatch else 0
+    lines = [
+        f".param MC_MM_SWITCH={switch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{level}.spice",
+        f".include {kit}/continuous/parameters_cap_{level}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {kit}/continuous/models_{part}.spice")
+    lines += [
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
+        f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+        f".temp {spec['temp'] if temp is None else temp}",
+        f".param vdd={spec['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="print the model header of a corner")
+    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    print(header(args.corner, args.temp, args.vdd), end="")
+
+
+if __name__ == "__main__":
+    main()

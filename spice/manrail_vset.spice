@@ -1,0 +1,41 @@
+* manrail_vset: control-voltage amplifier, a buffer that holds VS3 at VREF
+
+.subckt manrail_vset VIN VSS VREF FB OUT IAMP BIAS_EN BIAS_EN_N
+
+* tail bias
+* 1:1 with IAMP (1 uA). L = 4 for output resistance, VDS 0.44 V at slow against VDSsat 0.10 V
+XMREF IAMP IAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL TAIL IAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* 0.25 uA/um, weak inversion at gm/ID near 20 /V. Kept narrow so VGS (0.76 V at slow, with
+* body effect) holds TAIL low and the pair VDS at 0.30 V for VIN 1.5 V.
+XMINN D1 FB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMINP X VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror load
+* The load is lvt because a pfet_01v8 needs VSG 1.24 V at 0.25 uA/um and slow, which would
+* leave the pair drains at 0.26 V. The lvt needs 0.76 V, so D1 and X sit near 0.74 V.
+XMLD D1 D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLX X D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* driver
+* Two load fingers, so at the mirror's VSG it carries exactly MC3's 1 uA and the systematic
+* offset stays under 0.1 mV. VSD is 0.3 V at VIN 1.5 V, still three VDSsat.
+XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* compensation
+* CC 2 pF puts fu at gm(pair)/CC, about 0.7 MHz, below the OUT pole that the driver's
+* 9 to 12 uS makes against the VSET load. RZ (about 100 kohm, twice 1/gm of the driver)
+* turns the Miller zero into a left-half-plane zero near 1.5 MHz.
+XRZ X Z VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* power-down
+* X and D1 pulled to VIN and the tail gate to VSS, so no current flows and OUT floats.
+* L = 0.5 keeps their leakage into X and D1 small at 85 C.
+XMOFFX X BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOFFD D1 BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOFFB IAMP BIAS_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends manrail_vset
