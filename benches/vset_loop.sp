@@ -1,145 +1,116 @@
-vset_loop: control-voltage amplifier, loop broken between VS3 and FB
+manrail vset_loop: control-voltage amplifier, Tian break between VS3 and FB, loaded by the core
+.include ../spice/manrail.spice
 
-.param vref_v=1.2
-.param iamp_a=1u
-.param i0_a=1u
-.param wmc=40
+.param ns_vout=0 ns_vs3=0 ns_vg=0 ns_na=0 ns_vset=0 ns_upg=0 ns_upd=0 ns_dng=0 ns_dnd=0
+.param ns_nb2=0 ns_b=0 ns_n0=0 ns_pd=0 ns_tail=0 ns_d1=0 ns_x=0 ns_z=0
 
-* nodesets from the settled transient
-.param ns_out=0 ns_vset=0 ns_tail=0 ns_d1=0 ns_x=0 ns_z=0 ns_iamp=0 ns_nref=0
-.nodeset v(out)={ns_out} v(fb)={ns_out} v(vset)={ns_vset} v(xvset.tail)={ns_tail}
-.nodeset v(xvset.d1)={ns_d1} v(xvset.x)={ns_x} v(xvset.z)={ns_z} v(iamp)={ns_iamp}
-.nodeset v(nref)={ns_nref}
+Vin vin 0 {vdd}
+Vref vref_source 0 1.2
+Rref vref_source vref 10k
 
-* supply and reference
-VVIN VIN 0 dc {vdd} pwl(0 0 1u {vdd})
-VVREF VREFS 0 dc {vref_v} pwl(0 0 1u {vref_v})
-RVREF VREFS VREF 10k
+* Sequencer levels after READY, with the wake-up order in the transient. The DC
+* values are the settled ones, so the .op after the transient sees a running core.
+Vbias bias_source 0 dc {vdd} pwl(0 0 0.3u 0 0.301u {vdd})
+Vbias_n bias_n_source 0 dc 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
+Vcore core_source 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
+Vcore_n core_n_source 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Vhold hold_source 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+Vhold_n hold_n_source 0 dc {vdd} pwl(0 0 5u 0 5.001u {vdd})
+Vstart start_source 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 5u {vdd} 5.001u 0)
+Vstart_n start_n_source 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
+Rbias bias_source bias_en 1k
+Rbias_n bias_n_source bias_en_n 1k
+Rcore core_source core_en 1k
+Rcore_n core_n_source core_en_n 1k
+Rhold hold_source hold 1k
+Rhold_n hold_n_source hold_n 1k
+Rstart start_source start 1k
+Rstart_n start_n_source start_n 1k
 
-* enable through logic-like source resistance
-VEN ENS 0 dc {vdd} pwl(0 0 2u 0 2.02u {vdd})
-VENN ENNS 0 dc 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
-REN ENS BIAS_EN 1k
-RENN ENNS BIAS_EN_N 1k
-CEN BIAS_EN 0 5f
-CENN BIAS_EN_N 0 5f
-
-* bias block stand-in
-IIAMP VIN IAMP dc {iamp_a} pwl(0 0 2u 0 2.1u {iamp_a})
-
-* amplifier
-VAMP VIN VINAMP 0
-XVSET VINAMP 0 VREF FB OUT IAMP BIAS_EN BIAS_EN_N manrail_vset
+x1 vin 0 vout vout vref fb vs3 bias_en bias_en_n core_en core_en_n hold hold_n start start_n manrail_analog
 
 * loop break
-VBRK FB OUT dc 0 ac 0
-IINJ 0 OUT dc 0 ac 0
+Vbreak fb vs3 dc 0 ac 0
+Ibreak 0 vs3 dc 0 ac 0
 
-* core stand-in
-* MC3 diode with its I0 mirror sink, and MC1 for the gate load on VSET
-IIFIX VIN NREF dc {i0_a} pwl(0 0 2u 0 2.1u {i0_a})
-XMSREF NREF NREF 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSINK VSET NREF 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 VSET VSET OUT OUT sky130_fd_pr__pfet_01v8 w={wmc} l=1 nf=4 ad={wmc*0.29/2} as={wmc*0.29*3/4} pd={wmc/2+2*0.29*2} ps={wmc*3/4+3*0.29*2}
-XMC1 NA VSET VSNS VSNS sky130_fd_pr__pfet_01v8 w={wmc} l=1 nf=4 ad={wmc*0.29/2} as={wmc*0.29*3/4} pd={wmc/2+2*0.29*2} ps={wmc*3/4+3*0.29*2}
-VVSNS VSNS 0 dc {vref_v} pwl(0 0 1u {vref_v})
-VNA NA 0 0.4
-* estimated wire load, VSET route to MC1 and MC3
-CWVSET VSET 0 0.2p
-* estimated wire load, VS3 route from the amplifier to the core
-CWOUT OUT 0 0.1p
+Cload vout 0 200p
+XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=250
+
+.nodeset v(vout)={ns_vout} v(vs3)={ns_vs3} v(x1.xcore.vg)={ns_vg} v(x1.xcore.na)={ns_na}
+.nodeset v(x1.xcore.vset)={ns_vset} v(x1.xcore.upg)={ns_upg} v(x1.xcore.upd)={ns_upd}
+.nodeset v(x1.xcore.dng)={ns_dng} v(x1.xcore.dnd)={ns_dnd} v(x1.xcore.nb2)={ns_nb2}
+.nodeset v(x1.xbias.b)={ns_b} v(x1.xbias.n0)={ns_n0} v(x1.xbias.pd)={ns_pd}
+.nodeset v(x1.xvset.tail)={ns_tail} v(x1.xvset.d1)={ns_d1} v(x1.xvset.x)={ns_x} v(x1.xvset.z)={ns_z}
 
 .control
 set num_threads=1
-set tsettle=40u
-save v(out) v(vset) v(xvset.tail) v(xvset.d1) v(xvset.x) v(xvset.z) v(iamp) v(nref)
+set nodes = ( vout vs3 x1.xcore.vg x1.xcore.na x1.xcore.vset x1.xcore.upg x1.xcore.upd x1.xcore.dng x1.xcore.dnd x1.xcore.nb2 x1.xbias.b x1.xbias.n0 x1.xbias.pd x1.xvset.tail x1.xvset.d1 x1.xvset.x x1.xvset.z )
+set names = ( ns_vout ns_vs3 ns_vg ns_na ns_vset ns_upg ns_upd ns_dng ns_dnd ns_nb2 ns_b ns_n0 ns_pd ns_tail ns_d1 ns_x ns_z )
 
-* settle from the all-off state
-tran 10n $tsettle uic
-meas tran ns_out_v find v(out) at=$tsettle
-meas tran ns_vset_v find v(vset) at=$tsettle
-meas tran ns_tail_v find v(xvset.tail) at=$tsettle
-meas tran ns_d1_v find v(xvset.d1) at=$tsettle
-meas tran ns_x_v find v(xvset.x) at=$tsettle
-meas tran ns_z_v find v(xvset.z) at=$tsettle
-meas tran ns_iamp_v find v(iamp) at=$tsettle
-meas tran ns_nref_v find v(nref) at=$tsettle
-
-alterparam ns_out=$&ns_out_v
-alterparam ns_vset=$&ns_vset_v
-alterparam ns_tail=$&ns_tail_v
-alterparam ns_d1=$&ns_d1_v
-alterparam ns_x=$&ns_x_v
-alterparam ns_z=$&ns_z_v
-alterparam ns_iamp=$&ns_iamp_v
-alterparam ns_nref=$&ns_nref_v
+* wake-up transient
+tran 5n 16u 0 20n
+let last = length(v(vout)) - 1
+let vout_tran = v(vout)[last]
+let k = 0
+foreach node $nodes
+  let value = v($node)[last]
+  let k = k + 1
+  set name = $names[$&k]
+  alterparam $name = $&value
+end
 reset
 
-* operating point
+* operating point, checked before anything is reported
 op
-let vs3 = v(out)
-let vref_target = v(vrefs)
-let vs3_error = vs3 - vref_target
-if abs(vs3_error) > 0.02*vref_target
-  echo "ERROR: operating point off, VS3 = $&vs3 V against VREF = $&vref_target V"
+let vout_op = v(vout)
+let bias_current = abs(@m.x1.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "vout_tran_v = $&vout_tran"
+echo "vout_op_v = $&vout_op"
+let bias_ua = bias_current*1e6
+echo "bias_current_ua = $&bias_ua"
+if abs(vout_op - 1.2) > 0.024 or abs(vout_tran - 1.2) > 0.024
+  echo "ERROR: VOUT is not within 2% of 1.2 V at the operating point"
   quit 1
 end
-let vds_a = @m.xvset.xminn.msky130_fd_pr__nfet_01v8[vds] - @m.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_b = @m.xvset.xminp.msky130_fd_pr__nfet_01v8[vds] - @m.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat]
-let pair_vds_margin = vds_a
-if vds_b < vds_a
-  let pair_vds_margin = vds_b
+if bias_current < 0.5e-6 or bias_current > 1.5e-6
+  echo "ERROR: I0 is not within 50% of 1 uA at the operating point"
+  quit 1
 end
-let amp_current = i(vamp)
-print v(xvset.tail) v(xvset.d1) v(xvset.x) v(vset) vds_a vds_b
-set vs3_text = "$&vs3"
-let vs3_error_mv = 1000*vs3_error
-set vs3_error_text = "$&vs3_error_mv"
-set margin_text = "$&pair_vds_margin"
-let amp_current_ua = 1e6*amp_current
-set current_text = "$&amp_current_ua"
 
-* Tian loop break: voltage injection, then current injection
-alter @vbrk[acmag]=1
-ac dec 50 1 1g
-set vrun = $curplot
-alter @vbrk[acmag]=0
-alter @iinj[acmag]=1
-ac dec 50 1 1g
-set irun = $curplot
-let tv = -{$vrun}.v(out)/{$vrun}.v(fb)
-let ib = -{$irun}.i(vbrk)
-let ti = (1 - ib)/ib
+* Tian: voltage injection, then current injection
+alter @vbreak[acmag] = 1
+alter @ibreak[acmag] = 0
+ac dec 40 100 1g
+set voltage_run = $curplot
+alter @vbreak[acmag] = 0
+alter @ibreak[acmag] = 1
+ac dec 40 100 1g
+let tv = -{$voltage_run}.v(vs3)/{$voltage_run}.v(fb)
+let ti = -(1 + i(vbreak))/i(vbreak)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
-let npoints = length(loop_db)
-if loop_db[0] < 0 or loop_db[npoints - 1] > 0
-  echo "ERROR: loop gain never crosses 0 dB"
+let points = length(loop_db)
+if loop_db[0] < 0 or loop_db[points - 1] > 0
+  echo "ERROR: the loop gain never crosses 0 dB"
   quit 1
 end
 
-* a failed meas keeps the old value, so preset values it cannot return
-let unity_gain_hz = -1
-let phase_at_unity = 1e9
-meas ac unity_gain_hz when loop_db=0 fall=1
-meas ac phase_at_unity find loop_phase at=unity_gain_hz
-if unity_gain_hz <= 0 or phase_at_unity > 1e8
-  echo "ERROR: no 0 dB crossing found in the loop gain"
+* a failed meas keeps its old value, so preset ones it cannot return
+let unity_hz = -1
+let phase_unity = 1e9
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_unity find loop_phase at=unity_hz
+if unity_hz <= 0 or phase_unity > 1e8
+  echo "ERROR: no 0 dB crossing found"
   quit 1
 end
-let phase_margin = 180 + phase_at_unity
-let unity_gain_mhz = unity_gain_hz/1e6
-let dc_gain = loop_db[0]
-
-echo
-echo "phase_margin_deg = $&phase_margin"
-echo "dc_gain_db = $&dc_gain"
-echo "unity_gain_mhz = $&unity_gain_mhz"
-echo "vs3_v = $vs3_text"
-echo "vs3_error_mv = $vs3_error_text"
-echo "pair_vds_margin_v = $margin_text"
-echo "amp_vin_current_ua = $current_text"
-quit
+let margin = 180 + phase_unity
+let unity_mhz = unity_hz/1e6
+let gain_db = loop_db[0]
+echo "phase_margin_deg = $&margin"
+echo "unity_gain_mhz = $&unity_mhz"
+echo "dc_gain_db = $&gain_db"
+quit 0
 .endc
 .end

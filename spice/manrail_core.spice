@@ -9,16 +9,19 @@
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=80 ad=116 as=116 pd=1646 ps=1646
 
 * Miller capacitor
-* 12 pF MIM plus Cgd of MP gives 60 deg at 0.1 mA and 200 pF (tt), fu near 0.9 MHz
+* 12 pF MIM plus Cgd of MP. Smaller values cut the overshoot but lose more on the
+* undershoot, because VG following VOUT through CM is what first turns MP on.
 XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 * common-gate sense and folding
-* MC1 and MC3 are equal, drawn side by side in their own n-wells tied to their sources.
-* The lvt device keeps VSET near 0.76 V, where pfet_01v8 would need about 1.05 V of VSG
-* at 1 uA and leave no room for the sink under VSET. L = 4 um halves the offset from
-* their unequal VSD (about 1 V against 0.44 V): 11 mV at L = 2 um, 5 mV at 4 um (tt).
-XMC1 NA VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=6 as=7 pd=86 ps=97
-XMC3 VSET VSET VS3 VS3 sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=6 as=7 pd=86 ps=97
+* MC1, MC3 and the replica MCR are equal, drawn side by side in their own n-wells tied
+* to their sources. The lvt device keeps VSET near 0.76 V, where pfet_01v8 would need
+* about 1.05 V of VSG at 1 uA. L = 4 um keeps the offset from their unequal VSD near
+* 2 mV (gds/ID 0.057/V at tt). W = 20 um (0.05 uA/um, gm/ID 14.1/V at tt) keeps the
+* gate charge small, because VOUT drags VSET through Cgs of MC1 and MCR during the
+* wake-up ramp and a larger gate made the replica hand off 150 mV late.
+XMC1 NA VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XMC3 VSET VSET VS3 VS3 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 XMC2 VG IC2 NA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 
 * MC2 gate bias
@@ -28,49 +31,124 @@ XMB2A IC2 IC2 NB2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=
 XMB2B NB2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * fixed sinks from IFIX
-XMFIXR IFIX IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+* The cascodes on the reference and on the VSET sink, biased from IC2 like MC2, give
+* all three sinks the VDS of node A, about 0.23 V (gds/ID 0.12/V at L = 2 um, tt).
+XMFIXC IFIX IC2 NFIXR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMFIXR NFIXR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMFIX1 NA IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
-XMFIX3 VSET IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+XMFIX3C VSET IC2 NFIX3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMFIX3 NFIX3 IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 
 * UP path
-* MUP1 carries twice the reference in weak inversion (0.06 uA/sq). The low density also
-* keeps the reference near 0.5 V at slow, so the hold switch still closes at VIN 1.5 V.
-* RUP and CUP put the corner near 300 kHz, below fu, and the settling doublet at about
-* 2.7 us (RC times 1 + gm of the spike paths over gm of MC1).
+* MUP1 runs at half the IUP reference in weak inversion (0.06 uA/um, gm/ID 23/V at
+* tt). The large-signal boost comes from the gain stages below, so these paths idle low
+* and RUP and RDN are short (about 85 kohm) to shorten the settling tail that the
+* coupled gates leave behind.
 XMUPR IUP IUP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.3 as=4.6 pd=17 ps=34
-XRUP IUP UPG VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XRUP IUP UPG VSS sky130_fd_pr__res_high_po w=0.35 l=90
 XSUP IUP HOLD UPG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XCUP UPG VSNS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XMUP1 UPD UPG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.6 as=7 pd=37 ps=55
+XMUP1 UPD UPG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=17 ps=17
 XMUP2 UPD UPD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.3 as=4.6 pd=17 ps=34
 XMUP3 VG UPD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+* The UP and DN mirrors are shut while the start-up boost runs. CUP and CDN push the
+* ramp's displacement current into the reference diodes even with HOLD high, which
+* ran the UP path at twice its idle current against the boost at slow.
+XSUPM UPD BGN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * DN path
+* MDN1 runs at half the IDN reference. The cascode on MDN2 copies the VDS of MDN3 at node A.
 XMDNR IDN IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XRDN IDN DNG VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XRDN IDN DNG VSS sky130_fd_pr__res_high_po w=0.35 l=90
 * lvt so the hold switch conducts with its channel near 0.85 V at slow
 XSDN IDN HOLD_N DNG VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XCDN DNG VSNS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XMDN1 DND DNG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
-XMDN2 DND DND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMDN1 DND DNG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMDN2C DND IC2 NDN2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMDN2 NDN2 DND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMDN3 NA DND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XSDNM DND BG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * start-up boost
-* The replica of MC1 hands the boost off once its current passes the half-I0 sink,
-* which is about 25 mV below the target.
-XMCR NR VSET VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=6 as=7 pd=86 ps=97
-XMRS NR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMBP NBP IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XSBP NBP START_N BG VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* The boost sink is a 12x copy of IFIX rather than of the IDN diode, which CDN starves
+* while VOUT ramps. BG is a ratioed logic node: the weak pull-up runs only during
+* START, and the replica of MC1 pulls BG down once its current passes the half-I0
+* sink, about 25 mV below the target. 12x ramps VOUT at about 0.5 V/us at slow and
+* 1 V/us at tt, and a faster ramp drags VSET and overshoots before the hand-off.
+XMCR NR VSET VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XMRS NRS IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
+* replica sink only during START, so MCR draws nothing afterwards
+XSRS NR START NRS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XSBP BG START_N VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMKILL BG NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XMBD BG BG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMBST NBST BG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=7 pd=46 ps=56
-XSBST VG START NBST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XSBG BG START_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMBGP BGN BG VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMBGN BGN BG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSBST VG BG NBST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMBST NBST IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=7 as=8 pd=55 ps=64
 
 * power-down
 XSPG VG CORE_EN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XSPD VOUT CORE_EN_N NPD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.5 as=2.9 pd=12 ps=24
 XRPD NPD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5
+
+* spike gain stages
+* Class-B boosts for large spikes. CDG (CUG) drives the source of the common-gate
+* device MGD (MGU), whose load is a diode with a source resistor (I*R near 80 mV).
+* The resistor makes the load voltage grow faster than the log of the current, so MDB
+* (MUB) goes from a fraction of a microamp to tens of microamps within about 40 mV of
+* spike, and MDBS (MUBS) copies that 24x (16x) straight into VG. The UP stage has a
+* 1 pF coupling cap (high-pass near 36 ns), so the 0.5 V/us fall of VOUT at light load
+* after an overshoot does not fire it. With 2 pF there the two boosts chased each other
+* in a 600 mV limit cycle at tt and fast.
+
+* DN gain stage
+XSGD SGD IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XRSD VIN NLD VSS sky130_fd_pr__res_high_po w=0.35 l=162
+XMLD DGD DGD NLD VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XSDG DGD HOLD_N VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=7 as=8 pd=55 ps=64
+
+* DN idle cancellation
+* A static replica of the stage sinks twice the idle current of MDB at NDB, so MDBS is
+* off at rest at every corner. A fixed sink cannot do this, because MDB at L = 0.35 um
+* has gds/ID near 1.3/V and 0.03 uA/um at VGS = 0 V at fast.
+XSGDR SGDR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMGDR DGDR VIN SGDR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XRSDR VIN NLDR VSS sky130_fd_pr__res_high_po w=0.35 l=162
+XMLDR DGDR DGDR NLDR VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XMDBR NDBR DGDR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMDRD NDBR NDBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMDBE NDB NDBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* UP gain stage
+* 1 uA here (twice the DN stage) speeds up the load node, 158 to 140 mV of overshoot at tt.
+XSGU SGU IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMGU DGU VSS SGU SGU sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XRSU NLU VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
+XMLU DGU DGU NLU VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XCUG SGU VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XSUG DGU HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* L = 0.75 um trades speed on NUB against leakage of MUBS into VG at fast
+XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=3.5 as=4.6 pd=28 ps=37
+
+* UP idle cancellation
+* The idle source is wide so that NUB sits within a few tens of mV of VIN. MUBS (lvt,
+* VTH near 0.27 V at fast) still leaks about 0.12 uA into VG at fast, worth about
+* -6 mV on VOUT there.
+XSGUR SGUR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMGUR DGUR VSS SGUR SGUR sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XRSUR NLUR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
+XMLUR DGUR DGUR NLUR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMURD NUBR NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
 * estimated wire loads
 CWVG VG VSS 50f

@@ -1,6 +1,7 @@
 manrail_core loop gain by Tian's method at the VSNS break
 
 .param iload=100u cload=200p on0=0
+.param ibias=1u idnb=0.97u
 .param ns_vout=0 ns_vg=0 ns_na=0 ns_vset=0 ns_upg=0 ns_upd=0 ns_dng=0 ns_dnd=0
 .param ns_nb2=0 ns_ic2=0 ns_iup=0 ns_idn=0 ns_ifix=0 ns_nr=0 ns_vs3=0
 
@@ -10,11 +11,11 @@ vbias vbias 0 {vdd}
 vs3 vs3src 0 1.2
 rs3 vs3src vs3 100
 
-* bias stand-ins; on0 = 1 starts them on so that .op sees the running state
-ifix vbias ifix pwl(0 {on0*1u} 0.3u {on0*1u} 0.31u 1u)
-iup vbias iup pwl(0 {on0*1u} 0.3u {on0*1u} 0.31u 1u)
-ic2 vbias ic2 pwl(0 {on0*1u} 0.3u {on0*1u} 0.31u 1u)
-idn idn 0 pwl(0 {on0*1u} 0.3u {on0*1u} 0.31u 1u)
+* bias stand-ins, per corner as in core_tb.sp. on0 = 1 starts them on, so .op sees the running state.
+ifix vbias ifix pwl(0 {on0*ibias} 0.3u {on0*ibias} 0.31u {ibias})
+iup vbias iup pwl(0 {on0*ibias} 0.3u {on0*ibias} 0.31u {ibias})
+ic2 vbias ic2 pwl(0 {on0*ibias} 0.3u {on0*ibias} 0.31u {ibias})
+idn idn 0 pwl(0 {on0*idnb} 0.3u {on0*idnb} 0.31u {idnb})
 
 * sequencer stand-ins
 vcoreen coreen_s 0 pwl(0 {on0*vdd} 1u {on0*vdd} 1.001u {vdd})

@@ -1,6 +1,7 @@
 manrail_core wake-up and load steps with ideal bias stand-ins
 
 .param cload=200p
+.param ibias=1u idnb=0.97u
 .param tstep_up=10u tstep_down=16u tdown=22.5u
 
 * supplies
@@ -10,10 +11,11 @@ vs3 vs3src 0 1.2
 rs3 vs3src vs3 100
 
 * bias stand-ins, on from bias_en at 0.3 us
-ifix vbias ifix pwl(0 0 0.3u 0 0.31u 1u)
-iup vbias iup pwl(0 0 0.3u 0 0.31u 1u)
-ic2 vbias ic2 pwl(0 0 0.3u 0 0.31u 1u)
-idn idn 0 pwl(0 0 0.3u 0 0.31u 1u)
+* per corner: ibias 0.68u, 1u, 1.38u and idnb 0.67u, 0.97u, 1.34u (slow, tt, fast)
+ifix vbias ifix pwl(0 0 0.3u 0 0.31u {ibias})
+iup vbias iup pwl(0 0 0.3u 0 0.31u {ibias})
+ic2 vbias ic2 pwl(0 0 0.3u 0 0.31u {ibias})
+idn idn 0 pwl(0 0 0.3u 0 0.31u {idnb})
 
 * sequencer stand-ins, 1 kohm source resistance and 1 ns edges
 vcoreen coreen_s 0 pwl(0 0 1u 0 1.001u {vdd} {tdown} {vdd} {tdown+1n} 0)
@@ -31,13 +33,14 @@ rstartn startn_s startn 1k
 
 xcore vin 0 vout vout vs3 ifix iup idn ic2 coreen coreenn hold holdn start startn manrail_core
 
-* load: static 0.1 mA leg and switched 4.9 mA leg
+* load: static leg near 0.1 mA, step leg switched by an nfet driven through 1 kohm
 cl vout 0 {cload}
 vlsense vout lout 0
 xrstatic lout 0 sky130_fd_pr__res_generic_po w=1 l=250
 xrstep lout lmid sky130_fd_pr__res_generic_po w=5 l=20
-xsw lmid lgate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=32 pd=220 ps=240
-vlgate lgate 0 pwl(0 0 {tstep_up} 0 {tstep_up+100n} {vdd} {tstep_down} {vdd} {tstep_down+100n} 0)
+xsw lmid lgate 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7 pd=46 ps=56
+vlgate lgate_s 0 pwl(0 0 {tstep_up} 0 {tstep_up+100n} {vdd} {tstep_down} {vdd} {tstep_down+100n} 0)
+rlgate lgate_s lgate 1k
 
 .control
 set num_threads=1

@@ -1,0 +1,29 @@
+manrail shutdown: VIN current with EN low and CLK running
+.include ../spice/manrail.spice
+
+Vin vin 0 {vdd}
+Vref vref_source 0 1.2
+Rref vref_source vref 10k
+Ven en_source 0 0
+Ren en_source en 1k
+Vclk clk_source 0 pulse(0 {vdd} 0.05u 1n 1n 49n 100n)
+Rclk clk_source clk 1k
+
+x1 vin 0 vout vref en clk ready manrail
+
+Vlogic vlogic 0 {vdd}
+Xready ready 0 0 vlogic vlogic ready_n sky130_fd_sc_hd__inv_1
+
+Cload vout 0 200p
+XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=250
+
+* Tight truncation-error control, because with the default trtol the kit flops
+* in the sequencer can step over their own transitions and miscount.
+.option method=gear trtol=1
+.control
+set num_threads=1
+save v(vout) i(vin)
+tran 1n 3u
+write shutdown.raw v(vout) i(vin)
+.endc
+.end

@@ -1,0 +1,243 @@
+"""Waveform measurements for the benches, run as each bench's post step."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from manrail.raw import RawError, read_plot
+
+VREF = 1.2
+QUIET_MV = 8.0
+
+
+class MeasureError(ValueError):
+    """A figure that cannot be taken from the waveform."""
+
+
+def window(time, values, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return time[mask], values[mask]
+
+
+def settled(time, values, start, stop, quiet_mv=QUIET_MV):
+    """Time-weighted mean over a window that must be quiet."""
+    span_time, span = window(time, values, start, stop)
+    swing = (span.max() - span.min()) * 1e3
+    if swing > quiet_mv:
+        raise MeasureError(f"not settled between {start * 1e6:g} and {stop * 1e6:g} us: "
+                           f"{swing:.1f} mV peak to peak")
+    return float(np.trapezoid(span, span_time) / (span_time[-1] - span_time[0]))
+
+
+def average(time, values, start, stop):
+    span_time, span = window(time, values, start, stop)
+    return float(np.trapezoid(span, span_time) / (span_time[-1] - span_time[0]))
+
+
+def crossing(time, values, level, rising=True, after=0.0):
+    """First time after 'after' at which values cross level in the given sense."""
+    above = values >= level
+    for index in range(1, len(values)):
+        if time[index] <= after:
+            continue
+        if rising and above[index] and not above[index - 1]:
+            break
+        if not rising and above[index - 1] and not above[index]:
+            break
+    else:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} "
+                           f"after {after * 1e6:g} us")
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def last_entry(time, values, center, band, start, stop):
+    """Time from which values stay within center +- band up to stop."""
+    span_time, span = window(time, values, start, stop)
+    inside = np.abs(span - center) <= band
+    if not inside[-1]:
+        raise MeasureError(f"not within {band * 1e3:.1f} mV of {center:.4f} V at "
+                           f"{stop * 1e6:g} us")
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        return float(span_time[0])
+    index = outside[-1]
+    edge = center + band if span[index] > center else center - band
+    fraction = (edge - span[index]) / (span[index + 1] - span[index])
+    return float(span_time[index] + fraction * (span_time[index + 1] - span_time[index]))
+
+
+def edge_time(time, values, start, stop):
+    """10 to 90% transition time of a step between two windows' levels."""
+    before = average(time, values, start - 0.5e-6, start)
+    after = average(time, values, stop - 0.5e-6, stop)
+    low, high = before + 0.1 * (after - before), before + 0.9 * (after - before)
+    rising = after > before
+    first = crossing(time, values, low, rising, after=start)
+    second = crossing(time, values, high, rising, after=first)
+    return second - first, first
+
+
+class Tran:
+    """Wake-up and load-step figures of the whole-circuit transient."""
+
+    def __init__(self, step_up=14e-6, step_down=24e-6, stop=32e-6):
+        self.step_up = step_up
+        self.step_down = step_down
+        self.stop = stop
+
+    def figures(self, plot):
+        time = np.real(plot["time"])
+        vout = np.real(plot["v(vout)"])
+        enable = np.real(plot["v(en)"])
+        ready = np.real(plot["v(ready)"])
+        load = np.real(plot["i(vsense)"])
+        supply = float(np.real(plot["v(en)"]).max())
+        if time[-1] < self.stop * 0.999:
+            raise MeasureError(f"run ends at {time[-1] * 1e6:.2f} us, before {self.stop * 1e6:g} us")
+
+        figures = {}
+        errors = []
+
+        def take(name, function):
+            try:
+                figures[name] = function()
+            except MeasureError as error:
+                errors.append(f"{name}: {error}")
+
+        light = lambda: settled(time, vout, self.step_up - 2e-6, self.step_up)
+        heavy = lambda: settled(time, vout, self.step_down - 2e-6, self.step_down)
+        after = lambda: settled(time, vout, self.stop - 2e-6, self.stop)
+        take("vout_light_v", light)
+        take("vout_heavy_v", heavy)
+        take("vout_release_v", after)
+        levels = [figures[key] for key in ("vout_light_v", "vout_heavy_v", "vout_release_v") if key in figures]
+        if len(levels) == 3:
+            figures["settled_error_mv"] = max(abs(level - VREF) for level in levels) * 1e3
+
+        t_enable = None
+        try:
+            t_enable = crossing(time, enable, supply / 2, rising=True)
+        except MeasureError as error:
+            errors.append(f"enable: {error}")
+        if t_enable is not None and "vout_light_v" in figures:
+            final = figures["vout_light_v"]
+            band = 0.02 * final
+            try:
+                t_band = last_entry(time, vout, final, band, t_enable, self.step_up)
+                figures["wake_us"] = (t_band - t_enable) * 1e6
+                t_ready = crossing(time, ready, supply / 2, rising=True, after=t_enable)
+                figures["ready_after_en_us"] = (t_ready - t_enable) * 1e6
+                figures["ready_margin_us"] = (t_ready - t_band) * 1e6
+            except MeasureError as error:
+                errors.append(f"wake-up: {error}")
+            _, wake = window(time, vout, t_enable, self.step_up)
+            figures["wake_peak_v"] = float(wake.max())
+
+        try:
+            rise, t_up = edge_time(time, load, self.step_up, self.step_down)
+            fall, t_down = edge_time(time, load, self.step_down, self.stop)
+            figures["step_low_ma"] = average(time, load, self.step_up - 0.5e-6, self.step_up) * 1e3
+            figures["step_high_ma"] = average(time, load, self.step_down - 0.5e-6, self.step_down) * 1e3
+            figures["step_rise_ns"] = rise * 1e9
+            figures["step_fall_ns"] = fall * 1e9
+        except MeasureError as error:
+            errors.append(f"step current: {error}")
+            t_up, t_down = self.step_up, self.step_down
+
+        if "vout_light_v" in figures:
+            _, span = window(time, vout, self.step_up, self.step_down)
+            figures["undershoot_mv"] = (figures["vout_light_v"] - span.min()) * 1e3
+        if "vout_heavy_v" in figures:
+            span_time, span = window(time, vout, self.step_down, self.stop)
+            peak = int(np.argmax(span))
+            figures["overshoot_mv"] = (span.max() - figures["vout_heavy_v"]) * 1e3
+            if "vout_release_v" in figures:
+                figures["dip_mv"] = (figures["vout_release_v"] - span[peak:].min()) * 1e3
+
+        recovery = []
+        for name, start, final_key, stop in (("up", t_up, "vout_heavy_v", self.step_down),
+                                             ("down", t_down, "vout_release_v", self.stop)):
+            if final_key not in figures:
+                continue
+            try:
+                entry = last_entry(time, vout, figures[final_key], 12e-3, start, stop)
+                figures[f"recovery_{name}_us"] = (entry - start) * 1e6
+                recovery.append(figures[f"recovery_{name}_us"])
+            except MeasureError as error:
+                errors.append(f"recovery {name}: {error}")
+        if len(recovery) == 2:
+            figures["recovery_us"] = max(recovery)
+        return figures, errors
+
+
+def supply_current(plot, start, stop, source="i(vin)"):
+    """VIN current into the macro, averaged over [start, stop]."""
+    time = np.real(plot["time"])
+    current = -np.real(plot[source])
+    return average(time, current, start, stop)
+
+
+def report(figures, errors, out=sys.stdout):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+    for error in errors:
+        print(f"measure error: {error}", file=out)
+
+
+def run_tran(folder, stem):
+    plot = read_plot(folder / f"{stem}.raw", "transient")
+    figures, errors = Tran().figures(plot)
+    report(figures, errors)
+    return 1 if errors else 0
+
+
+def run_supply(folder, stem, start, stop, name, load=None):
+    """Average VIN current over whole clock cycles, less the load's current."""
+    plot = read_plot(folder / f"{stem}.raw", "transient")
+    current = supply_current(plot, start, stop)
+    if load:
+        current -= supply_current(plot, start, stop, load)
+    report({name: current * 1e6}, [])
+    return 0
+
+
+def run_dc(folder, stem, start, stop):
+    plot = read_plot(folder / f"{stem}.raw", "transient")
+    time = np.real(plot["time"])
+    vout = settled(time, np.real(plot["v(vout)"]), start, stop)
+    report({"vout_v": vout, "vout_error_mv": (vout - VREF) * 1e3}, [])
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="measure a bench's raw file")
+    parser.add_argument("bench", choices=["tran", "iq", "shutdown", "dc"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--raw", help="raw file stem, default the bench name")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    stem = args.raw or args.bench
+    try:
+        if args.bench == "tran":
+            return run_tran(folder, stem)
+        if args.bench == "iq":
+            # 20 whole clock periods of 100 ns
+            return run_supply(folder, stem, 20e-6, 22e-6, "ground_ua", load="i(vload)")
+        if args.bench == "shutdown":
+            return run_supply(folder, stem, 1e-6, 3e-6, "supply_ua")
+        if args.bench == "dc":
+            return run_dc(folder, stem, 18e-6, 20e-6)
+    except (RawError, MeasureError, KeyError) as error:
+        print(f"measure error: {error}")
+        return 1
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
