@@ -51,6 +51,7 @@ set names = ( ns_vout ns_vs3 ns_vg ns_na ns_vset ns_upg ns_upd ns_dng ns_dnd ns_
 tran 5n 16u 0 20n
 let last = length(v(vout)) - 1
 let vout_tran = v(vout)[last]
+set vout_tran_text = "$&vout_tran"
 let k = 0
 foreach node $nodes
   let value = v($node)[last]
@@ -64,10 +65,11 @@ reset
 op
 let vout_op = v(vout)
 let bias_current = abs(@m.x1.xbias.xmb.msky130_fd_pr__pfet_01v8_lvt[id])
-echo "vout_tran_v = $&vout_tran"
+echo "vout_tran_v = $vout_tran_text"
 echo "vout_op_v = $&vout_op"
 let bias_ua = bias_current*1e6
 echo "bias_current_ua = $&bias_ua"
+let vout_tran = $vout_tran_text
 if abs(vout_op - 1.2) > 0.024 or abs(vout_tran - 1.2) > 0.024
   echo "ERROR: VOUT is not within 2% of 1.2 V at the operating point"
   quit 1

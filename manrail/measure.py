@@ -177,33 +177,47 @@ class Tran:
 
 
 def supply_current(plot, start, stop, source="i(vin)"):
-    """VIN current into the macro, averaged over [start, stop]."""
+    """Current out of a supply source's positive pin, averaged over [start, stop]."""
     time = np.real(plot["time"])
     current = -np.real(plot[source])
     return average(time, current, start, stop)
 
 
-def report(figures, errors, out=sys.stdout):
+def sensed_current(plot, start, stop, source):
+    """Current into a 0 V sense source's positive pin, averaged over [start, stop]."""
+    time = np.real(plot["time"])
+    return average(time, np.real(plot[source]), start, stop)
+
+
+def report(figures, errors):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=out)
+        print(f"{name} = {value:.6g}")
     for error in errors:
-        print(f"measure error: {error}", file=out)
+        print(f"measure error: {error}")
 
 
 def run_tran(folder, stem):
+    """Print every figure that could be taken. A figure that could not is listed
+    as a measure error and is missing, so its row is not measured and fails."""
     plot = read_plot(folder / f"{stem}.raw", "transient")
     figures, errors = Tran().figures(plot)
     report(figures, errors)
-    return 1 if errors else 0
+    return 0 if figures else 1
 
 
 def run_supply(folder, stem, start, stop, name, load=None):
     """Average VIN current over whole clock cycles, less the load's current."""
     plot = read_plot(folder / f"{stem}.raw", "transient")
     current = supply_current(plot, start, stop)
+    figures = {}
     if load:
-        current -= supply_current(plot, start, stop, load)
-    report({name: current * 1e6}, [])
+        load_current = sensed_current(plot, start, stop, load)
+        if load_current <= 0:
+            raise MeasureError(f"load current {load_current:.3g} A is not positive")
+        figures["load_ua"] = load_current * 1e6
+        current -= load_current
+    figures = {name: current * 1e6, **figures}
+    report(figures, [])
     return 0
 
 

@@ -136,6 +136,18 @@ def test_short_run_fails(tmp_path):
         measure.Tran().figures(read_plot(path))
 
 
+def test_ground_current_subtracts_the_load(tmp_path, capsys):
+    from rawfile import write_raw
+    time = np.linspace(0, 24e-6, 2401)
+    # 100 uA of load and 15 uA of ground current drawn from VIN
+    write_raw(tmp_path / "iq.raw", ["time", "v(vout)", "i(vin)", "i(vload)"],
+              [time, 1.2 + 0 * time, -(115e-6 + 0 * time), 100e-6 + 0 * time])
+    assert measure.main(["iq", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "ground_ua = 15\n" in printed
+    assert "load_ua = 100\n" in printed
+
+
 def test_supply_average_over_whole_periods(tmp_path):
     from rawfile import write_raw
     time = np.linspace(0, 4e-6, 40001)
