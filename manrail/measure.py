@@ -221,11 +221,17 @@ def run_supply(folder, stem, start, stop, name, load=None):
     return 0
 
 
-def run_dc(folder, stem, start, stop):
+def run_dc(folder, stem, start, stop, magnitude=False):
+    """Settled VOUT. With magnitude, the error is |VOUT - VREF|, so that a spread
+    taken over samples cannot meet an upper limit by its sign."""
     plot = read_plot(folder / f"{stem}.raw", "transient")
     time = np.real(plot["time"])
     vout = settled(time, np.real(plot["v(vout)"]), start, stop)
-    report({"vout_v": vout, "vout_error_mv": (vout - VREF) * 1e3}, [])
+    error = (vout - VREF) * 1e3
+    figures = {"vout_v": vout, "vout_error_mv": abs(error) if magnitude else error}
+    if magnitude:
+        figures["vout_signed_error_mv"] = error
+    report(figures, [])
     return 0
 
 
@@ -234,6 +240,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["tran", "iq", "shutdown", "dc"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--raw", help="raw file stem, default the bench name")
+    parser.add_argument("--magnitude", action="store_true", help="dc: print |VOUT - VREF| as the error")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     stem = args.raw or args.bench
@@ -246,7 +253,7 @@ def main(argv=None):
         if args.bench == "shutdown":
             return run_supply(folder, stem, 1e-6, 3e-6, "supply_ua")
         if args.bench == "dc":
-            return run_dc(folder, stem, 18e-6, 20e-6)
+            return run_dc(folder, stem, 18e-6, 20e-6, args.magnitude)
     except (RawError, MeasureError, KeyError) as error:
         print(f"measure error: {error}")
         return 1

@@ -156,3 +156,14 @@ def test_supply_average_over_whole_periods(tmp_path):
     write_raw(tmp_path / "shutdown.raw", ["time", "i(vin)", "v(vout)"], [time, -current, 0 * time])
     plot = read_plot(tmp_path / "shutdown.raw")
     assert measure.supply_current(plot, 1e-6, 3e-6) == pytest.approx(20e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("level, signed", [(1.19, -10.0), (1.21, 10.0)])
+def test_mismatch_error_is_a_magnitude(tmp_path, capsys, level, signed):
+    from rawfile import write_raw
+    time = np.linspace(0, 20e-6, 2001)
+    write_raw(tmp_path / "dc.raw", ["time", "v(vout)", "v(en)"], [time, level + 0 * time, 0 * time])
+    assert measure.main(["dc", "--dir", str(tmp_path), "--magnitude"]) == 0
+    printed = capsys.readouterr().out
+    assert "vout_error_mv = 10\n" in printed
+    assert f"vout_signed_error_mv = {signed:g}\n" in printed
