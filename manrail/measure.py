@@ -153,6 +153,8 @@ class Tran:
         if "vout_light_v" in figures:
             _, span = window(time, vout, self.step_up, self.step_down)
             figures["undershoot_mv"] = (figures["vout_light_v"] - span.min()) * 1e3
+            # a rebound above the light-load level after the undershoot
+            figures["rebound_mv"] = (span.max() - figures["vout_light_v"]) * 1e3
         if "vout_heavy_v" in figures:
             span_time, span = window(time, vout, self.step_down, self.stop)
             peak = int(np.argmax(span))

@@ -167,3 +167,18 @@ def test_mismatch_error_is_a_magnitude(tmp_path, capsys, level, signed):
     printed = capsys.readouterr().out
     assert "vout_error_mv = 10\n" in printed
     assert f"vout_signed_error_mv = {signed:g}\n" in printed
+
+
+def test_rebound_after_the_undershoot(tmp_path):
+    from rawfile import write_raw
+    from synthetic import waveform
+    case = load_case()
+    time, vout, enable, ready, load = waveform(case)
+    # a 60 mV bump 300 ns after the load step, above the light-load level
+    bump = (time > 14.3e-6) & (time < 14.4e-6)
+    vout[bump] = case["light_v"] + 0.06
+    path = write_raw(tmp_path / "tran.raw", ["time", "v(vout)", "v(en)", "v(ready)", "i(vsense)"],
+                     [time, vout, enable, ready, load])
+    figures, _ = measure.Tran().figures(read_plot(path))
+    assert figures["rebound_mv"] == pytest.approx(60.0, abs=0.5)
+    assert figures["undershoot_mv"] == pytest.approx(case["undershoot_mv"], abs=0.5)
