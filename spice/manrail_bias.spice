@@ -13,6 +13,9 @@ XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRB4 rb3 rbot VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XMEB rbot BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* B follows VOUT while disabled. Left floating, B is pulled to -0.6 V through CB when VOUT
+* discharges, and on the next enable MB1 then drains the injection into VOUT for about 1.5 us.
+XMEB2 b BIAS_EN_N VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VSG hold through a VOUT spike
 * CB ties B to VOUT, so the copies keep their VSG for CB/gm(MB), about 200 ns at 1 uA
@@ -20,7 +23,7 @@ XCB b VOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * Copies of I0 from VOUT
 XMB1 n0 b VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.2 as=1.2 pd=9 ps=9
-* quarter copy for the start-up detector, 0.25 uA
+* half copy for the start-up detector, 0.47 uA at tt (simulated)
 XMB2 n2 b VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet reference and IDN
@@ -41,32 +44,63 @@ XMPAMP IAMP pd VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.
 XMEPD pd BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up detector
-* MN3 sinks I0/4 from D against MPC, which carries about 1/6 of the start-up reference.
-* D falls, and the start-up ends, once the VOUT-derived I0 reaches about 0.73 of its final value.
+* MN3 sinks I0/2 from D against MPC, a copy of the trip reference IT (0.28 uA at tt).
+* D falls, and the start-up ends, once I0 reaches 0.54 to 0.89 of its final value.
 XMN2 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 d n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEN2 n2 BIAS_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* w=1.2 sets the hand-over ratio above
-XMPC d pr VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMPC d pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * D is preset high while disabled, so the start-up is armed when BIAS_EN rises
 XMED d BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Trip reference IT
+* Self-biased loop with IT*RT = VGS(MNT1) - VGS(MNT2), so IT moves only 3% over the VIN range.
+* RT copies RB, so IT tracks I0 over the resistor corner.
+* nfet_01v8_tt l=4: MNT1 at 0.3 uA/um needs VGS 0.63 V (gm/ID 17), MNT2 at 1/40 of that density
+* 0.47 V (gm/ID 24), which leaves about 0.16 V on RT.
+XMPT pt pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPW ta pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT1 ta ta ts VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT2 pt ta rt VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRT1 rt rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=143
+XRT2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=143
+XRT3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=143
+XRT4 rt3 ts VSS sky130_fd_pr__res_high_po w=0.35 l=143
+* The loop also rests at zero current, so a trickle from the start-up reference kicks it.
+* l=16 keeps that trickle at 10 to 40 nA, because it follows VIN.
+XMPS ta pr VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Cut with the start-up reference. Without MSTE the loop would stay up with BIAS_EN low.
+* The D-gated switches sit at the ground end of both references, where D holds their drains
+* at 0 V while disabled, so the enable edge does not pull D down through their gates.
+XMSTE ts BIAS_EN tsw VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMST tsw d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Slow-corner trim of IT
+* IT alone is nearly PTAT and lies too high against I0 where the lvt pfet threshold is high.
+* MNG steals part of the feed of MNT1 once VSG of the lvt diode MPG exceeds the nfet threshold.
+* The gm/ID tables give lvt pfet against nfet thresholds of 0.45/0.54 V at tt, 0.67/0.62 V at
+* slow and 0.25/0.46 V at fast (l=4), so MNG takes about 80 nA at slow and -40 C and under 10 nA
+* elsewhere. The steal grows exponentially with that difference, so MPG is kept wide: with
+* w=1 the loop collapsed at slow.
+XMPV v pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPG VSS VSS v v sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNG ta v ts VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Start-up reference from VIN
-* RR copies RB and MPR is lvt like MB. VIN and VSG(MPR) move with the corner the same way as
-* VOUT - VSG(MB), so the reference tracks I0 over tt, slow and fast. It does not track VIN at a
-* fixed process: at slow and 1.95 V the hand-over threshold lies above I0 and the start-up stays on.
+* It feeds the injection and the kick of the trip loop, and it does not set the trip point,
+* because (VIN - VSG(MPR))/RR grows by up to 1.6 times over the VIN range.
 XMPR pr pr VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.2 as=1.2 pd=9 ps=9
 XRR1 pr rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRR4 rr3 rrbot VSS sky130_fd_pr__res_high_po w=0.35 l=143
-* D cuts the reference once I0 is up. This is regenerative and latches until BIAS_EN falls.
-XMSD rrbot d rrsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSE rrsw BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* D cuts both references once I0 is up. This is regenerative and latches until BIAS_EN falls.
+XMSE rrbot BIAS_EN rrsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD rrsw d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEPR pr BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Injection into MN0
-* 1:1 with MPR, 1.1 to 1.9 uA, so every output starts above 1.5 times its final value
+* 1:1 with MPR, 0.77 to 1.9 uA. At fast and 1.5 V that is only 0.51 of the final outputs.
 XMPI n0 pr VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.2 as=1.2 pd=9 ps=9
 
 * Output nets to the core and vset, estimated wire loads

@@ -94,24 +94,43 @@ XRPD NPD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5
 
 * spike gain stages
 * Class-B boosts for large spikes. CDG (CUG) drives the source of the common-gate
-* device MGD (MGU), whose load is a diode with a source resistor (I*R near 80 mV).
-* The resistor makes the load voltage grow faster than the log of the current, so MDB
-* (MUB) goes from a fraction of a microamp to tens of microamps within about 40 mV of
-* spike, and MDBS (MUBS) copies that 24x (16x) straight into VG. The UP stage has a
-* 1 pF coupling cap (high-pass near 36 ns), so the 0.5 V/us fall of VOUT at light load
-* after an overshoot does not fire it. With 2 pF there the two boosts chased each other
-* in a 600 mV limit cycle at tt and fast.
+* device MGD (MGU), whose load is a diode with a source resistor. The resistor makes
+* the load voltage grow faster than the log of the current, so MDB (MUB) goes from a
+* fraction of a microamp to tens of microamps within a few tens of mV of spike, and
+* MDBS (MUBS) copies that 18x (8x) straight into VG. CUG is 1 pF (high-pass near
+* 36 ns).
+*
+* The 0.5 V/us fall of VOUT at 0.1 mA after an overshoot reaches the DN stage as about
+* 1 uA through CDG, which stays below its trigger with 200 pF. With 20 pF the fall is
+* ten times faster and fires the DN stage once more, which costs a second bounce but
+* no limit cycle.
+*
+* A stage keeps pulling VG until its sense node recovers, a few ns after VOUT has
+* turned, and MP then overshoots the load and fires the opposite stage. Both stages
+* are therefore sized for the charge MP needs rather than for speed: small load
+* diodes and output mirrors for fast turn-off, and on the DN side a clamp diode that
+* caps the drive at fast and high VIN. With 24x and 16x outputs and 16 um loads the
+* two stages rang on the 0.1 to 5 mA step, 140 mV above the light-load level at tt.
 
 * DN gain stage
 XSGD SGD IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XRSD VIN NLD VSS sky130_fd_pr__res_high_po w=0.35 l=162
-XMLD DGD DGD NLD VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+* I*R near 40 mV at idle. 80 mV gave the DN stage a hair trigger on the 0.5 V/us
+* light-load fall after an overshoot.
+XRSD VIN NLD VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* Small load, so DGD recovers within a few ns after VOUT turns. With 16 um and the
+* 160 kohm resistor its time constant was roughly 13 ns.
+XMLD DGD DGD NLD VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.6 as=0.6 pd=4.6 ps=4.6
+* drive clamp
+* pfet_01v8 carries about 0.001 uA/um at VSG 0.3 V (tt, L = 0.15 um), so it is idle at
+* rest. During a spike it holds VIN - DGD below about 0.75 V at tt and 0.5 V at fast,
+* where MDB (lvt) runs near 10 uA/um, so the DN drive no longer grows with VIN.
+XMLC DGD DGD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XSDG DGD HOLD_N VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=7 as=8 pd=55 ps=64
+XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.2 as=7.8 pd=37 ps=56
 
 * DN idle cancellation
 * A static replica of the stage sinks twice the idle current of MDB at NDB, so MDBS is
@@ -119,8 +138,9 @@ XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=7 as=8 pd=55 ps
 * has gds/ID near 1.3/V and 0.03 uA/um at VGS = 0 V at fast.
 XSGDR SGDR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMGDR DGDR VIN SGDR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XRSDR VIN NLDR VSS sky130_fd_pr__res_high_po w=0.35 l=162
-XMLDR DGDR DGDR NLDR VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XRSDR VIN NLDR VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XMLDR DGDR DGDR NLDR VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMLCR DGDR DGDR VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMDBR NDBR DGDR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDRD NDBR NDBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMDBE NDB NDBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
@@ -130,22 +150,22 @@ XMDBE NDB NDBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8
 XSGU SGU IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMGU DGU VSS SGU SGU sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XRSU NLU VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
-XMLU DGU DGU NLU VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XMLU DGU DGU NLU VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XCUG SGU VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSUG DGU HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 * L = 0.75 um trades speed on NUB against leakage of MUBS into VG at fast
 XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
-XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.75 nf=4 ad=3.5 as=4.6 pd=28 ps=37
+XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 nf=2 ad=1.7 as=3.5 pd=13 ps=25
 
 * UP idle cancellation
 * The idle source is wide so that NUB sits within a few tens of mV of VIN. MUBS (lvt,
-* VTH near 0.27 V at fast) still leaks about 0.12 uA into VG at fast, worth about
-* -6 mV on VOUT there.
+* VTH near 0.27 V at fast) still leaks into VG at fast, about half of the 0.12 uA that
+* the earlier 24 um output leaked.
 XSGUR SGUR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMGUR DGUR VSS SGUR SGUR sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XRSUR NLUR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
-XMLUR DGUR DGUR NLUR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XMLUR DGUR DGUR NLUR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMURD NUBR NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28

@@ -63,6 +63,10 @@ let i_vs3 = 1
 let t_rise10 = -1
 let t_rise90 = -1
 let t_off = -1
+let t_min = -1
+let t_max = -1
+let v_rebound = -1
+let v_dip = -1
 
 meas tran t_wake when v(vout)=1.176 rise=1
 meas tran v_peak max v(vout) from=1u to=9.9u
@@ -81,7 +85,28 @@ meas tran t_rise10 when i(vlsense)=i10 rise=1 from=9.95u
 meas tran t_rise90 when i(vlsense)=i90 rise=1 from=9.95u
 meas tran t_off when v(vout)=0.12 fall=1 from=22.5u
 
-let found = (t_wake gt 0) & (v_light gt 0) & (v_heavy gt 0) & (v_final gt 0) & (v_min gt 0) & (v_max gt 0) & (v_peak gt 0) & (i_vin lt 0) & (i_load gt 0) & (i_step gt 0) & (t_rise10 gt 0) & (t_rise90 gt 0) & (t_off gt 0)
+* rebound after the undershoot and dip after the overshoot
+meas tran t_min min_at v(vout) from=9.95u to=15.95u
+meas tran t_max max_at v(vout) from=15.95u to=21.95u
+meas tran v_rebound max v(vout) from=$&t_min to=15.95u
+meas tran v_dip min v(vout) from=$&t_max to=21.95u
+
+* recovery: last exit from a 12 mV band around the settled level, from the start
+* of each gate edge. A band edge that is never crossed leaves the edge time.
+let t_up_hi = 10u
+let t_up_lo = 10u
+let t_dn_hi = 16u
+let t_dn_lo = 16u
+let band_up_hi = v_heavy+0.012
+let band_up_lo = v_heavy-0.012
+let band_dn_hi = v_final+0.012
+let band_dn_lo = v_final-0.012
+meas tran t_up_hi when v(vout)=$&band_up_hi cross=last from=10u to=15.95u
+meas tran t_up_lo when v(vout)=$&band_up_lo cross=last from=10u to=15.95u
+meas tran t_dn_hi when v(vout)=$&band_dn_hi cross=last from=16u to=21.95u
+meas tran t_dn_lo when v(vout)=$&band_dn_lo cross=last from=16u to=21.95u
+
+let found = (t_min gt 0) & (t_max gt 0) & (v_rebound gt 0) & (v_dip gt 0) & (t_wake gt 0) & (v_light gt 0) & (v_heavy gt 0) & (v_final gt 0) & (v_min gt 0) & (v_max gt 0) & (v_peak gt 0) & (i_vin lt 0) & (i_load gt 0) & (i_step gt 0) & (t_rise10 gt 0) & (t_rise90 gt 0) & (t_off gt 0)
 if found eq 0
   echo "ERROR: a measurement found no point"
 end
@@ -104,6 +129,16 @@ echo "iq_ua = $&iq_ua"
 echo "vs3_ua = $&vs3_ua"
 echo "i_step_ma = $&i_step_ma"
 echo "edge_ns = $&edge_ns"
+let rebound_mv = (v_rebound-v_light)*1e3
+let dip_mv = (v_final-v_dip)*1e3
+let t_up = (t_up_hi gt t_up_lo)*t_up_hi + (t_up_hi le t_up_lo)*t_up_lo
+let t_dn = (t_dn_hi gt t_dn_lo)*t_dn_hi + (t_dn_hi le t_dn_lo)*t_dn_lo
+let recover_up_us = (t_up-10u)*1e6
+let recover_down_us = (t_dn-16u)*1e6
+echo "rebound_mv = $&rebound_mv"
+echo "dip_mv = $&dip_mv"
+echo "recover_up_us = $&recover_up_us"
+echo "recover_down_us = $&recover_down_us"
 let discharge_ns = (t_off-22.5u)*1e9
 echo "discharge_ns = $&discharge_ns"
 .endc
