@@ -71,9 +71,9 @@ MP (pfet_01v8, 800/0.18 um) passes the load current. MC1 (pfet_01v8_lvt, 20/4 um
 in its own n-well tied to its source) senses VOUT at its source through VSNS with
 its gate at VSET. Its drain, node A, is folded by the common-gate nfet MC2 into
 the pass gate VG. MUP3 sources the UP path's current into VG, MDN3 and the fixed
-sink MFIX1 take current out of node A. The three sinks at node A, the VSET sink and
-the IFIX reference all see about 0.23 V of VDS, through cascodes biased from IC2,
-so MC1 carries exactly I0 at balance.
+sink MFIX1 take current out of node A. The two sinks at node A (MFIX1 and MDN3), the
+VSET sink and the IFIX reference all see about 0.23 V of VDS, through cascodes
+biased from IC2, so MC1 carries exactly I0 at balance.
 
 The control-voltage generator sets VSET = VREF - VSG(MC3). MC3 is a diode of
 MC1's size, drawn beside it, sunk by a copy of IFIX, and its source VS3 is held at
@@ -97,16 +97,22 @@ VG and raises the DN current out of node A. RUP and RDN are about 85 kohm, so th
 RC corners sit near 1 MHz and the tail they leave after a step is short.
 
 Two class-B gain stages carry the large-signal boost. In the DN stage, CDG (2 pF)
-couples VSNS to the source of the common-gate nfet MGD, whose load is an lvt pfet
-diode with a source resistor to VIN. A VOUT drop pulls current through MGD, the
-load voltage grows faster than the log of that current, and MDB turns on from a
-fraction of a microamp to tens of microamps within about 40 mV of spike. MDBS
-copies MDB 24 times straight into VG. The UP stage mirrors this with opposite
-devices, a 1 pF coupling capacitor CUG and a 16 times copy MUBS from VIN into VG.
-A static replica of each stage sinks twice the stage's idle output, so MDBS and
-MUBS are off at rest at every corner. CUG is kept at 1 pF, so the 0.5 V/us fall of
-VOUT at 0.1 mA after an overshoot stays inside the UP stage's dead zone. With
-2 pF the two stages fired each other in a limit cycle.
+couples VSNS to the source of the common-gate nfet MGD, whose load is a small lvt
+pfet diode with a source resistor to VIN. A VOUT drop pulls current through MGD,
+the load voltage grows faster than the log of that current, and MDB turns on from
+a fraction of a microamp to tens of microamps within about 40 mV of spike. MDBS
+copies MDB 18 times straight into VG. A pfet_01v8 diode across the load caps its
+swing (about 0.75 V at tt, 0.5 V at fast), so the DN drive does not grow with VIN
+and corner. The UP stage mirrors this with opposite devices, a 1 pF coupling
+capacitor CUG and an 8 times copy MUBS from VIN into VG. A static replica of each
+stage sinks twice the stage's idle output, so MDBS and MUBS are off at rest at
+every corner. Both stages are held off while HOLD is high.
+
+The stages are sized so that each stops pulling VG soon after VOUT turns. Larger
+outputs (24 and 16 times) and slower load diodes moved VG past the level MP needed,
+and the rebound of VOUT then fired the other stage, so VOUT rang after each step
+and, at 20 pF, went into a limit cycle. The DN stage's I times R of about 40 mV
+keeps the 0.5 V/us fall of VOUT at 0.1 mA after an overshoot from firing it.
 
 Bias generator
 --------------
@@ -119,10 +125,15 @@ IDN an nfet copy to VSS. The mirror references live in the core beside their cop
 
 Because I0 is zero while VOUT is zero, a reference branch from VIN (an lvt diode
 into a copy of RB) injects current into the nfet reference. A detector compares a
-quarter copy of I0 with a small copy of that reference and cuts the branch once I0
-reaches about 0.73 of its final value. The hand-over is regenerative and latches
-until BIAS_EN falls. BIAS_EN low turns off the bias, the start-up branch and the
-amplifier.
+half copy of I0 with a trip current IT and cuts the branch once I0 passes it. IT
+comes from a self-biased loop in which IT times RT (a copy of RB, so resistor
+corners cancel) equals the gate-voltage difference of two nfets of unequal
+density, so it moves only about 3% over VIN. A small trim branch takes part of the
+loop's feed where the lvt threshold sits above the nfet's (about 80 nA at slow and
+-40 C), which keeps the trip below the final I0 there. The hand-over trips at 0.54
+to 0.89 of the final I0 over the corners, VIN and temperature crossings, and it
+latches until BIAS_EN falls. BIAS_EN low turns off the bias, the trip loop, the
+start-up branch and the amplifier.
 
 Control-voltage amplifier
 -------------------------

@@ -83,6 +83,34 @@ UP and DN limit cycle
    oscillation at tt and fast. The UP stage now has 1 pF (a high-pass near 36 ns),
    so that slope stays inside its dead zone.
 
+Gain stages ringing after load steps
+   Each class-B stage kept pulling VG for 5 to 15 ns after VOUT had turned, until
+   its sense node recovered through CDG (CUG) and a 16 um load diode with 160 kohm
+   in its source. The 24 and 16 times outputs moved VG past the level MP needed, MP
+   overdrove the load, and the rebound fired the other stage. VOUT rang 140 mV
+   above its light-load level at tt and 231 mV at fast, and at 20 pF the stages
+   drove each other for 1.6 us with VOUT up to 2.0 V at fast. The outputs are now
+   18 and 8 times, the load diodes 2 and 8 um, and a pfet_01v8 diode across the DN
+   load caps its swing, so the DN drive no longer grows with VIN and corner.
+
+DN stage fired by the light-load fall
+   After the 5 to 0.1 mA step MP is cut off and VOUT falls at 0.5 V/us, so CDG
+   passes about 1 uA. With 80 mV of I times R in the DN load that fired the stage
+   near 1.2 V, which pushed VOUT 30 to 60 mV back up and left a 2 to 3 us tail.
+   Halving the source resistor (40 mV) and limiting how far the UP stage lifts VG
+   removed the second hump at 200 pF.
+
+Series clamp without headroom
+   A pfet in series with MDBS, biased from an MP replica to stop VG at the
+   heavy-load level, cannot conduct with VG near 0.35 V at slow, and its nfet
+   counterpart on the UP side would need a gate above VIN. Both were dropped.
+
+Trigger offset removed the restoring force
+   Holding the DN stage off until the spike current passed an IDN copy stopped the
+   false firing, but the DN stage is the only fast pull on VG after an overshoot,
+   since the main loop moves VG at tens of mV/us. VOUT then fell 60 to 115 mV below
+   its final level. The offset was dropped.
+
 Bias generator
 --------------
 
@@ -104,6 +132,37 @@ Mirror gate too slow
    Five 8/4 um lvt copies on the pfet reference node with a 0.5 uA injection left
    IFIX at 0.3 uA 1 us after BIAS_EN at slow. The copies are now 4/4 um and the
    injection 1:1, and the outputs settle within about 0.7 us.
+
+Start-up held on at slow and 1.95 V
+   The hand-over threshold was a copy of the start-up reference from VIN, which
+   grows by up to 1.6 times over the VIN range while I0 falls 10 to 16%. At the
+   slow process and 1.95 V it lay above the final I0, so the start-up never turned
+   off, the outputs ran at 2.45 uA instead of 0.59 uA and the block drew 7.8 uA.
+   The trip current now comes from a self-biased loop with a copy of RB, plus a
+   trim at slow, and trips at 0.54 to 0.89 of the final I0.
+
+Trip loop running while disabled
+   The first trip loop was cut only by the detector node, which is preset high
+   while disabled, so its running state was a valid operating point and the
+   disabled bias drew 0.4 to 0.65 uA. A switch on BIAS_EN now cuts it.
+
+Trip loop collapsed by the slow trim
+   With a 1 um trim device the trim took more than the loop's feed at slow, the
+   loop died and the start-up handed over at once (lowest ratio 0.17 to 0.23). The
+   trim device is now 8 um wide.
+
+Enable edge pulling the detector down
+   With the detector-gated switches above the BIAS_EN switches, their drains sat
+   near 1 V while disabled and fell at enable, which coupled the detector node from
+   1.5 to 0.96 V at slow. The detector-gated switches now sit at the ground end.
+
+Dead time after a second enable (open)
+   While BIAS_EN is low, MB's gate floats, and VOUT discharging pulls it to about
+   -0.6 V through CB. After a second enable MB1 then drains the injection into VOUT
+   until RB times CB (about 2 us) recovers it, so the outputs stay near zero for
+   about 1.5 us. Tying the gate to VOUT while disabled removes this, but it also
+   moved the first wake-up at tt from 6.33 to 7.84 us and the READY margin from
+   1.82 to 0.31 us, so it is not in the netlist. It is listed in signoff/pending.
 
 Control-voltage amplifier
 -------------------------

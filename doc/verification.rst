@@ -67,11 +67,93 @@ the second-pass core.
      - 124
      - 1.189, 1.185
 
-Bias generator at VIN crossings
--------------------------------
+Bias generator at VIN and temperature crossings
+-----------------------------------------------
 
-The first-cut bias generator (benches/startup.sp run at other supplies) hands
-over at tt and at the three sign-off corners. At the slow process with VIN
-1.95 V the hand-over threshold lies above the final I0, the start-up branch never
-turns off, every output runs at about 2.45 uA and the block draws 7.8 uA. At the
-fast process with 1.5 V the lowest ratio over the sweep is 0.55.
+benches/startup.sp on the bias generator with the trip loop, run at supplies and
+temperatures besides the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Lowest ratio
+     - IFIX (uA)
+     - Block current (uA)
+   * - tt, 1.5 V
+     - 0.623
+     - 1.070
+     - 3.70
+   * - tt, 1.95 V
+     - 0.751
+     - 0.962
+     - 3.23
+   * - slow, 1.8 V
+     - 0.812
+     - 0.618
+     - 2.11
+   * - slow, 1.95 V
+     - 0.886
+     - 0.587
+     - 1.98
+   * - fast, 1.5 V
+     - 0.559
+     - 1.502
+     - 5.14
+   * - fast, 1.8 V
+     - 0.618
+     - 1.417
+     - 4.78
+   * - slow, 1.5 V, 85 C
+     - 0.709
+     - 0.982
+     - 3.38
+   * - slow, 1.95 V, 85 C
+     - 0.849
+     - 0.879
+     - 2.94
+   * - fast, 1.5 V, -40 C
+     - 0.539
+     - 1.156
+     - 4.02
+   * - fast, 1.95 V, -40 C
+     - 0.658
+     - 1.041
+     - 3.50
+
+The start-up turned off in every case. Four mismatch seeds at fast, 1.5 V and
+-40 C gave 0.48 to 0.60, one seed below 0.5.
+
+Review cases on the whole circuit
+---------------------------------
+
+Runs of benches/dev/check_*.sp, whole circuit with the sequencer as kit cells,
+made while the core was being reworked. The netlist each used is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Netlist
+     - Result
+   * - Loop break with CM on VSNS, tt, 5 mA, 20 pF
+     - altered copy of the second-pass core
+     - 99 degrees at a 308 MHz crossover, against 113 degrees at 0.2 MHz with CM
+       on VOUT. The 0.1 mA step at that point is monotonic on both.
+   * - Boost ended by the count alone
+     - altered copy of the second-pass core
+     - peak VOUT 1.95 V at fast and 1.50 V at slow, still there when READY rose,
+       against 1.45 V and 1.23 V with the replica.
+   * - Wake-up at fast with 5 mA from time zero
+     - current core
+     - peak 1.31 V, in band 4.3 us after EN, UP stage at its idle leakage. The
+       boost node re-asserts for 44 ns while START is high.
+   * - 0.1 to 5 mA and back at fast and tt with 20 pF
+     - current core
+     - undershoot 138 and 131 mV, overshoot 183 and 163 mV, one firing of each
+       stage, 7 and 13 mV peak to peak 2 to 4 us after the release. The
+       second-pass core had a limit cycle here.
+   * - dc at fast, 85 C, 1.95 V, 0.1 mA, 16 mismatch seeds
+     - mostly the second-pass core
+     - mean 1.184 V, sigma 10.5 mV, four seeds below 1.176 V, none above
+       1.224 V, all settled.

@@ -13,9 +13,6 @@ XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRB4 rb3 rbot VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XMEB rbot BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* B follows VOUT while disabled. Left floating, B is pulled to -0.6 V through CB when VOUT
-* discharges, and on the next enable MB1 then drains the injection into VOUT for about 1.5 us.
-XMEB2 b BIAS_EN_N VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VSG hold through a VOUT spike
 * CB ties B to VOUT, so the copies keep their VSG for CB/gm(MB), about 200 ns at 1 uA
