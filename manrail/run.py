@@ -7,6 +7,8 @@ from pathlib import Path
 
 from manrail.kit import header
 
+ROOT = Path(__file__).resolve().parent.parent
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -20,7 +22,8 @@ def prepare(deck, folder, corner="tt", temp=None, vdd=None, includes=(), mismatc
     deck = Path(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck.read_text().splitlines()
+    # development decks name project files as @ROOT@/..., so they run from any run folder
+    text = deck.read_text().replace("@ROOT@", str(ROOT)).splitlines()
     if not text:
         raise ValueError(f"{deck} is empty")
     title, body = text[0], text[1:]

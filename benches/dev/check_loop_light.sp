@@ -1,5 +1,5 @@
 manrail loop check: Tian break at VSNS with 100u and 200p, core chosen by the include
-.include /work/main/spice/manrail.spice
+.include @ROOT@/spice/manrail.spice
 
 .param iload=100u cload=200p
 .param ns_vout=0 ns_vs3=0 ns_vg=0 ns_na=0 ns_vset=0 ns_upg=0 ns_upd=0 ns_dng=0 ns_dnd=0

@@ -1,5 +1,5 @@
 manrail ring check: 0.1 mA step on 5 mA into 20 pF, loop closed at VSNS, from the settled operating point
-.include /work/main/spice/manrail.spice
+.include @ROOT@/spice/manrail.spice
 
 .param iload=5m cload=20p istep=0 on=0
 .param ns_vout=0 ns_vs3=0 ns_vg=0 ns_na=0 ns_vset=0 ns_upg=0 ns_upd=0 ns_dng=0 ns_dnd=0
