@@ -71,7 +71,95 @@ Operating conditions
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+All figures are from the schematic, in the run of `.ci/run` on commit 4543438
+(2026-12-24), at the sign-off corners: tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Settled VOUT error
+     - after wake-up, at 5 mA and after the release
+     - 3.3 mV
+     - 3.4 mV
+     - 9.8 mV
+     - 24 mV
+   * - VOUT
+     - 0.1 and 5 mA, VIN 1.5 and 1.95 V
+     - 1.196 to 1.199 V
+     - 1.197 to 1.199 V
+     - 1.190 to 1.194 V
+     - 1.176 to 1.224 V
+   * - Undershoot
+     - 0.1 to 5 mA, 200 pF
+     - 128.6 mV
+     - 144.1 mV
+     - 128.0 mV
+     - 150 mV
+   * - Overshoot
+     - 5 to 0.1 mA, 200 pF
+     - 123.1 mV
+     - 116.2 mV
+     - 139.6 mV
+     - 150 mV
+   * - Recovery to 12 mV
+     - worse of both steps
+     - 1.23 us
+     - 1.35 us
+     - 0.42 us
+     - 1 us (stretch)
+   * - Phase margin
+     - worst of 0.1 and 5 mA, 20, 60 and 200 pF
+     - 103.2 deg
+     - 104.3 deg
+     - 101.5 deg
+     - 45 deg
+   * - Amplifier phase margin
+     - loaded by the core
+     - 79.1 deg
+     - 84.9 deg
+     - 73.8 deg
+     - 45 deg
+   * - Wake-up
+     - EN to VOUT within 2%
+     - 6.23 us
+     - 4.73 us
+     - 4.68 us
+     - 10 us at slow
+   * - READY margin
+     - READY after VOUT is in band
+     - 1.92 us
+     - 3.42 us
+     - 3.47 us
+     - at least 0
+   * - Ground current
+     - 0.1 mA
+     - 21.8 uA
+     -
+     -
+     - 40 uA at tt
+   * - Shutdown current
+     - EN low, CLK running
+     -
+     -
+     - 1.55 uA
+     - 5 uA at fast
+   * - VOUT error under mismatch
+     - 16 samples, magnitude, mean plus 3 sigma
+     - 19.5 mV
+     -
+     -
+     - reported
+
+The wake-up at tt and fast peaks at 1.30 and 1.46 V before it settles, because the
+boost can re-assert once while START is high. No row limits the peak, and READY
+rises only after VOUT is in band. This is an open item.
 
 Wake-up
 -------
