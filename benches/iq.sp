@@ -14,10 +14,10 @@ x1 vin 0 vout vref en clk ready manrail
 Vlogic vlogic 0 {vdd}
 Xready ready 0 0 vlogic vlogic ready_n sky130_fd_sc_hd__inv_1
 
-* 0.1 mA static load, its current sensed apart from the 200 pF
+* static load of 100 uA at tt, its current sensed apart from the 200 pF
 Cload vout 0 200p
 Vload vout load_top 0
-XRstatic load_top 0 sky130_fd_pr__res_generic_po w=1 l=250
+XRstatic load_top 0 sky130_fd_pr__res_generic_po w=1 l=235
 
 * Tight truncation-error control, because with the default trtol the kit flops
 * in the sequencer can step over their own transitions and miscount.

@@ -15,7 +15,7 @@ Vlogic vlogic 0 {vdd}
 Xready ready 0 0 vlogic vlogic ready_n sky130_fd_sc_hd__inv_1
 
 Cload vout 0 200p
-XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=250
+XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 
 * Tight truncation-error control, because with the default trtol the kit flops
 * in the sequencer can step over their own transitions and miscount.

@@ -16,9 +16,10 @@ x1 vin 0 vout vref en clk ready manrail
 Vlogic vlogic 0 {vdd}
 Xready ready 0 0 vlogic vlogic ready_n sky130_fd_sc_hd__inv_1
 
-* domain load: 200 pF, 0.1 mA static, switched leg sized for at least 4.9 mA at slow
+* domain load: 200 pF, a static leg of 100 uA at tt (90 uA at slow, 111 uA at fast)
+* and a switched leg sized for at least 4.9 mA at slow
 Cload vout 0 200p
-XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=250
+XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 Vsense vout step_top 0
 XRstep step_top step_mid sky130_fd_pr__res_generic_po w=5 l=20
 XMstep step_mid step_gate 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.38 as=6.38 pd=86 ps=86

@@ -34,7 +34,7 @@ Vbreak fb vs3 dc 0 ac 0
 Ibreak 0 vs3 dc 0 ac 0
 
 Cload vout 0 200p
-XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=250
+XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 
 .nodeset v(vout)={ns_vout} v(vs3)={ns_vs3} v(x1.xcore.vg)={ns_vg} v(x1.xcore.na)={ns_na}
 .nodeset v(x1.xcore.vset)={ns_vset} v(x1.xcore.upg)={ns_upg} v(x1.xcore.upd)={ns_upd}

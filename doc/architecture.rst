@@ -9,6 +9,10 @@ Output-Capacitorless Low-Dropout Regulator With Direct Voltage-Spike Detection"
 (Sections II and III). MIM capacitors couple VOUT into the bias paths that charge
 and discharge the pass gate, so the gate current rises only while VOUT moves.
 
+The figures quoted below are from the schematic. Those of the sign-off rows come
+from the CI run named in the README, the others from the development and check
+runs recorded in doc/verification.rst.
+
 Blocks
 ------
 
@@ -172,12 +176,12 @@ synchroniser stage and the gate see CLK.
      - READY, clock gate closed
 
 While START is high the boost sink (a 12 times copy of IFIX) pulls VG down, and
-VOUT ramps at 0.5 to 1 V/us through CM. The UP and DN mirrors are shut while the
+VOUT ramps through CM, at about 0.5 V/us at slow and 3.5 V/us at fast. The UP and DN mirrors are shut while the
 boost runs. A replica of MC1 (same size, gate at VSET, source at VOUT) conducts
 once VOUT nears its target, and pulls the boost's enable node BG low once its
 current passes a half-I0 sink, so VOUT and not the count ends the boost. The count
 still releases the detector hold. Power-down (CORE_EN low) pulls VG to VIN through
-a pfet and discharges VOUT through an nfet and a res_high_po in about 0.3 us.
+a pfet and discharges VOUT through an nfet and a res_high_po in 220 to 335 ns.
 
 Changes since the reviewed plan
 -------------------------------

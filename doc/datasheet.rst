@@ -165,10 +165,13 @@ Wake-up
 -------
 
 When EN rises, the sequencer enables the bias and the amplifier after 0.25 us and
-the core after 0.95 us. A start-up boost then ramps VOUT at 0.5 to 1 V/us until a
+the core after 0.95 us. A start-up boost then ramps VOUT (about 0.5 V/us at slow
+and 3.5 V/us at fast in the runs of doc/verification.rst) until a
 replica of the sense transistor sees VOUT near its target. The spike detector is
 released at 4.95 us and READY rises at 8.15 us. EN low pulls the pass gate to VIN
-and discharges VOUT through about 1.5 kohm in about 0.3 us.
+and discharges VOUT to 0.12 V in 220 to 335 ns over the three corners (core
+development bench benches/dev/core_tb.sp, schematic, with stand-ins for the bias
+and the amplifier).
 
 .. image:: img/tran_tt.png
 
@@ -176,7 +179,9 @@ Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. The current edge is 24 ns (10 to 90%) at tt. The second trace
+has 100 ns edges. In the CI run named above the current edge is 27 ns (10 to 90%)
+at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries 5.55, 5.06 and
+5.90 mA. The second trace
 is the same circuit with the four coupling capacitors removed, which is the
 comparison the specification asks for.
 

@@ -5,7 +5,9 @@ The plan was reviewed before design by reading and hand calculation, and a
 second reading added R13 and R14. The design as changed since (doc/architecture.rst,
 section "Changes since the reviewed plan") was reviewed again the same way, which
 added R15 to R22. The cases were then run on the netlists, and the last column
-says what those runs showed. Each row names the case that breaks the plan,
+says what those runs showed. Every figure there is from the schematic, from the
+runs recorded in doc/verification.rst or from the sign-off rows of the CI run
+named in the README. Each row names the case that breaks the plan,
 how serious it is, what was changed, and the bench or run that now covers it.
 Where a covering run has not been made yet, the row says so.
 

@@ -11,6 +11,8 @@ from manrail.raw import RawError, read_plot
 
 VREF = 1.2
 QUIET_MV = 8.0
+# the light load at which the ground current is specified
+LOAD_A = 100e-6
 
 
 class MeasureError(ValueError):
@@ -214,8 +216,9 @@ def run_supply(folder, stem, start, stop, name, load=None):
     figures = {}
     if load:
         load_current = sensed_current(plot, start, stop, load)
-        if load_current <= 0:
-            raise MeasureError(f"load current {load_current:.3g} A is not positive")
+        if abs(load_current - LOAD_A) > 0.05 * LOAD_A:
+            raise MeasureError(f"load current {load_current * 1e6:.1f} uA is not within 5% of "
+                               f"{LOAD_A * 1e6:.0f} uA")
         figures["load_ua"] = load_current * 1e6
         current -= load_current
     figures = {name: current * 1e6, **figures}

@@ -148,6 +148,14 @@ def test_ground_current_subtracts_the_load(tmp_path, capsys):
     assert "load_ua = 100\n" in printed
 
 
+def test_ground_current_at_the_wrong_load_fails(tmp_path):
+    from rawfile import write_raw
+    time = np.linspace(0, 24e-6, 2401)
+    write_raw(tmp_path / "iq.raw", ["time", "v(vout)", "i(vin)", "i(vload)"],
+              [time, 1.2 + 0 * time, -(109e-6 + 0 * time), 94e-6 + 0 * time])
+    assert measure.main(["iq", "--dir", str(tmp_path)]) == 1
+
+
 def test_supply_average_over_whole_periods(tmp_path):
     from rawfile import write_raw
     time = np.linspace(0, 4e-6, 40001)

@@ -67,7 +67,7 @@ list.
 At typical the same run gives 128.6 mV of undershoot and 123.1 mV of overshoot,
 103.2 degrees of phase margin at 0.1 mA and 200 pF, 21.8 uA of ground current at
 0.1 mA, and VOUT in band 6.23 us after EN (4.73 us at slow). The load-step current
-edge is 24 ns (10 to 90%). The comparison copy has all four capacitors that couple
+edge is 27 ns (10 to 90%) at tt. The comparison copy has all four capacitors that couple
 VSNS into the spike paths removed (CUP, CDN and the gain stages' CDG and CUG).
 
 The transistor rows bind on the extracted core, which is not drawn yet. Open
