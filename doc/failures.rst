@@ -200,3 +200,10 @@ Operating point in the all-off state
    With PWL-only sources the .op after reset took their values at t = 0, where
    everything is off. Every source of a loop bench now has a DC value equal to its
    settled value.
+
+Static load below 0.1 mA
+   The static res_generic_po of the whole-circuit benches (1/250 um) drew 94 uA at
+   tt, 84 uA at slow and 104 uA at fast, so the ground current was taken below its
+   specified 0.1 mA load. The leg is now 1/235 um (100 uA at tt, 90 uA at slow,
+   111 uA at fast), and the iq measurement fails unless the load is within 5% of
+   100 uA.
