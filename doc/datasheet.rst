@@ -71,7 +71,7 @@ Operating conditions
 Characteristics
 ---------------
 
-All figures are from the schematic, in the run of `.ci/run` on commit 4543438
+All figures are from the schematic, in the run of `.ci/run` on commit d500423
 (2026-12-24), at the sign-off corners: tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
 
@@ -98,21 +98,21 @@ resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
      - 1.176 to 1.224 V
    * - Undershoot
      - 0.1 to 5 mA, 200 pF
-     - 128.6 mV
-     - 144.1 mV
-     - 128.0 mV
+     - 127.3 mV
+     - 142.6 mV
+     - 126.8 mV
      - 150 mV
    * - Overshoot
      - 5 to 0.1 mA, 200 pF
-     - 123.1 mV
-     - 116.2 mV
-     - 139.6 mV
+     - 122.5 mV
+     - 115.7 mV
+     - 138.9 mV
      - 150 mV
    * - Recovery to 12 mV
      - worse of both steps
-     - 1.23 us
-     - 1.35 us
-     - 0.42 us
+     - 1.22 us
+     - 1.28 us
+     - 0.40 us
      - 1 us (stretch)
    * - Phase margin
      - worst of 0.1 and 5 mA, 20, 60 and 200 pF
@@ -122,21 +122,21 @@ resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
      - 45 deg
    * - Amplifier phase margin
      - loaded by the core
-     - 79.1 deg
-     - 84.9 deg
-     - 73.8 deg
+     - 79.2 deg
+     - 85.0 deg
+     - 73.9 deg
      - 45 deg
    * - Wake-up
      - EN to VOUT within 2%
      - 6.23 us
-     - 4.73 us
-     - 4.68 us
+     - 4.62 us
+     - 4.64 us
      - 10 us at slow
    * - READY margin
      - READY after VOUT is in band
      - 1.92 us
-     - 3.42 us
-     - 3.47 us
+     - 3.53 us
+     - 3.51 us
      - at least 0
    * - Ground current
      - 0.1 mA
@@ -148,7 +148,7 @@ resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
      - EN low, CLK running
      -
      -
-     - 1.55 uA
+     - 1.56 uA
      - 5 uA at fast
    * - VOUT error under mismatch
      - 16 samples, magnitude, mean plus 3 sigma
@@ -157,7 +157,7 @@ resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
      -
      - reported
 
-The wake-up at tt and fast peaks at 1.30 and 1.46 V before it settles, because the
+The wake-up at tt and fast peaks at 1.30 and 1.45 V before it settles, because the
 boost can re-assert once while START is high. No row limits the peak, and READY
 rises only after VOUT is in band. This is an open item.
 
@@ -181,7 +181,7 @@ Load steps
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
 has 100 ns edges. In the CI run named above the current edge is 27 ns (10 to 90%)
 at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries 5.55, 5.06 and
-5.90 mA. The second trace
+5.90 mA. The static leg draws 100 uA at tt. The second trace
 is the same circuit with the four coupling capacitors removed, which is the
 comparison the specification asks for.
 

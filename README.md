@@ -34,7 +34,7 @@ doc/architecture.rst.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of main at
-commit 4543438 (2026-12-24), taken from spec/table.md of that run. Every figure is
+commit d500423 (2026-12-24), taken from spec/table.md of that run. Every figure is
 from the schematic, with estimated wire loads and the sequencer as kit standard
 cells. None is from an extracted layout or a model yet, because neither exists.
 The last line of that run was SIGNOFF OPEN: every failing item is on the pending
@@ -44,29 +44,29 @@ list.
 |---|---|---|---|---|---|
 | function_typical | at most 24 mV | 3.34 mV | tt | schematic | met |
 | function | at most 24 mV | 9.83 mV | fast | schematic | met |
-| undershoot | at most 150 mV | 144.1 mV | slow | schematic | met |
-| overshoot | at most 150 mV | 139.6 mV | fast | schematic | met |
+| undershoot | at most 150 mV | 142.6 mV | slow | schematic | met |
+| overshoot | at most 150 mV | 138.9 mV | fast | schematic | met |
 | phase_margin | at least 45 deg | 101.5 deg | fast, 0.1 mA, 200 pF | schematic | met |
 | vout | 1.176 to 1.224 V | 1.190 V | fast, 5 mA, 1.5 V | schematic | met |
-| wake_up | at most 10 us | 4.73 us | slow | schematic | met |
+| wake_up | at most 10 us | 4.62 us | slow | schematic | met |
 | ready_order | at least 0 us | 1.92 us | tt | schematic | met |
 | ground_current | at most 40 uA | 21.8 uA | tt | schematic | met |
-| shutdown_current | at most 5 uA | 1.55 uA | fast | schematic | met |
-| vset_stability | at least 45 deg | 73.8 deg | fast | schematic | met |
+| shutdown_current | at most 5 uA | 1.56 uA | fast | schematic | met |
+| vset_stability | at least 45 deg | 73.9 deg | fast | schematic | met |
 | bias_startup | at least 0.5 | 0.648 | fast | schematic | met |
 | undershoot_model | at most 150 mV | none | | | not built, pending |
 | model_agreement | at most 20 mV | none | | | not built, pending |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | | not built, pending |
 | logic_route, logic_setup, logic_hold | 0 violations, slack at least 0 ns | none | | | not built, pending |
-| undershoot_stretch | at most 80 mV | 144.1 mV | slow | schematic | missed (stretch) |
-| recovery_stretch | at most 1 us | 1.35 us | slow | schematic | missed (stretch) |
-| nocap_undershoot | reported | 275.3 mV at tt (230.7 slow, 305.5 fast) | | schematic | reported |
+| undershoot_stretch | at most 80 mV | 142.6 mV | slow | schematic | missed (stretch) |
+| recovery_stretch | at most 1 us | 1.28 us | slow | schematic | missed (stretch) |
+| nocap_undershoot | reported | 271.9 mV at tt (228.0 slow, 301.7 fast) | | schematic | reported |
 | nocap_overshoot, nocap_recovery | reported | none | slow | | not measured: VOUT does not settle within the bench's windows without the coupling capacitors |
 | vout_mismatch | at most 24 mV, reported | 19.5 mV | tt, 3 sigma of 16 samples of the magnitude | schematic | met (stretch) |
 
-At typical the same run gives 128.6 mV of undershoot and 123.1 mV of overshoot,
+At typical the same run gives 127.3 mV of undershoot and 122.5 mV of overshoot,
 103.2 degrees of phase margin at 0.1 mA and 200 pF, 21.8 uA of ground current at
-0.1 mA, and VOUT in band 6.23 us after EN (4.73 us at slow). The load-step current
+0.1 mA (99.9 uA of load), and VOUT in band 6.23 us after EN (4.62 us at slow). The load-step current
 edge is 27 ns (10 to 90%) at tt. The comparison copy has all four capacitors that couple
 VSNS into the spike paths removed (CUP, CDN and the gain stages' CDG and CUG).
 
