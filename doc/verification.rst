@@ -2,8 +2,8 @@ Verification runs outside CI
 ============================
 
 CI runs the sign-off rows at tt, slow and fast. The runs below were made once,
-outside CI, with the development benches in benches/dev and the standalone runner
-(``python3 -m manrail.run``), on the netlists named in each section. They are a
+outside CI, with the development benches in benches/dev, on the netlists named in
+each section. They are a
 record, not a gate, and they do not yet cover every crossing that the
 specification's ranges allow. That list is open in signoff/pending.
 
@@ -157,3 +157,17 @@ made while the core was being reworked. The netlist each used is named.
      - mostly the second-pass core
      - mean 1.184 V, sigma 10.5 mV, four seeds below 1.176 V, none above
        1.224 V, all settled.
+
+How the runs are made
+---------------------
+
+Every deck runs through ``signoff sim``. The sign-off benches and the decks in
+benches/dev are listed in the development configuration dev/manrail_dev.toml,
+which adds the crossing corners (ss with low passives, ff with high passives, sf
+and fs) to the three sign-off corners. Temperature and supply crossings use
+``--at``, for example::
+
+    signoff sim dev/manrail_dev.toml tran --corner slow --at temp=85 --out build/work/tran_slow_hot
+
+Runs made before this configuration existed used a standalone runner with the same
+model header, now removed.

@@ -11,7 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from manrail.kit import CORNERS, header
-from manrail.run import SPICEINIT
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 DEVICES = {
     "nfet_01v8": {"sign": 1, "lengths": [0.15, 0.5, 1.0, 2.0, 4.0]},

@@ -1,13 +1,29 @@
-"""Model header for standalone ngspice runs, matching the sign-off corners."""
+"""Model header for the gm/ID script, with the corners of the sign-off limits."""
 
 import os
+import tomllib
 from pathlib import Path
 
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "nom"},
-    "slow": {"process": "ss", "vdd": 1.5, "temp": -40, "rescap": "high"},
-    "fast": {"process": "ff", "vdd": 1.95, "temp": 85, "rescap": "low"},
-}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "manrail.limits.toml"
+
+
+def corners(path=LIMITS):
+    """The sign-off corners, as the limits file defines them."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    table = {}
+    for corner in limits.get("corner", []):
+        res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
+        if res != cap:
+            raise ValueError(f"corner {corner['name']}: resistor and capacitor corners differ")
+        table[corner["name"]] = {"process": corner["process"], "vdd": corner["vdd"],
+                                 "temp": corner["temp"], "rescap": res}
+    if not table:
+        raise ValueError(f"no corners in {path}")
+    return table
+
+
+CORNERS = corners()
 
 
 def pdk_root():

@@ -1,5 +1,5 @@
 manrail dc check: settled VOUT at {vdd} and {iload} with mismatch, whole circuit from a transient start
-.include @ROOT@/spice/manrail.spice
+.include ../../spice/manrail.spice
 
 Vin vin 0 {vdd}
 Vref vref_source 0 1.2

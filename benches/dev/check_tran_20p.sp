@@ -1,5 +1,5 @@
 manrail tran check: wake-up, then 0.1 to 5 mA and back into 20 pF, whole circuit
-.include @ROOT@/spice/manrail.spice
+.include ../../spice/manrail.spice
 
 * supply, reference and logic drivers
 Vin vin 0 {vdd}

@@ -1,5 +1,5 @@
 manrail wake check: wake-up to 12 us with the domain load, whole circuit
-.include @ROOT@/spice/manrail.spice
+.include ../../spice/manrail.spice
 
 * supply, reference and logic drivers
 Vin vin 0 {vdd}
