@@ -180,6 +180,118 @@ class Tran:
         return figures, errors
 
 
+class Line:
+    """VIN step up and back at a fixed load, regulator without the sequencer."""
+
+    def __init__(self, step_up=12e-6, step_down=18e-6, stop=24e-6, low=1.5, high=1.95, band=0.02):
+        self.step_up = step_up
+        self.step_down = step_down
+        self.stop = stop
+        self.low = low
+        self.high = high
+        self.band = band
+
+    def figures(self, plot):
+        time = np.real(plot["time"])
+        vout = np.real(plot["v(vout)"])
+        vin = np.real(plot["v(vin)"])
+        load = np.real(plot["i(vsense)"])
+        if time[-1] < self.stop * 0.999:
+            raise MeasureError(f"run ends at {time[-1] * 1e6:.2f} us, before {self.stop * 1e6:g} us")
+
+        # the supply must really have stepped, or every figure below is void
+        for level, start, stop in ((self.low, self.step_up - 1e-6, self.step_up),
+                                   (self.high, self.step_down - 1e-6, self.step_down),
+                                   (self.low, self.stop - 1e-6, self.stop)):
+            seen = average(time, vin, start, stop)
+            if abs(seen - level) > 0.01:
+                raise MeasureError(f"VIN is {seen:.3f} V between {start * 1e6:g} and "
+                                   f"{stop * 1e6:g} us, not {level:g} V")
+
+        figures = {}
+        errors = []
+        levels = {}
+        for name, start, stop in (("before", self.step_up - 1e-6, self.step_up),
+                                  ("high", self.step_down - 1e-6, self.step_down),
+                                  ("after", self.stop - 1e-6, self.stop)):
+            try:
+                levels[name] = settled(time, vout, start, stop)
+            except MeasureError as error:
+                errors.append(f"{name} level: {error}")
+        figures["line_load_ma"] = average(time, load, self.step_up - 1e-6, self.step_up) * 1e3
+
+        if "before" in levels:
+            figures["line_vout_low_v"] = levels["before"]
+        if "high" in levels:
+            figures["line_vout_high_v"] = levels["high"]
+        if "before" in levels and "high" in levels:
+            _, span = window(time, vout, self.step_up, self.step_down)
+            figures["line_up_peak_mv"] = (span.max() - levels["before"]) * 1e3
+            try:
+                entry = last_entry(time, vout, levels["high"], self.band * levels["high"],
+                                   self.step_up, self.step_down)
+                figures["line_up_settle_us"] = (entry - self.step_up) * 1e6
+            except MeasureError as error:
+                errors.append(f"settling after the step up: {error}")
+        if "high" in levels and "after" in levels:
+            _, span = window(time, vout, self.step_down, self.stop)
+            figures["line_down_dip_mv"] = (levels["high"] - span.min()) * 1e3
+            try:
+                entry = last_entry(time, vout, levels["after"], self.band * levels["after"],
+                                   self.step_down, self.stop)
+                figures["line_down_settle_us"] = (entry - self.step_down) * 1e6
+            except MeasureError as error:
+                errors.append(f"settling after the step down: {error}")
+
+        if "line_up_peak_mv" in figures and "line_down_dip_mv" in figures:
+            figures["line_worst_mv"] = max(figures["line_up_peak_mv"], figures["line_down_dip_mv"])
+        if "line_up_settle_us" in figures and "line_down_settle_us" in figures:
+            figures["line_settle_us"] = max(figures["line_up_settle_us"], figures["line_down_settle_us"])
+        return figures, errors
+
+
+class Edges:
+    """0.1 to 5 mA and back with one gate edge time per pair of steps."""
+
+    # name, gate edge, rise start, fall start, next event
+    STEPS = (("100n", 0.1e-6, 10e-6, 16e-6, 22e-6),
+             ("1u", 1e-6, 22e-6, 28e-6, 34e-6),
+             ("10u", 10e-6, 34e-6, 50e-6, 66e-6))
+
+    def __init__(self, steps=STEPS, quiet=1e-6):
+        self.steps = steps
+        self.quiet = quiet
+
+    def figures(self, plot):
+        time = np.real(plot["time"])
+        vout = np.real(plot["v(vout)"])
+        stop = self.steps[-1][4]
+        if time[-1] < stop * 0.999:
+            raise MeasureError(f"run ends at {time[-1] * 1e6:.2f} us, before {stop * 1e6:g} us")
+
+        figures = {}
+        errors = []
+        for name, _, rise, fall, following in self.steps:
+            try:
+                light = settled(time, vout, rise - self.quiet, rise)
+                heavy = settled(time, vout, fall - self.quiet, fall)
+                release = settled(time, vout, following - self.quiet, following)
+            except MeasureError as error:
+                errors.append(f"{name} edge: {error}")
+                continue
+            _, span = window(time, vout, rise, fall)
+            figures[f"undershoot_{name}_mv"] = (light - span.min()) * 1e3
+            _, span = window(time, vout, fall, following)
+            figures[f"overshoot_{name}_mv"] = (span.max() - heavy) * 1e3
+            figures[f"settled_{name}_mv"] = max(abs(level - VREF) for level in (light, heavy, release)) * 1e3
+
+        for kind in ("undershoot", "overshoot"):
+            values = [figures.get(f"{kind}_{step[0]}_mv") for step in self.steps]
+            if None not in values:
+                figures[f"{kind}_worst_mv"] = max(values)
+        return figures, errors
+
+
 def supply_current(plot, start, stop, source="i(vin)"):
     """Current out of a supply source's positive pin, averaged over [start, stop]."""
     time = np.real(plot["time"])
@@ -207,6 +319,13 @@ def run_tran(folder, stem):
     figures, errors = Tran().figures(plot)
     report(figures, errors)
     return 0 if figures else 1
+
+
+def run_waveform(folder, stem, measurement):
+    plot = read_plot(folder / f"{stem}.raw", "transient")
+    figures, errors = measurement.figures(plot)
+    report(figures, errors)
+    return 0 if figures and not errors else 1
 
 
 def run_supply(folder, stem, start, stop, name, load=None):
@@ -242,7 +361,7 @@ def run_dc(folder, stem, start, stop, magnitude=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="measure a bench's raw file")
-    parser.add_argument("bench", choices=["tran", "iq", "shutdown", "dc"])
+    parser.add_argument("bench", choices=["tran", "iq", "shutdown", "dc", "line", "edges"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--raw", help="raw file stem, default the bench name")
     parser.add_argument("--magnitude", action="store_true", help="dc: print |VOUT - VREF| as the error")
@@ -259,6 +378,10 @@ def main(argv=None):
             return run_supply(folder, stem, 1e-6, 3e-6, "supply_ua")
         if args.bench == "dc":
             return run_dc(folder, stem, 18e-6, 20e-6, args.magnitude)
+        if args.bench == "line":
+            return run_waveform(folder, stem, Line())
+        if args.bench == "edges":
+            return run_waveform(folder, stem, Edges())
     except (RawError, MeasureError, KeyError) as error:
         print(f"measure error: {error}")
         return 1

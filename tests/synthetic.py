@@ -88,3 +88,73 @@ def write_case(path, case, binary=True, swap_current=False):
     sense = -load if swap_current else load
     return write_raw(path, ["time", "v(vout)", "v(en)", "v(ready)", "i(vsense)"],
                      [time, vout, enable, ready, sense], binary=binary)
+
+
+def line_waveform(case):
+    """VIN ramps up and back; VOUT rises to a peak, decays to the high level, then dips."""
+    us, ns = 1e-6, 1e-9
+    stop = case["stop_us"] * us
+    up, down, ramp = case["step_up_us"] * us, case["step_down_us"] * us, case["ramp_us"] * us
+    time = np.unique(np.concatenate([np.arange(0, stop, 2 * ns), [stop]]))
+    low, high = case["vin_v"]
+    vin = np.interp(time, [0, up, up + ramp, down, down + ramp, stop], [low, low, high, high, low, low])
+
+    before, during, after = case["levels_v"]
+    rise = case["rise_ns"] * ns
+    vout = np.full_like(time, before)
+    for begin, finish, start, extreme, final, tau in (
+            (up, down, before, before + case["peak_mv"] * 1e-3, during, case["tau_up_us"] * us),
+            (down, stop + 1, during, during - case["dip_mv"] * 1e-3, after, case["tau_down_us"] * us)):
+        moving = (time >= begin) & (time < begin + rise)
+        vout[moving] = start + (extreme - start) * (time[moving] - begin) / rise
+        settling = (time >= begin + rise) & (time < finish)
+        vout[settling] = final + (extreme - final) * np.exp(-(time[settling] - begin - rise) / tau)
+    load = np.full_like(time, case["load_ma"] * 1e-3)
+    return time, vout, vin, load
+
+
+def line_expected(case):
+    before, during, after = case["levels_v"]
+    rise = case["rise_ns"] * 1e-3
+    peak_v = before + case["peak_mv"] * 1e-3
+    dip_v = during - case["dip_mv"] * 1e-3
+    up = rise + case["tau_up_us"] * math.log((peak_v - during) / (0.02 * during))
+    down = rise + case["tau_down_us"] * math.log((after - dip_v) / (0.02 * after))
+    return {
+        "line_up_peak_mv": case["peak_mv"],
+        "line_down_dip_mv": case["dip_mv"],
+        "line_up_settle_us": up,
+        "line_down_settle_us": down,
+        "line_worst_mv": max(case["peak_mv"], case["dip_mv"]),
+        "line_settle_us": max(up, down),
+        "line_load_ma": case["load_ma"],
+    }
+
+
+def write_line(path, case, binary=True):
+    time, vout, vin, load = line_waveform(case)
+    return write_raw(path, ["time", "v(vout)", "v(vin)", "i(vsense)"], [time, vout, vin, load], binary=binary)
+
+
+def edges_waveform(case):
+    us, ns = 1e-6, 1e-9
+    stop = case["stop_us"] * us
+    time = np.unique(np.concatenate([np.arange(0, stop, 2 * ns), [stop]]))
+    light, heavy = case["levels_v"]
+    vout = np.full_like(time, light)
+    dive, tau = case["dive_ns"] * ns, case["tau_us"] * us
+    for step in case["steps"]:
+        rise, fall = step["rise_us"] * us, step["fall_us"] * us
+        for begin, start, extreme, final in (
+                (rise, light, light - step["undershoot_mv"] * 1e-3, heavy),
+                (fall, heavy, heavy + step["overshoot_mv"] * 1e-3, light)):
+            moving = (time >= begin) & (time < begin + dive)
+            vout[moving] = start + (extreme - start) * (time[moving] - begin) / dive
+            settling = time >= begin + dive
+            vout[settling] = final + (extreme - final) * np.exp(-(time[settling] - begin - dive) / tau)
+    return time, vout
+
+
+def write_edges(path, case):
+    time, vout = edges_waveform(case)
+    return write_raw(path, ["time", "v(vout)", "i(vsense)"], [time, vout, 0 * time])
