@@ -170,10 +170,4 @@ XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 p
 XMURD NUBR NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
-* estimated wire loads
-CWVG VG VSS 50f
-CWVOUT VOUT VSS 100f
-CWVSNS VSNS VSS 20f
-CWNA NA VSS 10f
-
 .ends manrail_core
