@@ -257,21 +257,41 @@ def mosfet(device, nets=None):
         bottom = diffusion_contacts(shapes, xc, -finger, 0)
         pins.append((source if k % 2 == 0 else drain, xc, bottom))
 
-    # body tap
-    tap_x = (-1.36, -0.95)
+    # body taps, on both sides of a long device
     tap_low = min(-finger, -0.42)
-    shapes.add(TAP, tap_x[0], tap_low, tap_x[1], 0)
-    bottom = diffusion_contacts(shapes, sum(tap_x) / 2, tap_low, 0)
-    pins.append((body, sum(tap_x) / 2, bottom))
+    taps = [(-1.36, -0.95)]
+    if x_end > 10:
+        taps.append((x_end + 0.95, x_end + 1.36))
+    device_implant, tap_implant = (PSDM, NSDM) if channel == "p" else (NSDM, PSDM)
+    for tap_x in taps:
+        shapes.add(TAP, tap_x[0], tap_low, tap_x[1], 0)
+        bottom = diffusion_contacts(shapes, sum(tap_x) / 2, tap_low, 0)
+        pins.append((body, sum(tap_x) / 2, bottom))
+        shapes.add(tap_implant, tap_x[0] - 0.125, tap_low - 0.125, tap_x[1] + 0.125, 0.125)
+    well_low = tap_low
+    if x_end > 20 and source == body:
+        # a tap strip under the far end, tied to the source strips, keeps every
+        # part of a long device within the 15 um latch-up distance of a tap
+        strip = (low_end - 0.71, low_end - 0.3)
+        shapes.add(TAP, 0, strip[0], x_end, strip[1])
+        shapes.add(tap_implant, -0.125, strip[0] - 0.125, x_end + 0.125, strip[1] + 0.125)
+        shapes.add(LI, 0.035, strip[0] + 0.035, x_end - 0.035, strip[1] - 0.035)
+        for xc in column(x_end - 0.4, 0.17, 0.17, x_end / 2):
+            cut(shapes, LICON, xc, sum(strip) / 2, 0.17)
+        for k in range(0, fingers + 1, 2):
+            xc = k * pitch + SD / 2
+            cut(shapes, MCON, xc, sum(strip) / 2, 0.17)
+            shapes.add(MET1, xc - 0.13, sum(strip) / 2 - 0.145, xc + 0.13, -finger + 0.5)
+        well_low = strip[0]
 
     # implants and wells
-    device_implant, tap_implant = (PSDM, NSDM) if channel == "p" else (NSDM, PSDM)
     shapes.add(device_implant, -0.125, -finger - 0.125, x_end + 0.125, 0.125)
-    shapes.add(tap_implant, tap_x[0] - 0.125, tap_low - 0.125, tap_x[1] + 0.125, 0.125)
     if lvt:
         shapes.add(LVTN, -0.18, -finger - 0.18, x_end + 0.18, 0.18)
     if channel == "p":
-        shapes.add(NWELL, tap_x[0] - 0.18, min(-finger, tap_low) - 0.18, x_end + 0.18, 0.18)
+        well_right = taps[-1][1] if len(taps) > 1 else x_end
+        well_low = min(well_low - 0.18, 0.18 - 0.84)
+        shapes.add(NWELL, taps[0][0] - 0.18, well_low, well_right + 0.18, 0.18)
     return shapes, pins
 
 
@@ -562,7 +582,7 @@ def main():
     for net in spine_nets:
         sx0, sx1 = spine_x[net]
         high = layout_top if net in PORTS else spine_high[net]
-        top.add(MET3, sx0, spine_low[net], sx1, high)
+        top.add(MET3, sx0, spine_low[net] - 0.3, sx1, high + 0.3)
         if net in PORTS:
             top.add(MET3_PIN, sx0, high - 1.0, sx1, high)
             labels.append((net, (sx0 + sx1) / 2, high - 0.5))
