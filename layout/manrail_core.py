@@ -74,10 +74,10 @@ ROWS = [
 # guard rings of substrate taps around these runs of rows
 RINGS = [("sense_n", "sense_p"), ("spike_n", "spike_p")]
 
-# capacitor block: CM above, the four spike capacitors in two columns below,
-# sharing one bottom plate (VSNS)
+# capacitor block over the rows: CM above, the four spike capacitors in two
+# columns below, sharing one bottom plate (VSNS)
 CAPS_TOP = "CM"
-CAPS_GRID = [["CDN", "CUG"], ["CUP", "CDG"]]
+CAPS_GRID = [["CUG", "CDN"], ["CDG", "CUP"]]
 
 # layers
 NWELL = (64, 20)
@@ -110,7 +110,7 @@ GRID = 0.005
 SD = 0.29            # source or drain strip between gates
 STRAP = (0.25, 0.55)  # gate strap above the diffusion
 TRACK = 0.30         # channel track width
-TRACK_GAP = 0.22
+TRACK_GAP = 0.16
 WIDE = {"VIN": 2.0, "VOUT": 2.0, "VSS": 0.6}   # channel tracks that carry the load current
 SPINE = 0.5
 SPINE_GAP = 0.5
@@ -479,6 +479,7 @@ def main():
         y = track_y + (1.5 if name in ring_rows else 0.0)
 
     rows_right = max(r[3] for r in top.rects) + 2.0
+    rows_top = y
     spine_x, x = {}, rows_right + 1.0
     for net in spine_nets:
         width = WIDE_SPINE.get(net, SPINE)
@@ -515,22 +516,22 @@ def main():
         high = max(r[2] for r in lows) + 1.3
         tap_ring(top, -2.5, low, rows_right - 1.0, high)
 
-    # capacitors
-    caps_x = spines_right + 4.0
-    cap_links = []   # (net, y, m4 box reaching from the spine)
-    grid_low = 0.0
+    # capacitors, over the rows: capm sits between met3 and met4, above all the
+    # device wiring, and every plate reaches its spine on met4 to the right
+    caps_right = rows_right - 6.0
+    cap_links = []   # (net, y, x where the met4 link leaves the capacitor)
     column_widths = [max(devices[row[c]].params["w"] for row in CAPS_GRID) for c in range(2)]
     row_heights = [max(devices[n].params["l"] for n in row) for row in CAPS_GRID]
+    main_cap = devices[CAPS_TOP]
     gap = 3.5
-    origins = {}
-    y0 = grid_low
+    mx, my = caps_right - main_cap.params["w"], rows_top - main_cap.params["l"] - 0.5
+    grid_low = my - 4.0 - sum(row_heights) - gap
+    origins, y0 = {}, grid_low
     for r, row in enumerate(CAPS_GRID):
-        x0 = caps_x
-        for c, name in enumerate(row):
-            origins[name] = (x0, y0)
-            x0 += column_widths[c] + gap
+        origins[row[1]] = (caps_right - column_widths[1], y0)
+        origins[row[0]] = (caps_right - column_widths[1] - gap - column_widths[0], y0)
         y0 += row_heights[r] + gap
-    plate = (caps_x - 0.3, grid_low - 0.3, caps_x + sum(column_widths) + gap + 0.3, y0 - gap + 0.3)
+    plate = (caps_right - sum(column_widths) - gap - 0.3, grid_low - 0.3, caps_right + 0.3, y0 - gap + 0.3)
     top.add(MET3, *plate)
     for name, (x0, y0c) in origins.items():
         mim(top, x0, y0c, devices[name].params["w"], devices[name].params["l"], plate=False)
@@ -538,40 +539,37 @@ def main():
     for r, row in enumerate(CAPS_GRID):
         for c, name in enumerate(row):
             x0, y0c = origins[name]
-            net = devices[name].nets[0]
-            size = devices[name].params["l"]
-            if c == 0:
-                yt = y0c + 0.7 * size
-                cap_links.append((net, yt, x0))
+            net, width, size = devices[name].nets[0], devices[name].params["w"], devices[name].params["l"]
+            if c == 1:
+                cap_links.append((net, y0c + 0.7 * size, x0 + width))
             else:
-                # the right column reaches the spines through the gap between rows
-                xc = x0 + devices[name].params["w"] / 2
+                # the left column reaches out through the gap between the rows of capacitors
+                xc = x0 + width / 2
                 yt = channel_low + (2.5 if r == 1 else 1.0)
                 if r == 1:
                     top.add(MET4, xc - 0.5, yt - 0.5, xc + 0.5, y0c)
                 else:
                     top.add(MET4, xc - 0.5, y0c + size, xc + 0.5, yt + 0.5)
-                cap_links.append((net, yt, xc + 0.5))
+                cap_links.append((net, yt, xc - 0.5))
     bottom_net = devices[CAPS_GRID[0][0]].nets[1]
     if any(devices[n].nets[1] != bottom_net for row in CAPS_GRID for n in row):
         sys.exit("manrail_core.py: the spike capacitors no longer share a bottom plate")
-    yb = grid_low + 0.3 * row_heights[0]
-    top.add(MET3, caps_x - 3.0, yb - 0.5, caps_x, yb + 0.5)
-    via_stack(top, VIA3, caps_x - 2.8, yb - 0.4, caps_x - 1.5, yb + 0.4, 0.2, 0.2, 0.05)
-    cap_links.append((bottom_net, yb, caps_x - 1.4))
 
-    main_cap = devices[CAPS_TOP]
-    mx, my = caps_x, y0 - gap + 4.0
+    def bottom_tab(net, yc):
+        top.add(MET3, caps_right, yc - 0.5, caps_right + 3.0, yc + 0.5)
+        via_stack(top, VIA3, caps_right + 1.5, yc - 0.4, caps_right + 2.8, yc + 0.4, 0.2, 0.2, 0.05)
+        cap_links.append((net, yc, caps_right + 1.4))
+
+    bottom_tab(bottom_net, grid_low + 0.3 * row_heights[0])
     mim(top, mx, my, main_cap.params["w"], main_cap.params["l"])
-    cap_links.append((main_cap.nets[0], my + 0.7 * main_cap.params["l"], mx))
-    yb = my + 0.3 * main_cap.params["l"]
-    top.add(MET3, mx - 3.0, yb - 0.5, mx, yb + 0.5)
-    via_stack(top, VIA3, mx - 2.8, yb - 0.4, mx - 1.5, yb + 0.4, 0.2, 0.2, 0.05)
-    cap_links.append((main_cap.nets[1], yb, mx - 1.4))
+    cap_links.append((main_cap.nets[0], my + 0.7 * main_cap.params["l"], caps_right))
+    bottom_tab(main_cap.nets[1], my + 0.3 * main_cap.params["l"])
+    if grid_low < 0:
+        sys.exit("manrail_core.py: the capacitors do not fit over the rows")
 
-    for net, yc, x_end in cap_links:
+    for net, yc, x_start in cap_links:
         sx0, sx1 = spine_x[net]
-        top.add(MET4, sx0, yc - 0.5, x_end, yc + 0.5)
+        top.add(MET4, x_start, yc - 0.5, sx1, yc + 0.5)
         via_stack(top, VIA3, sx0, yc - 0.5, sx1, yc + 0.5, 0.2, 0.2, 0.09)
         spine_low[net] = min(spine_low.get(net, yc - 0.5), yc - 0.5)
         spine_high[net] = max(spine_high.get(net, yc + 0.5), yc + 0.5)
