@@ -14,65 +14,66 @@ CELL = "manrail_core"
 PORTS = "VIN VSS VOUT VSNS VS3 IFIX IUP IDN IC2 CORE_EN CORE_EN_N HOLD HOLD_N START START_N".split()
 
 # Rows from the bottom up. Every row has its own wiring channel above it, and a
-# line is one device or one matched group. "dummy:REF:NET" draws a copy of REF
-# with every terminal on NET, which netgen drops as a shorted device.
+# line is one device or one matched group. Each stage sits in one row with its
+# resistor, so that its inner nodes stay on short tracks of one channel.
+# "dummy:REF:NET" draws a copy of REF with every terminal on NET, which netgen
+# drops as a shorted device.
 ROWS = [
-    ("resistors", [
-        "dummy:RUP:VSS",
-        "RUP RDN",
-        "RSD RSDR",
-        "RSU RSUR",
-        "RPD",
-        "dummy:RUP:VSS",
-    ]),
     ("pass", [
         "MP",
     ]),
-    ("paths_n", [
-        "MUPR MUP1 SUP",
-        "MDN2C MDN2 SDNM",
-        "MRS SRS MKILL SBG MBGN",
-        "SBST MBST",
-        "SPD",
-    ]),
-    ("paths_p", [
-        "MUP2 MUP3 SUPM",
-        "MDNR MDN1 SDN",
-        "SBP MBGP",
-        "SPG",
-    ]),
-    ("sense_n", [
-        "MFIXR MFIX1 MFIX3",
-        "MFIXC MFIX3C",
+    ("bias", [
+        "MFIXR MFIXC",
         "MB2A MB2B",
-        "MC2",
-        "MDN3",
+        "SPG",
+        "SPD",
+        "RPD",
+        "MRS SRS",
+        "MKILL SBG MBGN MBGP SBP",
+        "SBST MBST",
     ]),
-    ("sense_p", [
+    ("up_path", [
+        "RUP",
+        "MUPR SUP MUP1",
+        "MUP2 MUP3 SUPM",
+    ]),
+    ("dn_path", [
+        "RDN",
+        "MDNR SDN MDN1",
+        "MDN2C MDN2 SDNM",
+    ]),
+    ("sense", [
         "dummy:MC1:VIN",
         "MC1 MC3 MCR",
         "dummy:MC1:VIN",
+        "MC2",
+        "MFIX1 MDN3",
+        "MFIX3C MFIX3",
     ]),
-    ("spike_n", [
+    ("dn_stage", [
+        "RSD RSDR",
         "SGD SGDR",
         "MGD MGDR",
-        "MDBD MDBS MDBE MDRD",
-        "MLU MLUR",
-        "SUG MUB MUBR",
-    ]),
-    ("spike_p", [
         "MLD MLDR",
         "MLC MLCR",
         "SDG MDB MDBR",
+        "MDBD MDRD",
+        "MDBS MDBE",
+    ]),
+    ("up_stage", [
+        "RSU RSUR",
         "SGU SGUR",
         "MGU",
         "MGUR",
-        "MUBD MUBS MUBE MURD",
+        "MLU MLUR",
+        "SUG MUB MUBR",
+        "MUBD MURD",
+        "MUBS MUBE",
     ]),
 ]
 
 # guard rings of substrate taps around these runs of rows
-RINGS = [("sense_n", "sense_p"), ("spike_n", "spike_p")]
+RINGS = [("sense", "sense"), ("dn_stage", "up_stage")]
 
 # capacitor block over the rows: CM above, the four spike capacitors in two
 # columns below, sharing one bottom plate (VSNS)
@@ -117,7 +118,7 @@ SPINE_GAP = 0.5
 WIDE_SPINE = {"VIN": 3.0, "VOUT": 3.0, "VSS": 1.5}
 RES_GAP = 0.48
 HEAD = 2.3           # poly head of a res_high_po strip beyond its body
-MAX_SEGMENT = 20.0
+MAX_SEGMENT = 10.0
 
 
 def snap(value):
@@ -317,19 +318,20 @@ def res_strip(shapes, x0, width, body, top):
     return heads
 
 
-def resistor(device, nets=None):
-    first, second, _ = nets or device.nets
-    width, length = device.params["w"], device.params["l"]
+def segments(device):
+    length = device.params["l"]
     count = 2
     while snap(length / count) != round(length / count, 6) or length / count > MAX_SEGMENT:
         count += 2
-    segment = length / count
-    if first == second:
-        count = 1
+    return count, length / count
+
+
+def resistor(device, nets=None):
+    first, second, _ = nets or device.nets
+    width = device.params["w"]
+    count, segment = segments(device)
     shapes, pins = Shapes(), []
-    heads = []
-    for k in range(count):
-        heads.append(res_strip(shapes, k * (width + RES_GAP), width, segment, 0.0))
+    heads = [res_strip(shapes, k * (width + RES_GAP), width, segment, 0.0) for k in range(count)]
 
     # series joins in m1, alternating bottom and top heads
     for k in range(count - 1):
@@ -338,13 +340,15 @@ def resistor(device, nets=None):
         shapes.add(MET1, left[0], left[1], right[2], left[3])
     for net, head in ((first, heads[0][0]), (second, heads[-1][0])):
         pins.append((net, (head[0] + head[2]) / 2, head[1]))
-    if first == second:
-        # a dummy: its far heads go up to the same net
-        for k in range(count):
-            head = heads[k][1]
-            shapes.add(MET1, (head[0] + head[2]) / 2 - 0.13, head[1], (head[0] + head[2]) / 2 + 0.13, heads[k][0][1])
-            pins.append((first, (head[0] + head[2]) / 2, head[1]))
     return shapes, pins
+
+
+def dummy_strip(segment, net):
+    """A 0.35 um strip with both heads on one net."""
+    shapes = Shapes()
+    top, low = res_strip(shapes, 0.0, 0.35, segment, 0.0)
+    shapes.add(MET1, 0.045, low[1], 0.305, top[1])
+    return shapes, [(net, 0.175, low[1])]
 
 
 def dummy_nets(device, net):
@@ -359,15 +363,23 @@ def build(devices, item):
         parts = [(devices[ref], dummy_nets(devices[ref], net))]
     else:
         parts = [(devices[name], None) for name in item.split()]
-    for device, nets in parts:
-        draw = resistor if device.model.startswith("res_") else mosfet
-        part, part_pins = draw(device, nets)
+    resistors = all(device.model.startswith("res_") for device, _ in parts)
+    drawn = [(mosfet if not device.model.startswith("res_") else resistor)(device, nets) for device, nets in parts]
+    if resistors:
+        # a dummy strip on each side of a resistor group
+        segment = segments(parts[0][0])[1]
+        drawn = [dummy_strip(segment, "VSS")] + drawn + [dummy_strip(segment, "VSS")]
+    for k, (part, part_pins) in enumerate(drawn):
         x0, _, x1, _ = part.box()
-        gap = RES_GAP if draw is resistor else (1.3 if device.model.startswith("pfet") else 0.6)
         dx = x - x0
         shapes.extend(part, dx)
         pins += [(net, px + dx, py) for net, px, py in part_pins]
+        gap = RES_GAP if resistors else (1.3 if "p" in (parts[min(k, len(parts) - 1)][0].model[0]) else 0.6)
         x = x1 + dx + gap
+    if resistors:
+        poly = shapes.box([POLY])
+        for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.1)):
+            shapes.add(layer, poly[0] - margin, poly[1] - margin, poly[2] + margin, poly[3] + margin)
     return shapes, pins
 
 
@@ -431,18 +443,11 @@ def main():
         for item in items:
             part, part_pins = build(devices, item)
             x0, _, x1, _ = part.box()
-            is_res = all(devices[n].model.startswith("res_") for n in
-                         ([item.split(":")[1]] if item.startswith("dummy:") else item.split()))
-            gap = RES_GAP if is_res else 1.6
+            gap = 1.6
             dx = x - x0
             shapes.extend(part, dx)
             pins += [(net, px + dx, py) for net, px, py in part_pins]
             x = x1 + dx + gap
-        if name == "resistors":
-            poly = shapes.box([POLY])
-            for layer in (RPM, PSDM, NPC):
-                margin = 0.2 if layer != NPC else 0.1
-                shapes.add(layer, poly[0] - margin, poly[1] - margin, poly[2] + margin, poly[3] + margin)
         rows.append((name, shapes, pins))
 
     # channel tracks per row; nets that leave a channel get a spine
