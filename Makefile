@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/manrail.toml
 
-.PHONY: all gmid seq nocap build sim test signoff clean
+.PHONY: all gmid seq nocap layout build sim test signoff clean
 
 all: build
 
@@ -18,7 +18,12 @@ nocap: build/nocap/tran_nocap.sp
 build/nocap/tran_nocap.sp: spice/manrail_core.spice spice/manrail.spice benches/tran.sp manrail/nocap.py
 	$(PYTHON) -m manrail.nocap
 
-build: seq nocap gmid
+layout: build/gds/manrail_core.gds
+
+build/gds/manrail_core.gds: layout/manrail_core.py spice/manrail_core.spice
+	$(PYTHON) layout/manrail_core.py
+
+build: seq nocap gmid layout
 
 # whole-circuit wake-up and load steps at typical, with a plot of VOUT
 sim: seq nocap

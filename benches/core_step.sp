@@ -44,6 +44,7 @@ Rstep step_source step_gate 1k
 set num_threads=1
 save v(vout) i(vsense)
 tran 2n 11u
+write core_step.raw v(vout)
 
 let v_settled = -1
 let v_min = -1
