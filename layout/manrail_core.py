@@ -15,7 +15,8 @@ PORTS = "VIN VSS VOUT VSNS VS3 IFIX IUP IDN IC2 CORE_EN CORE_EN_N HOLD HOLD_N ST
 
 # Rows from the bottom up. Every row has its own wiring channel above it, and a
 # line is one device or one matched group. Each stage sits in one row with its
-# resistor, so that its inner nodes stay on short tracks of one channel.
+# resistor, so that its inner nodes stay on short tracks of one channel, and a
+# class-B stage and its idle replica are mirrored about their resistor pair.
 # "dummy:REF:NET" draws a copy of REF with every terminal on NET, which netgen
 # drops as a shorted device.
 ROWS = [
@@ -51,24 +52,24 @@ ROWS = [
         "MFIX3C MFIX3",
     ]),
     ("dn_stage", [
+        "SGD",
+        "MDBS MDBE MDBD MDB",
+        "MGD SDG MLC MLD",
         "RSD RSDR",
-        "SGD SGDR",
-        "MGD MGDR",
-        "MLD MLDR",
-        "MLC MLCR",
-        "SDG MDB MDBR",
-        "MDBD MDRD",
-        "MDBS MDBE",
+        "MLDR MLCR MGDR",
+        "MDBR MDRD",
+        "SGDR",
     ]),
     ("up_stage", [
-        "RSU RSUR",
-        "SGU SGUR",
+        "SGU",
         "MGU",
+        "MUBS MUBE MUBD MUB",
+        "SUG MLU",
+        "RSU RSUR",
+        "MLUR",
+        "MURD MUBR",
         "MGUR",
-        "MLU MLUR",
-        "SUG MUB MUBR",
-        "MUBD MURD",
-        "MUBS MUBE",
+        "SGUR",
     ]),
 ]
 
