@@ -31,27 +31,29 @@ Rstartn startn_s startn 1k
 
 xcore vin 0 vout vout vs3 ifix iup idn ic2 coreen coreenn hold holdn start startn manrail_core
 
-* load leg of the tran bench: 200 pF, static 100 uA at tt, switched leg from 9 us
+* load leg of the tran bench: 200 pF, static 100 uA at tt, switched leg from 13 us.
+* The wake-up overshoot takes about 1.6 us per e-fold to bleed off at 0.1 mA, so
+* the step waits until VOUT is within a millivolt of its final level.
 Cload vout 0 200p
 XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 Vsense vout step_top 0
 XRstep step_top step_mid sky130_fd_pr__res_generic_po w=5 l=20
 XMstep step_mid step_gate 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.38 as=6.38 pd=86 ps=86
-Vstep step_source 0 pwl(0 0 9u 0 9.1u {vdd})
+Vstep step_source 0 pwl(0 0 13u 0 13.1u {vdd})
 Rstep step_source step_gate 1k
 
 .control
 set num_threads=1
 save v(vout) i(vsense)
-tran 2n 11u
+tran 2n 15u
 write core_step.raw v(vout)
 
 let v_settled = -1
 let v_min = -1
 let i_step = -1
-meas tran v_settled avg v(vout) from=8.5u to=8.95u
-meas tran v_min min v(vout) from=8.95u to=11u
-meas tran i_step avg i(vsense) from=10.5u to=11u
+meas tran v_settled avg v(vout) from=12.5u to=12.95u
+meas tran v_min min v(vout) from=12.95u to=15u
+meas tran i_step avg i(vsense) from=14.5u to=15u
 if (v_settled lt 0) | (v_min lt 0) | (i_step lt 0)
   echo "ERROR: a measurement found no point"
   quit 1

@@ -73,6 +73,10 @@ ROWS = [
     ]),
 ]
 
+# inner nodes of the spike paths, given the lowest tracks of their channels so
+# that their stubs are short
+FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NA", "VSET"}
+
 # guard rings of substrate taps around these runs of rows
 RINGS = [("sense", "sense"), ("dn_stage", "up_stage")]
 
@@ -454,7 +458,8 @@ def main():
     # channel tracks per row; nets that leave a channel get a spine
     channel_nets = []
     for _, _, pins in rows:
-        channel_nets.append(sorted({net for net, _, _ in pins}, key=lambda n: min(px for m, px, _ in pins if m == n)))
+        order = lambda n: (n not in FAST_NODES, min(px for m, px, _ in pins if m == n))
+        channel_nets.append(sorted({net for net, _, _ in pins}, key=order))
     cap_nets = set()
     for name in [CAPS_TOP] + [n for pair in CAPS_GRID for n in pair]:
         cap_nets.update(devices[name].nets)
