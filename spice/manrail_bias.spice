@@ -17,6 +17,10 @@ XMEB rbot BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * VSG hold through a VOUT spike
 * CB ties B to VOUT, so the copies keep their VSG for CB/gm(MB), about 200 ns at 1 uA
 XCB b VOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* B held at VSS while BIAS_EN is low, released at the enable edge. Left floating, CB drags
+* B to -0.6 V as VOUT discharges, and after a second enable MB1 then drains the injection
+* into VOUT until RB recharges CB, about 1.5 us.
+XMBR b BIAS_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Copies of I0 from VOUT
 XMB1 n0 b VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.2 as=1.2 pd=9 ps=9

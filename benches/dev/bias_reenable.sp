@@ -32,7 +32,7 @@ XLDN idn_load idn_load vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 
 .control
 set num_threads=1
-save i(VMFIX) i(VMDN) i(VBVIN) i(VBVOUT) v(xbias.d) v(xbias.pr) v(xbias.pt)
+save i(VMFIX) i(VMDN) i(VBVIN) i(VBVOUT) v(xbias.d) v(xbias.pr) v(xbias.pt) v(xbias.b)
 tran 10n 60u
 
 * First start-up
@@ -44,6 +44,8 @@ meas tran idn_min1 min i(VMDN) from=1.3u to=30u
 meas tran d_end1 avg v(xbias.d) from=29u to=30u
 
 * Disabled
+let b_off = 9
+meas tran b_off min v(xbias.b) from=31u to=32u
 meas tran d_off avg v(xbias.d) from=31.8u to=31.95u
 meas tran vin_off avg i(VBVIN) from=31.8u to=31.95u
 
@@ -57,6 +59,13 @@ meas tran d_end2 avg v(xbias.d) from=59u to=60u
 meas tran pr_end2 avg v(xbias.pr) from=59u to=60u
 meas tran pt_end2 avg v(xbias.pt) from=59u to=60u
 meas tran t_trip2 when v(xbias.d)=0.5 fall=1 from=32u
+
+* IFIX at half its final value after each enable
+let t_half1 = -1
+let t_half2 = -1
+let half = 0.5 * ifix_end1
+meas tran t_half1 when i(VMFIX)=$&half rise=1 from=0.3u
+meas tran t_half2 when i(VMFIX)=$&half rise=1 from=32u
 
 let ratio1 = ifix_min1 / ifix_end1
 if idn_min1 / idn_end1 < ratio1
@@ -74,5 +83,14 @@ echo "ratio_second = $&ratio2"
 echo "vin_first_ua = $&vin1_ua"
 echo "vin_second_ua = $&vin2_ua"
 echo "vin_disabled_ua = $&off_ua"
+if t_half1 > 0 & t_half2 > 0 & b_off < 9
+  let rise1_ns = 1e9 * (t_half1 - 3e-7)
+  let rise2_ns = 1e9 * (t_half2 - 32e-6)
+  echo "ifix_half_first_ns = $&rise1_ns"
+  echo "ifix_half_second_ns = $&rise2_ns"
+  echo "b_disabled_min_v = $&b_off"
+else
+  echo "bias_reenable: a measure found no point"
+end
 .endc
 .end
