@@ -47,12 +47,33 @@ XMEPD pd BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * Start-up detector
 * MN3 sinks I0/2 from D against MPC, a copy of the trip reference IT (0.28 uA at tt).
 * D falls, and the start-up ends, once I0 reaches 0.54 to 0.89 of its final value.
+* The trip reference keeps running after that, so DN and MDL latch D low until BIAS_EN falls.
+* MDIN is long to put the inverter threshold near 0.5 V, well below the dip that the
+* enable edge couples onto D.
 XMN2 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 d n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEN2 n2 BIAS_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC d pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * D is preset high while disabled, so the start-up is armed when BIAS_EN rises
 XMED d BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDIP dn d VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDIN dn d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDL d dn dl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDLE dl BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* I0 floor
+* MNF carries IT - I0/2 when that is positive, and twice that is added into MN0, so the
+* outputs never fall below about 2 IT while VOUT is low. At rest I0/2 exceeds IT, F sits at
+* VSS and the floor adds nothing. MEF and MEG hold it off while disabled.
+XMPF f pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3F f n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF f f VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNFC1 g f VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNFC2 g f VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPFD g g VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPFC n0 g VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEF f BIAS_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEG g BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Trip reference IT
 * Self-biased loop with IT*RT = VGS(MNT1) - VGS(MNT2), so IT moves only 3% over the VIN range.
@@ -67,14 +88,12 @@ XRT1 rt rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRT2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRT3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRT4 rt3 ts VSS sky130_fd_pr__res_high_po w=0.35 l=143
-* The loop also rests at zero current, so a trickle from the start-up reference kicks it.
-* l=16 keeps that trickle at 10 to 40 nA, because it follows VIN.
-XMPS ta pr VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Cut with the start-up reference. Without MSTE the loop would stay up with BIAS_EN low.
-* The D-gated switches sit at the ground end of both references, where D holds their drains
-* at 0 V while disabled, so the enable edge does not pull D down through their gates.
-XMSTE ts BIAS_EN tsw VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMST tsw d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The loop also rests at zero current, so a trickle from the pfet reference kicks it, about
+* 1/40 of the bias outputs. It comes from PD rather than the start-up reference, so the zero
+* state has no operating point once the start-up is cut.
+XMPS ta pd VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Runs until BIAS_EN falls, for the floor. Without MSTE the loop would stay up while disabled.
+XMSTE ts BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Slow-corner trim of IT
 * IT alone is nearly PTAT and lies too high against I0 where the lvt pfet threshold is high.
@@ -95,7 +114,8 @@ XRR1 pr rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=143
 XRR4 rr3 rrbot VSS sky130_fd_pr__res_high_po w=0.35 l=143
-* D cuts both references once I0 is up. This is regenerative and latches until BIAS_EN falls.
+* D cuts the start-up reference once I0 is up. The switch sits at the ground end, where D
+* holds its drain at 0 V while disabled, so the enable edge does not pull D down.
 XMSE rrbot BIAS_EN rrsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD rrsw d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEPR pr BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
