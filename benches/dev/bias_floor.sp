@@ -34,8 +34,10 @@ set num_threads=1
 save i(VMFIX) i(VMDN) i(VBVIN) v(xbias.d) @m.xbias.xmpfc.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n 50u
 
-* rest, hold and return
+* VOUT still at 0 V, then rest, hold and return
 let found = 1
+let ifix_start = -1
+meas tran ifix_start avg i(VMFIX) from=0.8u to=1u
 let ifix_rest = -1
 let idn_rest = -1
 let ifix_hold = -1
@@ -62,7 +64,7 @@ let vin_rest = -1
 meas tran vin_off avg i(VBVIN) from=0.1u to=0.29u
 meas tran vin_rest avg i(VBVIN) from=29u to=30u
 
-if ifix_rest <= 0 | idn_rest <= 0 | ifix_hold < 0 | idn_hold < 0 | ifix_back <= 0
+if ifix_start < 0 | ifix_rest <= 0 | idn_rest <= 0 | ifix_hold < 0 | idn_hold < 0 | ifix_back <= 0
   let found = 0
 end
 if floor_off = 1 | floor_rest = 1 | floor_hold = 1 | d_hold = 9 | vin_off = 1 | vin_rest = -1
@@ -75,6 +77,7 @@ if found = 1
     let hold_ratio = idn_hold / idn_rest
   end
   let back_ratio = ifix_back / ifix_rest
+  let start_ratio = ifix_start / ifix_rest
   let ifix_ua = 1e6 * ifix_rest
   let floor_off_na = 1e9 * abs(floor_off)
   let floor_rest_na = 1e9 * abs(floor_rest)
@@ -82,6 +85,7 @@ if found = 1
   let vin_off_na = 1e9 * vin_off
   let vin_rest_ua = 1e6 * vin_rest
   echo "ifix_rest_ua = $&ifix_ua"
+  echo "start_ratio = $&start_ratio"
   echo "hold_ratio = $&hold_ratio"
   echo "back_ratio = $&back_ratio"
   echo "floor_off_na = $&floor_off_na"
