@@ -107,6 +107,13 @@ if unity_hz <= 0 or phase_unity > 1e8
   echo "ERROR: no 0 dB crossing found"
   quit 1
 end
+* With an open-loop pole in the right half-plane the phase leads from the start,
+* and 180 plus the phase means nothing, so such a loop gets no margin.
+let phase_low = loop_phase[0]
+if phase_low > 0 or phase_unity > 0 or phase_unity < -360
+  echo "ERROR: loop phase outside that of a negative-feedback loop, no margin"
+  quit 1
+end
 let margin = 180 + phase_unity
 let unity_mhz = unity_hz/1e6
 let gain_db = loop_db[0]
