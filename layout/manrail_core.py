@@ -80,10 +80,12 @@ FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NA", "VSET"}
 # guard rings of substrate taps around these runs of rows
 RINGS = [("sense", "sense"), ("dn_stage", "up_stage")]
 
-# capacitor block over the rows: CM above, the four spike capacitors in two
-# columns below, sharing one bottom plate (VSNS)
-CAPS_TOP = "CM"
-CAPS_GRID = [["CUG", "CDN"], ["CDG", "CUP"]]
+# MIM capacitors over the rows, in columns from the spines leftwards, each
+# column listed from the top down
+CAP_COLUMNS = [
+    ["CM", "CUP", "CDN"],
+    ["CDG", "CUG"],
+]
 
 # layers
 NWELL = (64, 20)
@@ -101,6 +103,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -175,6 +179,8 @@ def read_netlist(path):
     devices = {}
     for line in lines:
         words = line.split()
+        if words[0][1:] in devices:
+            sys.exit(f"manrail_core.py: {words[0]} appears twice in the netlist")
         if not words[0].upper().startswith("X"):
             sys.exit(f"manrail_core.py: only kit subcircuits can be drawn, found {words[0]}")
         params = dict(w.split("=") for w in words if "=" in w)
@@ -433,7 +439,7 @@ def main():
         for item in items:
             if not item.startswith("dummy:"):
                 placed += item.split()
-    placed += [CAPS_TOP] + [name for pair in CAPS_GRID for name in pair]
+    placed += [name for stack in CAP_COLUMNS for name in stack]
     missing = sorted(set(devices) - set(placed))
     extra = sorted(set(placed) - set(devices))
     doubled = sorted({name for name in placed if placed.count(name) > 1})
@@ -461,7 +467,7 @@ def main():
         order = lambda n: (n not in FAST_NODES, min(px for m, px, _ in pins if m == n))
         channel_nets.append(sorted({net for net, _, _ in pins}, key=order))
     cap_nets = set()
-    for name in [CAPS_TOP] + [n for pair in CAPS_GRID for n in pair]:
+    for name in [n for stack in CAP_COLUMNS for n in stack]:
         cap_nets.update(devices[name].nets)
     spine_nets = [n for n in PORTS]
     for nets in channel_nets:
@@ -527,63 +533,48 @@ def main():
         high = max(r[2] for r in lows) + 1.3
         tap_ring(top, -2.5, low, rows_right - 1.0, high)
 
-    # capacitors, over the rows: capm sits between met3 and met4, above all the
-    # device wiring, and every plate reaches its spine on met4 to the right
-    caps_right = rows_right - 6.0
-    cap_links = []   # (net, y, x where the met4 link leaves the capacitor)
-    column_widths = [max(devices[row[c]].params["w"] for row in CAPS_GRID) for c in range(2)]
-    row_heights = [max(devices[n].params["l"] for n in row) for row in CAPS_GRID]
-    main_cap = devices[CAPS_TOP]
-    gap = 3.5
-    mx, my = caps_right - main_cap.params["w"], rows_top - main_cap.params["l"] - 0.5
-    grid_low = my - 4.0 - sum(row_heights) - gap
-    origins, y0 = {}, grid_low
-    for r, row in enumerate(CAPS_GRID):
-        origins[row[1]] = (caps_right - column_widths[1], y0)
-        origins[row[0]] = (caps_right - column_widths[1] - gap - column_widths[0], y0)
-        y0 += row_heights[r] + gap
-    plate = (caps_right - sum(column_widths) - gap - 0.3, grid_low - 0.3, caps_right + 0.3, y0 - gap + 0.3)
-    top.add(MET3, *plate)
-    for name, (x0, y0c) in origins.items():
-        mim(top, x0, y0c, devices[name].params["w"], devices[name].params["l"], plate=False)
-    channel_low = grid_low + row_heights[0]
-    for r, row in enumerate(CAPS_GRID):
-        for c, name in enumerate(row):
-            x0, y0c = origins[name]
-            net, width, size = devices[name].nets[0], devices[name].params["w"], devices[name].params["l"]
-            if c == 1:
-                cap_links.append((net, y0c + 0.7 * size, x0 + width))
-            else:
-                # the left column reaches out through the gap between the rows of capacitors
-                xc = x0 + width / 2
-                yt = channel_low + (2.5 if r == 1 else 1.0)
-                if r == 1:
-                    top.add(MET4, xc - 0.5, yt - 0.5, xc + 0.5, y0c)
-                else:
-                    top.add(MET4, xc - 0.5, y0c + size, xc + 0.5, yt + 0.5)
-                cap_links.append((net, yt, xc - 0.5))
-    bottom_net = devices[CAPS_GRID[0][0]].nets[1]
-    if any(devices[n].nets[1] != bottom_net for row in CAPS_GRID for n in row):
-        sys.exit("manrail_core.py: the spike capacitors no longer share a bottom plate")
+    # capacitors over the rows: capm sits between met3 and met4, above all the
+    # device wiring. Every plate reaches its spine on a met5 line, which can
+    # cross the other capacitors.
+    links = []   # (net, y_low, y_high, x where the met5 line starts, connection)
+    x_right = rows_right - 6.0
+    for stack in CAP_COLUMNS:
+        y = rows_top - 0.5
+        for name in stack:
+            cap = devices[name]
+            width, length = cap.params["w"], cap.params["l"]
+            x0, y0 = x_right - width, y - length
+            mim(top, x0, y0, width, length, plate=False)
+            top.add(MET3, x0 - 0.3, y0 - 0.3, x0 + width + 2.6, y0 + length + 0.3)
+            links.append((cap.nets[0], y0 + 1.5, y0 + length - 1.5, x0 + width - 0.1, "top"))
+            links.append((cap.nets[1], y0 + 1.5, y0 + length - 1.5, x0 + width + 0.8, "bottom"))
+            y = y0 - 3.0
+        x_right -= max(devices[name].params["w"] for name in stack) + 4.5
 
-    def bottom_tab(net, yc):
-        top.add(MET3, caps_right, yc - 0.5, caps_right + 3.0, yc + 0.5)
-        via_stack(top, VIA3, caps_right + 1.5, yc - 0.4, caps_right + 2.8, yc + 0.4, 0.2, 0.2, 0.05)
-        cap_links.append((net, yc, caps_right + 1.4))
-
-    bottom_tab(bottom_net, grid_low + 0.3 * row_heights[0])
-    mim(top, mx, my, main_cap.params["w"], main_cap.params["l"])
-    cap_links.append((main_cap.nets[0], my + 0.7 * main_cap.params["l"], caps_right))
-    bottom_tab(main_cap.nets[1], my + 0.3 * main_cap.params["l"])
-    if grid_low < 0:
-        sys.exit("manrail_core.py: the capacitors do not fit over the rows")
-
-    for net, yc, x_start in cap_links:
+    used = []
+    for net, low, high, x_start, kind in links:
+        yc = low
+        while any(abs(yc - other) < 3.4 for other in used):
+            yc += 0.5
+        if yc > high:
+            sys.exit(f"manrail_core.py: no room for the {kind} link of a capacitor on {net}")
+        used.append(yc)
+        if kind == "top":
+            # the via4 sits on a tab off the top plate, clear of capm
+            top.add(MET4, x_start, yc - 0.8, x_start + 1.6, yc + 0.8)
+            cut(top, VIA4, x_start + 0.8, yc, 0.8)
+        else:
+            via_stack(top, VIA3, x_start, yc - 0.6, x_start + 1.6, yc + 0.6, 0.2, 0.2, 0.1)
+            top.add(MET4, x_start, yc - 0.8, x_start + 1.6, yc + 0.8)
+            cut(top, VIA4, x_start + 0.8, yc, 0.8)
         sx0, sx1 = spine_x[net]
-        top.add(MET4, x_start, yc - 0.5, sx1, yc + 0.5)
-        via_stack(top, VIA3, sx0, yc - 0.5, sx1, yc + 0.5, 0.2, 0.2, 0.09)
-        spine_low[net] = min(spine_low.get(net, yc - 0.5), yc - 0.5)
-        spine_high[net] = max(spine_high.get(net, yc + 0.5), yc + 0.5)
+        sc = (sx0 + sx1) / 2
+        top.add(MET5, x_start, yc - 0.8, max(sx1, sc + 0.8), yc + 0.8)
+        top.add(MET4, min(sx0, sc - 0.8), yc - 0.8, max(sx1, sc + 0.8), yc + 0.8)
+        cut(top, VIA4, sc, yc, 0.8)
+        via_stack(top, VIA3, sx0, yc - 0.7, sx1, yc + 0.7, 0.2, 0.2, 0.09)
+        spine_low[net] = min(spine_low.get(net, yc - 0.8), yc - 0.8)
+        spine_high[net] = max(spine_high.get(net, yc + 0.8), yc + 0.8)
 
     # spines and port labels
     layout_top = max(r[4] for r in top.rects)
