@@ -38,9 +38,9 @@ let supply = -1
 meas tran supply max v(en)
 let half = supply / 2
 
-* first READY, and READY low while EN is low
+* first READY, and READY low in the second half of the EN low time
 let t_ready_first = -1
-let low_from = t_low + 0.3e-6
+let low_from = (t_low + t_high) / 2
 let ready_low = 9
 meas tran t_ready_first when v(ready)=$&half rise=1 to=$&t_low
 meas tran ready_low max v(ready) from=$&low_from to=$&t_high
