@@ -140,6 +140,7 @@ class Tran:
                 errors.append(f"wake-up: {error}")
             _, wake = window(time, vout, t_enable, self.step_up)
             figures["wake_peak_v"] = float(wake.max())
+            figures["wake_min_v"] = float(wake.min())
 
         try:
             rise, t_up = edge_time(time, load, self.step_up, self.step_down)

@@ -14,12 +14,12 @@ XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=80 ad=116 as=116 pd=
 XCM VG VOUT sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 * common-gate sense and folding
-* MC1, MC3 and the replica MCR are equal, drawn side by side in their own n-wells tied
-* to their sources. The lvt device keeps VSET near 0.76 V, where pfet_01v8 would need
+* MC1, MC3 and the window replicas MWL and MWH are equal, drawn side by side in their
+* own n-wells tied to their sources. The lvt device keeps VSET near 0.76 V, where pfet_01v8 would need
 * about 1.05 V of VSG at 1 uA. L = 4 um keeps the offset from their unequal VSD near
 * 2 mV (gds/ID 0.057/V at tt). W = 20 um (0.05 uA/um, gm/ID 14.1/V at tt) keeps the
-* gate charge small, because VOUT drags VSET through Cgs of MC1 and MCR during the
-* wake-up ramp and a larger gate made the replica hand off 150 mV late.
+* gate charge small, because VOUT drags VSET through the gate capacitance of MC1
+* during the wake-up ramp.
 XMC1 NA VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 XMC3 VSET VSET VS3 VS3 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
 XMC2 VG IC2 NA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
@@ -32,28 +32,30 @@ XMB2B NB2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.3 as=0.3 pd=2.6 ps=2
 
 * fixed sinks from IFIX
 * The cascodes on the reference and on the VSET sink, biased from IC2 like MC2, give
-* all three sinks the VDS of node A, about 0.23 V (gds/ID 0.12/V at L = 2 um, tt).
+* all three sinks the VDS of node A, about 0.23 V. 8/4 um rather than 4/2 um halves
+* their mismatch, which moved MC1's current by up to 80 nA (6 mV on VOUT).
 XMFIXC IFIX IC2 NFIXR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMFIXR NFIXR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
-XMFIX1 NA IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+XMFIXR NFIXR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMFIX1 NA IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMFIX3C VSET IC2 NFIX3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMFIX3 NFIX3 IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+XMFIX3 NFIX3 IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 
 * UP path
-* MUP1 runs at half the IUP reference in weak inversion (0.06 uA/um, gm/ID 23/V at
-* tt). The large-signal boost comes from the gain stages below, so these paths idle low
+* MUP1 runs at half the IUP reference in weak inversion (gm/ID near 23/V at tt).
+* MUPR and MUP1 are 2 um long, because at 0.5 um the UP and DN idle currents differed
+* by up to 160 nA under mismatch, all of it taken from MC1. The large-signal boost comes from the gain stages below, so these paths idle low
 * and RUP and RDN are short (about 85 kohm) to shorten the settling tail that the
 * coupled gates leave behind.
-XMUPR IUP IUP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.3 as=4.6 pd=17 ps=34
+XMUPR IUP IUP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.3 as=4.6 pd=17 ps=34
 XRUP IUP UPG VSS sky130_fd_pr__res_high_po w=0.35 l=90
 XSUP IUP HOLD UPG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XCUP UPG VSNS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XMUP1 UPD UPG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=17 ps=17
+XMUP1 UPD UPG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUP2 UPD UPD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.3 as=4.6 pd=17 ps=34
 XMUP3 VG UPD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.3 as=4.6 pd=17 ps=34
-* The UP and DN mirrors are shut while the start-up boost runs. CUP and CDN push the
-* ramp's displacement current into the reference diodes even with HOLD high, which
-* ran the UP path at twice its idle current against the boost at slow.
+* The UP and DN mirrors are shut while the low-side window drive pulls hard during
+* START. CUP and CDN push the ramp's displacement current into the reference diodes
+* even with HOLD high, which ran the UP path at twice its idle current at slow.
 XSUPM UPD BGN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * DN path
@@ -69,23 +71,60 @@ XMDN2 NDN2 DND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=2.3 pd=9 p
 XMDN3 NA DND VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XSDNM DND BG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
-* start-up boost
-* The boost sink is a 12x copy of IFIX rather than of the IDN diode, which CDN starves
-* while VOUT ramps. BG is a ratioed logic node: the weak pull-up runs only during
-* START, and the replica of MC1 pulls BG down once its current passes the half-I0
-* sink, about 25 mV below the target. 12x ramps VOUT at about 0.5 V/us at slow and
-* 1 V/us at tt, and a faster ramp drags VSET and overshoots before the hand-off.
-XMCR NR VSET VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
-XMRS NRS IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* replica sink only during START, so MCR draws nothing afterwards
-XSRS NR START NRS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XSBP BG START_N VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMKILL BG NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XSBG BG START_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* window drive
+* Two more replicas of MC1 compare VOUT with its target outside the spike detectors'
+* high-pass window. Each is off at rest, with about 50 mV of dead zone on its side,
+* so the small-signal loop does not see them.
+XMWL NWL VSETW VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XMWH NH VSETW VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=23 ps=46
+
+* window reference
+* The replicas drag their gate through about 1 pF, mostly to their wells at VSNS, and
+* a diode sunk by I0 pulls it back only at I0/C. On VSET, next to MC1, that carried
+* VSET along with VOUT through a 1 us line step, so the replicas saw no error. They
+* get their own VSETW from a double MC3 at twice the current, which has the same VSG
+* and slews at 2 I0 against their gates alone.
+XMC3W VSETW VSETW VS3 VS3 sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=46 ps=69
+XMFIXWC VSETW IC2 NFIXW VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMFIXW NFIXW IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.3 as=3.5 pd=19 ps=28
+
+* low side
+* Node L gets half of I0 from an IDN copy and loses MWL's current. MLD carries the
+* deficit once VOUT is about 50 mV low, and MLS sinks 24 times that from VG, up to
+* 12 I0 with MWL off. The copies are built of 1 um fingers like their diodes,
+* because a 0.5 um nfet has a visibly higher threshold. This also ramps VOUT during START and tapers off over the last
+* 50 to 150 mV. MLD and MLS are short to keep node L near 30 fF, because only the
+* deficit charges it from ground.
+XMWLD NWL NWL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+XMWLM NL NWL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+XMWLP NL IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMLD NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMLS VG NL VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=24 ad=3.5 as=3.8 pd=31 ps=33
+XSLO NL CORE_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+
+* mirror shut during START
+* K falls once MLD carries more than 0.125 I0, a quarter of its full current, and is
+* held high outside START. BG = not K shuts the UP and DN mirrors.
+XMKP NKS IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XSKS NK START_N NKS VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMKN NK NL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XSKP NK START VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMKIP BG NK VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMKIN BG NK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMBGP BGN BG VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMBGN BGN BG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSBST VG BG NBST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMBST NBST IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=7 as=8 pd=55 ps=64
+
+* high side
+* MWH meets a sink of 2 I0 at node H, so MHD carries the excess once VOUT is about
+* 50 mV high. It is copied 4 times into the pfet diode MHP and 4 times again into VG.
+* MHP and MHS are pfet_01v8, not lvt, because an lvt output leaks into VG at fast even
+* with its gate at VIN. Held off while HOLD is high, like the gain stages.
+XMWHS NH IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.3 as=3.5 pd=19 ps=28
+XMHD NH NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMHN NP NH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.6 as=0.9 pd=5.2 ps=7.8
+XMHP NP NP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMHS VG NP VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.6 as=0.9 pd=5.2 ps=7.8
+XSHI NH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * power-down
 XSPG VG CORE_EN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
@@ -154,20 +193,22 @@ XMLU DGU DGU NLU VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 p
 XCUG SGU VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSUG DGU HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-* L = 0.75 um trades speed on NUB against leakage of MUBS into VG at fast
-XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
-XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 nf=2 ad=1.7 as=3.5 pd=13 ps=25
+* MUBD and MUBS are pfet_01v8. As lvt parts (VTH near 0.27 V at fast) MUBS leaked 40
+* to 100 nA into VG even with its gate at VIN, which MC1's 15 uS turned into about
+* -6 mV on VOUT. L = 0.75 um trades speed on NUB against that leakage.
+XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.75 nf=2 ad=1.7 as=3.5 pd=13 ps=25
 
 * UP idle cancellation
-* The idle source is wide so that NUB sits within a few tens of mV of VIN. MUBS (lvt,
-* VTH near 0.27 V at fast) still leaks into VG at fast, about half of the 0.12 uA that
-* the earlier 24 um output leaked.
+* MUBE sources four times the replica's current, so NUB stays within a few tens of mV
+* of VIN on every mismatch seed. With twice, one seed in 16 at fast let NUB fall to
+* the diode level, and MUBS put 0.48 uA into VG (VOUT 1.157 V).
 XSGUR SGUR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMGUR DGUR VSS SGUR SGUR sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XRSUR NLUR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
 XMLUR DGUR DGUR NLUR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMURD NUBR NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
+XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.6 as=5.8 pd=37 ps=46
 
 .ends manrail_core

@@ -190,3 +190,18 @@ def test_rebound_after_the_undershoot(tmp_path):
     figures, _ = measure.Tran().figures(read_plot(path))
     assert figures["rebound_mv"] == pytest.approx(60.0, abs=0.5)
     assert figures["undershoot_mv"] == pytest.approx(case["undershoot_mv"], abs=0.5)
+
+
+def test_wake_up_extremes(tmp_path):
+    from rawfile import write_raw
+    from synthetic import waveform
+    case = load_case()
+    time, vout, enable, ready, load = waveform(case)
+    # a 120 mV dip below ground as the ramp starts, and a 1.28 V peak after it
+    vout[(time > 1.5e-6) & (time < 1.52e-6)] = -0.12
+    vout[(time > 3.6e-6) & (time < 3.65e-6)] = 1.28
+    path = write_raw(tmp_path / "tran.raw", ["time", "v(vout)", "v(en)", "v(ready)", "i(vsense)"],
+                     [time, vout, enable, ready, load])
+    figures, _ = measure.Tran().figures(read_plot(path))
+    assert figures["wake_min_v"] == pytest.approx(-0.12, abs=1e-6)
+    assert figures["wake_peak_v"] == pytest.approx(1.28, abs=1e-6)

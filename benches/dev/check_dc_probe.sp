@@ -24,13 +24,13 @@ Rload vout 0 {1.2/iload}
 .option method=gear trtol=1
 .control
 set num_threads=1
-save v(vout) v(en) v(x1.xanalog.xcore.vg) v(x1.vs3) v(x1.xanalog.xcore.vset) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmfix3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vout) v(en) v(x1.xanalog.xcore.vg) v(x1.vs3) v(x1.xanalog.xcore.vset) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmfix3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 20u
 let last = length(v(vout)) - 1
 let margin_fb = @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds][last] - @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat][last]
 let margin_ref = @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds][last] - @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat][last]
 let margin = min(margin_fb, margin_ref)
 echo "pair_vds_margin_v = $&margin"
-write dc.raw v(vout) v(en) v(x1.xanalog.xcore.vg) v(x1.vs3) v(x1.xanalog.xcore.vset) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmfix3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc2.msky130_fd_pr__nfet_01v8[id]
+write dc.raw v(vout) v(en) v(x1.xanalog.xcore.vg) v(x1.vs3) v(x1.xanalog.xcore.vset) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmfix3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] @m.x1.xanalog.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmc2.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

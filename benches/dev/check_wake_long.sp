@@ -28,8 +28,8 @@ Rstep step_source step_gate 1k
 .option method=gear trtol=1
 .control
 set num_threads=1
-save v(vout) v(en) v(ready) i(vsense) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.bg) v(x1.start) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(en) v(ready) i(vsense) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.bg) v(x1.start) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
 tran 2n 40u
-write wake.raw v(vout) v(en) v(ready) i(vsense) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.bg) v(x1.start) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
+write wake.raw v(vout) v(en) v(ready) i(vsense) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.bg) v(x1.start) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end
