@@ -48,7 +48,7 @@ XMEPD pd BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * MN3 sinks I0/2 from D against MPC, a copy of the trip reference IT (0.28 uA at tt).
 * D falls, and the start-up ends, once I0 reaches 0.54 to 0.89 of its final value.
 * The trip reference keeps running after that, so DN and MDL latch D low until BIAS_EN falls.
-* MDIN is long to put the inverter threshold near 0.5 V, well below the dip that the
+* MDIP is long to put the inverter threshold near 0.5 V, well below the dip that the
 * enable edge couples onto D.
 XMN2 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 d n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,8 +56,8 @@ XMEN2 n2 BIAS_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMPC d pt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * D is preset high while disabled, so the start-up is armed when BIAS_EN rises
 XMED d BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDIP dn d VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDIN dn d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDIP dn d VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDIN dn d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDL d dn dl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDLE dl BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

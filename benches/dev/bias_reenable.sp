@@ -42,6 +42,10 @@ meas tran vin_end1 avg i(VBVIN) from=29u to=30u
 meas tran ifix_min1 min i(VMFIX) from=1.3u to=30u
 meas tran idn_min1 min i(VMDN) from=1.3u to=30u
 meas tran d_end1 avg v(xbias.d) from=29u to=30u
+let d_enable = -1
+let t_trip1 = -1
+meas tran d_enable min v(xbias.d) from=0.3u to=1u
+meas tran t_trip1 when v(xbias.d)=0.5 fall=1 from=0.3u
 
 * Disabled
 let b_off = 9
@@ -83,12 +87,17 @@ echo "ratio_second = $&ratio2"
 echo "vin_first_ua = $&vin1_ua"
 echo "vin_second_ua = $&vin2_ua"
 echo "vin_disabled_ua = $&off_ua"
-if t_half1 > 0 & t_half2 > 0 & b_off < 9
+if t_half1 > 0 & t_half2 > 0 & b_off < 9 & d_enable > 0 & t_trip1 > 0
   let rise1_ns = 1e9 * (t_half1 - 3e-7)
   let rise2_ns = 1e9 * (t_half2 - 32e-6)
   echo "ifix_half_first_ns = $&rise1_ns"
   echo "ifix_half_second_ns = $&rise2_ns"
   echo "b_disabled_min_v = $&b_off"
+  let vout_trip1 = 1.2 * (t_trip1 - 1e-6) / 20e-6
+  let vout_trip2 = 1.2 * (t_trip2 - 32.7e-6) / 20e-6
+  echo "d_enable_min_v = $&d_enable"
+  echo "vout_trip_first_v = $&vout_trip1"
+  echo "vout_trip_second_v = $&vout_trip2"
 else
   echo "bias_reenable: a measure found no point"
 end
