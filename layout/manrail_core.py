@@ -29,9 +29,7 @@ ROWS = [
         "SPG",
         "SPD",
         "RPD",
-        "MRS SRS",
-        "MKILL SBG MBGN MBGP SBP",
-        "SBST MBST",
+        "MBGP MBGN",
     ]),
     ("up_path", [
         "RUP",
@@ -43,18 +41,31 @@ ROWS = [
         "MDNR SDN MDN1",
         "MDN2C MDN2 SDNM",
     ]),
-    ("sense", [
-        "dummy:MC1:VIN",
-        "MC1 MC3 MCR",
-        "dummy:MC1:VIN",
+    ("window", [
+        "MWLD MWLM",
+        "MWLP",
+        "MLD MLS SLO",
+        "MKN MKP SKS SKP",
+        "MKIP MKIN",
+        "MWHS MHD SHI",
+        "MHN",
+        "MHP MHS",
+    ]),
+    ("sinks", [
         "MC2",
         "MFIX1 MDN3",
         "MFIX3C MFIX3",
+        "MFIXWC MFIXW",
+    ]),
+    ("sense", [
+        "dummy:MC1:VIN",
+        "MC1 MC3 MWL MWH MC3W",
+        "dummy:MC1:VIN",
     ]),
     ("dn_stage", [
         "SGD",
         "MDBS MDBE MDBD MDB",
-        "MGD SDG MLC MLD",
+        "MGD SDG MLC MLD_2",
         "RSD RSDR",
         "MLDR MLCR MGDR",
         "MDBR MDRD",
@@ -75,10 +86,10 @@ ROWS = [
 
 # inner nodes of the spike paths, given the lowest tracks of their channels so
 # that their stubs are short
-FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NA", "VSET"}
+FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NL", "NA", "VSET"}
 
 # guard rings of substrate taps around these runs of rows
-RINGS = [("sense", "sense"), ("dn_stage", "up_stage")]
+RINGS = [("sinks", "sense"), ("dn_stage", "up_stage")]
 
 # MIM capacitors over the rows, in columns from the spines leftwards, each
 # column listed from the top down
@@ -179,14 +190,20 @@ def read_netlist(path):
     devices = {}
     for line in lines:
         words = line.split()
-        if words[0][1:] in devices:
-            sys.exit(f"manrail_core.py: {words[0]} appears twice in the netlist")
+        name = words[0][1:]
+        if name in devices:
+            # a repeated instance name is drawn under NAME_2, and so on
+            count = 2
+            while f"{name}_{count}" in devices:
+                count += 1
+            print(f"manrail_core.py: warning: {words[0]} appears twice in the netlist, drawn as {name}_{count}")
+            name = f"{name}_{count}"
         if not words[0].upper().startswith("X"):
             sys.exit(f"manrail_core.py: only kit subcircuits can be drawn, found {words[0]}")
         params = dict(w.split("=") for w in words if "=" in w)
         plain = [w for w in words[1:] if "=" not in w]
         model = plain[-1].replace("sky130_fd_pr__", "")
-        devices[words[0][1:]] = Device(words[0][1:], plain[:-1], model,
+        devices[name] = Device(name, plain[:-1], model,
                                        {k: float(v) for k, v in params.items() if k in ("w", "l", "nf")})
     return ports, devices
 
