@@ -32,13 +32,14 @@ XMB2B NB2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.3 as=0.3 pd=2.6 ps=2
 
 * fixed sinks from IFIX
 * The cascodes on the reference and on the VSET sink, biased from IC2 like MC2, give
-* all three sinks the VDS of node A, about 0.23 V. 8/4 um rather than 4/2 um halves
-* their mismatch, which moved MC1's current by up to 80 nA (6 mV on VOUT).
+* all three sinks the VDS of node A, about 0.23 V (gds/ID 0.12/V at L = 2 um, tt).
+* 8/4 um would halve their mismatch (up to 80 nA, 6 mV on VOUT, at fast), but it
+* cost 10 mV of undershoot at slow.
 XMFIXC IFIX IC2 NFIXR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMFIXR NFIXR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMFIX1 NA IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMFIXR NFIXR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+XMFIX1 NA IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMFIX3C VSET IC2 NFIX3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMFIX3 NFIX3 IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMFIX3 NFIX3 IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 
 * UP path
 * MUP1 runs at half the IUP reference in weak inversion (gm/ID near 23/V at tt).
@@ -86,7 +87,7 @@ XMWH NH VSETW VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 
 * and slews at 2 I0 against their gates alone.
 XMC3W VSETW VSETW VS3 VS3 sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=46 ps=69
 XMFIXWC VSETW IC2 NFIXW VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMFIXW NFIXW IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.3 as=3.5 pd=19 ps=28
+XMFIXW NFIXW IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
 * low side
 * Node L gets half of I0 from an IDN copy and loses MWL's current. MLD carries the
@@ -116,12 +117,16 @@ XMBGN BGN BG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * high side
 * MWH meets a sink of 2 I0 at node H, so MHD carries the excess once VOUT is about
-* 50 mV high. It is copied 4 times into the pfet diode MHP and 4 times again into VG.
+* 50 mV high. MHN copies it into the pfet diode MHP through MHL, which caps it at
+* 2 I0, and MHS puts four times that into VG. Uncapped and 16 times, the excess grew
+* exponentially with the overshoot, lifted VG to VIN after the 5 to 0.1 mA step, and
+* the DN stage fired on the following fall, a 100 mV limit cycle for 3 us at fast.
 * MHP and MHS are pfet_01v8, not lvt, because an lvt output leaks into VG at fast even
 * with its gate at VIN. Held off while HOLD is high, like the gain stages.
-XMWHS NH IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.3 as=3.5 pd=19 ps=28
+XMWHS NH IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 XMHD NH NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XMHN NP NH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.6 as=0.9 pd=5.2 ps=7.8
+XMHN NP NH NHL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMHL NHL IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 XMHP NP NP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMHS VG NP VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.6 as=0.9 pd=5.2 ps=7.8
 XSHI NH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
@@ -136,7 +141,7 @@ XRPD NPD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5
 * device MGD (MGU), whose load is a diode with a source resistor. The resistor makes
 * the load voltage grow faster than the log of the current, so MDB (MUB) goes from a
 * fraction of a microamp to tens of microamps within a few tens of mV of spike, and
-* MDBS (MUBS) copies that 18x (8x) straight into VG. CUG is 1 pF (high-pass near
+* MDBS (MUBS) copies that 18x (10.7x) straight into VG. CUG is 1 pF (high-pass near
 * 36 ns).
 *
 * The 0.5 V/us fall of VOUT at 0.1 mA after an overshoot reaches the DN stage as about
@@ -192,23 +197,25 @@ XRSU NLU VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
 XMLU DGU DGU NLU VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XCUG SGU VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSUG DGU HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * MUBD and MUBS are pfet_01v8. As lvt parts (VTH near 0.27 V at fast) MUBS leaked 40
 * to 100 nA into VG even with its gate at VIN, which MC1's 15 uS turned into about
-* -6 mV on VOUT. L = 0.75 um trades speed on NUB against that leakage.
+* -6 mV on VOUT. MUBS is 16 um (10.7 times) to win back the drive of the lvt part.
 XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.75 ad=0.45 as=0.45 pd=3.6 ps=3.6
-XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.75 nf=2 ad=1.7 as=3.5 pd=13 ps=25
+XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.75 nf=2 ad=2.3 as=4.6 pd=17 ps=34
 
 * UP idle cancellation
-* MUBE sources four times the replica's current, so NUB stays within a few tens of mV
-* of VIN on every mismatch seed. With twice, one seed in 16 at fast let NUB fall to
-* the diode level, and MUBS put 0.48 uA into VG (VOUT 1.157 V).
+* MUBE sources twice the replica's current, so NUB sits within a few tens of mV of
+* VIN. With MUB and MUBR at 1/0.5 um, one mismatch seed in 16 at fast let MUB outrun
+* that, NUB fell to the diode level and MUBS put 0.48 uA into VG (VOUT 1.157 V), so
+* both are now 2/1 um. Four times the replica current held NUB too, but cost 23 mV of
+* overshoot at fast.
 XSGUR SGUR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMGUR DGUR VSS SGUR SGUR sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XRSUR NLUR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
 XMLUR DGUR DGUR NLUR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMURD NUBR NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.6 as=5.8 pd=37 ps=46
+XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
 .ends manrail_core
