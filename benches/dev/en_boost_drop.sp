@@ -1,4 +1,4 @@
-Manrail EN low for 3 us during the start-up boost, then high again, whole circuit
+Manrail EN low for 3 us from 3 us into the wake-up, then high again, whole circuit
 .include ../../spice/manrail.spice
 
 * supply, reference and logic drivers
