@@ -20,6 +20,15 @@ PORTS = "VIN VSS VOUT VSNS VS3 IFIX IUP IDN IC2 CORE_EN CORE_EN_N HOLD HOLD_N ST
 # "dummy:REF:NET" draws a copy of REF with every terminal on NET, which netgen
 # drops as a shorted device.
 ROWS = [
+    ("dn_stage", [
+        "SGD",
+        "MDBS MDBE MDBD MDB",
+        "MGD SDG MLC MLD_2",
+        "RSD RSDR",
+        "MLDR MLCR MGDR",
+        "MDBR MDRD",
+        "SGDR",
+    ]),
     ("pass", [
         "MP",
     ]),
@@ -62,15 +71,6 @@ ROWS = [
         "MC1 MC3 MWL MWH MC3W",
         "dummy:MC1:VIN",
     ]),
-    ("dn_stage", [
-        "SGD",
-        "MDBS MDBE MDBD MDB",
-        "MGD SDG MLC MLD_2",
-        "RSD RSDR",
-        "MLDR MLCR MGDR",
-        "MDBR MDRD",
-        "SGDR",
-    ]),
     ("up_stage", [
         "SGU",
         "MGU",
@@ -86,10 +86,10 @@ ROWS = [
 
 # inner nodes of the spike paths, given the lowest tracks of their channels so
 # that their stubs are short
-FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NL", "NA", "VSET"}
+FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NL", "NA", "VSET", "NWL", "NH", "NP", "VSETW"}
 
 # guard rings of substrate taps around these runs of rows
-RINGS = [("sinks", "sense"), ("dn_stage", "up_stage")]
+RINGS = [("dn_stage", "dn_stage"), ("sinks", "sense"), ("up_stage", "up_stage")]
 
 # MIM capacitors over the rows, in columns from the spines leftwards, each
 # column listed from the top down
@@ -132,6 +132,7 @@ SD = 0.29            # source or drain strip between gates
 STRAP = (0.25, 0.55)  # gate strap above the diffusion
 TRACK = 0.30         # channel track width
 TRACK_GAP = 0.16
+FAST_GAP = 0.7       # after a fast node's track, so that two of them do not couple
 WIDE = {"VIN": 2.0, "VOUT": 2.0, "VSS": 0.6}   # channel tracks that carry the load current
 SPINE = 0.5
 SPINE_GAP = 0.5
@@ -508,7 +509,7 @@ def main():
         for net in channel_nets[index]:
             width = WIDE.get(net, TRACK)
             tracks[(index, net)] = (track_y, track_y + width)
-            track_y += width + TRACK_GAP
+            track_y += width + (FAST_GAP if net in FAST_NODES else TRACK_GAP)
         placed_rows.append((name, top_line + low, track_y, pins, top_line))
         y = track_y + (1.5 if name in ring_rows else 0.0)
 
@@ -518,7 +519,7 @@ def main():
     for net in spine_nets:
         width = WIDE_SPINE.get(net, SPINE)
         spine_x[net] = (x, x + width)
-        x += width + SPINE_GAP
+        x += width + (2 * FAST_GAP if net in FAST_NODES else SPINE_GAP)
     spines_right = x
 
     # stubs, tracks and vias
