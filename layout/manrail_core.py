@@ -57,7 +57,7 @@ ROWS = [
         "MKN MKP SKS SKP",
         "MKIP MKIN",
         "MWHS MHD SHI",
-        "MHN",
+        "MHN MHL",
         "MHP MHS",
     ]),
     ("sinks", [
