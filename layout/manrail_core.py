@@ -23,7 +23,7 @@ ROWS = [
     ("dn_stage", [
         "SGD",
         "MDBS MDBE MDBD MDB",
-        "MGD SDG MLC MLD_2",
+        "MGD SDG MLC MLD",
         "RSD RSDR",
         "MLDR MLCR MGDR",
         "MDBR MDRD",
@@ -53,7 +53,7 @@ ROWS = [
     ("window", [
         "MWLD MWLM",
         "MWLP",
-        "MLD MLS SLO",
+        "MLL MLS SLO",
         "MKN MKP SKS SKP",
         "MKIP MKIN",
         "MWHS MHD SHI",

@@ -90,21 +90,21 @@ XMFIXWC VSETW IC2 NFIXW VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3
 XMFIXW NFIXW IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
 * low side
-* Node L gets half of I0 from an IDN copy and loses MWL's current. MLD carries the
+* Node L gets half of I0 from an IDN copy and loses MWL's current. MLL carries the
 * deficit once VOUT is about 50 mV low, and MLS sinks 24 times that from VG, up to
 * 12 I0 with MWL off. The copies are built of 1 um fingers like their diodes,
 * because a 0.5 um nfet has a visibly higher threshold. This also ramps VOUT during START and tapers off over the last
-* 50 to 150 mV. MLD and MLS are short to keep node L near 30 fF, because only the
+* 50 to 150 mV. MLL and MLS are short to keep node L near 60 fF, because only the
 * deficit charges it from ground.
 XMWLD NWL NWL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMWLM NL NWL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMWLP NL IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMLD NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMLL NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMLS VG NL VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=24 ad=3.5 as=3.8 pd=31 ps=33
 XSLO NL CORE_EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * mirror shut during START
-* K falls once MLD carries more than 0.125 I0, a quarter of its full current, and is
+* K falls once MLL carries more than 0.125 I0, a quarter of its full current, and is
 * held high outside START. BG = not K shuts the UP and DN mirrors.
 XMKP NKS IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XSKS NK START_N NKS VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
