@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/manrail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all gmid seq nocap layout build sim test signoff clean
 
@@ -32,7 +33,7 @@ sim: seq nocap
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
