@@ -9,7 +9,7 @@ Output-Capacitorless Low-Dropout Regulator With Direct Voltage-Spike Detection"
 (Sections II and III). MIM capacitors couple VOUT into the bias paths that charge
 and discharge the pass gate, so the gate current rises only while VOUT moves.
 
-The figures quoted below are from the schematic. Those of the sign-off rows come
+The figures quoted below are from the schematic unless they say otherwise. Those of the sign-off rows come
 from the CI run named in the README, the others from the development and check
 runs recorded in doc/verification.rst.
 
@@ -118,26 +118,116 @@ and the rebound of VOUT then fired the other stage, so VOUT rang after each step
 and, at 20 pF, went into a limit cycle. The DN stage's I times R of about 40 mV
 keeps the 0.5 V/us fall of VOUT at 0.1 mA after an overshoot from firing it.
 
+Window drive
+------------
+
+The spike paths act only through capacitors, so outside their high-pass window the
+pass gate used to move only on bias-level currents into CM. Two more replicas of
+MC1, MWL and MWH (pfet_01v8_lvt, 20/4 um, wells at their sources), compare VSNS with
+the target and drive VG directly while VOUT is outside a window of about 50 mV on
+either side. Both are off at rest, so the small-signal loop and the phase budget do
+not see them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Comparison
+     - Output
+     - Held off
+   * - low
+     - node L gets 0.5 I0 from an IDN copy and loses MWL's current (mirror MWLD,
+       MWLM). MLL carries the deficit once VOUT is about 50 mV low.
+     - MLS, 24 times MLD, sinks from VG, up to 12 I0 with MWL off
+     - CORE_EN low
+   * - high
+     - node H loses 2 I0 to an IFIX copy and gets MWH's current. MHD carries the
+       excess once VOUT is about 50 mV high.
+     - MHN copies it into the pfet diode MHP through MHL, which caps it at 2 I0,
+       and MHS sources four times that into VG (at most 8 I0)
+     - HOLD high
+
+The replicas take their gate from their own reference VSETW, made by MC3W (two MC3
+in parallel) from VS3 and sunk by 2 I0, so it has MC3's VSG. Their gate
+capacitance (about 1 pF, mostly to their wells at VSNS) drags the gate with VOUT,
+and a diode sunk by I0 pulls it back at only I0/C. On VSET beside MC1 that carried
+the reference along with VOUT through the whole 1 us line step, so the replicas saw
+no error. VSETW slews at 2 I0 against the two replicas alone, and VSET keeps only
+MC1's drag.
+
+MHP and MHS are pfet_01v8, because an lvt output leaks into VG at fast even with its
+gate at VIN, and every 0.1 uA into VG moves VOUT by several mV. MLL, MLS and the copy
+MKN are built of 1 um fingers, because a 0.5 um wide nfet has a visibly higher
+threshold and the ratio came out near 4 instead of 24. They are 0.25 um long, which
+keeps node L near 60 fF, so the deficit charges it within about 0.1 us once VOUT
+leaves the window.
+
+Wake-up drive
+-------------
+
+The low side is also the start-up drive. While START is high and VOUT is far below
+its target, MWL is off, so MLS sinks its full 12 I0 from VG and VOUT ramps through
+CM. Over the last 50 to 150 mV the deficit tapers to zero, so the ramp ends on the
+error itself, not on a trip. The UP and DN mirrors are shut while the low side
+carries more than a quarter of its full current during START: node K gets 0.125 I0
+from an IDN copy during START and loses a copy of MLL's current, BG is its inverse
+and shuts the mirrors as before, and K is held high outside START. The count still
+releases the hold at 48 and raises READY at 80. The high side stays off while HOLD
+is high, like the class-B stages.
+
+Mismatch budget
+---------------
+
+MC1 carries I0 + I(MDN3) - I(MUP3) - I(MUBS) + I(MDBS), and its gm near 1 uA is
+only about 15 uS, so every 0.1 uA that enters VG or node A moves VOUT by about
+7 mV. The UP stage's output mirror MUBD and MUBS is pfet_01v8 rather than lvt, so it
+no longer leaks into VG at fast, and MUBS is 16 um (10.7 times) to keep its drive.
+MUB and its replica MUBR are 2/1 um, which halves their mismatch, and MUPR and MUP1
+are 2 um long.
+
 Bias generator
 --------------
 
 I0 = (VOUT - VSG(MB)) / RB, with MB an lvt pfet (well at VIN) and RB about
 0.7 Mohm of res_high_po, so RB keeps 0.43 V at the slow corner. CB (3.2 pF) ties
-MB's gate to VOUT, so the copies hold their VSG through a spike. The generator hands
-out currents, not voltages: IFIX, IUP, IC2 and IAMP are lvt pfet copies from VIN,
-IDN an nfet copy to VSS. The mirror references live in the core beside their copies.
+MB's gate B to VOUT, so the copies hold their VSG through a spike. The generator
+hands out currents, not voltages: IFIX, IUP, IC2 and IAMP are lvt pfet copies
+from VIN, IDN an nfet copy to VSS. The mirror references live in the core beside
+their copies.
 
-Because I0 is zero while VOUT is zero, a reference branch from VIN (an lvt diode
-into a copy of RB) injects current into the nfet reference. A detector compares a
-half copy of I0 with a trip current IT and cuts the branch once I0 passes it. IT
-comes from a self-biased loop in which IT times RT (a copy of RB, so resistor
-corners cancel) equals the gate-voltage difference of two nfets of unequal
-density, so it moves only about 3% over VIN. A small trim branch takes part of the
-loop's feed where the lvt threshold sits above the nfet's (about 80 nA at slow and
--40 C), which keeps the trip below the final I0 there. The hand-over trips at 0.54
-to 0.89 of the final I0 over the corners, VIN and temperature crossings, and it
-latches until BIAS_EN falls. BIAS_EN low turns off the bias, the trip loop, the
-start-up branch and the amplifier.
+A self-biased loop makes a trip current IT that does not depend on VOUT. IT times
+RT (a copy of RB, so resistor corners cancel) equals the gate-voltage difference
+of two nfets of unequal density, so IT moves only about 3% over VIN. A small trim
+branch takes part of the loop's feed where the lvt threshold sits above the
+nfet's (about 80 nA at slow and -40 C). The loop runs whenever BIAS_EN is high. It
+also has a zero-current state, so a trickle of about 1/40 of the bias outputs,
+taken from the pfet reference PD, kicks it. Because that trickle follows the bias
+outputs, the zero state is not an operating point while any bias current flows.
+
+IT sets a floor under the bias. A half copy of I0 is compared with a copy of IT,
+and an nfet diode takes the difference IT - I0/2 when it is positive. Twice that
+current is mirrored into the nfet reference MN0, so every output carries
+max(I0, 2 IT). At rest I0/2 is larger than IT (2 IT is 0.54 to 0.89 of I0 over
+the corners and crossings), the comparison node sits at VSS and the floor adds
+nothing. When VOUT falls, for example after a falling line step, the outputs stop
+at about 2 IT instead of following I0 down. With VOUT held at 0.85 V at the slow
+corner they stay at 0.53 of their rest value, where I0 alone would be about a
+fifth.
+
+Start-up needs more than the floor, because IT is zero until its loop is kicked
+and the core needs its full bias while VOUT ramps. A reference branch from VIN
+(an lvt diode into a copy of RB) injects current into MN0 while the detector node
+D is high. D compares the same half copy of I0 with IT and falls once I0 passes
+2 IT. An inverter and a switch on D then latch it low until BIAS_EN falls, which
+cuts the injection for good. While VOUT is still at 0 V the outputs are 1.4 to
+1.8 times their rest value (floor plus injection), and they are never below 0.58
+of it over the VOUT ramp at any corner or crossing.
+
+While BIAS_EN is low, B is held at VSS and released at the enable edge. Left
+floating, B was dragged to about -0.6 V through CB as VOUT discharged, and after
+a second enable MB1 drained the injection into VOUT until RB recharged CB. BIAS_EN
+low turns off the bias, the trip loop, the floor (its comparison node is held at
+VSS and its pfet mirror at VIN), the start-up branch and the amplifier.
 
 Control-voltage amplifier
 -------------------------
@@ -167,28 +257,96 @@ synchroniser stage and the gate see CLK.
      - BIAS_EN: bias, start-up branch and amplifier on
    * - 8
      - 0.95 us
-     - CORE_EN, START: VG released, detector held, boost on
+     - CORE_EN, START: VG released, detector held, low-side drive ramps VOUT
    * - 48
      - 4.95 us
-     - START and HOLD fall: boost off for good, detector released
+     - START and HOLD fall: detector and high-side drive released
    * - 80
      - 8.15 us
      - READY, clock gate closed
 
-While START is high the boost sink (a 12 times copy of IFIX) pulls VG down, and
-VOUT ramps through CM, at about 0.5 V/us at slow and 3.5 V/us at fast. The UP and DN mirrors are shut while the
-boost runs. A replica of MC1 (same size, gate at VSET, source at VOUT) conducts
-once VOUT nears its target, and pulls the boost's enable node BG low once its
-current passes a half-I0 sink, so VOUT and not the count ends the boost. The count
-still releases the detector hold. Power-down (CORE_EN low) pulls VG to VIN through
+While START is high the low-side window drive pulls VG down and VOUT ramps
+through CM, as described under "Wake-up drive". The count releases the detector
+hold. Power-down (CORE_EN low) pulls VG to VIN through
 a pfet and discharges VOUT through an nfet and a res_high_po in 220 to 335 ns.
+
+Core layout
+-----------
+
+The core is drawn on sky130A by layout/manrail_core.py with gdstk, and
+``make layout`` writes build/gds/manrail_core.gds. The script reads the devices,
+their sizes and nets from spice/manrail_core.spice, so the drawing carries the
+netlist's connections, and it refuses to run when a device is missing from the
+placement, placed twice or no longer in the netlist. The placement is a list of
+rows, one line for each device or matched group.
+
+Every device is a row of vertical fingers with its gate strap on the channel side
+and its own well tap. Each source and drain strip, gate contact and tap rises on
+a met1 stub into the wiring channel above its row, where every net of the row has
+one met2 track. A net that appears in more than one channel, a port and every
+capacitor plate have a vertical met3 spine to the right of the rows. The wiring
+is therefore two metal layers over the devices, and met3 to met5 above the rows
+are left to the capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the bottom
+     - Contents
+   * - dn_stage
+     - the DN class-B stage and its idle replica, mirrored about RSD and RSDR
+   * - pass
+     - MP, 80 fingers of 10/0.18 um, gate strapped and contacted at both ends
+   * - bias
+     - IFIX reference and cascode, MC2 gate bias, power-down switches and RPD
+   * - up_path, dn_path
+     - RUP and RDN with their diodes, hold switches, MUP1 and MDN1 and the mirrors
+   * - window
+     - the low-side deficit mirrors, the START comparison and the high side
+   * - sinks
+     - MC2 and the I0 sinks at node A, under VSET and under VSETW
+   * - sense
+     - MC1, MC3, MWL, MWH and MC3W side by side between two dummies
+   * - up_stage
+     - the UP class-B stage and its idle replica, mirrored about RSU and RSUR
+
+MC1, MC3 and the window replicas are equal 20/4 um lvt devices in one row, each in
+its own n-well tied to its source, with a dummy of the same size at each end (all
+terminals on VIN, so netgen drops it). Each mirror sits beside its reference in
+the same orientation, and every finger of the core runs in the same direction. The
+res_high_po resistors are 0.35 um strips joined in met1 at alternating ends, with
+a dummy strip on each side of every group. Substrate tap rings enclose the sense
+and sink rows and each class-B stage row.
+
+The inner nodes of the DN stage set the undershoot margin: about 23 fF of wiring
+on DGD, NDB and NLD costs about 8 mV at slow. Each class-B stage therefore shares
+one row and one channel with its own resistor, its inner nodes get the lowest
+tracks, next to the devices, and the row stays out from under the capacitor
+plates.
+
+The MIM capacitors sit over the rows, since capm lies between met3 and met4 above
+the device wiring. Every bottom plate is on the low-impedance side (VOUT for CM,
+VSNS for the coupling capacitors) and every plate reaches its spine on met5. The
+ports are labelled on the met3 spines at the top edge. VIN and VOUT have 2 um
+tracks and 3 um spines for the 5 mA load current.
+
+The core measures 158.4 x 199.7 um, 31,623 um\ :sup:`2` (0.032 mm\ :sup:`2`).
+
+.. image:: img/layout_core.png
+   :width: 100%
 
 Changes since the reviewed plan
 -------------------------------
 
 - CM moved from VSNS to VOUT (review finding R13).
-- The replica of MC1 ends the start-up boost (R14).
-- MC1, MC3 and the replica are pfet_01v8_lvt in their own wells, because a
+- The replica of MC1 ended the start-up boost (R14). Both are now replaced by
+  the low-side window drive (R26, R27).
+- Window replicas MWL and MWH with their own reference VSETW drive VG while VOUT
+  is outside about 50 mV of its target (R26).
+- The bias keeps a floor of twice the trip current under I0, and MB's gate is
+  held at VSS while disabled (R25, R28).
+- The UP stage's output mirror is pfet_01v8 (R19).
+- MC1, MC3 and the window replicas are pfet_01v8_lvt in their own wells, because a
   pfet_01v8 needed 1.05 to 1.15 V of VSG at 1 uA and left no headroom for the
   sink under VSET.
 - The class-B gain stages act on VG directly, beside the paper's spike paths,

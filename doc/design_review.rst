@@ -4,8 +4,11 @@ Design review findings
 The plan was reviewed before design by reading and hand calculation, and a
 second reading added R13 and R14. The design as changed since (doc/architecture.rst,
 section "Changes since the reviewed plan") was reviewed again the same way, which
-added R15 to R22. The cases were then run on the netlists, and the last column
-says what those runs showed. Every figure there is from the schematic, from the
+added R15 to R22. The window drive, the bias floor and the drawn core
+(doc/architecture.rst, sections "Window drive" and "Core layout") were reviewed
+in a third reading of the changed plan against the specification, which added
+R23 to R25, and R26 to R31 record the repairs made with them. The cases were then
+run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
 how serious it is, what was changed, and the bench or run that now covers it.
@@ -72,8 +75,10 @@ Where a covering run has not been made yet, the row says so.
        and READY can rise with VOUT at 0 V.
      - serious
      - EN low while VIN ramps is an operating condition of the datasheet.
-     - Not covered yet: the reset test and the VIN-ramp run are listed in
-       signoff/pending.
+     - VIN ramps of 10 us with EN low and EN tied to VIN, and of 100 us with EN
+       tied to VIN, at tt, slow and fast (doc/verification.rst). With EN low
+       READY never rose. With EN tied to VIN READY rose before VOUT was in band
+       at slow and fast. The reset test is listed in signoff/pending.
    * - R9
      - The overshoot recovery was computed 1,000 times too slow, so a planned
        output sink was not needed.
@@ -92,7 +97,9 @@ Where a covering run has not been made yet, the row says so.
        the DN path fires with the bias off.
      - minor
      - HOLD is preset high by EN low, so the bypass switches close at once.
-     - Not covered yet: the EN fall-and-rise run is listed in signoff/pending.
+     - EN low for 3 us during the wake-up and after READY, and a 150 ns EN
+       pulse after READY, at tt, slow and fast: READY rose once, with VOUT at
+       1.206 to 1.209 V and 2.26 to 4.29 us of margin (doc/verification.rst).
    * - R12
      - One figure used two values of CG and CM.
      - minor
@@ -122,12 +129,13 @@ Where a covering run has not been made yet, the row says so.
        start-up current, so VSET is not settled when the boost starts and the
        replica can end the boost early or late.
      - serious
-     - None yet. The runs show no failed row (wake-up 4.7 us at slow, READY
-       1.8 to 3.5 us after the band), but the replica's node BG re-asserts up
-       to four times at slow and once for 44 ns at fast with 5 mA, and VOUT
-       peaks at 1.45 V at fast with 0.1 mA.
-     - ``wake_peak_v`` printed by tran. Open, listed in signoff/pending as
-       wake_peak.
+     - The replica and its boost are gone. The low-side window drive ramps
+       VOUT and tapers off over the last 50 to 150 mV, so the ramp ends on the
+       error level (R26).
+     - ``wake_peak_v`` and ``wake_min_v`` printed by tran: 1.237 to 1.282 V and
+       -0.012 to -0.042 V over the corners with 200 pF (schematic). With 20 pF
+       the dip at slow is -0.198 V, listed in signoff/pending as
+       wake_small_load.
    * - R16
      - Wake-up at fast with 5 mA: the UP gain stage fires on the rising VOUT
        and fights the boost.
@@ -157,11 +165,12 @@ Where a covering run has not been made yet, the row says so.
      - VG has little DC pull-up, so the gain stages' idle outputs under mismatch
        or leakage pull VOUT off.
      - serious
-     - None yet.
-     - 16 mismatch seeds at fast, 85 C, 1.95 V, 0.1 mA: mean 1.184 V, sigma
-       10.5 mV, four below 1.176 V, all at most 7 mV above nominal. The cause is
-       not found. Open, listed in signoff/pending as mismatch_fast. The
-       ``vout_mismatch`` row reports typical only.
+     - The lvt output MUBS leaked 40 to 100 nA into VG at fast and, on one seed,
+       482 nA. MUBD and MUBS are pfet_01v8, MUB and MUBR 2/1 um, MUPR and MUP1
+       2 um long (R29).
+     - 16 seeds of dc at fast, 85 C, 1.95 V, 0.1 mA on the changed core: mean
+       1.2082 V, sigma 4.9 mV, all inside 1.176 to 1.224 V (schematic). Seeds
+       at slow and at 5 mA are listed in signoff/pending as mismatch_records.
    * - R20
      - VG floats between the end of the boost and the release of the hold.
      - minor
@@ -180,4 +189,80 @@ Where a covering run has not been made yet, the row says so.
      - EN high while VIN ramps lets READY power up high.
      - minor
      - Same as R8, an operating condition of the datasheet.
-     - Not covered yet, listed in signoff/pending as vin_ramp.
+     - The VIN-ramp runs of R8.
+   * - R23
+     - Falling line step at slow, 5 mA: node L of the low-side drive rests at
+       ground and charges only on the deficit, so the drive comes about 0.6 us
+       late and the dip reaches 169 to 214 mV.
+     - serious
+     - Node L kept near 60 fF (MLL and MLS 0.25 um long), so the drive stands at
+       its diode level within 0.1 us of VOUT leaving the window. No trickle or
+       clamp, because a static current into VG moves VOUT by about 7 mV per
+       0.1 uA under mismatch. The runs show two larger causes than the delay:
+       VS3 follows VIN by about 0.1 V through the ramp, and I0 falls with VOUT,
+       so the drive gives 2 to 4 uA instead of 12 I0.
+     - line bench at tt, slow and fast. Open: the dip is 203 to 337 mV, listed
+       in signoff/pending as line_step.
+   * - R24
+     - Wake-up at slow, 1.5 V: a drive sized from I0 on its floor leaves the
+       ramp running at count 48, and READY nearly ahead of the band.
+     - serious
+     - Wrong in its premise. While VOUT is low the bias runs on its start-up
+       injection (1.67 times its rest value at slow), not on its floor, and the
+       low side sank 14 uA when START rose. VOUT was at 1.175 V at count 48.
+     - tran at slow: in band 6.44 us after EN, READY 1.71 us later
+       (schematic). The tail of the taper still crosses the release and leaves a
+       20 mV bump, listed as wake_small_load.
+   * - R25
+     - Fast, 85 C, 1.95 V, EN low: nothing turns off the bias floor and the
+       trip loop in shutdown.
+     - minor
+     - The trip loop's ground switch stays on BIAS_EN, and the floor's
+       comparison node and pfet mirror are held off while BIAS_EN is low.
+     - ``shutdown_current`` row at fast: 1.57 uA (schematic core), floor
+       current 0.57 nA with BIAS_EN low (bias_floor deck).
+   * - R26
+     - Large-signal recovery: outside the spike detector's window VG moves on
+       bias-level currents into CM, so a 1 us line step at 5 mA left VOUT at
+       1.30 V 6 us later at slow, and 0.85 V recovering at 0.03 V/us.
+     - serious
+     - Window drive: replicas MWL and MWH of MC1 drive VG with up to 12 I0 and
+       8 I0 once VOUT is about 50 mV outside its target, and the bias keeps a
+       floor of 2 IT under I0.
+     - line bench (printed), edges deck, tran. Met for the load steps at
+       every corner. Open for the line step (line_step) and the 1 us load
+       release at fast (slow_edge, 168.9 mV).
+   * - R27
+     - Wake-up peak of 1.45 V at fast, a dip below ground with 20 pF, and a
+       second bump at the release of HOLD.
+     - serious
+     - Start-up boost and its replica replaced by the low-side window drive.
+     - ``wake_peak_v`` and ``wake_min_v`` (R15). The 20 pF dip at slow and a
+       20 mV bump at slow are open (wake_small_load).
+   * - R28
+     - A second enable: MB's gate pulled below ground through CB while
+       disabled left the bias outputs near zero for about 1.5 us, so at slow
+       READY could rise before VOUT was in band.
+     - serious
+     - MB's gate is held at VSS while BIAS_EN is low. IFIX reaches half its
+       value 185 ns after a second enable at tt (1622 ns before).
+     - bias_reenable deck and the enable runs of R11.
+   * - R29
+     - Mismatch at fast (R19): idle leakage of the UP stage into VG.
+     - serious
+     - See R19.
+     - 16 dc seeds at fast (R19).
+   * - R30
+     - Crossings: the blocks had not been run at the crossings of the
+       specification's ranges.
+     - minor
+     - Development configuration dev/manrail_dev.toml with ss against low
+       passives, ff against high passives, sf and fs.
+     - startup and vset_loop at six crossings, nothing mended. The core and the
+       whole circuit at the crossings are listed as crossings.
+   * - R31
+     - Two ways to run a deck: a standalone runner beside ``signoff sim``.
+     - minor
+     - The runner is removed, every deck runs through ``signoff sim``, and the
+       gm/ID script reads its corners from the limits file.
+     - Every record in doc/verification.rst names its ``signoff sim`` command.

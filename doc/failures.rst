@@ -111,6 +111,69 @@ Trigger offset removed the restoring force
    since the main loop moves VG at tens of mV/us. VOUT then fell 60 to 115 mV below
    its final level. The offset was dropped.
 
+UP stage idle leakage under mismatch
+   At fast, 85 C and 1.95 V the lvt output MUBS leaked 70 nA into VG at nominal
+   and 40 to 100 nA on most mismatch seeds. Every nanoamp into VG is taken out of
+   MC1 through MC2, and MC1's gm is only about 15 uS near 1 uA, so this alone
+   held VOUT about 6 mV low. On one seed of 16 the stage's own idle current grew
+   past the twice-idle replica source MUBE, NUB fell to the diode level, MUBS
+   copied 482 nA into VG and VOUT settled at 1.157 V. The other terms that move
+   MC1's current were of either sign: the UP and DN idle paths differed by -94 to
+   +163 nA (MUPR and MUP1 were 0.5 um long and in weak inversion), MFIX1 against
+   MFIX3 by -83 to +70 nA, and the amplifier offset was -8 to +6 mV. MUBD and
+   MUBS are now pfet_01v8, which leaks about a hundred times less at VSG = 0, MUB
+   and MUBR are 2/1 um instead of 1/0.5 um, and MUPR and MUP1 are 2 um long.
+
+Stronger idle cancellation cost overshoot
+   MUBE at four times the UP replica's current also kept NUB at VIN, but the 5 to
+   0.1 mA step at fast then overshot by 175 mV, because MUB must outrun the larger
+   source before NUB falls. Back at twice, the pfet_01v8 output at 12 um gave
+   152 mV (run abE_tran_fast), at 16 um 146 mV (abG_tran_fast), and with MUB and
+   MUBR at 2/1 um as well 140 mV (abH_tran_fast).
+
+Stronger idle cancellation slowed the DN stage
+   Raising MDBE to four times the DN replica's current, together with the UP
+   side, cost 16 mV of undershoot at tt (137 against 154 mV), because MDB must
+   first outrun the larger sink before MDBS turns on. MDBE is back at twice, which
+   is safe, since an idle DN output can only pull VOUT up and no seed came within
+   1 nA of that.
+
+Larger IFIX sinks cost undershoot
+   MFIXR, MFIX1 and MFIX3 at 8/4 um instead of 4/2 um would halve the sink
+   mismatch, but the slow corner's undershoot rose from 142 to 152 mV. They are
+   back at 4/2 um.
+
+Window replicas dragging their reference
+   With MWL and MWH on VSET beside MC1, the three 20/4 um gates (about 1.5 pF,
+   mostly to their wells at VSNS) carried VSET from 0.50 to 0.84 V through the
+   1 us line step at slow, because MC3's sink pulls VSET back at only I0/C, about
+   0.4 V/us. The replicas then saw almost no error. 8 pF from VSET to VSS and then
+   to VS3 held VSET, but the wake-up then waited for VSET to slew down on I0 and
+   peaked at 1.68 V (tt). The replicas now have their own VSETW from a double MC3
+   at 2 I0.
+
+Mirror ratio lost to narrow fingers
+   MLL (0.5 um wide) against MLS (6 um fingers) gave about 4 instead of 24, so the
+   low side delivered 1 to 2 uA instead of 12 I0. Both are now built of 1 um
+   fingers.
+
+High-side limit cycle
+   The first high side (16 times the excess, uncapped) grew exponentially with
+   the overshoot, lifted VG to VIN after the 5 to 0.1 mA step at fast, and the DN
+   stage then fired on the 0.5 V/us fall that followed. VOUT cycled between 1.22
+   and 1.33 V for 3 us. MHL now caps the high side at 8 I0 into VG.
+
+Line step beyond the window drive (open)
+   With the window drive in (commit d045576), the 1 us VIN step at 5 mA still
+   rises 185 to 279 mV and dips 203 to 337 mV (line bench, schematic), and at slow
+   VOUT is not back within 2% 6 us after the falling step. Two causes dominate.
+   VS3 follows VIN by about 0.1 V through the ramp, so the replicas see only part
+   of the error, and I0 falls with VOUT, so the low side gives 2 to 4 uA instead
+   of 12 I0. The next attempts are a faster control-voltage amplifier (or a
+   filter on VSET against VIN) and a low-side drive sized from the trip current.
+   This is the first recorded attempt. It is listed in signoff/pending as
+   line_step.
+
 Bias generator
 --------------
 
@@ -156,13 +219,50 @@ Enable edge pulling the detector down
    near 1 V while disabled and fell at enable, which coupled the detector node from
    1.5 to 0.96 V at slow. The detector-gated switches now sit at the ground end.
 
-Dead time after a second enable (open)
-   While BIAS_EN is low, MB's gate floats, and VOUT discharging pulls it to about
-   -0.6 V through CB. After a second enable MB1 then drains the injection into VOUT
-   until RB times CB (about 2 us) recovers it, so the outputs stay near zero for
-   about 1.5 us. Tying the gate to VOUT while disabled removes this, but it also
-   moved the first wake-up at tt from 6.33 to 7.84 us and the READY margin from
-   1.82 to 0.31 us, so it is not in the netlist. It is listed in signoff/pending.
+Dead time after a second enable
+   While BIAS_EN was low, MB's gate floated, and VOUT discharging pulled it to
+   about -0.6 V through CB. After a second enable MB1 then drained the injection
+   into VOUT until RB times CB (about 2 us) recovered it, so the outputs stayed
+   near zero for about 1.5 us (IFIX reached half its final value 1622 ns after the
+   second enable against 184 ns after the first, at tt). A 1/0.5 um nfet now holds
+   the gate at VSS while BIAS_EN is low, and the second enable is as fast as the
+   first at every corner (185 ns at tt, 304 ns at slow, 158 ns at fast).
+
+Gate hold against the first-cut wake-up
+   On the first-cut core (boost ended by a replica) any defined level on MB's gate
+   while disabled moved the first wake-up, because the floating gate had settled
+   near 0.85 V at tt, which kept I0 off during the ramp and delayed the hand-over.
+   With the gate held at VSS the hand-over came about 0.4 us earlier, while START
+   was still high, the replica let the boost re-assert, and VOUT peaked at 1.40 V
+   and entered 2% at 7.85 us instead of 6.25 us at tt (READY margin 0.30 us
+   instead of 1.90 us). Holding the gate at VIN, or at VIN less an nfet threshold,
+   was worse on that core (in band at 8.3 and 8.1 us). The hold at VSS was kept
+   because it gives the same state at every enable. On the core with the window
+   drive the same comparison runs the other way: the first wake-up enters 2% at
+   4.93 us with the hold and the floor, against 5.37 us with the floating gate,
+   and the READY margin is 3.22 us against 2.78 us.
+
+Trip loop zero state
+   Keeping the trip loop running for the floor would have left its zero-current
+   state as a valid operating point once the start-up reference was cut, since
+   the loop's kick came from that reference. A floor that is dead at rest looks
+   exactly like a working one until VOUT falls. The kick now comes from the pfet
+   reference PD, so it exists whenever any bias current flows.
+
+Latch inverter threshold
+   The first netlist of the latch had its long device on the nfet side, which puts
+   the inverter threshold near the top of the D swing, where a dip coupled by the
+   enable edge could latch D and cut the start-up at once. The long device is now
+   the pfet. D stays at 1.79 V (tt), 1.49 V (slow) and 1.93 V (fast) until the
+   hand-over, which comes at VOUT = 1.02, 1.05 and 0.95 V on the first and the
+   second enable alike.
+
+READY with EN tied to VIN
+   With EN tied to VIN through a VIN ramp there is no reset, and the sequencer's
+   flops come up in an arbitrary state. At slow READY was high at 5.0 us, while
+   VIN passed 0.9 V and VOUT was at 0.08 V. This is outside the specified use (EN
+   must be low while VIN ramps) and is recorded, not mended. The sequencer has no
+   power-on reset.
 
 Control-voltage amplifier
 -------------------------
@@ -173,6 +273,52 @@ Phase margin at fast
    gm is about 9 uS at 85 C and the output pole sits at a few MHz, while unity gain
    was at 1.5 MHz. 2 pF and about 100 kohm now put a left-half-plane zero near
    1.5 MHz, for 68.8 degrees at fast.
+
+Core layout
+-----------
+
+Undershoot lost to wiring on the DN stage
+   The first floorplan grouped the devices by type (nfet rows, pfet rows, one row
+   with every resistor) and joined the channels through spines at the right edge.
+   The DN class-B stage then had 58 fF on DGD, 56 fF on NDB and 68 fF on NLD, and
+   core_step gave 194 mV of undershoot at tt on the extracted layout against
+   128 mV on the schematic. Deleting the extracted capacitances of the DN stage
+   nets from a copy of the netlist brought it back to 131 mV, and deleting those
+   of every other net left it at 192 mV. The rows now follow the circuit, with
+   each stage in one row with its resistor and its inner nodes on the lowest
+   tracks, which cut DGD to 8 fF, NDB to 6 fF and NLD to 4 fF, and the
+   undershoot at tt to 139 mV.
+
+DN stage still the most sensitive part
+   With the window drive in the core (commit 998d240) the same deletion test at
+   slow gave 155 mV with every capacitance, 146.6 mV without those of DGD, NDB
+   and NLD (23 fF in all), 152.5 mV without those of VG and 154.9 mV without
+   those of NA, VSET and the window nodes. About 0.4 mV of undershoot per fF on
+   these three nodes is a property of the circuit, so the layout keeps them
+   short and away from the VSNS and VOUT plates, which took slow from 155.0 to
+   152.9 mV. Spacing VG, SGD and SGU apart from their neighbours changed nothing
+   and was dropped.
+
+N-well too narrow on minimum pfets
+   A 0.42 um pfet with a 0.18 um well enclosure has a 0.78 um n-well, under the
+   0.84 um minimum (nwell.1 in both decks). The well is now at least 0.84 um tall.
+
+Latch-up distance on long devices
+   MP (39 um) and the 28 um long boost sink of the first core had diffusion more
+   than 15 um from a tap, which Magic reports (LU.2, LU.3). Devices longer than 10 um now have a
+   tap at each end, and those longer than 20 um a tap strip under the far end,
+   tied to the source strips.
+
+Spine ends short of their vias
+   A met3 spine that ended at the edge of its last track left 0.05 um of met3
+   around the via2, under the 0.065 um enclosure. Spines now run 0.3 um past
+   their last track.
+
+Undershoot read before VOUT had settled
+   With the step at 9 us, VOUT was still bleeding off the wake-up overshoot
+   (about 1.6 us per e-fold at 0.1 mA) and sat 7 mV above its final level, which
+   counted as undershoot. The step is now at 13 us, when VOUT is within 1 mV of
+   its final level.
 
 Sequencer
 ---------
@@ -207,3 +353,12 @@ Static load below 0.1 mA
    specified 0.1 mA load. The leg is now 1/235 um (100 uA at tt, 90 uA at slow,
    111 uA at fast), and the iq measurement fails unless the load is within 5% of
    100 uA.
+
+Loop benches reading a margin on a loop that leads
+   With the amplifier's compensation resistor wired to the mirror's diode side (D1)
+   instead of X, in an altered copy, vset_loop printed 385 degrees of margin at tt
+   and fast. The loop phase was +54 degrees at 100 Hz and +204 degrees at 0 dB, an
+   open-loop pole in the right half-plane, and 180 plus the phase meant nothing.
+   Both loop benches now print no margin and fail when the phase at the lowest
+   frequency is positive or the phase at 0 dB lies outside 0 to -360 degrees. Run:
+   ``signoff sim`` of vset_loop on that copy at tt, which now ends with that error.

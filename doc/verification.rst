@@ -171,3 +171,588 @@ and fs) to the three sign-off corners. Temperature and supply crossings use
 
 Runs made before this configuration existed used a standalone runner with the same
 model header, now removed.
+
+Core with the window drive
+--------------------------
+
+Mismatch at fast before the fix
+   ``signoff sim dev/manrail_dev.toml check_dc_probe --corner fast --at iload=100u
+   --samples 16 --out build/work/core/probe_fast_mc2 -j 3``, core of commit
+   1189b52, 85 C, 1.95 V, 0.1 mA. Nominal (run probe_fast_nom): VOUT 1.1940 V,
+   MUBS 70 nA, MC1 1.306 uA against MC3 1.366 uA. Over 16 seeds: mean 1.1912 V,
+   sigma 11.3 mV, lowest 1.1571 V (MUBS 482 nA), highest 1.2062 V, one seed below
+   1.176 V.
+
+Mismatch at fast after the fix
+   ``signoff sim dev/manrail_dev.toml check_dc_probe --corner fast --at iload=100u
+   --samples 16 --out build/work/core/f_mc_fast_100u -j 2``, core of commit
+   d045576. Over 16 seeds: mean 1.2082 V, sigma 4.9 mV, lowest 1.1966 V, highest
+   1.2176 V, every seed inside 1.176 to 1.224 V. MUBS carried under 0.1 nA on
+   every seed (40 to 482 nA before). The mean sits 8 mV high, because the 2 um
+   MUPR and MUP1 left the UP idle current about 0.1 to 0.2 uA below the DN path's
+   at fast, and the amplifier offset stayed within -4 to +6 mV.
+
+Sign-off benches on the final netlist
+   Core of commit d045576, bias of commit ec9cadf and later, ``signoff sim
+   signoff/manrail.toml BENCH --corner X --out build/work/core/f_BENCH_X -j 1``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - undershoot_mv (limit 150)
+        - 125.1
+        - 141.8
+        - 125.6
+      * - overshoot_mv (limit 150)
+        - 122.6
+        - 124.6
+        - 139.8
+      * - recovery_us (stretch 1)
+        - 1.96
+        - 2.26
+        - 2.03
+      * - settled_error_mv (limit 24)
+        - 4.8
+        - 3.0
+        - 5.6
+      * - wake_us (limit 10 at slow)
+        - 5.11
+        - 6.44
+        - 3.97
+      * - ready_margin_us (at least 0)
+        - 3.04
+        - 1.71
+        - 4.18
+      * - wake_peak_v
+        - 1.268
+        - 1.237
+        - 1.282
+      * - wake_min_v
+        - -0.026
+        - -0.042
+        - -0.012
+      * - line_up_peak_mv
+        - 237.1
+        - 279.0
+        - 184.7
+      * - line_up_settle_us
+        - 3.05
+        - 3.60
+        - 2.65
+      * - line_down_dip_mv
+        - 260.2
+        - 337 (read from the waveform, from 1.212 to 0.875 V)
+        - 203.3
+      * - line_down_settle_us
+        - 3.43
+        - not in band by the end of the run, 6 us after the step (1.177 V)
+        - 2.98
+
+   Ground current at tt and 0.1 mA (run f_iq_tt): 31.0 uA at a 100.4 uA load
+   (21.8 uA before). The window drive adds about 5 I0 (MWL, MWH, MC3W's 2 I0 and
+   the half-I0 source) and the bias floor its trip loop.
+
+   Phase margin (loop bench, 0.1 and 5 mA, 20, 60 and 200 pF): 100.3 to 109.3 deg
+   at tt, 101.5 to 107.1 deg at slow, 97.8 to 110.0 deg at fast (runs f_loop_tt,
+   f_loop_slow, f_loop_fast). Shutdown at fast: 1.57 uA (f_shutdown_fast). dc
+   bench (VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices): 1.2017 to 1.2050 V
+   at tt, 1.2011 to 1.2041 V at slow, 1.2013 to 1.2055 V at fast (f_dc_tt,
+   f_dc_slow, f_dc_fast).
+
+Load edges without the sequencer
+   ``signoff sim dev/manrail_dev.toml edges --corner X --out
+   build/work/core/f_edges_X -j 1``, 0.1 to 5 mA and back with gate edges of
+   100 ns, 1 us and 10 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Undershoot 100 ns, 1 us, 10 us (mV)
+        - Overshoot 100 ns, 1 us, 10 us (mV)
+      * - tt
+        - 124.2, 60.3, 48.0
+        - 122.1, 141.7, 63.2
+      * - slow
+        - 141.6, 52.1, 42.9
+        - 124.7, 114.8, 55.0
+      * - fast
+        - 122.0, 72.3, 50.2
+        - 139.6, 168.9, 69.6
+
+   The 1 us release overshoots more than the 100 ns one at tt (141.7 mV) and at
+   fast (168.9 mV, over the 150 mV target), so a slower edge is the worse case for
+   the overshoot. The 1 us fall of the load is too slow for the UP class-B stage
+   (1 pF, high-pass near 36 ns) and too fast for the high-side window drive capped
+   at 8 I0.
+
+Wake-up with 20 pF
+   ``signoff sim dev/manrail_dev.toml check_tran_20p --corner X --out
+   build/work/core/f_t20_X -j 1``, figures from ``python3 -m manrail.measure
+   tran`` on its raw file. fast: peak 1.256 V, lowest -0.078 V, undershoot
+   135.7 mV, overshoot 169.1 mV. slow: peak 1.227 V, lowest -0.198 V, undershoot
+   126.3 mV, overshoot 150.8 mV. The slow dip misses the -0.1 V target: VG falls
+   from VIN to the pass device's threshold before MP conducts, and that swing
+   couples through CM into the 20 pF. With 200 pF the lowest point is -0.042 V at
+   slow.
+
+Not done
+   Mismatch seeds at slow and at 5 mA, 8 mismatch seeds of tran, dc at fast at
+   its VIN and load crossings and the edges deck at fast were not run on the final
+   netlist.
+
+Bias generator: second enable, floor, enable and VIN-ramp records
+----------------------------------------------------------------
+
+Every run uses ``signoff sim dev/manrail_dev.toml BENCH --corner C [--at ...]
+--out build/work/bias/RUN -j 1``.
+
+Second enable on the bias alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/dev/bias_reenable.sp: BIAS_EN low for 1 us while VOUT is discharged to
+0 V, then a second start-up on the same VOUT ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, commit
+     - IFIX to half, first enable (ns)
+     - IFIX to half, second enable (ns)
+     - Lowest ratio, first and second start-up
+     - Gate while disabled (V)
+   * - reenable_base2_tt, 1189b52 (gate floating)
+     - 184
+     - 1622
+     - 0.707, 0.0003
+     - -0.595
+   * - reenable_reset_tt, 1109eee
+     - 190
+     - 184
+     - 0.707, 0.707
+     - -0.017
+   * - reenable_reset_slow, 1109eee
+     - 309
+     - 301
+     - 0.679, 0.678
+     - -0.019
+   * - l_reenable_tt, 8857b61
+     - 191
+     - 185
+     - 0.735, 0.734
+     - -0.017
+   * - l_reenable_slow, 8857b61
+     - 312
+     - 304
+     - 0.712, 0.712
+     - -0.019
+   * - l_reenable_fast, 8857b61
+     - 160
+     - 158
+     - 0.673, 0.674
+     - -0.016
+
+First wake-up and load steps, whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/tran.sp at tt, each core with the bias before this work (1189b52) and
+after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (core, bias)
+     - wake_us
+     - ready_margin_us
+     - wake_peak_v
+     - undershoot, overshoot (mV)
+   * - b_tran_tt (first cut, 1189b52)
+     - 6.25
+     - 1.90
+     - 1.298
+     - 127.0, 122.2
+   * - r_tran_tt (first cut, 1109eee, hold only)
+     - 7.85
+     - 0.30
+     - 1.396
+     - 127.1, 122.2
+   * - h_tran_tt (first cut, 006f8be, hold and floor)
+     - 7.56
+     - 0.59
+     - 1.389
+     - 127.1, 122.2
+   * - nb_tran_tt (window drive, 1189b52)
+     - 5.37
+     - 2.78
+     - 1.250
+     - 137.0, 142.7
+   * - n_tran_tt (window drive, 8857b61)
+     - 4.93
+     - 3.22
+     - 1.257
+     - 137.0, 142.7
+
+Ground and shutdown current with the floor (006f8be, first-cut core): iq at tt
+23.25 uA (21.8 uA before, limit 40 uA), shutdown at fast 1.56 uA (1.56 uA before,
+limit 5 uA). Runs h_iq_tt and h_shutdown_fast.
+
+Bias floor
+~~~~~~~~~~
+
+benches/dev/bias_floor.sp: the bias alone, VOUT ramped to 1.2 V, held at 0.85 V
+from 31 to 41 us, then back. Ratios are to the rest value of IFIX (the lower of
+IFIX and IDN while held).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, commit
+     - VOUT at 0 V
+     - VOUT at 0.85 V
+     - Back at 1.2 V
+     - Floor current at rest (nA)
+     - Floor current, BIAS_EN low (nA)
+   * - h_floor_tt, ec9cadf
+     - 1.84
+     - 0.607
+     - 0.9997
+     - 0.15
+     - 0.002
+   * - l_floor_slow, 8857b61
+     - 1.67
+     - 0.531
+     - 0.9995
+     - 0.12
+     - 0.0000001
+   * - h_floor_fast, ec9cadf
+     - 1.43
+     - 0.565
+     - 1.0000
+     - 0.55
+     - 0.57
+
+D stayed latched low (below 1.6 mV) through the 10 us at 0.85 V in every run.
+
+Crossings of the bias and the amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+startup (runs l_startup_*) and vset_loop (runs n_vset_*), both on 8857b61.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest ratio (startup)
+     - IFIX (uA)
+     - Block current (uA)
+     - Phase margin (deg)
+     - VOUT at the operating point (V)
+   * - slow, 85 C
+     - 0.732
+     - 0.982
+     - 4.83
+     - 116.1
+     - 1.2028
+   * - fast, -40 C
+     - 0.692
+     - 1.041
+     - 4.88
+     - 113.1
+     - 1.2046
+   * - fast, 1.5 V, 85 C
+     - 0.582
+     - 1.503
+     - 6.96
+     - 107.8
+     - 1.2030
+   * - slow, 1.95 V
+     - 0.932
+     - 0.588
+     - 2.94
+     - 113.8
+     - 1.2039
+   * - ss_rclow
+     - 0.729
+     - 0.878
+     - 4.38
+     - 109.1
+     - 1.2022
+   * - ff_rchigh
+     - 0.652
+     - 1.078
+     - 4.93
+     - 122.9
+     - 1.2052
+
+Every crossing kept the start-up row (at least 0.5) and the amplifier's phase
+margin (at least 45 degrees), and nothing had to be mended. The same crossings on
+the first-cut core (006f8be) gave phase margins of 75.0 to 86.4 degrees.
+
+Enable sequences, whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/dev/en_ready_drop.sp (EN low from 12 to 15 us), en_boost_drop.sp (EN low
+from 3.5 to 6.5 us, 3 us into the wake-up) and en_glitch.sp (EN low from 12 to
+12.15 us), with EN first rising at 0.5 us, 200 pF and 0.1 mA. The settled value is
+the mean of the last microsecond, and the margin is READY's rise less the last
+time VOUT was outside 2% of it (runs e_ready_drop_C, e_boost_drop_C, e_glitch_C).
+READY rose once after each second enable and fell while EN was low, and in the
+interrupted wake-up it never rose before the second enable. The last two columns
+are the first wake-up of the same run, against the level just before EN fell
+(not taken in the interrupted wake-up).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - VOUT at READY (V)
+     - Settled VOUT (V)
+     - In 2% after the second enable (us)
+     - READY margin (us)
+     - Peak VOUT (V)
+     - First wake-up in 2% (us)
+     - First READY margin (us)
+     - Commit
+   * - EN low 3 us after READY, tt
+     - 1.2060
+     - 1.2049
+     - 4.79
+     - 3.36
+     - 1.256
+     - 4.92
+     - 3.23
+     - 8857b61
+   * - EN low 3 us after READY, slow
+     - 1.2075
+     - 1.2045
+     - 5.89
+     - 2.26
+     - 1.231
+     - 6.36
+     - 1.79
+     - 8857b61
+   * - EN low 3 us after READY, fast
+     - 1.2055
+     - 1.2053
+     - 3.86
+     - 4.29
+     - 1.271
+     - 3.85
+     - 4.30
+     - 8857b61
+   * - EN low 3 us, 3 us into the wake-up, tt
+     - 1.2060
+     - 1.2049
+     - 4.79
+     - 3.36
+     - 1.256
+     - -
+     - -
+     - 8857b61
+   * - EN low 3 us, 3 us into the wake-up, slow
+     - 1.2074
+     - 1.2045
+     - 5.89
+     - 2.26
+     - 1.231
+     - -
+     - -
+     - 8857b61
+   * - EN low 3 us, 3 us into the wake-up, fast
+     - 1.2058
+     - 1.2055
+     - 3.98
+     - 4.17
+     - 1.283
+     - -
+     - -
+     - af16c91
+   * - EN low 150 ns after READY, tt
+     - 1.2060
+     - 1.2048
+     - 4.73
+     - 3.37
+     - 1.256
+     - 4.92
+     - 3.23
+     - 8857b61
+   * - EN low 150 ns after READY, slow
+     - 1.2072
+     - 1.2039
+     - 5.80
+     - 2.30
+     - 1.232
+     - 6.36
+     - 1.79
+     - 8857b61
+   * - EN low 150 ns after READY, fast
+     - 1.2055
+     - 1.2053
+     - 3.81
+     - 4.29
+     - 1.271
+     - 3.85
+     - 4.30
+     - 8857b61
+
+VIN ramps, whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/dev/vin_ramp_10us_en_low.sp, vin_ramp_10us_en_vin.sp and the 100 us pair:
+VIN from 0 to 1.8 V, VREF at 1.2 V from the start, the clock at the VIN level,
+200 pF and 0.1 mA (runs e_vin10_off_C, e_vin10_on_C, e_vin100_off_C,
+e_vin100_on_C). READY counts as high above half of VIN once VIN is above 0.9 V.
+With EN low, the last column is the VIN current after the ramp. With EN tied to
+VIN it gives VOUT at READY and the READY margin against the last time VOUT was
+outside 2% of its settled value. The 1 ms ramp of the pending list and the 100 us ramp with EN low at slow and fast
+were not run. With EN tied to VIN, READY already stands at half of VIN when VIN
+passes 0.9 V (50 us into the 100 us ramp at tt and fast), because the sequencer
+has no power-on reset, so the negative margins there belong to that case and not
+to the regulator. With EN low, READY never rose and VOUT stayed below 0.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - READY
+     - Peak VOUT (V)
+     - Final VOUT (V)
+     - Settles
+     - At the end
+     - Commit
+   * - 10 us, EN low, tt
+     - never
+     - 0.064
+     - below 0.001
+     - yes
+     - 0.42 uA
+     - c332a86
+   * - 10 us, EN low, slow
+     - never
+     - 0.059
+     - below 0.001
+     - yes
+     - 0.36 uA
+     - 8857b61
+   * - 10 us, EN low, fast
+     - never
+     - 0.072
+     - below 0.001
+     - yes
+     - 1.39 uA
+     - c332a86
+   * - 10 us, EN tied to VIN, tt
+     - 12.45 us
+     - 1.402
+     - 1.2045
+     - yes
+     - 1.219 V at READY, margin 0.67 us
+     - c332a86
+   * - 10 us, EN tied to VIN, slow
+     - 5.00 us
+     - 1.291
+     - 1.2037
+     - yes
+     - 0.079 V at READY, margin -6.89 us
+     - 8857b61
+   * - 10 us, EN tied to VIN, fast
+     - 10.95 us
+     - 1.320
+     - 1.2048
+     - yes
+     - 1.238 V at READY, margin -0.31 us
+     - c332a86
+   * - 100 us, EN low, tt
+     - never
+     - 0.033
+     - below 0.001
+     - yes
+     - 0.45 uA
+     - c332a86
+   * - 100 us, EN tied to VIN, tt
+     - 50.00 us
+     - 1.225
+     - 1.2060
+     - yes
+     - 0.747 V at READY, margin -22.37 us
+     - c332a86
+   * - 100 us, EN tied to VIN, slow
+     - 55.30 us
+     - 1.229
+     - 1.2066
+     - yes
+     - 0.279 V at READY, margin -17.54 us
+     - c332a86
+   * - 100 us, EN tied to VIN, fast
+     - 50.00 us
+     - 1.222
+     - 1.2055
+     - yes
+     - 0.773 V at READY, margin -22.98 us
+     - c332a86
+
+Drawn core
+----------
+
+The core as drawn at commit 4823fbe (layout/manrail_core.py), against the netlist
+of commit d045576, in its own configuration signoff/manrail_core.toml:
+
+.. code-block:: sh
+
+   make layout
+   signoff run signoff/manrail_core.toml -j 2 --out build/work/layout/signoff_final
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout (sky130A_mr.drc) and Magic (full rules)
+     - 0 errors
+   * - LVS, Magic extraction and netgen
+     - circuits match uniquely
+   * - Area
+     - 31,623 um\ :sup:`2` (158.4 x 199.7 um)
+   * - Extracted wiring capacitance
+     - 3,390 fF
+   * - Layout fault (tests/faults/mc1_drain_open.patch)
+     - caught by lvs
+   * - Verdict
+     - SIGNOFF PASS
+
+core_step on the extracted layout (signoff run above) and on the schematic. The
+schematic figures at slow and fast are from the netlist of commit 998d240, one
+step earlier, with the layout of commit c332a86 beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, d045576 (mV)
+     - Extracted, 998d240 (mV)
+     - Schematic, 998d240 (mV)
+   * - tt
+     - 135.7
+     - 146.6
+     - 137.8
+   * - slow
+     - 145.2
+     - 152.9
+     - 144.8
+   * - fast
+     - 142.0
+     - 152.0
+     - 138.5
+
+The 998d240 runs were made with ``signoff sim signoff/manrail_core.toml core_step
+--corner CORNER [--schematic] -j 1`` in a clean export of that commit. On the netlist of commit
+998d240 the layout missed the 150 mV row at slow and fast by 2 to 3 mV, and the
+netlist of commit d045576 passes with 4.8 mV to spare at slow.
+
+core_step waits until 13 us to step the load, because VOUT needs until then to
+settle within 1 mV after the wake-up overshoot, and it runs to 15 us (about
+2 minutes a corner on the extracted core).

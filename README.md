@@ -11,7 +11,10 @@ MIM capacitors couple VOUT into the paths that charge and discharge the pass
 gate, so the gate current rises only while VOUT moves (direct voltage-spike
 detection, after "An Output-Capacitorless Low-Dropout Regulator With Direct
 Voltage-Spike Detection", Section III). Two class-B gain stages on the same
-coupling carry the large-signal boost. The design is described in
+coupling carry the large-signal boost, and a window drive from two replicas of the
+sense transistor pulls the gate while VOUT is more than about 50 mV off its target,
+whatever its slope. The core is drawn with gdstk and signed off on its extracted
+netlist. The design is described in
 doc/architecture.rst.
 
 ```
@@ -19,7 +22,7 @@ doc/architecture.rst.
       │          ┌───────┴───────┐  IFIX IUP IDN IC2   ┌──┴───────────┐ │
       │          │ manrail_bias  ├────────────────────►│ manrail_core ├─┴──► VOUT
       │          │ I0 from VOUT, │                     │ MP MC1 MC2   │  │
-      │          │ start-up      ├──┐ IAMP             │ MC3, replica │◄─┘ VSNS
+      │          │ start-up      ├──┐ IAMP             │ MC3, window  │◄─┘ VSNS
       │          └───────▲───────┘  ▼                  │ spike paths, │
       │                  │   ┌──────────────┐   VS3    │ class-B gain │
  VREF ┼──────────────────┼──►│ manrail_vset ├─────────►│ stages, CM,  │
@@ -80,12 +83,14 @@ Two commands on a fresh machine do the rest:
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole-circuit wake-up and both load steps at typical, prints the figures, and writes build/plots/tran_tt.png |
-| `make test` | builds everything from source, runs the pytest cases of the measurement code and then `signoff run signoff/manrail.toml` |
+| `make layout` | draws the core, build/gds/manrail_core.gds |
+| `signoff extract signoff/manrail_core.toml manrail_core` | extracts the drawn core and matches it against its netlist, build/extracted/manrail_core.spice |
+| `make test` | builds everything from source, runs the pytest cases of the measurement code and then `signoff run` on each configuration in signoff/ (manrail.toml, the whole regulator, and manrail_core.toml, the drawn core alone) |
 
 `.ci/run` installs what the project uses and calls `make test`.
 
 The project needs the sign-off command `signoff`, which is installed on the
-project's machines, with ngspice, Yosys and the sky130A PDK under `$PDK_ROOT`.
+project's machines, with ngspice, Yosys, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failing item is on the pending list in signoff/pending, which CI prints, and
 SIGNOFF FAIL or ERROR fails CI.
@@ -93,10 +98,12 @@ SIGNOFF FAIL or ERROR fails CI.
 | Path | Contents |
 |---|---|
 | spice/ | hand-written block netlists and the top level |
+| layout/ | gdstk script of the drawn core and its picture script |
+| dev/ | development configuration with the crossing corners, for `signoff sim` only |
 | rtl/manrail_seq.sv | wake-up sequencer |
 | benches/ | ngspice testbenches of the sign-off rows, and development benches in benches/dev |
 | manrail/ | raw-file reader, measurements, gm/ID tables, sequencer netlister, plots |
-| tests/ | pytest cases of the measurement code, with inputs in tests/cases |
+| tests/ | pytest cases of the measurement code, with inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design description, datasheet, review findings and design failures |
 
