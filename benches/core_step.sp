@@ -58,6 +58,15 @@ if (v_settled lt 0) | (v_min lt 0) | (i_step lt 0)
   echo "ERROR: a measurement found no point"
   quit 1
 end
+* a core that never woke or a load leg that never switched would read a small undershoot
+if abs(v_settled - 1.2) > 0.024
+  echo "ERROR: VOUT is not within 2% of 1.2 V before the step"
+  quit 1
+end
+if i_step < 4.9e-3
+  echo "ERROR: the switched leg draws less than 4.9 mA"
+  quit 1
+end
 let undershoot_mv = (v_settled-v_min)*1e3
 let vout_v = v_settled
 let i_step_ma = i_step*1e3
