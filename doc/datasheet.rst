@@ -5,10 +5,11 @@ Manrail is a capacitor-less 1.2 V regulator hard macro for a switched core domai
 on SKY130. It needs no decoupling beyond the domain's own 200 pF, wakes up from a
 single enable pin on a 10 MHz clock, and signals READY once its output is in band.
 
-Every figure below comes from the schematic, simulated in ngspice with junction
-areas and estimated wire loads and with the sequencer as kit standard cells. The
-core is not drawn yet, so no figure is from an extracted layout, and there is no
-model yet. Each figure names the run that made it.
+The core is drawn, and the whole-circuit figures below are simulated in ngspice
+with the core's extracted netlist (Magic, capacitance only), the bias generator
+and the amplifier as schematics with junction areas and estimated wire loads, and
+the sequencer as kit standard cells. There is no model yet. Each figure names the
+run that made it and its source.
 
 Pins
 ----
@@ -157,18 +158,16 @@ resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
      -
      - reported
 
-The wake-up at tt and fast peaks at 1.30 and 1.45 V before it settles, because the
-boost can re-assert once while START is high. No row limits the peak, and READY
-rises only after VOUT is in band. This is an open item.
 
 Wake-up
 -------
 
 When EN rises, the sequencer enables the bias and the amplifier after 0.25 us and
-the core after 0.95 us. A start-up boost then ramps VOUT (about 0.5 V/us at slow
-and 3.5 V/us at fast in the runs of doc/verification.rst) until a
-replica of the sense transistor sees VOUT near its target. The spike detector is
-released at 4.95 us and READY rises at 8.15 us. EN low pulls the pass gate to VIN
+the core after 0.95 us. The low-side window drive then pulls the pass gate down
+and ramps VOUT, and it tapers off over the last 50 to 150 mV below the target, so
+VOUT comes into band from below with a peak of 1.24 to 1.28 V with 200 pF
+(schematic runs of doc/verification.rst). The spike detector is released at
+4.95 us and READY rises at 8.15 us. EN low pulls the pass gate to VIN
 and discharges VOUT to 0.12 V in 220 to 335 ns over the three corners (core
 development bench benches/dev/core_tb.sp, schematic, with stand-ins for the bias
 and the amplifier).

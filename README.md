@@ -36,45 +36,43 @@ doc/architecture.rst.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of main at
-commit d500423 (2026-12-24), taken from spec/table.md of that run. Every figure is
-from the schematic, with estimated wire loads and the sequencer as kit standard
-cells. None is from an extracted layout or a model yet, because neither exists.
-The last line of that run was SIGNOFF OPEN: every failing item is on the pending
-list.
+The figures below come from one run of `.ci/run` on a clean clone of main at
+commit 3fe3d55, taken from spec/table.md and spec/values.csv of that run. The
+whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
+extracted netlist (Magic, capacitance only), with the bias generator and the
+amplifier as schematics and the sequencer as kit standard cells; signoff labels
+these rows "schematic" because those blocks are. The core's own row
+(signoff/manrail_core.toml) is on the extracted core alone. The schematic column
+is from the schematic runs of the same netlist at commit d045576
+(doc/verification.rst). There is no model yet. The run ended SIGNOFF OPEN for
+manrail.toml and SIGNOFF PASS for manrail_core.toml, in 30.6 min.
 
-| Row | Limit | Worst | Where | Source | Status |
+| Row | Limit | Worst, extracted core | Where | Worst, schematic | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 24 mV | 3.34 mV | tt | schematic | met |
-| function | at most 24 mV | 9.83 mV | fast | schematic | met |
-| undershoot | at most 150 mV | 142.6 mV | slow | schematic | met |
-| overshoot | at most 150 mV | 138.9 mV | fast | schematic | met |
-| phase_margin | at least 45 deg | 101.5 deg | fast, 0.1 mA, 200 pF | schematic | met |
-| vout | 1.176 to 1.224 V | 1.190 V | fast, 5 mA, 1.5 V | schematic | met |
-| wake_up | at most 10 us | 4.62 us | slow | schematic | met |
-| ready_order | at least 0 us | 1.92 us | tt | schematic | met |
-| ground_current | at most 40 uA | 21.8 uA | tt | schematic | met |
-| shutdown_current | at most 5 uA | 1.56 uA | fast | schematic | met |
-| vset_stability | at least 45 deg | 73.9 deg | fast | schematic | met |
-| bias_startup | at least 0.5 | 0.648 | fast | schematic | met |
-| undershoot_model | at most 150 mV | none | | | not built, pending |
-| model_agreement | at most 20 mV | none | | | not built, pending |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | | not built, pending |
-| logic_route, logic_setup, logic_hold | 0 violations, slack at least 0 ns | none | | | not built, pending |
-| undershoot_stretch | at most 80 mV | 142.6 mV | slow | schematic | missed (stretch) |
-| recovery_stretch | at most 1 us | 1.28 us | slow | schematic | missed (stretch) |
-| nocap_undershoot | reported | 271.9 mV at tt (228.0 slow, 301.7 fast) | | schematic | reported |
-| nocap_overshoot, nocap_recovery | reported | none | slow | | not measured: VOUT does not settle within the bench's windows without the coupling capacitors |
-| vout_mismatch | at most 24 mV, reported | 19.5 mV | tt, 3 sigma of 16 samples of the magnitude | schematic | met (stretch) |
+| function_typical | at most 24 mV | 4.85 mV | tt | 4.8 mV | met |
+| function | at most 24 mV | 4.92 mV | fast | 5.6 mV | met |
+| undershoot | at most 150 mV | 149.8 mV | slow | 141.8 mV | met |
+| overshoot | at most 150 mV | 157.9 mV | fast | 139.8 mV | missed on the extracted core, pending |
+| phase_margin | at least 45 deg | 98.4 deg | fast, 0.1 mA, 200 pF | 97.8 deg | met |
+| vout | 1.176 to 1.224 V | 1.2005 to 1.2051 V | all | 1.2011 to 1.2055 V | met |
+| wake_up | at most 10 us | 6.66 us | slow | 6.44 us | met |
+| ready_order | at least 0 us | 1.49 us | slow | 1.71 us | met |
+| ground_current | at most 40 uA | 32.1 uA | tt | 31.0 uA | met |
+| shutdown_current | at most 5 uA | 1.57 uA | fast | 1.57 uA | met |
+| vset_stability | at least 45 deg | 102.4 deg | fast | | met |
+| bias_startup | at least 0.5 | 0.673 | fast | | met |
+| core_undershoot (core alone) | at most 150 mV | 145.2 mV (tt 135.7, fast 142.0) | slow | | met |
+| undershoot_model, model_agreement | | none | | | not built, pending |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | none | | | not built, pending |
+| undershoot_stretch | at most 80 mV | 149.8 mV | slow | | missed (stretch) |
+| recovery_stretch | at most 1 us | 2.43 us | fast | 2.26 us | missed (stretch) |
+| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | 299.1 mV, 272.9 mV, 1.86 us | fast | | reported |
+| vout_mismatch | at most 24 mV, reported | none | tt | | one of 16 seeds does not regulate, pending |
 
-At typical the same run gives 127.3 mV of undershoot and 122.5 mV of overshoot,
-103.2 degrees of phase margin at 0.1 mA and 200 pF, 21.8 uA of ground current at
-0.1 mA (99.9 uA of load), and VOUT in band 6.23 us after EN (4.62 us at slow). The load-step current
-edge is 27 ns (10 to 90%) at tt. The comparison copy has all four capacitors that couple
-VSNS into the spike paths removed (CUP, CDN and the gain stages' CDG and CUG).
-
-The transistor rows bind on the extracted core, which is not drawn yet. Open
-items, with their reasons, are in signoff/pending.
+The drawn core is 158.4 x 199.7 um (31,623 um2), with zero DRC errors in KLayout
+and Magic and an LVS match. The 1 us line step, the slow load edges and the
+20 pF wake-up are recorded in doc/verification.rst and are open in
+signoff/pending with their figures.
 
 ## Using it
 
