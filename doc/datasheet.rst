@@ -72,8 +72,9 @@ Operating conditions
 Characteristics
 ---------------
 
-All figures are from the schematic, in the run of `.ci/run` on commit d500423
-(2026-12-24), at the sign-off corners: tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C,
+The table below is from the first-cut schematic, before the window drive and the
+drawn core, in the run of `.ci/run` on commit d500423. The current figures, on the
+extracted core, are in the README's results table (run of commit 3fe3d55). The corners are: tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
 
 .. list-table::
