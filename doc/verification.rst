@@ -753,6 +753,9 @@ The 998d240 runs were made with ``signoff sim signoff/manrail_core.toml core_ste
 998d240 the layout missed the 150 mV row at slow and fast by 2 to 3 mV, and the
 netlist of commit d045576 passes with 4.8 mV to spare at slow.
 
-core_step waits until 13 us to step the load, because VOUT needs until then to
+core_step feeds the core 1 uA of each bias current at every corner from bench
+mirrors, where manrail_bias gives about 0.68 uA at slow and 1.38 uA at fast, so
+its figures are not the whole circuit's (149.8 mV at slow in the CI run of commit
+3fe3d55, against 145.2 mV here). core_step waits until 13 us to step the load, because VOUT needs until then to
 settle within 1 mV after the wake-up overshoot, and it runs to 15 us (about
 2 minutes a corner on the extracted core).
