@@ -54,7 +54,7 @@ manrail.toml and SIGNOFF PASS for manrail_core.toml, in 30.6 min.
 | undershoot | at most 150 mV | 149.8 mV | slow | 141.8 mV | met |
 | overshoot | at most 150 mV | 157.9 mV | fast | 139.8 mV | missed on the extracted core, pending |
 | phase_margin | at least 45 deg | 98.4 deg | fast, 0.1 mA, 200 pF | 97.8 deg | met |
-| vout | 1.176 to 1.224 V | 1.2005 to 1.2051 V | all | 1.2011 to 1.2050 V (tt and slow; fast not run) | met |
+| vout | 1.176 to 1.224 V | 1.2005 to 1.2051 V | all | 1.2011 to 1.2055 V (runs f_dc_tt, f_dc_slow, f_dc_fast) | met |
 | wake_up | at most 10 us | 6.66 us | slow | 6.44 us | met |
 | ready_order | at least 0 us | 1.49 us | slow | 1.71 us | met |
 | ground_current | at most 40 uA | 32.1 uA | tt | 31.0 uA | met |
