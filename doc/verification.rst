@@ -301,9 +301,8 @@ Wake-up with 20 pF
    slow.
 
 Not done
-   Mismatch seeds at slow and at 5 mA, 8 mismatch seeds of tran, dc at fast at
-   its VIN and load crossings and the edges deck at fast were not run on the final
-   netlist.
+   Mismatch seeds at slow and at 5 mA, 8 mismatch seeds of tran and the edges
+   deck at fast were not run on the final netlist.
 
 Bias generator: second enable, floor, enable and VIN-ramp records
 ----------------------------------------------------------------
