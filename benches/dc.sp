@@ -21,11 +21,13 @@ Rload vout 0 {1.2/iload}
 
 * Tight truncation-error control, because with the default trtol the kit flops
 * in the sequencer can step over their own transitions and miscount.
+* The 10 ns step limit lets the quiet half of each clock period go in a few
+* steps; the clock edges still set their own breakpoints.
 .option method=gear trtol=1
 .control
 set num_threads=1
 save v(vout) v(en) @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat]
-tran 2n 20u
+tran 2n 20u 0 10n
 let last = length(v(vout)) - 1
 let margin_fb = @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds][last] - @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat][last]
 let margin_ref = @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds][last] - @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat][last]

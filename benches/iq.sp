@@ -21,11 +21,13 @@ XRstatic load_top 0 sky130_fd_pr__res_generic_po w=1 l=235
 
 * Tight truncation-error control, because with the default trtol the kit flops
 * in the sequencer can step over their own transitions and miscount.
+* The 10 ns step limit lets the quiet half of each clock period go in a few
+* steps; the clock edges still set their own breakpoints.
 .option method=gear trtol=1
 .control
 set num_threads=1
 save v(vout) v(en) v(ready) i(vin) i(vload)
-tran 2n 22u
+tran 2n 22u 0 10n
 write iq.raw v(vout) v(en) v(ready) i(vin) i(vload)
 .endc
 .end

@@ -1,0 +1,62 @@
+manrail core_idle: core alone at 0.1 mA, idle currents of the VG drivers after the release (development deck, --schematic)
+
+* supplies
+Vin vin 0 {vdd}
+Vs3 vs3_source 0 1.2
+XRs3 vs3_source vs3 sky130_fd_pr__res_generic_po w=2 l=4
+
+* bias: one 1 uA reference into kit mirrors, on from 0.3 us
+Iref pref 0 pwl(0 0 0.3u 0 0.31u 1u)
+XPREF pref pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPFIX ifix pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUP iup pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC2 ic2 pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDN nref pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREF nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDN idn nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sequencer levels through 1 kohm with 1 ns edges
+Vcoreen coreen_s 0 pwl(0 0 1u 0 1.001u {vdd})
+Vcoreenn coreenn_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Vhold hold_s 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+Vholdn holdn_s 0 pwl(0 0 5u 0 5.001u {vdd})
+Vstart start_s 0 pwl(0 0 1u 0 1.001u {vdd} 5u {vdd} 5.001u 0)
+Vstartn startn_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
+Rcoreen coreen_s coreen 1k
+Rcoreenn coreenn_s coreenn 1k
+Rhold hold_s hold 1k
+Rholdn holdn_s holdn 1k
+Rstart start_s start 1k
+Rstartn startn_s startn 1k
+
+xcore vin 0 vout vout vs3 ifix iup idn ic2 coreen coreenn hold holdn start startn manrail_core
+
+* load: 200 pF and the tran bench's static leg
+Cload vout 0 200p
+XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
+
+.control
+set num_threads=1
+save v(vout) v(xcore.ndb) v(xcore.nub) v(xcore.vg) @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id]
+tran 2n 10u
+let vpp = -1
+let vout_v = -1
+meas tran vpp pp v(vout) from=9u to=10u
+meas tran vout_v avg v(vout) from=9u to=10u
+meas tran ndb_v avg v(xcore.ndb) from=9u to=10u
+meas tran nub_v avg v(xcore.nub) from=9u to=10u
+meas tran mdbs_na avg @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mubs_na avg @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] from=9u to=10u
+meas tran mhs_na avg @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] from=9u to=10u
+meas tran mls_na avg @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mup3_na avg @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+meas tran mc2_na avg @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mdb_na avg @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+meas tran mdbr_na avg @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+meas tran mub_na avg @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mubr_na avg @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+let vpp_mv = vpp*1e3
+echo "vout_pp_mv = $&vpp_mv"
+echo "vout_idle_v = $&vout_v"
+.endc
+.end
