@@ -73,8 +73,8 @@ ROWS = [
     ]),
     ("up_stage", [
         "SGU",
-        "MGU",
         "MUBS MUBE MUBD MUB",
+        "MGU",
         "SUG MLU",
         "RSU RSUR",
         "MLUR",
