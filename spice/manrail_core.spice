@@ -180,8 +180,9 @@ XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.2 as=7.8 pd=3
 * A static replica of the stage sinks twice the idle current of MDBR at NDB, so MDBS is
 * off at rest at every corner with nominal devices. MDB's drain sits near VSS and MDBR's
 * at the diode level, so MDB runs about 1.3 times MDBR, and under mismatch some seeds
-* come within the 2 times margin (the mismatch runaway in the failure records). A fixed sink cannot do this, because MDB at L = 0.35 um
-* has gds/ID near 1.3/V and 0.03 uA/um at VGS = 0 V at fast.
+* come within the 2 times margin (the mismatch runaway in the failure records). A fixed
+* sink cannot do this, because MDB at L = 0.35 um has gds/ID near 1.3/V and 0.03 uA/um
+* at VGS = 0 V at fast.
 XSGDR SGDR IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMGDR DGDR VIN SGDR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XRSDR VIN NLDR VSS sky130_fd_pr__res_high_po w=0.35 l=80
@@ -199,9 +200,9 @@ XRSU NLU VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
 XMLU DGU DGU NLU VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XCUG SGU VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XSUG DGU HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-* MUB at 3/1 um pulls NUB down 1.5 times faster than at 2/1 um, which the drawn
-* stage's wiring on NUB and DGU needs (143.9 to 127.2 mV of overshoot at fast, core alone).
-XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* MUB stays at 2/1 um. At 3/1 um the drawn stage overshot less (140.9 against 155.3 mV
+* at fast, core alone) but rang after the release at tt, driving the DN stage.
+XMUB NUB DGU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * MUBD and MUBS are pfet_01v8. As lvt parts (VTH near 0.27 V at fast) MUBS leaked 40
 * to 100 nA into VG even with its gate at VIN, which MC1's 15 uS turned into about
 * -6 mV on VOUT. MUBS is 16 um (10.7 times) to win back the drive of the lvt part.
@@ -212,13 +213,13 @@ XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.75 nf=2 ad=2.3 as=4.6 pd=1
 * MUBE sources twice the replica's current, so NUB sits within a few tens of mV of
 * VIN. With MUB and MUBR at 1/0.5 um, one mismatch seed in 16 at fast let MUB outrun
 * that, NUB fell to the diode level and MUBS put 0.48 uA into VG (VOUT 1.157 V), so
-* both are now at L = 1 um. Four times the replica current held NUB too, but cost 23 mV of
+* both are now 2/1 um. Four times the replica current held NUB too, but cost 23 mV of
 * overshoot at fast.
 XSGUR SGUR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMGUR DGUR VSS SGUR SGUR sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XRSUR NLUR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=81
 XMLUR DGUR DGUR NLUR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUBR NUBR DGUR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMURD NUBR NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUBE NUB NUBR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 
