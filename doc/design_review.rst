@@ -7,7 +7,7 @@ section "Changes since the reviewed plan") was reviewed again the same way, whic
 added R15 to R22. The window drive, the bias floor and the drawn core
 (doc/architecture.rst, sections "Window drive" and "Core layout") were reviewed
 in a third reading of the changed plan against the specification, which added
-R23 to R25, and R26 to R31 record the repairs made with them. The cases were then
+R23 to R25, and R26 to R32 record the repairs made with them. The cases were then
 run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
@@ -169,8 +169,11 @@ Where a covering run has not been made yet, the row says so.
        482 nA. MUBD and MUBS are pfet_01v8, MUB and MUBR 2/1 um, MUPR and MUP1
        2 um long (R29).
      - 16 seeds of dc at fast, 85 C, 1.95 V, 0.1 mA on the changed core: mean
-       1.2082 V, sigma 4.9 mV, all inside 1.176 to 1.224 V (schematic). Seeds
-       at slow and at 5 mA are listed in signoff/pending as mismatch_records.
+       1.2082 V, sigma 4.9 mV, all inside 1.176 to 1.224 V (schematic). On the
+       drawn core seed 6 of the dc bench at tt and, without the sequencer, 3 of
+       16 seeds at slow and 2 of 16 at fast do not regulate, because the DN
+       stage's idle comes within its 2 times cancellation (open, listed as
+       mismatch_runaway; the tran seeds with the sequencer as mismatch_records).
    * - R20
      - VG floats between the end of the boost and the release of the hold.
      - minor
@@ -230,8 +233,8 @@ Where a covering run has not been made yet, the row says so.
        8 I0 once VOUT is about 50 mV outside its target, and the bias keeps a
        floor of 2 IT under I0.
      - line bench (printed), edges deck, tran. Met for the load steps at
-       every corner. Open for the line step (line_step) and the 1 us load
-       release at fast (slow_edge, 168.9 mV).
+       every corner on the schematic. Open for the line step (line_step) and
+       the 1 us load release at fast (slow_edge, 168.3 mV on the drawn core).
    * - R27
      - Wake-up peak of 1.45 V at fast, a dip below ground with 20 pF, and a
        second bump at the release of HOLD.
@@ -266,3 +269,12 @@ Where a covering run has not been made yet, the row says so.
      - The runner is removed, every deck runs through ``signoff sim``, and the
        gm/ID script reads its corners from the limits file.
      - Every record in doc/verification.rst names its ``signoff sim`` command.
+   * - R32
+     - Overshoot on the drawn core: the 5 to 0.1 mA release at fast overshot
+       157.95 mV on the extracted core against 139.8 mV on the schematic.
+     - serious
+     - The UP load group sits ahead of MGU in its row, so that the DGU and NUB
+       tracks no longer run side by side. MUB at 3/1 um met the row but rang at
+       tt on the drawn core and was dropped.
+     - core_release and tran at fast: 154.4 mV on the whole circuit. Open,
+       listed as manrail:spec:overshoot.

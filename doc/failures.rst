@@ -134,9 +134,9 @@ Stronger idle cancellation cost overshoot
 Stronger idle cancellation slowed the DN stage
    Raising MDBE to four times the DN replica's current, together with the UP
    side, cost 16 mV of undershoot at tt (137 against 154 mV), because MDB must
-   first outrun the larger sink before MDBS turns on. MDBE is back at twice, which
-   is safe, since an idle DN output can only pull VOUT up and no seed came within
-   1 nA of that.
+   first outrun the larger sink before MDBS turns on. MDBE is back at twice. The
+   margin this leaves under mismatch turned out too small (DN stage idle under
+   mismatch, below).
 
 Larger IFIX sinks cost undershoot
    MFIXR, MFIX1 and MFIX3 at 8/4 um instead of 4/2 um would halve the sink
@@ -274,8 +274,53 @@ Phase margin at fast
    was at 1.5 MHz. 2 pF and about 100 kohm now put a left-half-plane zero near
    1.5 MHz, for 68.8 degrees at fast.
 
+DN stage idle under mismatch (open)
+   One of the 16 tt mismatch seeds of the dc bench on the extracted core (sample
+   6) does not regulate. After the release of HOLD, VOUT sits at 1.26 V, NDB is at
+   0.41 to 0.49 V instead of about 0.03 V, so MDBS sinks from VG at rest, and the
+   DN and UP stages then drive each other in 20 ns bursts (VG down to 0.86 V, the
+   supply current up to 2.3 mA). VOUT climbs to 1.6 V by 17 us and swings by about
+   0.19 V. The core alone on the schematic at tt (development deck core_idle, 16
+   seeds, run idle1) shows the cause. MDB carries 0.76 to 1.92 times MDBR's
+   current, about 1.3 times on average, because MDB's drain sits near VSS while
+   MDBR's sits at the diode level of MDRD, and at L = 0.35 um that drain voltage
+   counts. The spread is about 0.27 in the log of the ratio, so the twice-idle
+   sink of MDBE leaves only about 1.6 sigma, and seed 5 (1.92 times) already puts
+   380 nA into VG with 6.5 mV of ripple on VOUT. Three attempts, each on the
+   core alone at slow against 137.4 mV of undershoot (core_release): MDB and
+   MDBR at 2/0.7 um or 1.4/0.5 um cost 31.8 or 17.2 mV of undershoot and still
+   left a seed at NDB 0.40 V; MDBE at 2.5 or 3 times MDBR cost 5.5 or 9.6 mV;
+   MDRD and MDBE as nfet_01v8_lvt (a lower replica drain) cost 2.5 mV and moved
+   the mean ratio only to about 1.26. The undershoot has no margin to pay for any
+   of them at slow, so the stage is unchanged and the case is listed in
+   signoff/pending as mismatch_runaway. The regulator without the sequencer on the
+   drawn core (development deck mismatch_analog, run mma2) shows the same family
+   of faults on other seeds: at slow seeds 7, 10 and 12 of 16 settle 40 to 162 mV
+   high, and at fast seeds 10 and 12 fall into a limit cycle after the 5 to
+   0.1 mA release (VOUT up to 1.84 V, ripple 80 to 86 mV).
+
 Core layout
 -----------
+
+Overshoot lost to wiring on the UP stage (open)
+   On the drawn core the 5 to 0.1 mA release at fast overshot by 159.8 mV on the
+   core alone (development deck core_release) against 143.9 mV on the schematic.
+   Deleting the extracted capacitances of groups of nets from a copy of the
+   netlist located it: without those of DGU, NUB, NLU, NUBR and DGUR 147.1 mV,
+   without NUB's alone (12.8 fF) 151.1 mV, without DGU's and NLU's 153.1 mV,
+   without VG's 156.7 mV, without SGU's 159.1 mV. The UP load group now sits
+   ahead of MGU in its row, so that the DGU and NUB tracks no longer run side by
+   side (DGU 12.4 to 9.3 fF, DGU to NUB 1.6 to 0.3 fF), which gave 155.3 mV. A
+   larger gap between fast tracks (0.7 to 1.2 um) changed no capacitance by more
+   than 0.4 fF and was dropped.
+
+   MUB and MUBR at 3/1 um instead of 2/1 um gave 127.2 mV on the schematic and
+   140.9 mV on the drawn core at fast (138.8 mV on the whole circuit, tran bench),
+   but on the drawn core the 100 ns release of the edges deck at tt then started
+   a limit cycle between the UP and DN stages (VOUT 1.13 to 1.32 V, still running
+   6 us later), which the schematic and the 2/1 um stage do not show. MUB and
+   MUBR are back at 2/1 um. The overshoot at fast stays listed in
+   signoff/pending.
 
 Undershoot lost to wiring on the DN stage
    The first floorplan grouped the devices by type (nfet rows, pfet rows, one row

@@ -301,8 +301,8 @@ Wake-up with 20 pF
    slow.
 
 Not done
-   Mismatch seeds at slow and at 5 mA, 8 mismatch seeds of tran and the edges
-   deck at fast were not run on the final netlist.
+   The records above are on the schematic of commit d045576. The edges deck and
+   the mismatch seeds on the drawn core are under "Drawn core, second pass".
 
 Bias generator: second enable, floor, enable and VIN-ramp records
 ----------------------------------------------------------------
@@ -758,3 +758,84 @@ its figures are not the whole circuit's (149.8 mV at slow in the CI run of commi
 3fe3d55, against 145.2 mV here). core_step waits until 13 us to step the load, because VOUT needs until then to
 settle within 1 mV after the wake-up overshoot, and it runs to 15 us (about
 2 minutes a corner on the extracted core).
+
+Drawn core, second pass
+-----------------------
+
+Layout of the commit that moved the UP load group ahead of MGU, MUB and MUBR at
+2/1 um. Every run is ``signoff sim dev/manrail_dev.toml BENCH --corner C --out
+build/work/main/RUN -j 1`` on the extracted core (the development configuration
+names the layout), unless a line says otherwise.
+
+Release on the core alone
+   benches/dev/core_release.sp, the core_step load stepped up at 13 us and down
+   at 16 us. Overshoot at fast 159.8 mV before the move (run cr_ext), 155.3 mV
+   after it (cr_ext2), 143.9 mV on the schematic (cr_sch). Undershoot 142.0 mV
+   at fast in all three. The runs with groups of extracted capacitances deleted
+   are in the failure records (Overshoot lost to wiring on the UP stage).
+
+Load edges on the drawn core
+   benches/dev/edges.sp (runs edges2_tt, edges2_slow, edges2_fast), regulator
+   without the sequencer.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Undershoot 100 ns, 1 us, 10 us (mV)
+        - Overshoot 100 ns, 1 us, 10 us (mV)
+      * - tt
+        - 134.2, 57.3, 51.3
+        - 136.0, 135.0, 64.8
+      * - slow
+        - 149.0, 53.0, 45.1
+        - 132.1, 108.6, 55.9
+      * - fast
+        - 130.0, 71.3, 54.3
+        - 154.1, 168.3, 74.2
+
+   The 1 us release is the worst overshoot at fast (168.3 mV) and within 1 mV of
+   the 100 ns one at tt, so a slower edge can still be the worse case.
+
+Mismatch seeds without the sequencer
+   benches/dev/mismatch_analog.sp, 16 seeds at slow and at fast (``--corner
+   slow,fast --samples 16 -j 4``, run mma2): VOUT settled at 0.1 mA (9.5 to
+   9.95 us) and at 5 mA (13.5 to 13.95 us), the 100 ns steps between them, and
+   the level after the release (17.5 to 18 us). Errors are VOUT - 1.2 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.1 mA error (mV)
+        - 5 mA error (mV)
+        - Undershoot (mV)
+        - Overshoot (mV)
+        - Seeds that do not regulate
+      * - slow (13 seeds that regulate)
+        - 0.0 to 19.5
+        - -7.6 to 12.0
+        - 137.4 to 173.8
+        - 122.0 to 137.3
+        - 7, 10, 12 (40.2, 162.3, 121.7 mV high at 0.1 mA)
+      * - fast (14 seeds that regulate)
+        - -3.5 to 18.9
+        - -5.9 to 17.1
+        - 119.7 to 157.9
+        - 142.2 to 176.4
+        - 10, 12 (limit cycle after the release, 80 and 86 mV of ripple)
+
+   On the seeds that regulate the mean error at 0.1 mA is +8.5 mV at slow and
+   +7.7 mV at fast, 8 of 13 seeds at slow undershoot by more than 150 mV, and 11
+   of 14 at fast overshoot by more than 150 mV. The tran bench with the sequencer was not run
+   under mismatch.
+
+DN stage idle under mismatch
+   benches/dev/core_idle.sp, the core alone at tt with 16 seeds on the schematic
+   (``--schematic --samples 16 -j 7``, run idle1), idle currents after the
+   release: MDB 0.99 to 2.28 uA against MDBR 0.77 to 1.56 uA, NDB 0.023 to
+   0.415 V, MDBS up to 380 nA. benches/dev/mismatch_probe.sp (the dc bench with
+   the core's inner nets saved, ``--corner tt --samples 6 -j 6``, run mm6b) shows
+   seed 6 of the whole circuit in its limit cycle. The analysis and the three
+   attempts are in the failure records (DN stage idle under mismatch).
+
