@@ -93,6 +93,7 @@ let ti = -(1 + i(vbreak))/i(vbreak)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+write loop.raw loop_db loop_phase
 let points = length(loop_db)
 if loop_db[0] < 0 or loop_db[points - 1] > 0
   echo "ERROR: the loop gain never crosses 0 dB"
