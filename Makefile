@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/manrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq nocap layout build sim test signoff clean
+.PHONY: all gmid seq nocap layout build sim plots test signoff clean
 
 all: build
 
@@ -30,6 +30,13 @@ build: seq nocap gmid layout
 sim: seq nocap
 	signoff sim $(CONFIG) tran --corner tt
 	$(PYTHON) -m manrail.plot build/signoff/manrail.sim.tran/spec/tran/tt/tran.raw build/plots/tran_tt.png
+
+# datasheet plots from the raw files that `make test` leaves, and the layout picture
+PLOT_SPEC ?= build/signoff/manrail/spec
+PLOT_RUN ?= sign-off run of commit $(shell git rev-parse --short HEAD), extracted core
+plots: layout
+	klayout -zz -r layout/plot_core.py
+	$(PYTHON) -m manrail.plots --spec $(PLOT_SPEC) --out doc/img --run "$(PLOT_RUN)"
 
 test: build
 	$(PYTHON) -m pytest -q tests

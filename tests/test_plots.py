@@ -1,0 +1,146 @@
+import struct
+
+import numpy as np
+import pytest
+
+from manrail import plots
+from rawfile import write_raw
+from synthetic import load_case, write_case, write_line
+
+LABEL = "synthetic run"
+
+
+def png_size(path):
+    blob = path.read_bytes()
+    assert blob[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", blob[16:24])
+
+
+def write_ac(path, names, columns):
+    return write_raw(path, names, columns, plotname="AC Analysis")
+
+
+def write_values(spec, rows):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"phase_margin,{where},{value},deg,schematic" for where, value in rows]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def model_step(path, undershoot_mv, sign=1.0, edge_us=13.0):
+    time = np.linspace(12e-6, 15e-6, 3001)
+    after = time >= edge_us * 1e-6
+    current = 0.1e-3 + 4.9e-3 * np.clip((time - edge_us * 1e-6) / 30e-9, 0, 1)
+    vout = 1.2 - undershoot_mv * 1e-3 * after * np.exp(-(time - edge_us * 1e-6).clip(0) / 0.3e-6)
+    return write_raw(path, ["time", "v(vout)", "i(vload)"], [time, vout, sign * current])
+
+
+@pytest.fixture
+def spec(tmp_path):
+    """A spec folder with every raw file that the plots read."""
+    root = tmp_path / "spec"
+    step = load_case("step")
+    for corner in plots.CORNERS:
+        for bench in ("tran", "tran_nocap"):
+            folder = root / bench / corner
+            folder.mkdir(parents=True)
+            write_case(folder / "tran.raw", step)
+        folder = root / "line" / corner
+        folder.mkdir(parents=True)
+        write_line(folder / "line.raw", load_case("line"))
+        frequency = np.logspace(2, 8, 241)
+        for load, _ in plots.LOADS:
+            folder = root / "psrr" / f"{corner}_iload_{load}"
+            folder.mkdir(parents=True)
+            rejection = 60 - 20 * np.log10(1 + frequency / 1e4)
+            write_ac(folder / "psrr.raw", ["frequency", "rejection_db"], [frequency, rejection])
+            for supply in plots.SUPPLIES:
+                folder = root / "dc" / f"{corner}_iload_{load}_vdd_{supply}"
+                folder.mkdir(parents=True)
+                time = np.linspace(0, 20e-6, 2001)
+                write_raw(folder / "dc.raw", ["time", "v(vout)"], [time, 1.2 + 0 * time])
+    frequency = np.logspace(2, 9, 281)
+    for where in ("fast cload=200p iload=100u", "tt cload=20p iload=5m"):
+        folder = root / "loop" / where.replace("=", "_").replace(" ", "_")
+        folder.mkdir(parents=True)
+        gain = 60 - 20 * np.log10(1 + frequency / 1e3)
+        phase = -np.degrees(np.arctan(frequency / 1e3))
+        write_ac(folder / "loop.raw", ["frequency", "loop_db", "loop_phase"], [frequency, gain, phase])
+    write_values(root, [("fast cload=200p iload=100u", 98.4), ("tt cload=20p iload=5m", 104.1)])
+    folder = root / "model" / "tt"
+    folder.mkdir(parents=True)
+    model_step(folder / "model_step.raw", 120.0)
+    model_step(folder / "transistor_step.raw", 130.0)
+    return root
+
+
+def test_every_plot_is_written_small(spec, tmp_path):
+    out = tmp_path / "img"
+    assert plots.main(["--spec", str(spec), "--out", str(out), "--run", LABEL]) == 0
+    for stem, _ in plots.PLOTS.values():
+        path = out / stem
+        assert png_size(path) == (800, 500), stem
+        assert path.stat().st_size < 100_000, stem
+
+
+def test_a_missing_raw_file_fails_and_names_it(spec, tmp_path, capsys):
+    (spec / "model" / "tt" / "transistor_step.raw").unlink()
+    out = tmp_path / "img"
+    assert plots.main(["--spec", str(spec), "--out", str(out), "--run", LABEL]) == 1
+    error = capsys.readouterr().err
+    assert "transistor_step.raw" in error and "model" in error
+    assert not (out / "sheet_model.png").exists()
+    assert (out / "sheet_tran.png").exists()
+
+
+def test_one_missing_corner_fails_the_plot(spec, tmp_path):
+    (spec / "psrr" / "slow_iload_5m" / "psrr.raw").unlink()
+    with pytest.raises(plots.PlotError, match="slow_iload_5m"):
+        plots.plot_psrr(spec, tmp_path / "psrr.png", LABEL)
+
+
+def test_a_truncated_raw_file_fails(spec, tmp_path):
+    path = spec / "line" / "fast" / "line.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(plots.PlotError, match="truncated"):
+        plots.plot_line(spec, tmp_path / "line.png", LABEL)
+
+
+@pytest.mark.parametrize("rows", [
+    [("fast cload=200p iload=100u", 98.4), ("tt cload=20p iload=5m", 104.1)],
+    [("tt cload=20p iload=5m", 104.1), ("fast cload=200p iload=100u", 98.4)],
+])
+def test_the_loop_plot_takes_the_least_margin_in_either_order(spec, rows):
+    write_values(spec, rows)
+    folder, value, case = plots.worst_case(spec, "phase_margin")
+    assert folder == "fast_cload_200p_iload_100u"
+    assert value == pytest.approx(98.4)
+    assert case == "fast, cload 200p, iload 100u"
+
+
+def test_a_table_without_the_row_fails(spec):
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(plots.PlotError, match="phase_margin"):
+        plots.worst_case(spec, "phase_margin")
+
+
+def test_an_unsettled_dc_level_fails(spec, tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    folder = spec / "dc" / "tt_iload_5m_vdd_1.95"
+    write_raw(folder / "dc.raw", ["time", "v(vout)"], [time, 1.1 + 0.01e6 * time])
+    with pytest.raises(plots.PlotError, match="not settled"):
+        plots.plot_dc(spec, tmp_path / "dc.png", LABEL)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_the_step_edge_is_found_in_either_current_sense(tmp_path, sign):
+    path = model_step(tmp_path / "step.raw", 100.0, sign=sign, edge_us=13.4)
+    plot = plots.waveform(path, "transient")
+    edge, current = plots.step_edge(plots.real(plot, "time"), plots.real(plot, "i(vload)"), path)
+    assert edge == pytest.approx(13.415e-6, abs=2e-9)
+    assert current.max() == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_a_load_that_never_steps_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(plots.PlotError, match="never steps"):
+        plots.step_edge(time, 1e-4 + 0 * time, tmp_path / "flat.raw")
