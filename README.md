@@ -105,6 +105,22 @@ SIGNOFF FAIL or ERROR fails CI.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design description, datasheet, review findings and design failures |
 
+## Views
+
+Only the hand-written sources are committed. Every other view is made by the
+command beside it, from the project's root.
+
+| View | Where it is | How to make it |
+|---|---|---|
+| SPICE of the analog blocks and the top level | spice/manrail_core.spice, manrail_bias.spice, manrail_vset.spice, manrail.spice | hand-written |
+| SPICE of the sequencer, kit standard cells | build/seq/manrail_seq.spice | `make seq` (Yosys on rtl/manrail_seq.sv) |
+| GDS of the core | build/gds/manrail_core.gds | `make layout` (gdstk, layout/manrail_core.py) |
+| Extracted netlist of the core | build/extracted/manrail_core.spice | `signoff extract signoff/manrail_core.toml manrail_core`, after `make layout` |
+| Verilog-A model of the core | model/manrail.va | compiled with OpenVAF and fitted from block runs by the model bench, `signoff sim signoff/manrail.toml model --corner tt` |
+| RTL of the sequencer | rtl/manrail_seq.sv | hand-written |
+| Sequencer through the stock OpenROAD flow | not built yet | |
+| Datasheet plots | doc/img | `make plots`, after `make test` |
+
 ## Operating conditions
 
 EN must be low while VIN ramps, because nothing else resets the sequencer. VREF is
