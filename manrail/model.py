@@ -1,0 +1,568 @@
+"""Fit of the Verilog-A model from block runs of the core, and its load step beside the transistors'."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from manrail import measure
+from manrail.raw import RawError, read_plot
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP_BENCH = ROOT / "benches" / "core_step.sp"
+TEMPLATES = ROOT / "benches" / "model"
+SOURCE = ROOT / "model" / "manrail.va"
+
+LIGHT_A = 0.1e-3
+HEAVY_A = 5e-3
+LOAD_ELEMENTS = ("cload", "xrstatic", "vsense", "xrstep", "xmstep", "vstep", "rstep")
+BAND = 0.024
+LEG_A = 4.9e-3
+GATE_HZ = 10e6
+
+# boost ramps: rate in V/us, longest ramp and largest excursion
+RATES = (-25.0, -10.0, -3.0, -1.0, 1.0, 3.0, 10.0, 25.0)
+RAMP_S = 40e-9
+RAMP_V = 0.15
+HOLD_S = 100e-9
+RETURN_S = 150e-9
+REST_S = 250e-9
+SAMPLE_S = 0.25e-9
+
+
+class ModelError(RuntimeError):
+    """A block run, a fit or a step that gives no usable figure."""
+
+
+# decks
+
+def bench_parts(text):
+    """Fixture, core line, load lines, circuit, tran line and step time of a core bench deck."""
+    lines = text.splitlines()
+    circuit = []
+    for line in lines[1:]:
+        if line.strip().lower().startswith(".control"):
+            break
+        if line.strip().lower().startswith((".include", ".end")):
+            continue
+        circuit.append(line)
+    core_index = next((index for index, line in enumerate(circuit)
+                       if line.split() and line.split()[0].lower().startswith("x")
+                       and line.split()[-1].lower() == "manrail_core"), None)
+    if core_index is None:
+        raise ModelError("the bench deck has no manrail_core instance")
+    fixture = [settle_pwl(line) for line in circuit[:core_index] if not line.startswith("*")]
+    load = [line for line in circuit if line.split() and line.split()[0].lower() in LOAD_ELEMENTS]
+    if len(load) != len(LOAD_ELEMENTS):
+        raise ModelError(f"the bench deck has {len(load)} of the {len(LOAD_ELEMENTS)} load elements")
+    tran = re.search(r"^\s*tran\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not tran:
+        raise ModelError("the bench deck has no plain tran line")
+    step = next(line for line in load if line.split()[0].lower() == "vstep")
+    times = pwl_points(step)
+    if len(times) < 3:
+        raise ModelError("the step source has no edge")
+    return {
+        "fixture": fixture,
+        "core": circuit[core_index],
+        "load": load,
+        "circuit": circuit,
+        "tran": f"{tran.group(1)} {tran.group(2)}",
+        "stop": spice_number(tran.group(2)),
+        "step": spice_number(times[1][0]),
+    }
+
+
+def settle_pwl(line):
+    """A source line with its pwl replaced by the pwl's last value."""
+    match = re.search(r"pwl\s*\(([^)]*)\)", line, re.IGNORECASE)
+    if not match:
+        return line
+    values = match.group(1).split()
+    if len(values) < 2 or len(values) % 2:
+        raise ModelError(f"unparsed pwl: {line}")
+    return line[:match.start()] + values[-1] + line[match.end():]
+
+
+def pwl_points(line):
+    match = re.search(r"pwl\s*\(([^)]*)\)", line, re.IGNORECASE)
+    if not match:
+        return []
+    values = match.group(1).split()
+    return list(zip(values[0::2], values[1::2]))
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?[a-zA-Z]*", word.strip().lower())
+    if not match:
+        raise ModelError(f"unparsed number: {word}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def sense_core(core_line):
+    """The core instance with VSNS on its own node."""
+    words = core_line.split()
+    if len(words) != 17:
+        raise ModelError(f"the core instance has {len(words) - 2} nodes, not 15")
+    words[4] = "vsns"
+    return " ".join(words)
+
+
+def render(name, **fields):
+    text = (TEMPLATES / f"{name}.sp").read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key.upper()}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise ModelError(f"{name}.sp: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def model_card(parameters):
+    return "\n".join(f"+ {name}={value:.6g}" for name, value in parameters.items())
+
+
+class Runner:
+    """Writes and simulates the decks of one corner in its own folder."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.seconds = {}
+
+    def simulate(self, name, text, raws):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        for raw in raws:
+            (self.folder / raw).unlink(missing_ok=True)
+        start = clock.monotonic()
+        with open(self.folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        self.seconds[name] = clock.monotonic() - start
+        output = (self.folder / f"{name}.log").read_text(errors="replace")
+        failed = [line for line in output.splitlines()
+                  if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
+                  or "doAnalyses" in line or "simulation(s) aborted" in line]
+        if result.returncode != 0 or failed:
+            detail = failed[0] if failed else f"exit {result.returncode}"
+            raise ModelError(f"{name}: ngspice failed ({detail}), see {name}.log")
+        plots = {}
+        for raw in raws:
+            plots[raw] = read_plot(self.folder / raw)
+        return plots
+
+
+# fitting
+
+def least_squares(residual, start, iterations=300):
+    """Levenberg-Marquardt on a residual vector, with a forward-difference Jacobian."""
+    x = np.array(start, dtype=float)
+    r = residual(x)
+    if not np.all(np.isfinite(r)):
+        raise ModelError("the fit's starting point gives no finite residual")
+    cost = float(r @ r)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(x)))
+        for index in range(len(x)):
+            step = 1e-6 * max(abs(x[index]), 1e-2)
+            shifted = x.copy()
+            shifted[index] += step
+            jacobian[:, index] = (residual(shifted) - r) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        improved = False
+        while damping < 1e10:
+            scaled = normal + damping * np.diag(np.diag(normal) + 1e-12)
+            try:
+                delta = np.linalg.solve(scaled, -gradient)
+            except np.linalg.LinAlgError:
+                damping *= 10
+                continue
+            trial = x + delta
+            trial_r = residual(trial)
+            trial_cost = float(trial_r @ trial_r) if np.all(np.isfinite(trial_r)) else np.inf
+            if trial_cost < cost:
+                improved = cost - trial_cost > 1e-12 * cost
+                x, r, cost = trial, trial_r, trial_cost
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        if not improved:
+            break
+    return x, cost
+
+
+def pass_current(vsg, vsd, kp, vth, nfactor, lam, gain, floor, thermal):
+    veff = 2 * nfactor * thermal * np.logaddexp(0, (vsg - vth) / (2 * nfactor * thermal))
+    vdsat = gain * veff + floor
+    return kp * veff ** 2 * (1 + lam * np.abs(vsd)) * np.tanh(vsd / vdsat)
+
+
+def fit_pass(vsg, vsd, current, thermal):
+    """MP's current against VSG and VSD, fitted in log current from 10 uA to 20 mA."""
+    mask = (current > 10e-6) & (current < 20e-3) & (vsd > 0.05)
+    if mask.sum() < 20:
+        raise ModelError(f"pass sweep has {mask.sum()} points between 10 uA and 20 mA")
+    vsg, vsd, current = vsg[mask], vsd[mask], current[mask]
+
+    def unpack(x):
+        return np.exp(x[0]), x[1], np.exp(x[2]), np.exp(x[3]), np.exp(x[4]), np.exp(x[5])
+
+    def residual(x):
+        model = pass_current(vsg, vsd, *unpack(x), thermal)
+        return np.log(np.maximum(model, 1e-30)) - np.log(current)
+
+    start = [np.log(10e-3), 0.45, np.log(1.4), np.log(0.1), np.log(0.5), np.log(0.05)]
+    x, cost = least_squares(residual, start)
+    kp, vth, nfactor, lam, gain, floor = unpack(x)
+    error = float(np.sqrt(cost / len(current)))
+    return {"kp": kp, "vth": vth, "nfactor": nfactor, "lambda": lam,
+            "vdsat_gain": gain, "vdsat_min": floor}, error
+
+
+def static_drive(vsns, vset, isat, width, ilow, elow, wlow, ihigh, ehigh, whigh):
+    error = vsns - vset
+    return (isat * np.tanh(error / width)
+            - ilow * 0.5 * (1 + np.tanh((-error - elow) / wlow))
+            + ihigh * 0.5 * (1 + np.tanh((error - ehigh) / whigh)))
+
+
+STATIC_NAMES = ("vset", "isat", "width", "ilow", "elow", "wlow", "ihigh", "ehigh", "whigh")
+
+
+def zero_crossing(x, y):
+    sign = np.sign(y)
+    changes = np.nonzero(np.diff(sign) != 0)[0]
+    if len(changes) == 0:
+        raise ModelError("the gate current never changes sign over the VSNS sweep")
+    # the crossing nearest the middle of the sweep
+    index = changes[np.argmin(np.abs(changes - len(x) / 2))]
+    fraction = -y[index] / (y[index + 1] - y[index])
+    return float(x[index] + fraction * (x[index + 1] - x[index])), index
+
+
+def fit_static(vsns, current):
+    """Gate current against VSNS: the main loop's tanh and the two window sides."""
+    vset, index = zero_crossing(vsns, current)
+    near = np.abs(vsns - vset) < 0.01
+    gm = float(np.polyfit(vsns[near], current[near], 1)[0]) if near.sum() >= 3 else 15e-6
+    if gm <= 0:
+        raise ModelError(f"the gate current falls as VSNS rises ({gm * 1e6:.2f} uS)")
+    width = 0.06
+    isat = gm * width
+    low = max(-float(current.min()) - isat, 0.1e-6)
+    high = max(float(current.max()) - isat, 0.1e-6)
+    mask = np.abs(vsns - vset) < 0.25
+    vsns, current = vsns[mask], current[mask]
+
+    def unpack(x):
+        return (x[0],) + tuple(np.exp(x[1:]))
+
+    def residual(x):
+        model = static_drive(vsns, *unpack(x))
+        return (model - current) / (0.05 * np.abs(current) + 0.05e-6)
+
+    start = [vset] + list(np.log([isat, width, low, 0.06, 0.03, high, 0.06, 0.03]))
+    x, cost = least_squares(residual, start)
+    parameters = dict(zip(STATIC_NAMES, unpack(x)))
+    model = static_drive(vsns, *unpack(x))
+    error = float(np.sqrt(np.mean((model - current) ** 2)))
+    return parameters, error
+
+
+def ramp_waveform(start, rates=RATES):
+    """PWL points of VSNS: each rate for its ramp, a hold, a slow return and a rest."""
+    points = [(0.0, start)]
+    moment = 200e-9
+    points.append((moment, start))
+    for rate in rates:
+        span = min(abs(rate) * 1e6 * RAMP_S, RAMP_V)
+        duration = span / (abs(rate) * 1e6)
+        level = start + np.sign(rate) * span
+        moment += duration
+        points.append((moment, level))
+        moment += HOLD_S
+        points.append((moment, level))
+        moment += RETURN_S
+        points.append((moment, start))
+        moment += REST_S
+        points.append((moment, start))
+    return points
+
+
+def slope_response(time, vsns, tau):
+    """VSNS slope in V/us through a first-order lag, as the model's slope node."""
+    slope = np.gradient(vsns, time) * 1e-6
+    alpha = 1 - np.exp(-np.diff(time) / tau)
+    lagged = np.empty_like(slope)
+    lagged[0] = 0.0
+    for index in range(1, len(slope)):
+        lagged[index] = lagged[index - 1] + alpha[index - 1] * (slope[index] - lagged[index - 1])
+    return lagged
+
+
+def boost_current(slope, idn, sdn, pdn, iup, sup, pup):
+    fall = np.maximum(-slope, 0) / sdn
+    rise = np.maximum(slope, 0) / sup
+    return -idn * (1 - np.exp(-(fall + 1e-12) ** pdn)) + iup * (1 - np.exp(-(rise + 1e-12) ** pup))
+
+
+BOOST_NAMES = ("tau", "idn", "sdn", "pdn", "iup", "sup", "pup")
+
+
+def fit_boost(time, vsns, current, static):
+    """The boost's current against the lagged slope of VSNS, once the static drive is taken off."""
+    grid = np.arange(time[0], time[-1], SAMPLE_S)
+    vsns = np.interp(grid, time, vsns)
+    boost = np.interp(grid, time, current) - static(vsns)
+    slope = np.gradient(vsns, grid) * 1e-6
+
+    def unpack(x):
+        return (np.exp(x[0]), np.exp(x[1]), np.exp(x[2]), 1 + np.exp(x[3]),
+                np.exp(x[4]), np.exp(x[5]), 1 + np.exp(x[6]))
+
+    def residual(x):
+        tau, *shape = unpack(x)
+        model = boost_current(slope_response(grid, vsns, tau), *shape)
+        return (model - boost) / (0.05 * np.abs(boost) + 0.2e-6)
+
+    falling, rising = boost[slope < 0], boost[slope > 0]
+    idn = max(-float(falling.min()) if len(falling) else 0.0, 1e-6)
+    iup = max(float(rising.max()) if len(rising) else 0.0, 1e-6)
+    start = np.log([5e-9, idn, 5.0, 1.0, iup, 5.0, 1.0])
+    x, cost = least_squares(residual, start, iterations=150)
+    parameters = dict(zip(BOOST_NAMES, unpack(x)))
+    model = boost_current(slope_response(grid, vsns, parameters["tau"]),
+                          *(parameters[name] for name in BOOST_NAMES[1:]))
+    error = float(np.sqrt(np.mean((model - boost) ** 2)))
+    return parameters, error
+
+
+# load steps
+
+def step_figures(plot, step, stop):
+    """Settled level, undershoot and switched current, with the windows of core_step."""
+    time = np.real(plot["time"])
+    vout = np.real(plot["v(vout)"])
+    load = np.real(plot["i(vsense)"])
+    if time[-1] < stop * 0.999:
+        raise ModelError(f"the step run ends at {time[-1] * 1e6:.2f} us, before {stop * 1e6:g} us")
+    settled = measure.average(time, vout, step - 0.5e-6, step - 0.05e-6)
+    _, span = measure.window(time, vout, step - 0.05e-6, stop)
+    current = measure.average(time, load, stop - 0.5e-6, stop)
+    if abs(settled - measure.VREF) > BAND:
+        raise ModelError(f"VOUT is {settled:.4f} V before the step, not within 2% of 1.2 V")
+    if current < LEG_A:
+        raise ModelError(f"the switched leg draws {current * 1e3:.2f} mA, less than 4.9 mA")
+    return {"vout_v": settled, "undershoot_mv": (settled - float(span.min())) * 1e3,
+            "step_ma": current * 1e3}
+
+
+def tail_figures(plot, release, stop):
+    """Overshoot after the release and the time VOUT takes to stay near its final level."""
+    time = np.real(plot["time"])
+    vout = np.real(plot["v(vout)"])
+    if time[-1] < stop * 0.999:
+        raise ModelError(f"the tail run ends at {time[-1] * 1e6:.2f} us, before {stop * 1e6:g} us")
+    heavy = measure.average(time, vout, release - 0.5e-6, release)
+    final = measure.average(time, vout, stop - 10e-6, stop)
+    _, span = measure.window(time, vout, release, stop)
+    figures = {"tail_overshoot_mv": (float(span.max()) - heavy) * 1e3,
+               "tail_final_v": final}
+    for band_mv in (12, 2, 0.5):
+        entry = measure.last_entry(time, vout, final, band_mv * 1e-3, release, stop)
+        figures[f"tail_settle_{str(band_mv).replace('.', 'p')}mv_us"] = (entry - release) * 1e6
+    for delay in (10e-6, 50e-6):
+        level = measure.average(time, vout, release + delay - 0.1e-6, release + delay)
+        figures[f"tail_error_{int(delay * 1e6)}us_mv"] = (level - final) * 1e3
+    return figures
+
+
+# the whole bench
+
+def environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                 "SIGNOFF_TEMP") if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not run by signoff: {', '.join(missing)} unset")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
+
+
+def compile_model(folder):
+    target = folder / "manrail.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise ModelError(f"openvaf failed: {result.stdout}{result.stderr}")
+    return target
+
+
+def fit(runner, parts, vdd, temp):
+    """Block runs of the core and the model parameters they give."""
+    thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
+    fixture = "\n".join(parts["fixture"])
+    core = sense_core(parts["core"])
+    common = {"header": runner.header, "netlist": runner.netlist, "fixture": fixture, "core": core}
+    figures = {}
+
+    # pass device
+    # MP needs about 1.1 V of VSG for 5 mA at the slow corner
+    plot = runner.simulate("pass", render("pass", vdd=f"{vdd:.4g}", vg_low=f"{vdd - 1.4:.4g}",
+                                          **common), ["pass.raw"])["pass.raw"]
+    vg = np.real(plot["v(xcore.vg)"])
+    vout = np.real(plot["v(vout)"])
+    current = np.real(plot["i(vout)"])
+    pass_parameters, pass_error = fit_pass(vdd - vg, vdd - vout, current, thermal)
+    nominal = np.abs(vout - 1.2) < 1e-3
+    order = np.argsort(current[nominal])
+    swept = current[nominal][order]
+    if nominal.sum() < 50 or swept[0] > LIGHT_A or swept[-1] < HEAVY_A:
+        raise ModelError("the pass sweep at VOUT = 1.2 V does not span 0.1 to 5 mA")
+    levels = {}
+    for name, target in (("light", LIGHT_A), ("heavy", HEAVY_A)):
+        levels[name] = float(np.interp(np.log(target), np.log(np.maximum(swept, 1e-30)),
+                                       vg[nominal][order]))
+    figures.update(mp_kp_ma_per_v2=pass_parameters["kp"] * 1e3, mp_vth_v=pass_parameters["vth"],
+                   mp_n=pass_parameters["nfactor"], mp_lambda_per_v=pass_parameters["lambda"],
+                   mp_fit_rms_pct=pass_error * 100,
+                   vg_light_v=levels["light"], vg_heavy_v=levels["heavy"])
+
+    # static drive and gate capacitance
+    step = 0.999 * (levels["light"] - levels["heavy"])
+    plots = runner.simulate("drive", render("drive", vg_light=f"{levels['light']:.6g}",
+                                            vg_heavy=f"{levels['heavy']:.6g}", vg_step=f"{step:.6g}",
+                                            **common), ["drive.raw", "gate.raw"])
+    plot = plots["drive.raw"]
+    vsns = np.real(plot["v(vsns)"])
+    gate = np.real(plot["v(xcore.vg)"])
+    current = np.real(plot["i(vg)"])
+    light = gate > 0.5 * (levels["light"] + levels["heavy"])
+    heavy = ~light
+    if light.sum() < 100 or heavy.sum() < 100:
+        raise ModelError("the drive sweep lacks one of its two gate levels")
+    static, static_error = fit_static(vsns[light], current[light])
+    near = np.abs(vsns[light] - static["vset"]) < 0.02
+    shift = np.interp(vsns[light][near], vsns[heavy], current[heavy]) - current[light][near]
+    gvg = float(np.mean(shift) / (float(np.mean(gate[heavy])) - float(np.mean(gate[light]))))
+
+    plot = plots["gate.raw"]
+    omega = 2 * np.pi * GATE_HZ
+    total = -float(np.imag(plot["i(vg)"])[0]) / omega
+    miller = float(np.imag(plot["i(vout)"])[0]) / omega
+    if not 0 < miller < total:
+        raise ModelError(f"gate capacitance {total * 1e12:.3g} pF, {miller * 1e12:.3g} pF to VOUT")
+    figures.update(vset_v=static["vset"], gm_us=static["isat"] / static["width"] * 1e6,
+                   isat_ua=static["isat"] * 1e6, width_mv=static["width"] * 1e3,
+                   window_low_ua=static["ilow"] * 1e6, window_high_ua=static["ihigh"] * 1e6,
+                   gate_gvg_us=gvg * 1e6, drive_fit_rms_na=static_error * 1e9,
+                   cg_pf=(total - miller) * 1e12, cm_pf=miller * 1e12)
+
+    # boost against the slope of VSNS
+    points = ramp_waveform(static["vset"])
+    ramps = "\n".join(f"+ {moment:.6e} {level:.6f}" for moment, level in points)
+    stop = points[-1][0]
+    plot = runner.simulate("boost", render("boost", vg_light=f"{levels['light']:.6g}", ramps=ramps,
+                                           stop=f"{stop:.6e}", **common), ["boost.raw"])["boost.raw"]
+    time = np.real(plot["time"])
+    shape = tuple(static[name] for name in STATIC_NAMES)
+    boost, boost_error = fit_boost(time, np.real(plot["v(vsns)"]), np.real(plot["i(vg)"]),
+                                   lambda values: static_drive(values, *shape))
+    sink = static["isat"] + static["ilow"] + boost["idn"]
+    source = static["isat"] + static["ihigh"] + boost["iup"]
+    figures.update(boost_tau_ns=boost["tau"] * 1e9, boost_dn_ua=boost["idn"] * 1e6,
+                   boost_dn_knee_v_per_us=boost["sdn"], boost_dn_power=boost["pdn"],
+                   boost_up_ua=boost["iup"] * 1e6, boost_up_knee_v_per_us=boost["sup"],
+                   boost_up_power=boost["pup"], boost_fit_rms_ua=boost_error * 1e6,
+                   gate_slew_fall_v_per_us=sink / total * 1e-6,
+                   gate_slew_rise_v_per_us=source / total * 1e-6)
+
+    parameters = dict(pass_parameters)
+    parameters.update(cg=total - miller, cm=miller)
+    parameters.update(static)
+    parameters.update(vg_ref=levels["light"], gvg=gvg)
+    parameters.update(boost)
+    return parameters, figures
+
+
+def model_load(parts, step_line):
+    return "\n".join(step_line if line.split()[0].lower() == "vstep" else line for line in parts["load"])
+
+
+def run_bench(records=False):
+    folder, header, netlist, vdd, temp = environment()
+    parts = bench_parts(STEP_BENCH.read_text())
+    runner = Runner(folder, header, netlist)
+    osdi = compile_model(folder)
+    start = clock.monotonic()
+    parameters, figures = fit(runner, parts, vdd, temp)
+    figures["blocks_s"] = clock.monotonic() - start
+    card = model_card(parameters)
+    model = {"header": header, "osdi": osdi, "parameters": card, "vdd": f"{vdd:.4g}"}
+
+    plot = runner.simulate("model_step", render("model_step", load="\n".join(parts["load"]),
+                                                tran=parts["tran"], **model),
+                           ["model_step.raw"])["model_step.raw"]
+    model_step = step_figures(plot, parts["step"], parts["stop"])
+    plot = runner.simulate("transistor_step",
+                           render("transistor_step", header=header, netlist=netlist,
+                                  circuit="\n".join(parts["circuit"]), tran=parts["tran"]),
+                           ["transistor_step.raw"])["transistor_step.raw"]
+    transistor_step = step_figures(plot, parts["step"], parts["stop"])
+
+    result = {
+        "undershoot_mv": model_step["undershoot_mv"],
+        "transistor_undershoot_mv": transistor_step["undershoot_mv"],
+        "agreement_mv": abs(model_step["undershoot_mv"] - transistor_step["undershoot_mv"]),
+        "model_vout_v": model_step["vout_v"],
+        "transistor_vout_v": transistor_step["vout_v"],
+        "model_step_s": runner.seconds["model_step"],
+        "transistor_step_s": runner.seconds["transistor_step"],
+    }
+    result.update(figures)
+
+    if records:
+        line_load = model_load(parts, "Vstep step_source 0 {vdd}")
+        plot = runner.simulate("model_line", render("model_line", load=line_load, **model),
+                               ["model_line.raw"])["model_line.raw"]
+        line, errors = measure.Line().figures(plot)
+        if errors:
+            raise ModelError("; ".join(errors))
+        result.update({f"model_{name}": value for name, value in line.items()})
+        release = 8e-6
+        tail_load = model_load(parts, "Vstep step_source 0 pwl(0 0 2u 0 2.1u {vdd} 8u {vdd} 8.1u 0)")
+        plot = runner.simulate("model_tail", render("model_tail", load=tail_load, **model),
+                               ["model_tail.raw"])["model_tail.raw"]
+        result.update({f"model_{name}": value
+                       for name, value in tail_figures(plot, release, 210e-6).items()})
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the model from block runs and step it beside the core")
+    parser.add_argument("mode", choices=["bench", "records"])
+    args = parser.parse_args(argv)
+    try:
+        figures = run_bench(records=args.mode == "records")
+    except (ModelError, RawError, measure.MeasureError, KeyError) as error:
+        print(f"model error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
