@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/manrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq nocap layout build sim plots test signoff clean
+.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean
 
 all: build
 
@@ -37,6 +37,10 @@ PLOT_RUN ?= sign-off run of commit $(shell git rev-parse --short HEAD), extracte
 plots: layout
 	klayout -zz -r layout/plot_core.py
 	$(PYTHON) -m manrail.plots --spec $(PLOT_SPEC) --out doc/img --run "$(PLOT_RUN)"
+
+# stock OpenROAD flow on the sequencer, both corners
+flow:
+	$(PYTHON) flow/seq_flow.py --out build/flow
 
 test: build
 	$(PYTHON) -m pytest -q tests

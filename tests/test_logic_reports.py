@@ -1,0 +1,87 @@
+"""Figure parsing of the sequencer's Icarus runner and of the flow script."""
+
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+icarus = load("icarus", "tests/logic/icarus.py")
+seq_flow = load("seq_flow", "flow/seq_flow.py")
+
+
+# Icarus logs
+
+def test_figures_read_from_bench_log():
+    log = "FAIL at 950.0 ns: CORE_EN rise late\nwake_us = 4.102\nfailures = 3\nVCD info: none\n"
+    figures = icarus.parse_figures(log)
+    assert figures == {"wake_us": 4.102, "failures": 3.0}
+    assert icarus.count_figure(figures, "failures") == 3
+
+
+def test_figure_printed_twice_is_refused():
+    with pytest.raises(icarus.BenchError):
+        icarus.parse_figures("failures = 0\nfailures = 1\n")
+
+
+def test_garbled_figure_is_refused():
+    with pytest.raises(icarus.BenchError):
+        icarus.parse_figures("failures = x\n")
+
+
+def test_missing_count_fails():
+    with pytest.raises(icarus.BenchError):
+        icarus.count_figure(icarus.parse_figures("wake_us = 4.1\n"), "failures")
+
+
+@pytest.mark.parametrize("value", ["-1", "2.5"])
+def test_count_must_be_a_whole_number(value):
+    with pytest.raises(icarus.BenchError):
+        icarus.count_figure(icarus.parse_figures(f"unknown_outputs = {value}\n"), "unknown_outputs")
+
+
+# flow reports
+
+def test_drc_count_from_route_metrics():
+    metrics = json.dumps({"detailedroute__route__wirelength": 812, "detailedroute__route__drc_errors": 2})
+    assert seq_flow.drc_count(metrics) == 2
+
+
+@pytest.mark.parametrize("metrics", ["{}", "not json", json.dumps({"detailedroute__route__drc_errors": -1})])
+def test_drc_count_refuses_bad_metrics(metrics):
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.drc_count(metrics)
+
+
+def test_antenna_count():
+    assert seq_flow.antenna_count("[INFO ANT-0002] Found 4 net violations.\n") == 4
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.antenna_count("antenna check did not run\n")
+
+
+def test_slacks_keep_sign_and_order():
+    log = "check_setup\nsetup_slack_ns = 78.25\nhold_slack_ns = -0.0312\n"
+    assert seq_flow.slacks(log) == {"setup_slack_ns": 78.25, "hold_slack_ns": -0.0312}
+    swapped = "hold_slack_ns = 0.31\nsetup_slack_ns = 19.5\n"
+    assert seq_flow.slacks(swapped) == {"setup_slack_ns": 19.5, "hold_slack_ns": 0.31}
+
+
+@pytest.mark.parametrize("log", [
+    "setup_slack_ns = 1.0\n",
+    "setup_slack_ns = 1.0\nhold_slack_ns = INF\n",
+    "setup_slack_ns = 1e+30\nhold_slack_ns = 0.2\n",
+    "setup_slack_ns = 1.0\nsetup_slack_ns = 2.0\nhold_slack_ns = 0.2\n",
+])
+def test_slacks_refuse_missing_garbled_or_unconstrained(log):
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.slacks(log)
