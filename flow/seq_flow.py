@@ -96,7 +96,9 @@ def run_flow(work):
     for corner, name in CORNERS.items():
         env[f"{corner.upper()}_LIB_FILES"] = str(kit_library(name))
     settings = [f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=1"]
-    run(["make", "-C", str(home), *settings, "finish"], work / "flow.log", env, work, FLOW_TIMEOUT_S)
+    # Run from the work folder, so that the steps write nothing beside the flow.
+    run(["make", "-f", str(home / "Makefile"), *settings, "finish"], work / "flow.log", env, work,
+        FLOW_TIMEOUT_S)
 
     results = work / "results" / "sky130hd" / "manrail_seq" / "base"
     logs = work / "logs" / "sky130hd" / "manrail_seq" / "base"
