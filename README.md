@@ -107,8 +107,9 @@ SIGNOFF FAIL or ERROR fails CI.
 
 ## Views
 
-Only the hand-written sources are committed. Every other view is made by the
-command beside it, from the project's root.
+Generated views are written under build/ and are not committed, apart from the
+datasheet's plots. Each is made by the command beside it, run from the
+project's root.
 
 | View | Where it is | How to make it |
 |---|---|---|
@@ -118,7 +119,7 @@ command beside it, from the project's root.
 | Extracted netlist of the core | build/extracted/manrail_core.spice | `signoff extract signoff/manrail_core.toml manrail_core`, after `make layout` |
 | Verilog-A model of the core | model/manrail.va | compiled with OpenVAF and fitted from block runs by the model bench, `signoff sim signoff/manrail.toml model --corner tt` |
 | RTL of the sequencer | rtl/manrail_seq.sv | hand-written |
-| Sequencer through the stock OpenROAD flow | not built yet | |
+| Placed and routed sequencer, stock OpenROAD flow on sky130hd | build/flow/results/sky130hd/manrail_seq/base (6_final.odb, 6_final.gds), from flow/config.mk and flow/manrail_seq.sdc | `make flow` (flow/seq_flow.py, slow ss_n40C_1v40 and fast ff_n40C_1v95 Liberty) |
 | Datasheet plots | doc/img | `make plots`, after `make test` |
 
 ## Operating conditions
