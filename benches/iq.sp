@@ -27,7 +27,7 @@ XRstatic load_top 0 sky130_fd_pr__res_generic_po w=1 l=235
 .control
 set num_threads=1
 save v(vout) v(en) v(ready) i(vin) i(vload)
-tran 2n 22u 0 10n
+tran 2n 18u 0 10n
 write iq.raw v(vout) v(en) v(ready) i(vin) i(vload)
 .endc
 .end

@@ -374,11 +374,11 @@ def main(argv=None):
             return run_tran(folder, stem)
         if args.bench == "iq":
             # 20 whole clock periods of 100 ns
-            return run_supply(folder, stem, 20e-6, 22e-6, "ground_ua", load="i(vload)")
+            return run_supply(folder, stem, 16e-6, 18e-6, "ground_ua", load="i(vload)")
         if args.bench == "shutdown":
             return run_supply(folder, stem, 1e-6, 3e-6, "supply_ua")
         if args.bench == "dc":
-            return run_dc(folder, stem, 18e-6, 20e-6, args.magnitude)
+            return run_dc(folder, stem, 14e-6, 16e-6, args.magnitude)
         if args.bench == "line":
             return run_waveform(folder, stem, Line())
         if args.bench == "edges":
