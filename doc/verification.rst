@@ -839,3 +839,11 @@ DN stage idle under mismatch
    seed 6 of the whole circuit in its limit cycle. The analysis and the three
    attempts are in the failure records (DN stage idle under mismatch).
 
+
+Shorter dc and iq benches
+   The dc bench ends at 16 us and reads VOUT from 14 to 16 us, and the iq bench
+   ends at 18 us and reads from 16 to 18 us, to keep CI within its time. ``signoff
+   sim signoff/manrail.toml dc --corner slow --at iload=100u --at vdd=V -j 1``
+   (runs dc16_slow_1.5, dc16_slow_1.95) gave 1.2031 and 1.2052 V against 1.2029
+   and 1.2048 V from 18 to 20 us in the CI run of commit dad812e, and iq at tt
+   (run iq18) 32.134 uA against 32.128 uA.
