@@ -206,8 +206,9 @@ def plot_dc(spec, png, label, corners=CORNERS):
             levels = []
             for load, _ in LOADS:
                 plot = waveform(raw_file(spec, "dc", f"{corner}_iload_{load}_vdd_{supply}"), "transient")
+                time = real(plot, "time")
                 try:
-                    levels.append(settled(real(plot, "time"), real(plot, "v(vout)"), 18e-6, 20e-6))
+                    levels.append(settled(time, real(plot, "v(vout)"), time[-1] - 2e-6, time[-1]))
                 except MeasureError as error:
                     raise PlotError(f"dc at {corner}, {load}, {supply} V: {error}") from error
             axis.plot(currents, levels, color=COLORS.get(corner), marker="o",

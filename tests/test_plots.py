@@ -144,3 +144,15 @@ def test_a_load_that_never_steps_fails(tmp_path):
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(plots.PlotError, match="never steps"):
         plots.step_edge(time, 1e-4 + 0 * time, tmp_path / "flat.raw")
+
+
+def test_the_dc_level_is_read_at_the_end_of_a_shorter_run(spec, tmp_path):
+    # a settled level only in the last 2 us of a 16 us run
+    time = np.linspace(0, 16e-6, 1601)
+    vout = np.where(time >= 13.5e-6, 1.21, 1.0 + 0.01e6 * time)
+    for corner in plots.CORNERS:
+        for load, _ in plots.LOADS:
+            for supply in plots.SUPPLIES:
+                folder = spec / "dc" / f"{corner}_iload_{load}_vdd_{supply}"
+                write_raw(folder / "dc.raw", ["time", "v(vout)"], [time, vout])
+    assert png_size(plots.plot_dc(spec, tmp_path / "dc.png", LABEL)) == (800, 500)
