@@ -41,27 +41,22 @@ def flow_home():
     return Path(home)
 
 
-def drc_count(metrics):
-    """Detailed-route violations from the flow's route metrics (JSON text)."""
+def route_counts(metrics):
+    """Detailed-route DRC errors and nets that break the antenna rule, from the route metrics (JSON text)."""
     try:
         data = json.loads(metrics)
     except json.JSONDecodeError as error:
         raise FlowError(f"route metrics are not JSON: {error}") from None
-    key = "detailedroute__route__drc_errors"
-    if key not in data:
-        raise FlowError(f"route metrics have no {key}")
-    value = data[key]
-    if not isinstance(value, int) or value < 0:
-        raise FlowError(f"{key} = {value!r} is not a count")
-    return value
-
-
-def antenna_count(report):
-    """Nets that break the antenna rule, from the check_antennas report."""
-    match = re.search(r"Found (\d+) net violations", report)
-    if not match:
-        raise FlowError("antenna report has no 'Found N net violations' line")
-    return int(match.group(1))
+    counts = {}
+    for name, key in (("drc_violations", "detailedroute__route__drc_errors"),
+                      ("antenna_violations", "detailedroute__antenna__violating__nets")):
+        if key not in data:
+            raise FlowError(f"route metrics have no {key}")
+        value = data[key]
+        if not isinstance(value, int) or value < 0:
+            raise FlowError(f"{key} = {value!r} is not a count")
+        counts[name] = value
+    return counts
 
 
 def slacks(log):
@@ -102,15 +97,10 @@ def run_flow(work):
 
     results = work / "results" / "sky130hd" / "manrail_seq" / "base"
     logs = work / "logs" / "sky130hd" / "manrail_seq" / "base"
-    reports = work / "reports" / "sky130hd" / "manrail_seq" / "base"
-    for path in (results / "6_final.odb", results / "6_final.spef", logs / "5_2_route.json",
-                 reports / "drt_antennas.log"):
+    for path in (results / "6_final.odb", results / "6_final.spef", logs / "5_2_route.json"):
         if not path.exists():
             raise FlowError(f"the flow left no {path}")
-    figures = {
-        "drc_violations": drc_count((logs / "5_2_route.json").read_text()),
-        "antenna_violations": antenna_count((reports / "drt_antennas.log").read_text()),
-    }
+    figures = route_counts((logs / "5_2_route.json").read_text())
     figures["route_violations"] = figures["drc_violations"] + figures["antenna_violations"]
 
     env["RESULTS_DIR"] = str(results)

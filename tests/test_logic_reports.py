@@ -52,21 +52,25 @@ def test_count_must_be_a_whole_number(value):
 
 # flow reports
 
-def test_drc_count_from_route_metrics():
-    metrics = json.dumps({"detailedroute__route__wirelength": 812, "detailedroute__route__drc_errors": 2})
-    assert seq_flow.drc_count(metrics) == 2
+DRC = "detailedroute__route__drc_errors"
+ANTENNA = "detailedroute__antenna__violating__nets"
 
 
-@pytest.mark.parametrize("metrics", ["{}", "not json", json.dumps({"detailedroute__route__drc_errors": -1})])
-def test_drc_count_refuses_bad_metrics(metrics):
+def test_route_counts_from_metrics():
+    metrics = json.dumps({"detailedroute__route__drc_errors__iter:2": 8, DRC: 2, ANTENNA: 1})
+    assert seq_flow.route_counts(metrics) == {"drc_violations": 2, "antenna_violations": 1}
+
+
+@pytest.mark.parametrize("metrics", [
+    "{}",
+    "not json",
+    json.dumps({DRC: 0}),
+    json.dumps({DRC: -1, ANTENNA: 0}),
+    json.dumps({DRC: 0, ANTENNA: "none"}),
+])
+def test_route_counts_refuse_bad_metrics(metrics):
     with pytest.raises(seq_flow.FlowError):
-        seq_flow.drc_count(metrics)
-
-
-def test_antenna_count():
-    assert seq_flow.antenna_count("[INFO ANT-0002] Found 4 net violations.\n") == 4
-    with pytest.raises(seq_flow.FlowError):
-        seq_flow.antenna_count("antenna check did not run\n")
+        seq_flow.route_counts(metrics)
 
 
 def test_slacks_keep_sign_and_order():
