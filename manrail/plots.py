@@ -66,10 +66,10 @@ def save(figure, png):
     return Path(png)
 
 
-def finish(figure, axes, title):
+def finish(figure, axes, title, label):
     for axis in np.ravel(axes):
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(title, fontsize=10)
+    figure.suptitle(f"{title}\n{label}", fontsize=10)
     figure.tight_layout()
 
 
@@ -124,7 +124,7 @@ def plot_tran(spec, png, label, corners=CORNERS):
     axes[2].set_xlabel("after the step (us)")
     axes[0].set_ylabel("VOUT (V)")
     axes[0].legend(fontsize=8, loc="lower right")
-    finish(figure, axes, f"Wake-up and load steps, 200 pF, {label}")
+    finish(figure, axes, "Wake-up and load steps, 200 pF", label)
     return save(figure, png)
 
 
@@ -142,7 +142,7 @@ def plot_nocap(spec, png, label, corner="tt"):
     for axis in axes:
         axis.set_xlabel("after the step (us)")
     axes[1].legend(fontsize=8, loc="upper right")
-    finish(figure, axes, f"Load steps with and without spike detection, {corner}, 200 pF, {label}")
+    finish(figure, axes, f"Load steps with and without spike detection, {corner}, 200 pF", label)
     return save(figure, png)
 
 
@@ -160,7 +160,7 @@ def plot_loop(spec, png, label):
     axes[1].axhline(-180, color="black", linewidth=0.6)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
-    finish(figure, axes, f"Loop broken at VSNS, {where} (least margin, {margin:.1f} deg), {label}")
+    finish(figure, axes, f"Loop broken at VSNS, {where} (least margin, {margin:.1f} deg)", label)
     return save(figure, png)
 
 
@@ -174,7 +174,7 @@ def plot_psrr(spec, png, label, corners=CORNERS):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("rejection, 20 log |vin/vout| (dB)")
     axis.legend(fontsize=8, ncol=2)
-    finish(figure, axis, f"Rejection of VIN ripple, loop closed, 200 pF, {label}")
+    finish(figure, axis, "Rejection of VIN ripple, loop closed, 200 pF", label)
     return save(figure, png)
 
 
@@ -194,7 +194,7 @@ def plot_line(spec, png, label, corners=CORNERS):
     axes[0].legend(fontsize=8, loc="upper right")
     axes[1].set_ylabel("VIN (V)")
     axes[1].set_xlabel("time (us)")
-    finish(figure, axes, f"1 us VIN step between 1.5 and 1.95 V at 5 mA, 200 pF, {label}")
+    finish(figure, axes, "1 us VIN step between 1.5 and 1.95 V at 5 mA, 200 pF", label)
     return save(figure, png)
 
 
@@ -219,7 +219,7 @@ def plot_dc(spec, png, label, corners=CORNERS):
     axis.set_xlabel("load (mA)")
     axis.set_ylabel("settled VOUT (V)")
     axis.legend(fontsize=8, ncol=3)
-    finish(figure, axis, f"Settled VOUT against load and VIN, limits 1.176 to 1.224 V, {label}")
+    finish(figure, axis, "Settled VOUT against load and VIN, limits 1.176 to 1.224 V", label)
     return save(figure, png)
 
 
@@ -259,7 +259,7 @@ def plot_model(spec, png, label, corner="tt"):
     axes[0].legend(fontsize=8, loc="lower right")
     axes[1].set_ylabel("load (mA)")
     axes[1].set_xlabel("after the step (us)")
-    finish(figure, axes, f"0.1 to 5 mA step, model against transistors, {corner}, 200 pF, {label}")
+    finish(figure, axes, f"0.1 to 5 mA step, model against transistors, {corner}, 200 pF", label)
     return save(figure, png)
 
 

@@ -3,7 +3,7 @@ manrail load_limit: no load, then a load ramp into a short on VOUT, regulator wi
 
 * control levels of the line bench, EN at 0.5 us and counts 1, 8 and 48
 .param t_bias=0.75u t_core=1.45u t_release=5.45u
-.param t_open=8u t_close=20u t_ramp=24u t_full=34u t_stop=38u
+.param t_open=8u t_close=20u t_ramp=24u t_full=324u t_stop=328u
 Vin vin 0 {vdd}
 Vbias bias_source 0 pwl(0 0 {t_bias} 0 {t_bias+1n} {vdd})
 Vbias_n bias_n_source 0 pwl(0 {vdd} {t_bias} {vdd} {t_bias+1n} 0)
@@ -35,8 +35,8 @@ XMstatic static_mid static_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=
 Vstatic static_source 0 pwl(0 {vdd} {t_open} {vdd} {t_open+0.1u} 0 {t_close} 0 {t_close+0.1u} {vdd})
 Rstatic static_source static_gate 1k
 
-* Overload leg: 1000/0.15 um nfet whose gate ramps over 10 us, so the load
-* passes 5 mA and ends as a short of well under an ohm.
+* Overload leg: 1000/0.15 um nfet whose gate ramps over 300 us, slowly enough for
+* the loop to follow, so the load passes 5 mA and ends as a short of well under an ohm.
 XMshort load_top short_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
 Vshort short_source 0 pwl(0 0 {t_ramp} 0 {t_full} {vdd})
 Rshort short_source short_gate 1k
@@ -45,7 +45,7 @@ Rshort short_source short_gate 1k
 .control
 set num_threads=1
 save v(vout) i(vsense) i(vin)
-tran 5n {t_stop} 0 20n
+tran 5n 328u 0 20n
 write load_limit.raw v(vout) i(vsense) i(vin)
 
 * a failed meas keeps its old value, so preset each one to a value it cannot return
@@ -58,15 +58,15 @@ let load_drop = -1
 let load_short = -1
 let supply_short = 1
 let vout_short = -1
-meas tran vout_loaded avg v(vout) from=7u to=8u
+meas tran vout_loaded avg v(vout) from=23u to=24u
 meas tran vout_open_peak max v(vout) from=8u to=20u
 meas tran vout_open_end avg v(vout) from=19u to=20u
 meas tran vout_open_pp pp v(vout) from=19u to=20u
 meas tran load_open avg i(vsense) from=19u to=20u
 meas tran load_drop find i(vsense) when v(vout)=1.176 fall=1 td=24u
-meas tran load_short avg i(vsense) from=36u to=38u
-meas tran supply_short avg i(vin) from=36u to=38u
-meas tran vout_short avg v(vout) from=36u to=38u
+meas tran load_short avg i(vsense) from=326u to=328u
+meas tran supply_short avg i(vin) from=326u to=328u
+meas tran vout_short avg v(vout) from=326u to=328u
 if load_open < -0.5 or vout_loaded < 0 or vout_open_peak < 0 or vout_open_end < 0 or vout_open_pp < 0 or load_drop < 0 or load_short < 0 or supply_short > 0 or vout_short < 0
   echo "ERROR: a load-limit figure was not found"
   quit 1
