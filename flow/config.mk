@@ -20,3 +20,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 100000
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
+
+# before every legalisation
+export PRE_DETAIL_PLACE_TCL = $(MANRAIL_ROOT)/flow/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(MANRAIL_ROOT)/flow/padding.tcl
+export PRE_CTS_TCL = $(MANRAIL_ROOT)/flow/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(MANRAIL_ROOT)/flow/padding.tcl
