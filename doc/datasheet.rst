@@ -3,13 +3,22 @@ Manrail datasheet
 
 Manrail is a capacitor-less 1.2 V regulator hard macro for a switched core domain
 on SKY130. It needs no decoupling beyond the domain's own 200 pF, wakes up from a
-single enable pin on a 10 MHz clock, and signals READY once its output is in band.
+single enable pin on a 10 MHz clock, and raises READY once its output is in band.
 
-The core is drawn, and the whole-circuit figures below are simulated in ngspice
-with the core's extracted netlist (Magic, capacitance only), the bias generator
-and the amplifier as schematics with junction areas and estimated wire loads, and
-the sequencer as kit standard cells. There is no model yet. Each figure names the
-run that made it and its source.
+The core is a flipped voltage follower with an 800/0.18 um pfet_01v8 pass device
+and a folded common-gate error stage. MIM capacitors couple VOUT into the paths
+that charge and discharge the pass gate, so the gate current rises only while
+VOUT moves, and two class-B stages on the same coupling carry the large-signal
+boost. A window drive pulls the gate whenever VOUT is more than about 50 mV off
+its target, and it also ramps VOUT during the wake-up. The core is drawn and
+signed off on its extracted netlist (Magic, capacitance only). The bias generator
+and the control-voltage amplifier are schematics with junction areas and
+estimated wire loads, and the sequencer is built of kit standard cells.
+
+Every figure below names the run that made it and says whether it comes from the
+extracted core, the schematic or the model. The whole-circuit figures marked
+"extracted" simulate the drawn core from its extracted netlist together with the
+other blocks as schematics.
 
 Pins
 ----
@@ -28,15 +37,15 @@ Pins
    * - VSS
      - ground
      - 0 V
-     -
+     - ground
    * - VOUT
      - output
      - 1.2 V
-     - 0.1 to 5 mA into 20 to 200 pF
+     - regulated output, 0.1 to 5 mA into 20 to 200 pF
    * - VREF
      - input
      - 1.2 V
-     - gate input, driven through up to 10 kohm
+     - reference, a gate input driven through up to 10 kohm
    * - EN
      - input
      - VIN logic
@@ -48,7 +57,7 @@ Pins
    * - READY
      - output
      - VIN logic
-     - high from 8.15 us after EN until EN falls
+     - high from 8.15 us after EN rises until EN falls
 
 Operating conditions
 --------------------
@@ -66,123 +75,358 @@ Operating conditions
      - 0.1 to 5 mA
    * - Load capacitance
      - 20 to 200 pF
+   * - VREF
+     - 1.2 V, through at most 10 kohm
+   * - CLK
+     - 10 MHz, free-running
    * - EN during a VIN ramp
-     - must be low, because nothing else resets the sequencer
+     - low, because nothing else resets the sequencer
 
-Characteristics
+The load must draw at least 0.1 mA, the least load at which the rows are
+verified. Below it VOUT still regulates, but only the regulator's own few
+microamps pull it back after an overshoot. In the development run limit3
+(extracted core, deck load_limit at commit afcde9b), opening the last 0.1 mA with
+a 100 ns edge lifted VOUT by 83 mV at tt and 84 mV at fast, to 1.287 and 1.289 V,
+and it was back in band 2.5 us later. With no load at all it then settled at
+1.2068 V at tt and 1.2062 V at fast, with under 0.3 mV of ripple.
+
+VOUT must not be driven from outside, and VREF must be driven at 1.2 V whenever
+EN is high.
+
+Absolute limits
 ---------------
 
-The table below is from the first-cut schematic, before the window drive and the
-drawn core, in the run of `.ci/run` on commit d500423. The current figures, on the
-extracted core, are in the README's results table (run of commit 3fe3d55). The corners are: tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C,
-resistors and capacitors high) and fast (ff, 1.95 V, 85 C, low).
+The regulator has no current limit. A short on VOUT draws what MP passes with
+its gate pulled down, and all of it comes from VIN. The figures below are from the
+development deck load_limit at commit afcde9b, extracted core, where the gate of a
+1000/0.15 um nfet from VOUT to VSS is ramped over 300 us until it is fully on.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Corner (run)
+     - VOUT leaves the band at
+     - VIN current into a short
+     - VOUT in the short
+   * - tt (limit3)
+     - 66 mA
+     - 116 mA
+     - 94 mV
+   * - slow (limit3_slow)
+     - 22 mA
+     - 43 mA
+     - 37 mV
+   * - fast (limit3)
+     - 94 mA
+     - 172 mA
+     - 160 mV
+   * - fast at -40 C (limit3_fast_cold)
+     - 101 mA
+     - 167 mA
+     - 73 mV
+
+The VIN and VOUT wiring of the core is sized for the 5 mA load (2 um tracks and
+3 um spines), so a short or an overload must not be left on VOUT.
+
+Apart from these overload runs, only the operating conditions above have been
+simulated. VIN above 1.95 V and temperatures outside -40 to 85 C are not
+characterised.
+
+Characteristics
+---------------
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, -40 C, resistors and
+capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
+figure is the worst over the corners of its row, with the corner in parentheses.
+
+The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
+3fe3d55, except where a cell names its own run. The schematic figures come from
+the runs of the sign-off benches on the schematic at commit d045576 (runs
+f_BENCH_CORNER, recorded in Verification runs outside CI, section "Core with the
+window drive"). There is no model figure yet, so the model column is empty.
+
+The PSRR and line rows were added after that CI run. Their figures come from the
+runs psrr and line, made with ``signoff sim signoff/manrail.toml BENCH --corner
+tt,slow,fast`` at commits 2769d78 and febf445 on the circuit of commit dad812e,
+extracted core. At slow the line bench's measurement stops at the falling step,
+because VOUT is still recovering (1.173 V) at the end of the run 6 us later, so
+signoff reports no value there, and the slow figures of both line rows were read
+from the run's printout and waveform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 18 14 6 10
+
+   * - Row
      - Condition
-     - tt
-     - slow
-     - fast
      - Limit
-   * - Settled VOUT error
-     - after wake-up, at 5 mA and after the release
-     - 3.3 mV
-     - 3.4 mV
-     - 9.8 mV
-     - 24 mV
-   * - VOUT
-     - 0.1 and 5 mA, VIN 1.5 and 1.95 V
-     - 1.196 to 1.199 V
-     - 1.197 to 1.199 V
-     - 1.190 to 1.194 V
-     - 1.176 to 1.224 V
-   * - Undershoot
+     - Extracted
+     - Schematic
+     - Model
+     - Status
+   * - function_typical
+     - settled VOUT error after wake-up, at 5 mA and after the release, tt
+     - at most 24 mV
+     - 4.85 mV (tt)
+     - 4.8 mV (tt)
+     -
+     - met
+   * - function
+     - the same at every corner
+     - at most 24 mV
+     - 4.92 mV (fast)
+     - 5.6 mV (fast)
+     -
+     - met
+   * - undershoot
      - 0.1 to 5 mA, 200 pF
-     - 127.3 mV
-     - 142.6 mV
-     - 126.8 mV
-     - 150 mV
-   * - Overshoot
+     - at most 150 mV
+     - 149.8 mV (slow)
+     - 141.8 mV (slow)
+     -
+     - met
+   * - overshoot
      - 5 to 0.1 mA, 200 pF
-     - 122.5 mV
-     - 115.7 mV
-     - 138.9 mV
-     - 150 mV
-   * - Recovery to 12 mV
-     - worse of both steps
-     - 1.22 us
-     - 1.28 us
-     - 0.40 us
-     - 1 us (stretch)
-   * - Phase margin
-     - worst of 0.1 and 5 mA, 20, 60 and 200 pF
-     - 103.2 deg
-     - 104.3 deg
-     - 101.5 deg
-     - 45 deg
-   * - Amplifier phase margin
-     - loaded by the core
-     - 79.2 deg
-     - 85.0 deg
-     - 73.9 deg
-     - 45 deg
-   * - Wake-up
-     - EN to VOUT within 2%
-     - 6.23 us
-     - 4.62 us
-     - 4.64 us
-     - 10 us at slow
-   * - READY margin
-     - READY after VOUT is in band
-     - 1.92 us
-     - 3.53 us
-     - 3.51 us
-     - at least 0
-   * - Ground current
-     - 0.1 mA
-     - 21.8 uA
+     - at most 150 mV
+     - 157.9 mV (fast)
+     - 139.8 mV (fast)
+     -
+     - missed on the extracted core, pending
+   * - phase_margin
+     - loop broken at VSNS, 0.1 and 5 mA, 20, 60 and 200 pF
+     - at least 45 deg
+     - 98.4 deg (fast, 0.1 mA, 200 pF)
+     - 97.8 deg (fast)
+     -
+     - met
+   * - vout
+     - VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices
+     - 1.176 to 1.224 V
+     - 1.2005 to 1.2051 V (all)
+     - 1.2011 to 1.2055 V (all)
+     -
+     - met
+   * - wake_up
+     - EN to VOUT within 2% of final, slow
+     - at most 10 us
+     - 6.66 us (slow)
+     - 6.44 us (slow)
+     -
+     - met
+   * - ready_order
+     - READY rising less VOUT entering 2% for good
+     - at least 0 us
+     - 1.49 us (slow)
+     - 1.71 us (slow)
+     -
+     - met
+   * - ground_current
+     - VIN current less the load, 0.1 mA, tt
+     - at most 40 uA
+     - 32.1 uA (tt)
+     - 31.0 uA (tt)
+     -
+     - met
+   * - shutdown_current
+     - EN low, CLK running, VOUT discharged, fast
+     - at most 5 uA
+     - 1.57 uA (fast)
+     - 1.57 uA (fast)
+     -
+     - met
+   * - vset_stability
+     - control-voltage amplifier, loop broken, loaded by the core
+     - at least 45 deg
+     - 102.4 deg (fast)
      -
      -
-     - 40 uA at tt
-   * - Shutdown current
-     - EN low, CLK running
+     - met
+   * - bias_startup
+     - lowest bias current from the zero state over its regulating value
+     - at least 0.5
+     - 0.673 (fast)
      -
      -
-     - 1.56 uA
-     - 5 uA at fast
-   * - VOUT error under mismatch
-     - 16 samples, magnitude, mean plus 3 sigma
-     - 19.5 mV
+     - met
+   * - core_undershoot
+     - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
+     - at most 150 mV
+     - 145.2 mV (slow)
+     -
+     -
+     - met
+   * - undershoot_model
+     - the model's own 0.1 to 5 mA step
+     - at most 150 mV
+     -
+     -
+     - none
+     - not built, pending
+   * - model_agreement
+     - model against transistors on the same step, tt
+     - at most 20 mV
+     -
+     -
+     - none
+     - not built, pending
+   * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
+     - sequencer bench, reset test and flow
+     -
+     -
+     -
+     -
+     - not built, pending
+   * - undershoot_stretch
+     - as undershoot
+     - at most 80 mV (stretch)
+     - 149.8 mV (slow)
+     - 141.8 mV (slow)
+     -
+     - missed
+   * - recovery_stretch
+     - back within 12 mV, worse of both steps
+     - at most 1 us (stretch)
+     - 2.43 us (fast)
+     - 2.26 us (slow)
+     -
+     - missed
+   * - nocap_undershoot, nocap_overshoot, nocap_recovery
+     - coupling capacitors removed, reported
+     -
+     -
+     - 299.1 mV, 272.9 mV, 1.86 us (fast)
+     -
+     - reported
+   * - vout_mismatch
+     - untrimmed VOUT error, 16 seeds, mean plus 3 sigma, tt
+     - 24 mV, reported
+     - none
+     -
+     -
+     - one seed does not regulate, pending
+   * - psrr_1khz
+     - VIN ripple rejection at 1 kHz, 0.1 and 5 mA, 200 pF
+     - reported
+     - 38.3 dB (slow, 5 mA), 40.7 dB at tt, run psrr
      -
      -
      - reported
+   * - psrr_100khz
+     - the same at 100 kHz
+     - reported
+     - 3.2 dB (slow, 0.1 mA), 4.2 dB at tt, run psrr
+     -
+     -
+     - reported
+   * - psrr_1mhz
+     - the same at 1 MHz
+     - reported
+     - 0.30 dB (slow, 0.1 mA), 0.47 dB at tt, run psrr
+     -
+     -
+     - reported
+   * - line_up
+     - 1 us VIN step 1.5 to 1.95 V, 5 mA
+     - reported
+     - 279.2 mV (slow), 244.2 mV at tt, run line
+     - 279.0 mV (slow)
+     -
+     - reported
+   * - line_down
+     - 1 us VIN step 1.95 to 1.5 V, 5 mA
+     - reported
+     - 350.9 mV (slow, from the waveform), 267.7 mV at tt, run line
+     - 337 mV (slow, from the waveform)
+     -
+     - reported
 
+The nocap figures are from the comparison copy, which is the schematic core less
+its four coupling capacitors, so they sit in the schematic column. The overshoot
+at fast, the line step and the mismatch seed that does not regulate are open
+items of the pending list.
 
-Wake-up
--------
+The drawn core measures 158.4 x 199.7 um (31,623 um\ :sup:`2`), with zero DRC
+errors in KLayout and Magic and an LVS match.
+
+Wake-up and power-down
+----------------------
 
 When EN rises, the sequencer enables the bias and the amplifier after 0.25 us and
 the core after 0.95 us. The low-side window drive then pulls the pass gate down
 and ramps VOUT, and it tapers off over the last 50 to 150 mV below the target, so
 VOUT comes into band from below with a peak of 1.24 to 1.28 V with 200 pF
-(schematic runs of doc/verification.rst). The spike detector is released at
-4.95 us and READY rises at 8.15 us. EN low pulls the pass gate to VIN
-and discharges VOUT to 0.12 V in 220 to 335 ns over the three corners (core
-development bench benches/dev/core_tb.sp, schematic, with stand-ins for the bias
-and the amplifier).
+(schematic runs of commit d045576). The spike detector is released at 4.95 us and
+READY rises at 8.15 us. EN low pulls the pass gate to VIN and discharges VOUT to
+0.12 V in 220 to 335 ns over the three corners (core development bench core_tb,
+schematic, with stand-ins for the bias and the amplifier).
 
-.. image:: img/tran_tt.png
+.. figure:: img/sheet_tran.png
+
+   VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
+   extracted core (CI run of commit dad812e). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run named above the current edge is 27 ns (10 to 90%)
-at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries 5.55, 5.06 and
-5.90 mA. The static leg draws 100 uA at tt. The second trace
-is the same circuit with the four coupling capacitors removed, which is the
-comparison the specification asks for.
+has 100 ns edges, so the load current moves in about 30 ns. In the CI run of
+commit 3fe3d55 the current edge is 27 ns (10 to 90%) at tt, 32 ns at slow and
+27 ns at fast, and the switched leg carries 5.55, 5.06 and 5.90 mA. The static leg
+draws 100 uA at tt. The second plot puts the same circuit with its four
+coupling capacitors removed beside the main one.
 
-.. image:: img/steps_tt.png
+.. figure:: img/sheet_nocap.png
+
+   Both load steps at tt with and without the coupling capacitors, 200 pF
+   (CI run of commit dad812e). The run with the capacitors uses the extracted core, the
+   comparison copy is the schematic core less its coupling capacitors.
+
+Regulation
+----------
+
+.. figure:: img/sheet_dc.png
+
+   Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
+   extracted core (CI run of commit dad812e).
+
+.. figure:: img/sheet_line.png
+
+   1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
+   sequencer, extracted core (run line).
+
+Stability and supply rejection
+------------------------------
+
+.. figure:: img/sheet_loop.png
+
+   Loop gain and phase with the loop broken at VSNS, at the case with the least
+   phase margin, extracted core (run loop at commit febf445, whose 18 margins
+   equal those of the CI run of commit dad812e).
+
+.. figure:: img/sheet_psrr.png
+
+   Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
+   extracted core (run psrr). The sequencer's outputs that sit at VIN carry
+   the ripple too.
+
+The rejection follows the loop gain. It is about 48 dB at 100 Hz, falls by 20 dB
+a decade, and is nearly gone at the loop's crossover near 0.2 MHz. Between about
+0.3 and 3 MHz VOUT carries the whole ripple, and at the worst point up to 0.25 dB
+more than VIN (0.1 mA). A supply with ripple in that band needs its own filter
+ahead of VIN.
+
+Model
+-----
+
+There is no model figure yet. ``make plots`` draws the model's 0.1 to 5 mA step
+beside the transistors' from the raw files that the model bench writes
+(model_step.raw and transistor_step.raw), and it fails while they are missing.
+
+Layout
+------
+
+.. figure:: img/layout_core.png
+   :width: 100%
+
+   The drawn core, 158.4 x 199.7 um (layout/plot_core.py on the GDS of
+   ``make layout``).
