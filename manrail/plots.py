@@ -41,7 +41,7 @@ class PlotError(RuntimeError):
 def raw_file(spec, bench, run, stem=None):
     path = Path(spec) / bench / run / f"{stem or bench}.raw"
     if not path.is_file():
-        raise PlotError(f"no raw file {path}: the {bench} bench has not run at {run} in this folder")
+        raise PlotError(f"no raw file {path}: the {bench} bench wrote none at {run} in this run")
     return path
 
 
