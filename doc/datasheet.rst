@@ -369,17 +369,17 @@ Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges, so the load current moves in about 30 ns. In the CI run of
-commit 3fe3d55 the current edge is 27 ns (10 to 90%) at tt, 32 ns at slow and
-27 ns at fast, and the switched leg carries 5.55, 5.06 and 5.90 mA. The static leg
-draws 100 uA at tt. The second plot puts the same circuit with its four
+has 100 ns edges. In the CI run of commit 3fe3d55 the current edge is 27 ns
+(10 to 90%) at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries
+5.55, 5.06 and 5.90 mA. The static leg draws 100 uA at tt. The second plot puts the same circuit with its four
 coupling capacitors removed beside the main one.
 
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit dad812e). The run with the capacitors uses the extracted core, the
-   comparison copy is the schematic core less its coupling capacitors.
+   (CI run of commit dad812e). The run with the capacitors uses the extracted
+   core, and the comparison copy is the schematic core less its coupling
+   capacitors.
 
 Regulation
 ----------
