@@ -76,6 +76,20 @@ def slacks(log):
     return found
 
 
+def worst_slacks(per_corner):
+    """Each corner's slacks under its own name, and the worst of each over the corners."""
+    figures = {}
+    for corner, found in per_corner.items():
+        for name, value in found.items():
+            figures[name.replace("_ns", f"_{corner}_ns")] = value
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        values = [found[name] for found in per_corner.values()]
+        if not values:
+            raise FlowError("no corner was timed")
+        figures[name] = min(values)
+    return figures
+
+
 def run(command, log, env, cwd, timeout):
     with open(log, "w") as stream:
         done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env,
@@ -106,15 +120,13 @@ def run_flow(work):
     env["RESULTS_DIR"] = str(results)
     env["MANRAIL_SDC"] = str(FLOW / "manrail_seq.sdc")
     openroad = env.get("OPENROAD_EXE") or "openroad"
-    worst = {}
+    per_corner = {}
     for corner in CORNERS:
         env["MANRAIL_CORNER"] = corner
         log = work / f"slack_{corner}.log"
         run([openroad, "-exit", "-no_init", str(FLOW / "slack.tcl")], log, env, work, STA_TIMEOUT_S)
-        for name, value in slacks(log.read_text()).items():
-            figures[name.replace("_ns", f"_{corner}_ns")] = value
-            worst[name] = min(worst.get(name, value), value)
-    figures.update(worst)
+        per_corner[corner] = slacks(log.read_text())
+    figures.update(worst_slacks(per_corner))
     return figures
 
 

@@ -50,6 +50,21 @@ def test_count_must_be_a_whole_number(value):
         icarus.count_figure(icarus.parse_figures(f"unknown_outputs = {value}\n"), "unknown_outputs")
 
 
+def test_runs_summed_and_named():
+    outputs = [("fast", "wake_us = 4.1\nfailures = 2\n"),
+               ("slow", "FAIL at 5.0 ns: READY early\nwake_us = 6.66\nfailures = 0\n")]
+    lines = icarus.summarise("failures", outputs)
+    assert lines[-1] == "failures = 2"
+    assert "fast_wake_us = 4.1" in lines and "slow_wake_us = 6.66" in lines
+    assert "slow: FAIL at 5.0 ns: READY early" in lines
+    assert icarus.summarise("failures", list(reversed(outputs)))[-1] == "failures = 2"
+
+
+def test_run_without_its_count_fails():
+    with pytest.raises(icarus.BenchError):
+        icarus.summarise("failures", [("fast", "failures = 0\n"), ("slow", "wake_us = 6.6\n")])
+
+
 # flow reports
 
 DRC = "detailedroute__route__drc_errors"
@@ -89,3 +104,18 @@ def test_slacks_keep_sign_and_order():
 def test_slacks_refuse_missing_garbled_or_unconstrained(log):
     with pytest.raises(seq_flow.FlowError):
         seq_flow.slacks(log)
+
+
+def test_worst_slack_over_corners_in_both_orders():
+    slow = {"setup_slack_ns": 19.48, "hold_slack_ns": 1.07}
+    fast = {"setup_slack_ns": 19.88, "hold_slack_ns": 0.14}
+    for order in ([("slow", slow), ("fast", fast)], [("fast", fast), ("slow", slow)]):
+        figures = seq_flow.worst_slacks(dict(order))
+        assert figures["setup_slack_ns"] == 19.48
+        assert figures["hold_slack_ns"] == 0.14
+        assert figures["hold_slack_slow_ns"] == 1.07 and figures["setup_slack_fast_ns"] == 19.88
+
+
+def test_worst_slack_needs_a_corner():
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.worst_slacks({})

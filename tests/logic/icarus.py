@@ -99,13 +99,11 @@ def run_one(bench, run, design, sources, parameters, folder):
     return done.stdout
 
 
-def run_bench(bench, folder):
-    setup = BENCHES[bench]
-    name = setup["figure"]
+def summarise(name, outputs):
+    """Report lines of several runs, each run's figures under its own name and the sum of the count."""
     total = 0
     lines = []
-    for run, design, sources, parameters in setup["runs"]:
-        output = run_one(bench, run, design, sources, parameters, folder)
+    for run, output in outputs:
         for line in output.splitlines():
             if line.startswith(("FAIL", "UNKNOWN", "MISMATCH")):
                 lines.append(f"{run}: {line}")
@@ -115,6 +113,14 @@ def run_bench(bench, folder):
             lines.append(f"{run}_{key} = {value:g}")
     lines.append(f"{name} = {total}")
     return lines
+
+
+def run_bench(bench, folder):
+    setup = BENCHES[bench]
+    outputs = []
+    for run, design, sources, parameters in setup["runs"]:
+        outputs.append((run, run_one(bench, run, design, sources, parameters, folder)))
+    return summarise(setup["figure"], outputs)
 
 
 def main(argv=None):
