@@ -25,9 +25,8 @@ ENABLE = 0.5e-6
 STEP_UP = 14e-6
 STEP_DOWN = 24e-6
 
-# line bench events (s)
+# line bench step up (s)
 LINE_UP = 12e-6
-LINE_DOWN = 18e-6
 
 # 800 x 500 px
 SIZE = (8, 5)
