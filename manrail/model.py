@@ -26,13 +26,22 @@ LEG_A = 4.9e-3
 GATE_HZ = 10e6
 
 # boost ramps: rate in V/us, longest ramp and largest excursion
-RATES = (-25.0, -10.0, -3.0, -1.0, 1.0, 3.0, 10.0, 25.0)
-RAMP_S = 40e-9
+RATES = (-25.0, -10.0, -5.0, -3.0, -2.0, -1.0, 1.0, 3.0, 10.0, 25.0)
+RAMP_S = 50e-9
 RAMP_V = 0.15
 HOLD_S = 100e-9
 RETURN_S = 150e-9
 REST_S = 250e-9
 SAMPLE_S = 0.25e-9
+BOOST_A = 2e-3
+
+# slow sweeps: VOUT levels and VSG span of the pass sweep, VSNS span of the drive sweep
+PASS_VOUT = (1.0, 1.2, 1.4)
+PASS_VSG = 1.4
+DRIVE_V = 0.3
+SWEEP_S = 10e-6
+SETTLE_S = 0.5e-6
+EDGE_S = 10e-9
 
 
 class ModelError(RuntimeError):
@@ -166,6 +175,11 @@ class Runner:
 
 def least_squares(residual, start, iterations=300):
     """Levenberg-Marquardt on a residual vector, with a forward-difference Jacobian."""
+    with np.errstate(all="ignore"):
+        return _least_squares(residual, start, iterations)
+
+
+def _least_squares(residual, start, iterations):
     x = np.array(start, dtype=float)
     r = residual(x)
     if not np.all(np.isfinite(r)):
@@ -203,10 +217,14 @@ def least_squares(residual, start, iterations=300):
     return x, cost
 
 
-def pass_current(vsg, vsd, kp, vth, nfactor, lam, gain, floor, thermal):
-    veff = 2 * nfactor * thermal * np.logaddexp(0, (vsg - vth) / (2 * nfactor * thermal))
+def pass_current(vsg, vsd, kp, vth, nfactor, sigma, alpha, lam, gain, floor, thermal):
+    """Alpha-power law with a smooth weak-inversion edge and DIBL, as in the model."""
+    veff = 2 * nfactor * thermal * np.logaddexp(0, (vsg - vth + sigma * vsd) / (2 * nfactor * thermal))
     vdsat = gain * veff + floor
-    return kp * veff ** 2 * (1 + lam * np.abs(vsd)) * np.tanh(vsd / vdsat)
+    return kp * veff ** alpha * (1 + lam * np.abs(vsd)) * np.tanh(vsd / vdsat)
+
+
+PASS_NAMES = ("kp", "vth", "nfactor", "sigma", "alpha", "lambda", "vdsat_gain", "vdsat_min")
 
 
 def fit_pass(vsg, vsd, current, thermal):
@@ -217,28 +235,30 @@ def fit_pass(vsg, vsd, current, thermal):
     vsg, vsd, current = vsg[mask], vsd[mask], current[mask]
 
     def unpack(x):
-        return np.exp(x[0]), x[1], np.exp(x[2]), np.exp(x[3]), np.exp(x[4]), np.exp(x[5])
+        return (np.exp(x[0]), x[1], np.exp(x[2]), x[3], 1 + np.exp(x[4]), np.exp(x[5]),
+                np.exp(x[6]), 1e-3 + np.exp(x[7]))
 
     def residual(x):
         model = pass_current(vsg, vsd, *unpack(x), thermal)
         return np.log(np.maximum(model, 1e-30)) - np.log(current)
 
-    start = [np.log(10e-3), 0.45, np.log(1.4), np.log(0.1), np.log(0.5), np.log(0.05)]
+    start = [np.log(0.05), 0.6, np.log(1.5), 0.05, 0.0, np.log(0.1), np.log(0.5), np.log(0.05)]
     x, cost = least_squares(residual, start)
-    kp, vth, nfactor, lam, gain, floor = unpack(x)
     error = float(np.sqrt(cost / len(current)))
-    return {"kp": kp, "vth": vth, "nfactor": nfactor, "lambda": lam,
-            "vdsat_gain": gain, "vdsat_min": floor}, error
+    return dict(zip(PASS_NAMES, unpack(x))), error
 
 
-def static_drive(vsns, vset, isat, width, ilow, elow, wlow, ihigh, ehigh, whigh):
+def static_drive(vsns, vset, isat, width, ilow, elow, wlow, ideep, edeep, wdeep, ihigh, ehigh, whigh):
     error = vsns - vset
     return (isat * np.tanh(error / width)
             - ilow * 0.5 * (1 + np.tanh((-error - elow) / wlow))
+            - ideep * 0.5 * (1 + np.tanh((-error - edeep) / wdeep))
             + ihigh * 0.5 * (1 + np.tanh((error - ehigh) / whigh)))
 
 
-STATIC_NAMES = ("vset", "isat", "width", "ilow", "elow", "wlow", "ihigh", "ehigh", "whigh")
+STATIC_SPAN = 0.16
+STATIC_NAMES = ("vset", "isat", "width", "ilow", "elow", "wlow", "ideep", "edeep", "wdeep",
+                "ihigh", "ehigh", "whigh")
 
 
 def zero_crossing(x, y):
@@ -253,30 +273,53 @@ def zero_crossing(x, y):
 
 
 def fit_static(vsns, current):
-    """Gate current against VSNS: the main loop's tanh and the two window sides."""
-    vset, index = zero_crossing(vsns, current)
+    """Gate current against VSNS: the main loop's tanh and the two window sides.
+
+    The main loop is fitted within 40 mV of the balance, and each window side to what
+    is left on its own side, so that the windows' larger currents cannot trade the
+    main loop for a straight line."""
+    vset, _ = zero_crossing(vsns, current)
     near = np.abs(vsns - vset) < 0.01
     gm = float(np.polyfit(vsns[near], current[near], 1)[0]) if near.sum() >= 3 else 15e-6
     if gm <= 0:
         raise ModelError(f"the gate current falls as VSNS rises ({gm * 1e6:.2f} uS)")
-    width = 0.06
-    isat = gm * width
-    low = max(-float(current.min()) - isat, 0.1e-6)
-    high = max(float(current.max()) - isat, 0.1e-6)
-    mask = np.abs(vsns - vset) < 0.25
+    mask = np.abs(vsns - vset) < STATIC_SPAN
     vsns, current = vsns[mask], current[mask]
+    weight = 0.05 * np.abs(current) + 0.05e-6
 
-    def unpack(x):
-        return (x[0],) + tuple(np.exp(x[1:]))
+    # the main loop's width stays within 5 to 150 mV, so its current stays bounded
+    def main_unpack(x):
+        return x[0], np.exp(x[1]), 5e-3 + 0.145 / (1 + np.exp(-x[2]))
 
-    def residual(x):
-        model = static_drive(vsns, *unpack(x))
-        return (model - current) / (0.05 * np.abs(current) + 0.05e-6)
+    inner = np.abs(vsns - vset) < 0.04
 
-    start = [vset] + list(np.log([isat, width, low, 0.06, 0.03, high, 0.06, 0.03]))
-    x, cost = least_squares(residual, start)
-    parameters = dict(zip(STATIC_NAMES, unpack(x)))
-    model = static_drive(vsns, *unpack(x))
+    def main_residual(x):
+        centre, isat, width = main_unpack(x)
+        return (isat * np.tanh((vsns[inner] - centre) / width) - current[inner]) / weight[inner]
+
+    x, _ = least_squares(main_residual, [vset, np.log(gm * 0.05), 0.0])
+    centre, isat, width = main_unpack(x)
+    rest = current - isat * np.tanh((vsns - centre) / width)
+
+    # two steps on the low side, whose current keeps growing past the first
+    sides = []
+    for sign, start in ((-1, [0.5, 0.06, 0.02, 0.5, 0.15, 0.05]), (1, [1.0, 0.08, 0.03])):
+        side = sign * (vsns - centre) > 0
+
+        def side_residual(y, side=side, sign=sign):
+            terms = np.exp(y).reshape(-1, 3)
+            distance = sign * (vsns[side] - centre)
+            model = sign * sum(amplitude * 0.5 * (1 + np.tanh((distance - edge) / spread))
+                               for amplitude, edge, spread in terms)
+            return (model - rest[side]) / weight[side]
+
+        peak = max(float(np.max(sign * rest[side])), 0.1e-6)
+        start = np.array(start)
+        start[0::3] *= peak
+        y, _ = least_squares(side_residual, np.log(start))
+        sides.append(tuple(np.exp(y)))
+    parameters = dict(zip(STATIC_NAMES, (centre, isat, width) + sides[0] + sides[1]))
+    model = static_drive(vsns, *parameters.values())
     error = float(np.sqrt(np.mean((model - current) ** 2)))
     return parameters, error
 
@@ -301,24 +344,91 @@ def ramp_waveform(start, rates=RATES):
     return points
 
 
+def pwl_text(points):
+    return "\n".join(f"+ {moment:.6e} {level:.6f}" for moment, level in points)
+
+
+def pass_waveforms(vdd):
+    """VOUT levels and the VG sweep down and back at each, with the windows to read."""
+    vout, gate, windows = [(0.0, PASS_VOUT[0])], [(0.0, vdd)], []
+    moment = 0.0
+    for index, level in enumerate(PASS_VOUT):
+        if index:
+            vout += [(moment, PASS_VOUT[index - 1]), (moment + EDGE_S, level)]
+        begin = moment + SETTLE_S
+        gate += [(begin, vdd), (begin + SWEEP_S, vdd - PASS_VSG), (begin + 2 * SWEEP_S, vdd)]
+        moment = begin + 2 * SWEEP_S
+        windows.append((level, begin, moment))
+    vout.append((moment, PASS_VOUT[-1]))
+    return vout, gate, windows, moment
+
+
+def drive_waveforms(light, heavy, centre=1.2):
+    """VSNS up, down and back at each gate level, with the windows to read."""
+    sense, gate, windows = [(0.0, centre)], [(0.0, light)], []
+    moment = 0.0
+    for index, level in enumerate((light, heavy)):
+        if index:
+            gate += [(moment, light), (moment + EDGE_S, level)]
+        begin = moment + SETTLE_S
+        quarter = SWEEP_S / 2
+        sense += [(begin, centre), (begin + quarter, centre + DRIVE_V),
+                  (begin + 3 * quarter, centre - DRIVE_V), (begin + 4 * quarter, centre)]
+        moment = begin + 4 * quarter
+        windows.append((level, begin, moment))
+    gate.append((moment, heavy))
+    return sense, gate, windows, moment
+
+
+def both_ways(sweep, value, start, stop, grid):
+    """Mean of a quantity over the rising and the falling passes of a swept source."""
+    mask = (sweep[0] >= start) & (sweep[0] <= stop)
+    time, level, value = sweep[0][mask], sweep[1][mask], value[mask]
+    slope = np.gradient(level, time)
+    passes = []
+    for part in (slope > 0, slope < 0):
+        order = np.argsort(level[part])
+        if part.sum() < 20:
+            raise ModelError("a sweep lacks its rising or its falling pass")
+        passes.append(np.interp(grid, level[part][order], value[part][order], left=np.nan, right=np.nan))
+    return 0.5 * (passes[0] + passes[1])
+
+
+def lag(values, step, tau, block=64):
+    """First-order lag on a uniform grid, exact for a piecewise-constant input."""
+    decay = np.exp(-step / tau)
+    gain = 1 - decay
+    output = np.empty_like(values)
+    powers = decay ** np.arange(block)
+    inverse = decay ** -np.arange(block)
+    state = 0.0
+    for first in range(0, len(values), block):
+        chunk = values[first:first + block]
+        count = len(chunk)
+        sums = np.cumsum(chunk * inverse[:count]) * powers[:count] * gain
+        output[first:first + count] = state * powers[:count] * decay + sums
+        state = output[first + count - 1]
+    return output
+
+
 def slope_response(time, vsns, tau):
     """VSNS slope in V/us through a first-order lag, as the model's slope node."""
-    slope = np.gradient(vsns, time) * 1e-6
-    alpha = 1 - np.exp(-np.diff(time) / tau)
-    lagged = np.empty_like(slope)
-    lagged[0] = 0.0
-    for index in range(1, len(slope)):
-        lagged[index] = lagged[index - 1] + alpha[index - 1] * (slope[index] - lagged[index - 1])
-    return lagged
+    step = time[1] - time[0]
+    return lag(np.gradient(vsns, time) * 1e-6, step, tau)
 
 
-def boost_current(slope, idn, sdn, pdn, iup, sup, pup):
-    fall = np.maximum(-slope, 0) / sdn
-    rise = np.maximum(slope, 0) / sup
+def boost_current(slope, idn, ddn, sdn, pdn, iup, dup, sup, pup):
+    fall = np.maximum(-slope - ddn, 0) / sdn
+    rise = np.maximum(slope - dup, 0) / sup
     return -idn * (1 - np.exp(-(fall + 1e-12) ** pdn)) + iup * (1 - np.exp(-(rise + 1e-12) ** pup))
 
 
-BOOST_NAMES = ("tau", "idn", "sdn", "pdn", "iup", "sup", "pup")
+BOOST_NAMES = ("tau", "delay", "idn", "ddn", "sdn", "pdn", "iup", "dup", "sup", "pup")
+
+
+def boost_response(time, vsns, tau, delay, *shape):
+    step = time[1] - time[0]
+    return lag(boost_current(slope_response(time, vsns, tau), *shape), step, delay)
 
 
 def fit_boost(time, vsns, current, static):
@@ -328,23 +438,40 @@ def fit_boost(time, vsns, current, static):
     boost = np.interp(grid, time, current) - static(vsns)
     slope = np.gradient(vsns, grid) * 1e-6
 
+    # each side's current is held under BOOST_A, above the largest spike seen
     def unpack(x):
-        return (np.exp(x[0]), np.exp(x[1]), np.exp(x[2]), 1 + np.exp(x[3]),
-                np.exp(x[4]), np.exp(x[5]), 1 + np.exp(x[6]))
+        values = np.exp(x)
+        values[5] += 1
+        values[9] += 1
+        values[2] = BOOST_A / (1 + np.exp(-x[2]))
+        values[6] = BOOST_A / (1 + np.exp(-x[6]))
+        return tuple(values)
+
+    # Errors under 20 uA count little, and the first 20 ns after each edge of a ramp
+    # count three times, so the fit follows the onset of the large spikes that set
+    # the undershoot rather than their long decay.
+    edges = np.abs(np.diff(np.sign(np.round(slope, 3)))) > 0
+    onset = np.convolve(edges.astype(float), np.ones(int(20e-9 / SAMPLE_S)), "full")[:len(grid)] > 0
+    weight = (0.1 * np.abs(boost) + 20e-6) / np.where(onset, 3.0, 1.0)
 
     def residual(x):
-        tau, *shape = unpack(x)
-        model = boost_current(slope_response(grid, vsns, tau), *shape)
-        return (model - boost) / (0.05 * np.abs(boost) + 0.2e-6)
+        return (boost_response(grid, vsns, *unpack(x)) - boost) / weight
 
     falling, rising = boost[slope < 0], boost[slope > 0]
     idn = max(-float(falling.min()) if len(falling) else 0.0, 1e-6)
     iup = max(float(rising.max()) if len(rising) else 0.0, 1e-6)
-    start = np.log([5e-9, idn, 5.0, 1.0, iup, 5.0, 1.0])
-    x, cost = least_squares(residual, start, iterations=150)
+    # the stages fire past a dead zone, which a start at zero dead zone rarely finds
+    best = None
+    for dead, knee in ((0.6, 0.3), (0.3, 0.6), (0.05, 1.5)):
+        start = np.log([100e-9, 5e-9, 1.0, dead, knee, 0.5, 1.0, dead, knee, 0.5])
+        start[2] = -np.log(BOOST_A / min(1.5 * idn, 0.9 * BOOST_A) - 1)
+        start[6] = -np.log(BOOST_A / min(1.5 * iup, 0.9 * BOOST_A) - 1)
+        x, cost = least_squares(residual, start, iterations=100)
+        if best is None or cost < best[1]:
+            best = (x, cost)
+    x = best[0]
     parameters = dict(zip(BOOST_NAMES, unpack(x)))
-    model = boost_current(slope_response(grid, vsns, parameters["tau"]),
-                          *(parameters[name] for name in BOOST_NAMES[1:]))
+    model = boost_response(grid, vsns, *unpack(x))
     error = float(np.sqrt(np.mean((model - boost) ** 2)))
     return parameters, error
 
@@ -419,44 +546,53 @@ def fit(runner, parts, vdd, temp):
     figures = {}
 
     # pass device
-    # MP needs about 1.1 V of VSG for 5 mA at the slow corner
-    plot = runner.simulate("pass", render("pass", vdd=f"{vdd:.4g}", vg_low=f"{vdd - 1.4:.4g}",
-                                          **common), ["pass.raw"])["pass.raw"]
-    vg = np.real(plot["v(xcore.vg)"])
-    vout = np.real(plot["v(vout)"])
+    vout_points, gate_points, windows, stop = pass_waveforms(vdd)
+    plot = runner.simulate("pass", render("pass", vout=pwl_text(vout_points), gate=pwl_text(gate_points),
+                                          stop=f"{stop:.6e}", **common), ["pass.raw"])["pass.raw"]
+    time = np.real(plot["time"])
+    gate = np.real(plot["v(xcore.vg)"])
     current = np.real(plot["i(vout)"])
-    pass_parameters, pass_error = fit_pass(vdd - vg, vdd - vout, current, thermal)
-    nominal = np.abs(vout - 1.2) < 1e-3
-    order = np.argsort(current[nominal])
-    swept = current[nominal][order]
-    if nominal.sum() < 50 or swept[0] > LIGHT_A or swept[-1] < HEAVY_A:
+    grid = np.arange(vdd - PASS_VSG + 0.01, vdd - 0.01, 0.002)
+    vsg, vsd, drain = [], [], []
+    swept = None
+    for level, begin, end in windows:
+        mean = both_ways((time, gate), current, begin, end, grid)
+        keep = np.isfinite(mean)
+        vsg.append(vdd - grid[keep])
+        vsd.append(np.full(keep.sum(), vdd - level))
+        drain.append(mean[keep])
+        if abs(level - 1.2) < 1e-6:
+            swept = (grid[keep], mean[keep])
+    pass_parameters, pass_error = fit_pass(np.concatenate(vsg), np.concatenate(vsd),
+                                           np.concatenate(drain), thermal)
+    order = np.argsort(swept[1])
+    if swept[1][order][0] > LIGHT_A or swept[1][order][-1] < HEAVY_A:
         raise ModelError("the pass sweep at VOUT = 1.2 V does not span 0.1 to 5 mA")
     levels = {}
     for name, target in (("light", LIGHT_A), ("heavy", HEAVY_A)):
-        levels[name] = float(np.interp(np.log(target), np.log(np.maximum(swept, 1e-30)),
-                                       vg[nominal][order]))
-    figures.update(mp_kp_ma_per_v2=pass_parameters["kp"] * 1e3, mp_vth_v=pass_parameters["vth"],
-                   mp_n=pass_parameters["nfactor"], mp_lambda_per_v=pass_parameters["lambda"],
+        levels[name] = float(np.interp(np.log(target), np.log(np.maximum(swept[1][order], 1e-30)),
+                                       swept[0][order]))
+    figures.update(mp_vth_v=pass_parameters["vth"], mp_n=pass_parameters["nfactor"],
+                   mp_alpha=pass_parameters["alpha"], mp_dibl_mv_per_v=pass_parameters["sigma"] * 1e3,
                    mp_fit_rms_pct=pass_error * 100,
                    vg_light_v=levels["light"], vg_heavy_v=levels["heavy"])
 
     # static drive and gate capacitance
-    step = 0.999 * (levels["light"] - levels["heavy"])
+    sense_points, gate_points, windows, stop = drive_waveforms(levels["light"], levels["heavy"])
     plots = runner.simulate("drive", render("drive", vg_light=f"{levels['light']:.6g}",
-                                            vg_heavy=f"{levels['heavy']:.6g}", vg_step=f"{step:.6g}",
-                                            **common), ["drive.raw", "gate.raw"])
+                                            sense=pwl_text(sense_points), gate=pwl_text(gate_points),
+                                            stop=f"{stop:.6e}", **common), ["drive.raw", "gate.raw"])
     plot = plots["drive.raw"]
+    time = np.real(plot["time"])
     vsns = np.real(plot["v(vsns)"])
-    gate = np.real(plot["v(xcore.vg)"])
     current = np.real(plot["i(vg)"])
-    light = gate > 0.5 * (levels["light"] + levels["heavy"])
-    heavy = ~light
-    if light.sum() < 100 or heavy.sum() < 100:
-        raise ModelError("the drive sweep lacks one of its two gate levels")
-    static, static_error = fit_static(vsns[light], current[light])
-    near = np.abs(vsns[light] - static["vset"]) < 0.02
-    shift = np.interp(vsns[light][near], vsns[heavy], current[heavy]) - current[light][near]
-    gvg = float(np.mean(shift) / (float(np.mean(gate[heavy])) - float(np.mean(gate[light]))))
+    grid = np.arange(1.2 - DRIVE_V + 0.005, 1.2 + DRIVE_V - 0.005, 0.002)
+    drives = [both_ways((time, vsns), current, begin, end, grid) for _, begin, end in windows]
+    keep = np.isfinite(drives[0]) & np.isfinite(drives[1])
+    grid, light, heavy = grid[keep], drives[0][keep], drives[1][keep]
+    static, static_error = fit_static(grid, light)
+    near = np.abs(grid - static["vset"]) < 0.02
+    gvg = float(np.mean(heavy[near] - light[near]) / (levels["heavy"] - levels["light"]))
 
     plot = plots["gate.raw"]
     omega = 2 * np.pi * GATE_HZ
@@ -472,7 +608,7 @@ def fit(runner, parts, vdd, temp):
 
     # boost against the slope of VSNS
     points = ramp_waveform(static["vset"])
-    ramps = "\n".join(f"+ {moment:.6e} {level:.6f}" for moment, level in points)
+    ramps = pwl_text(points)
     stop = points[-1][0]
     plot = runner.simulate("boost", render("boost", vg_light=f"{levels['light']:.6g}", ramps=ramps,
                                            stop=f"{stop:.6e}", **common), ["boost.raw"])["boost.raw"]
@@ -482,7 +618,9 @@ def fit(runner, parts, vdd, temp):
                                    lambda values: static_drive(values, *shape))
     sink = static["isat"] + static["ilow"] + boost["idn"]
     source = static["isat"] + static["ihigh"] + boost["iup"]
-    figures.update(boost_tau_ns=boost["tau"] * 1e9, boost_dn_ua=boost["idn"] * 1e6,
+    figures.update(boost_tau_ns=boost["tau"] * 1e9, boost_delay_ns=boost["delay"] * 1e9,
+                   boost_dn_ua=boost["idn"] * 1e6, boost_dn_dead_v_per_us=boost["ddn"],
+                   boost_up_dead_v_per_us=boost["dup"],
                    boost_dn_knee_v_per_us=boost["sdn"], boost_dn_power=boost["pdn"],
                    boost_up_ua=boost["iup"] * 1e6, boost_up_knee_v_per_us=boost["sup"],
                    boost_up_power=boost["pup"], boost_fit_rms_ua=boost_error * 1e6,
@@ -510,10 +648,12 @@ def run_bench(records=False):
     parameters, figures = fit(runner, parts, vdd, temp)
     figures["blocks_s"] = clock.monotonic() - start
     card = model_card(parameters)
-    model = {"header": header, "osdi": osdi, "parameters": card, "vdd": f"{vdd:.4g}"}
+    model = {"header": header, "osdi": osdi, "parameters": card, "vdd": f"{vdd:.4g}",
+             "vset": f"{parameters['vset']:.4f}"}
+    light = f"{figures['vg_light_v']:.4f}"
 
     plot = runner.simulate("model_step", render("model_step", load="\n".join(parts["load"]),
-                                                tran=parts["tran"], **model),
+                                                tran=parts["tran"], vg_start=light, **model),
                            ["model_step.raw"])["model_step.raw"]
     model_step = step_figures(plot, parts["step"], parts["stop"])
     plot = runner.simulate("transistor_step",
@@ -535,7 +675,8 @@ def run_bench(records=False):
 
     if records:
         line_load = model_load(parts, "Vstep step_source 0 {vdd}")
-        plot = runner.simulate("model_line", render("model_line", load=line_load, **model),
+        plot = runner.simulate("model_line", render("model_line", load=line_load,
+                                                    vg_start=f"{figures['vg_heavy_v']:.4f}", **model),
                                ["model_line.raw"])["model_line.raw"]
         line, errors = measure.Line().figures(plot)
         if errors:
@@ -543,7 +684,7 @@ def run_bench(records=False):
         result.update({f"model_{name}": value for name, value in line.items()})
         release = 8e-6
         tail_load = model_load(parts, "Vstep step_source 0 pwl(0 0 2u 0 2.1u {vdd} 8u {vdd} 8.1u 0)")
-        plot = runner.simulate("model_tail", render("model_tail", load=tail_load, **model),
+        plot = runner.simulate("model_tail", render("model_tail", load=tail_load, vg_start=light, **model),
                                ["model_tail.raw"])["model_tail.raw"]
         result.update({f"model_{name}": value
                        for name, value in tail_figures(plot, release, 210e-6).items()})
