@@ -378,6 +378,30 @@ Counter miscounts in simulation
    with a 0.05 ns maximum step counted correctly, and so does gear integration with
    trtol=1, which every bench with the sequencer now sets.
 
+Antenna figure with no summary line
+   The first flow run (build/work/logic/flow1) stopped with "antenna report has no
+   'Found N net violations' line": the flow's drt_antennas.log holds only the
+   violating nets and is empty when there are none. The script now reads
+   ``detailedroute__route__drc_errors`` and
+   ``detailedroute__antenna__violating__nets`` from the route metrics
+   (5_2_route.json) and fails when either is missing (commit aa99f64).
+
+Tie cell against its neighbour
+   The tie cell that drives the synchroniser's first D input (conb_1) was placed
+   against a clkbuf_2. The stock DRC deck checks no FEOL rule, so an npc.2 break
+   there would pass unseen. flow/padding.tcl gives conb_1 one free site on each
+   side before every legalisation (PRE_DETAIL_PLACE_TCL,
+   PRE_REPAIR_TIMING_POST_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL), and the
+   routed block then has a fill_1 on each side of it (commit 512b3af). A KLayout
+   check with the FEOL rules switched on (verification records, Sequencer logic)
+   found no break before or after.
+
+Clock period read as picoseconds
+   The flow takes ABC's target from the SDC's ``-period`` as picoseconds, which
+   would have asked ABC for 100 ps. flow/config.mk sets
+   ``ABC_CLOCK_PERIOD_IN_PS = 100000``. Seen in the flow's scripts before the
+   first run, not in a run.
+
 Benches
 -------
 

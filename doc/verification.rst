@@ -847,3 +847,222 @@ Shorter dc and iq benches
    (runs dc16_slow_1.5, dc16_slow_1.95) gave 1.2031 and 1.2052 V against 1.2029
    and 1.2048 V from 18 to 20 us in the CI run of commit dad812e, and iq at tt
    (run iq18) 32.134 uA against 32.128 uA.
+
+Sequencer logic
+---------------
+
+Sequencer bench and regulator model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+seq_tb runs the sequencer against a behavioural regulator written in
+SystemVerilog. VOUT stays at its level for a delay after BIAS_EN and CORE_EN are
+both high, ramps to its settled value, rises on to a peak and decays back into
+2% of the settled value. With either enable low it discharges to a tenth of the
+settled value. The shape was read from the raw files of the whole-circuit tran
+runs on the extracted core (build/work/main/tran_slow_ext, build/work/main/t2_fast),
+and the wake-up times are those of the CI run of commit 3fe3d55 at slow (6.66 us)
+and the fast run t2_fast (4.13 us, taken as 4.10 us). The discharge times are those
+of the core development bench (220 to 335 ns to 0.12 V).
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - fast
+     - slow
+   * - delay after CORE_EN (us)
+     - 0.15
+     - 1.05
+   * - ramp to the settled value (us)
+     - 0.80
+     - 3.00
+   * - further rise to the peak (us)
+     - 1.08
+     - 1.50
+   * - peak (V)
+     - 1.288
+     - 1.245
+   * - peak back into 2% (us)
+     - 1.12
+     - 0.16
+   * - settled value (V)
+     - 1.205
+     - 1.204
+   * - discharge to 10% (ns)
+     - 220
+     - 335
+
+The bench counts the rising CLK edges since EN rose and compares all nine
+outputs with the counts of the wake-up table (BIAS_EN at 1, CORE_EN and START
+at 8, START and HOLD falling at 48, READY at 80, two edges through the
+synchroniser and the clock gate) 20 ns after every CLK tick, also while CLK is
+stopped. It also checks that:
+
+- every complementary output is the inverse of its partner, and no output is X
+  or Z once EN has first been low,
+- outputs change only on a rising CLK edge or when EN falls,
+- EN low clears every output within 5 ns without a clock edge, and VOUT is below
+  a tenth of its settled value 400 ns later,
+- the first wake-up, with EN on a falling CLK edge, puts BIAS_EN, CORE_EN and
+  START, the release and READY at 0.25, 0.95, 4.95 and 8.15 us, in that order,
+- READY rises only with VOUT within 2%, and VOUT stays there while READY is high,
+- the gated clock has no edge while READY is high,
+- each wake-up from a discharged VOUT with CLK running puts VOUT in band within
+  2% of 4.10 us (fast) or 6.66 us (slow) and peaks between 1.24 and 1.29 V,
+- READY rises exactly six times and three of those wake-ups are checked for
+  time and peak.
+
+The sequence is a full wake-up, EN low for 3 us, 3 us into a wake-up, a full
+wake-up, EN low for 30 ns and for 150 ns after READY, EN pulses of 30, 120, 220
+and 270 ns (none to three CLK edges), and CLK stopped low for 2 us and high
+during the count, with EN falling and rising while it is stopped. The RTL runs
+with both model corners, and the gate-level netlist that ``make seq`` writes
+(build/seq/manrail_seq.v, the source of the transistor-level netlist) runs with
+the slow model, with unit delays in the kit's cell models.
+
+``signoff sim signoff/manrail.toml seq_tb --corner tt --out build/work/logic/s_tb2 -j 1``
+(commit 69691cd, 2 s, the same figures as run s_tb at 5f9ed71): row logic_bench
+met, ``failures = 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - BIAS_EN, CORE_EN, release, READY (us)
+     - Model in 2% (us)
+     - READY margin (us)
+     - Peak (V)
+     - Failures
+   * - RTL, fast model
+     - 0.25, 0.95, 4.95, 8.15
+     - 4.103
+     - 4.048
+     - 1.288
+     - 0
+   * - RTL, slow model
+     - 0.25, 0.95, 4.95, 8.15
+     - 6.649
+     - 1.500
+     - 1.245
+     - 0
+   * - gate-level netlist, slow model
+     - 0.251, 0.951, 4.951, 8.151
+     - 6.651
+     - 1.500
+     - 1.245
+     - 0
+
+Reset test
+~~~~~~~~~~
+
+seq_reset starts with EN and CLK unknown, pulls EN low with CLK still unknown,
+starts CLK, and then lets EN rise on a falling CLK edge, pass 0 to 86 rising
+edges (two past the READY count) and fall 0, 10, 35 or 75 ns after the last one,
+the 0 ns case falling on the edge itself. It checks the nine outputs 5 ns after
+EN falls and three periods later, and also with CLK stopped high and low. An
+output that is not 0 or 1 counts once at each check. It runs on the RTL and on
+the gate-level netlist.
+
+``signoff sim signoff/manrail.toml seq_reset --corner tt --out build/work/logic/s_reset2 -j 1``
+(commit 69691cd, under 1 s, as run s_reset at 5f9ed71): row logic_reset met.
+702 checks on each design, ``unknown_outputs = 0``, and every defined output had
+its reset value.
+
+Bench sensitivity on altered copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each alteration was made in a git worktree (build/work/logic/mutant, since
+removed), followed by ``make seq`` and ``python3 tests/logic/icarus.py BENCH
+--out ../mut_NAME/...``. None is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Alteration
+     - seq_tb failures
+     - seq_reset unknown outputs
+   * - START left out of the EN reset
+     - 357
+     - 104
+   * - READY left out of the EN reset
+     - 4720
+     - 728
+   * - clock gate left open after READY
+     - 306 (the gated clock runs on with READY high)
+     - 0
+   * - CORE_EN from the present count, one count late
+     - 54
+     - 0
+   * - one-flop synchroniser
+     - 201
+     - 0
+
+Logic fault
+~~~~~~~~~~~
+
+tests/faults/ready_at_release.patch compares READY with the release count, as in
+the START line above it, so READY rises at count 48 with the release. It is
+listed in signoff/manrail.toml with ``build = "make seq"`` and
+``fails = "spec:logic_bench"``. On a git worktree of commit 2769d78 with the patch
+applied and ``make seq`` run (build/work/logic/fault, since removed), ``signoff sim
+signoff/manrail.toml seq_tb --corner tt --out build/work/logic/fault_sim -j 1``
+reports row logic_bench missed with ``failures = 1182`` (386 fast, 398 slow,
+398 gate-level). READY came at 4.95 us at every corner. At fast VOUT was already
+in band there, so only the count checks catch it. At slow VOUT was inside 2% on
+its way up (1.183 V) and left the band again toward its peak.
+
+Flow
+~~~~
+
+flow/seq_flow.py runs the stock ORFS flow (``make -f $FLOW_HOME/Makefile finish``
+from its work folder, one thread) on rtl/manrail_seq.sv for sky130hd with
+``CORNERS = slow fast`` (sky130_fd_sc_hd__ss_n40C_1v40 and ff_n40C_1v95 from
+the PDK), ``HOLD_SLACK_MARGIN = 0.1``, a 60 x 60 um die with a 50 x 50 um core,
+and the SDC flow/manrail_seq.sdc: 100 ns clock, 5% derate early and late on
+cells and nets, 0.25 and 0.05 ns of setup and hold uncertainty, outputs due 20 ns
+after the edge into 20 fF, and EN bounded to 20 ns with no hold check, because it
+is asynchronous and the counter's clock is gated off when it rises. After the
+flow, one OpenSTA session for each corner reads 6_final.odb, that corner's
+Liberty, the SDC and the flow's 6_final.spef with propagated clocks. Route
+violations are the detailed router's DRC errors plus the nets that break the
+antenna rule, both from the flow's route metrics.
+
+``signoff sim signoff/manrail.toml seq_flow --corner tt --out build/work/logic/s_flow3 -j 1``
+(commit 69691cd, 1 min 32 s, the same figures as run s_flow2 at 512b3af): rows
+logic_route, logic_setup and logic_hold met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (ss, -40 C, 1.40 V)
+     - fast (ff, -40 C, 1.95 V)
+   * - worst setup slack (ns)
+     - 19.48
+     - 19.88
+   * - worst hold slack (ns)
+     - 1.068
+     - 0.142
+   * - worst setup path
+     - EN to the HOLD register's SET_B (20 ns bound)
+     - the same
+   * - worst output path, setup (ns)
+     - 73.65 (HOLD)
+     - 78.73 (HOLD)
+   * - worst hold path
+     - meta to awake, the synchroniser
+     - meta to awake
+
+Route violations 0 (DRC 0, antenna nets 0). The routed block has 96 cells
+(769 um\ :sup:`2`, 32% of the core) with 13 clock buffers and 11 repair buffers.
+The flow's own final report, with both corners in one session, gives 19.48 ns
+setup and 0.140 ns hold, 2.5 ps from the per-corner hold figure. The same figures
+came from the run before the tie-cell padding (build/work/logic/s_flow, commit
+aa99f64).
+
+The routed GDS of run s_flow (no padding) and of run flow2 (``python3
+flow/seq_flow.py --out build/work/logic/flow2``, with the padding) was also
+checked with a run-time copy of the platform's KLayout deck (sky130hd.lydrc)
+with its FEOL rules switched on and one thread (build/work/logic/drc, about 10 s
+each): 0 violations with and without the padding. In the
+run without it conb_1 abutted clkbuf_2, which did not break npc.2 here.
