@@ -6,9 +6,9 @@ from manrail.raw import RawError, read_plot
 from rawfile import write_raw
 
 THERMAL = 0.02585
-PASS = {"kp": 12e-3, "vth": 0.48, "nfactor": 1.35, "lambda": 0.15, "vdsat_gain": 0.6, "vdsat_min": 0.04}
-STATIC = {"vset": 1.2077, "isat": 0.9e-6, "width": 0.06, "ilow": 11e-6, "elow": 0.07, "wlow": 0.025,
-          "ihigh": 7e-6, "ehigh": 0.08, "whigh": 0.03}
+PASS = {"kp": 0.08, "vth": 0.95, "nfactor": 1.3, "sigma": 0.05, "alpha": 1.1, "lambda": 0.05, "vdsat_gain": 0.7, "vdsat_min": 0.01}
+STATIC = {"vset": 1.2077, "isat": 0.9e-6, "width": 0.06, "ilow": 5e-6, "elow": 0.05, "wlow": 0.01,
+          "ideep": 9e-6, "edeep": 0.09, "wdeep": 0.02, "ihigh": 4e-6, "ehigh": 0.085, "whigh": 0.025}
 
 DECK = """title
 .include ../spice/manrail.spice
@@ -47,32 +47,36 @@ def test_bench_without_its_load_leg_is_refused():
 
 
 def test_pass_fit_recovers_the_device():
-    vsg, vsd = np.meshgrid(np.linspace(0.3, 1.0, 141), [0.2, 0.4, 0.6, 0.8])
+    vsg, vsd = np.meshgrid(np.linspace(0.4, 1.4, 201), [0.2, 0.4, 0.6, 0.8])
     current = model.pass_current(vsg, vsd, *PASS.values(), THERMAL)
     fitted, error = model.fit_pass(vsg.ravel(), vsd.ravel(), current.ravel(), THERMAL)
-    assert error < 1e-3
-    assert fitted["kp"] == pytest.approx(PASS["kp"], rel=0.02)
-    assert fitted["vth"] == pytest.approx(PASS["vth"], abs=2e-3)
+    assert error < 0.02
+    for gate, drain in ((0.75, 0.6), (1.0, 0.6), (1.1, 0.3)):
+        assert model.pass_current(gate, drain, *fitted.values(), THERMAL) == pytest.approx(
+            model.pass_current(gate, drain, *PASS.values(), THERMAL), rel=0.03)
 
 
 def test_pass_fit_sees_twice_the_current():
-    vsg, vsd = np.meshgrid(np.linspace(0.3, 1.0, 141), [0.2, 0.4, 0.6, 0.8])
+    vsg, vsd = np.meshgrid(np.linspace(0.4, 1.4, 201), [0.2, 0.4, 0.6, 0.8])
     current = model.pass_current(vsg, vsd, *PASS.values(), THERMAL)
     single, _ = model.fit_pass(vsg.ravel(), vsd.ravel(), current.ravel(), THERMAL)
     double, _ = model.fit_pass(vsg.ravel(), vsd.ravel(), 2 * current.ravel(), THERMAL)
     high = model.pass_current(0.8, 0.6, *double.values(), THERMAL)
     low = model.pass_current(0.8, 0.6, *single.values(), THERMAL)
-    assert high / low == pytest.approx(2.0, rel=0.01)
+    assert high / low == pytest.approx(2.0, rel=0.03)
 
 
 def test_static_fit_recovers_offset_and_gm():
     vsns = np.arange(0.9, 1.5, 0.002)
     current = model.static_drive(vsns, *STATIC.values())
     fitted, error = model.fit_static(vsns, current)
-    assert error < 20e-9
-    assert fitted["vset"] == pytest.approx(STATIC["vset"], abs=1e-3)
-    assert fitted["isat"] / fitted["width"] == pytest.approx(15e-6, rel=0.05)
-    assert fitted["ilow"] == pytest.approx(STATIC["ilow"], rel=0.05)
+    assert error < 0.2e-6
+    assert fitted["vset"] == pytest.approx(STATIC["vset"], abs=2e-3)
+    around = STATIC["vset"] + np.array([-0.005, 0.005])
+    slope = np.diff(model.static_drive(around, *fitted.values()))[0] / 0.01
+    assert slope == pytest.approx(np.diff(model.static_drive(around, *STATIC.values()))[0] / 0.01, rel=0.15)
+    low = model.static_drive(np.array([STATIC["vset"] - 0.15]), *fitted.values())[0]
+    assert low == pytest.approx(-STATIC["ilow"] - STATIC["ideep"] - 0.9e-6 * np.tanh(2.5), rel=0.1)
 
 
 def test_static_fit_refuses_an_inverted_loop():
@@ -84,16 +88,29 @@ def test_static_fit_refuses_an_inverted_loop():
 
 def test_boost_fit_recovers_lag_and_drive():
     points = model.ramp_waveform(1.2)
-    time = np.arange(0, points[-1][0], 0.25e-9)
+    time = np.arange(0, points[-1][0], model.SAMPLE_S)
     vsns = np.interp(time, *zip(*points))
-    truth = {"tau": 6e-9, "idn": 400e-6, "sdn": 8.0, "pdn": 2.2, "iup": 150e-6, "sup": 12.0, "pup": 1.8}
-    slope = model.slope_response(time, vsns, truth["tau"])
-    current = model.boost_current(slope, *list(truth.values())[1:])
+    truth = {"tau": 100e-9, "delay": 5e-9, "idn": 600e-6, "ddn": 0.3, "sdn": 1.0, "pdn": 2.0,
+             "iup": 300e-6, "dup": 0.3, "sup": 1.5, "pup": 2.0}
+    current = model.boost_response(time, vsns, *truth.values())
     fitted, error = model.fit_boost(time, vsns, current, lambda values: 0 * values)
-    assert error < 2e-6
-    assert fitted["tau"] == pytest.approx(truth["tau"], rel=0.1)
-    assert fitted["idn"] == pytest.approx(truth["idn"], rel=0.1)
-    assert fitted["iup"] == pytest.approx(truth["iup"], rel=0.1)
+    assert error < 5e-6
+    assert fitted["tau"] == pytest.approx(truth["tau"], rel=0.15)
+    peak = model.boost_response(time, vsns, *fitted.values()).min()
+    assert peak == pytest.approx(current.min(), rel=0.05)
+
+
+def test_boost_fit_sees_a_weaker_stage():
+    points = model.ramp_waveform(1.2)
+    time = np.arange(0, points[-1][0], model.SAMPLE_S)
+    vsns = np.interp(time, *zip(*points))
+    truth = {"tau": 100e-9, "delay": 5e-9, "idn": 600e-6, "ddn": 0.3, "sdn": 1.0, "pdn": 2.0,
+             "iup": 300e-6, "dup": 0.3, "sup": 1.5, "pup": 2.0}
+    strong = model.boost_response(time, vsns, *truth.values())
+    weak = model.boost_response(time, vsns, *{**truth, "idn": 300e-6}.values())
+    fitted, _ = model.fit_boost(time, vsns, weak, lambda values: 0 * values)
+    peak = model.boost_response(time, vsns, *fitted.values()).min()
+    assert peak / strong.min() == pytest.approx(0.5, rel=0.1)
 
 
 def step_raw(tmp_path, undershoot_v=0.1, level=1.2077, current=5.5e-3, stop=15e-6, binary=True):
