@@ -143,7 +143,10 @@ The extracted figures come from the run of ``.ci/run`` on a clean clone at commi
 3fe3d55, except where a cell names its own run. The schematic figures come from
 the runs of the sign-off benches on the schematic at commit d045576 (runs
 f_BENCH_CORNER, recorded in Verification runs outside CI, section "Core with the
-window drive"). There is no model figure yet, so the model column is empty.
+window drive"). The model figures come from the model bench at tt alone (run
+model_tt2, ``signoff sim signoff/manrail.toml model --corner tt`` in a clean
+checkout of commit 44e69f8), whose transistor step is the extracted core alone
+with the bias from the bench.
 
 The PSRR and line rows were added after that CI run. Their figures come from the
 runs psrr and line, made with ``signoff sim signoff/manrail.toml BENCH --corner
@@ -260,15 +263,15 @@ from the run's printout and waveform.
      - at most 150 mV
      -
      -
-     - none
-     - not built, pending
+     - 163.4 mV (tt only, run model_tt2)
+     - missed, pending
    * - model_agreement
      - model against transistors on the same step, tt
      - at most 20 mV
+     - 136.0 mV on the core alone (tt, run model_tt2)
      -
-     -
-     - none
-     - not built, pending
+     - 27.4 mV (tt, run model_tt2)
+     - missed, pending
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
      - sequencer bench, reset test and flow
      -
@@ -418,9 +421,17 @@ ahead of VIN.
 Model
 -----
 
-There is no model figure yet. ``make plots`` draws the model's 0.1 to 5 mA step
-beside the transistors' from the raw files that the model bench writes
-(model_step.raw and transistor_step.raw), and it fails while they are missing.
+The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
+block runs of the extracted core) is compared with the transistors on the core's
+own 0.1 to 5 mA step. At commit 44e69f8 it undershoots 163.4 mV at tt against
+136.0 mV on the transistors, 27.4 mV apart where the specification allows 20 mV,
+and it overshoots the rebound, so the model does not yet stand in for the
+transistors.
+
+.. figure:: img/sheet_model.png
+
+   The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
+   extracted core (run model_tt2 of commit 44e69f8).
 
 Layout
 ------
