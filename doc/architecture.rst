@@ -353,3 +353,69 @@ Changes since the reviewed plan
   which now idle at half their references.
 - Cascodes from IC2 equalise the VDS of every I0 sink.
 - The sequencer has both polarities of each control and a HOLD register preset by EN.
+
+Behavioural model
+-----------------
+
+model/manrail.va is a Verilog-A model of the core, compiled with OpenVAF by the
+bench that uses it. It has four terminals (VIN, VOUT, VSS and the pass gate VG) and
+is written as the core's equations. It uses no cross, timer, transition, idtmod or
+absdelay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+     - Parameters
+   * - pass device MP
+     - alpha-power law with a smooth weak-inversion edge and DIBL,
+       I = kp Veff^alpha (1 + lambda VSD) tanh(VSD / Vdsat)
+     - kp, vth, nfactor, sigma, alpha, lambda, vdsat_gain, vdsat_min
+   * - gate node
+     - cg from VG to VIN, cm from VG to VOUT
+     - cg, cm
+   * - main loop and window drive
+     - isat tanh(e / width), less two steps on the low side and plus one on the
+       high side, each a tanh step of its own height, edge and spread, with
+       e = VOUT - vset and a small conductance gvg on VG
+     - vset, isat, width, ilow, elow, wlow, ideep, edeep, wdeep, ihigh, ehigh,
+       whigh, vg_ref, gvg
+   * - class-B boost
+     - the slope of VOUT through a lag tau (an internal node), a dead zone and a
+       saturating power law on each side, then a lag of its own (delay)
+     - tau, delay, idn, ddn, sdn, pdn, iup, dup, sup, pup
+
+Every current into VG is bounded (isat, the window heights, idn and iup), so the gate
+slews no faster than the fitted transistors allow. The boost is zero while VOUT stands
+still.
+
+The parameters come from block runs of the core at the same corner, made by the
+bench itself (manrail/model.py, decks in benches/model). The core is the one the
+configuration simulates, which in sign-off is the extracted layout. The bias and the
+control levels are those of core_step at the end of its wake-up (every pwl source of
+benches/core_step.sp at its last value).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Fixture
+     - Gives
+   * - pass
+     - VG swept from VIN down by 1.4 V and back in 20 us, at VOUT = 1.0, 1.2 and
+       1.4 V, VSNS at 1.2 V
+     - MP's current (mean of both passes), and VG at 0.1 and 5 mA
+   * - drive
+     - VG held at its 0.1 and its 5 mA level, VSNS swept 0.9 to 1.5 V and back in
+       20 us, VOUT at 1.2 V, and an ac run at 10 MHz
+     - gate current against VSNS, gvg, CG and CM
+   * - boost
+     - VG held at its 0.1 mA level, VSNS ramped at -25, -10, -5, -3, -2, -1, 1, 3,
+       10 and 25 V/us for at most 50 ns and 150 mV, held, and returned
+     - boost current (gate current less the fitted static drive) against the
+       slope of VSNS
+
+The sweeps are slow transients and not dc sweeps, because every dc point of this
+fixture needed gmin stepping (166 s for the first pass sweep). Both passes of each
+sweep are averaged, which cancels the capacitive currents.

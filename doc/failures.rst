@@ -402,6 +402,56 @@ Clock period read as picoseconds
    ``ABC_CLOCK_PERIOD_IN_PS = 100000``. Seen in the flow's scripts before the
    first run, not in a run.
 
+Model
+-----
+
+Dc sweeps of the core fixture too slow
+   With VG, VOUT and VSNS held by sources, every dc point of the core needed dynamic
+   gmin stepping, so MP's sweep alone took 166 s and the bench 4 min 20 s at tt. The
+   sweeps are now slow transients (20 us each way), with both passes averaged to cancel
+   the capacitive currents, and the bench takes about 70 s.
+
+Joint fit of the static drive
+   Fitted all at once, the main loop's tanh traded itself for a straight line (width
+   above 1 kV) while the window steps took the whole curve, 0.94 uA rms. The main
+   loop is now fitted within 40 mV of balance with its width held under 150 mV, and
+   each window side is fitted to what is left on its own side. The low side needed
+   two steps, because its current keeps growing from 12 uA at -90 mV to 18 uA at
+   -200 mV. The fit is now 0.40 uA rms at tt.
+
+Model undershoot 27 mV above the transistors at tt
+   The model and the extracted core agree within 1 mV on VOUT and 4 mV on VG for the
+   first 50 ns of the step (run m7, which also saves VG). Between 50 and 60 ns the
+   core's VG falls 0.23 V and the model's 0.17 V, and the model ends 27.4 mV deeper.
+   The block runs show why. The DN stage fires after a near-fixed delay of 5 to 7 ns
+   once the high-passed drop of VSNS passes about 50 to 80 mV, and then rises within a
+   few ns (from 8 to -352 uA between 8 and 16 ns of a -10 V/us ramp). A lagged slope with a dead zone, a saturating power law
+   and one first-order lag fits the long decay well but gives only -207 to -245 uA at
+   that onset. The variants below were run at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Boost fit
+        - Model undershoot (mV)
+      * - lagged slope and a saturating power law, no dead zone, no delay
+        - 159.7 (run m5, boost height under 0.2 mA)
+      * - as above with a first-order delay and dead zones
+        - 163.3 to 163.5 (runs m6, m8, m9)
+      * - separate lags for the DN and UP stages
+        - 165.6 (run m10)
+      * - the delay as three cascaded lags
+        - 169.5 (run m11)
+
+   The first variant misses least but fits the block runs worst (33 uA rms). Separate
+   lags fit them best (about 17 uA rms) and miss most but one. The bench keeps the
+   single lag with dead zones and a delay (18.8 uA rms), and no variant was chosen by
+   its undershoot. A sense-node state (the source of MGD charged through CDG, with an exponential
+   MGD current) fitted the onset better on the saved block data but drifted to its
+   linear limit or capped the peak, and was not put into the model. The row stays
+   open. A pure transport delay would fit the data best, but absdelay is one of the
+   functions that OpenVAF compiles wrongly.
+
 Benches
 -------
 

@@ -1066,3 +1066,184 @@ checked with a run-time copy of the platform's KLayout deck (sky130hd.lydrc)
 with its FEOL rules switched on and one thread (build/work/logic/drc, about 10 s
 each): 0 violations with and without the padding. In the
 run without it conb_1 abutted clkbuf_2, which did not break npc.2 here.
+
+Model
+-----
+
+Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``model`` of signoff/manrail.toml on the extracted core, run with
+``signoff sim signoff/manrail.toml model --corner CORNER --out build/work/model/m9_CORNER -j 1``
+at commit d8ef583. The step is core_step's 0.1 to 5 mA step into 200 pF, on the model
+and on the transistors. Undershoot figures are from the model and the extracted core
+as named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model undershoot (mV)
+     - Extracted core (mV)
+     - Agreement (mV)
+     - Model step (s)
+     - Transistor step (s)
+     - Bench (s)
+   * - tt
+     - 163.4
+     - 136.0
+     - 27.4
+     - 0.39
+     - 14.2
+     - 71
+   * - slow
+     - 162.8
+     - 145.2
+     - 17.6
+     - 0.44
+     - 14.7
+     - about 70
+   * - fast
+     - 166.7
+     - 142.0
+     - 24.8
+     - 0.86
+     - 13.0
+     - about 70
+
+The transistor undershoots equal those of core_step in the sign-off run of
+signoff/manrail_core.toml (136.0, 145.2 and 142.0 mV), so the two benches simulate the
+same step.
+
+.. list-table:: Fitted parameters (model bench, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VG at 0.1 / 5 mA (V)
+     - 1.086 / 0.801
+     - 0.566 / 0.328
+     - 1.445 / 1.118
+   * - MP fit error, rms of log current (%)
+     - 2.0
+     - 9.3
+     - 1.3
+   * - vset (V)
+     - 1.2088
+     - 1.2056
+     - 1.2108
+   * - small-signal gm of the main loop (uS)
+     - 14.8
+     - 15.8
+     - 14.4
+   * - CG / CM (pF)
+     - 0.96 / 12.65
+     - 0.98 / 14.08
+     - 0.96 / 11.30
+   * - boost lag / delay (ns)
+     - 103 / 6.8
+     - 139 / 7.0
+     - 106 / 7.3
+   * - boost fit error, rms (uA)
+     - 18.8
+     - 14.3
+     - 19.7
+   * - gate slew limit, falling (V/us)
+     - 147
+     - 133
+     - 164
+
+At slow MP's fit is poorer (9.3% rms) because at VIN = 1.5 V two of the three VOUT
+levels leave MP near triode, where the alpha-power form fits worst.
+
+Records on the model
+~~~~~~~~~~~~~~~~~~~~
+
+Development bench ``model_records`` of dev/manrail_dev.toml (a fresh fit at the
+corner, then two model decks), run with
+``signoff sim dev/manrail_dev.toml model_records --corner CORNER --out build/work/model/r1_CORNER -j 1``
+at commit d8ef583. The line step is the line bench's (VIN 1.5 to 1.95 V in 1 us and
+back at 5 mA, measured by the line bench's own code). The tail is a 0.1 to 5 mA step,
+a release after 6 us and 200 us of settling. All figures are from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - line step up, peak (mV)
+     - 134.0
+     - 113.3
+     - 140.2
+   * - line step down, dip (mV)
+     - 58.7
+     - 79.0
+     - 51.6
+   * - line settling, worst, within 2% (us)
+     - 2.08
+     - 1.86
+     - 2.12
+   * - overshoot after the release (mV)
+     - 144.7
+     - 132.8
+     - 162.5
+   * - settling after the release to 12 / 2 / 0.5 mV (us)
+     - 1.26 / 2.62 / 3.67
+     - 1.27 / 2.59 / 3.63
+     - 1.60 / 2.86 / 3.84
+   * - error 10 us after the release (mV)
+     - 0.0001
+     - 0.0001
+     - 0.0001
+
+The model holds VS3, the bias and I0 fixed, so its line figures leave out what
+dominates the transistors' line response (VS3 following VIN by about 0.1 V and I0
+falling with VOUT). They are a record of the loop alone and do not stand in for the
+line bench on transistors. The tail shows no slow component on the model, because it
+has no coupled-gate RC paths of their own. The overshoot after the release is that of
+the model, whose fitted UP boost is as uncertain as its DN boost.
+
+Circuit fault
+~~~~~~~~~~~~~
+
+tests/faults/dn_driver_flavour.patch draws the DN stage's driver MDB as pfet_01v8
+instead of pfet_01v8_lvt, with its replica MDBR left lvt. It was applied to a git
+worktree of commit 334ae32 in build/work/model/fault_wt, the layout was rebuilt with
+``python3 layout/manrail_core.py``, and the bench was run there with
+``signoff sim signoff/manrail.toml model --corner tt --out build/work/model/fault_tt -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - Clean
+     - With the fault
+   * - model undershoot (mV)
+     - 163.4
+     - 247.7
+   * - extracted core undershoot (mV)
+     - 136.0
+     - 265.5
+   * - fitted DN boost height (uA)
+     - 2000 (the fit's cap)
+     - 0 (the stage no longer fires in the block run)
+   * - agreement (mV)
+     - 27.4
+     - 17.8
+
+The fault moves the model figure by 84 mV. The [[fault]] entry is ready but not in
+signoff/manrail.toml, because undershoot_model already fails without the fault and
+the faults check asks for a passing item that the fault turns into a failing one.
+The entry, to add once the row is met::
+
+    [[fault]]
+    patch = "tests/faults/dn_driver_flavour.patch"
+    build = "python3 layout/manrail_core.py"
+    fails = "spec:undershoot_model"
+
+It reruns the model bench at tt, slow and fast, about 70 s each plus the layout build
+and extraction.
