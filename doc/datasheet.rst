@@ -140,7 +140,8 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-3fe3d55, except where a cell names its own run. The schematic figures come from
+dad812e (SIGNOFF OPEN, 29.4 min), the run of the README's results table, except
+where a cell names its own run. The schematic figures come from
 the runs of the sign-off benches on the schematic at commit d045576 (runs
 f_BENCH_CORNER, recorded in Verification runs outside CI, section "Core with the
 window drive"). The model figures come from the model bench at tt alone (run
@@ -170,14 +171,14 @@ from the run's printout and waveform.
    * - function_typical
      - settled VOUT error after wake-up, at 5 mA and after the release, tt
      - at most 24 mV
-     - 4.85 mV (tt)
+     - 4.65 mV (tt)
      - 4.8 mV (tt)
      -
      - met
    * - function
      - the same at every corner
      - at most 24 mV
-     - 4.92 mV (fast)
+     - 4.90 mV (fast)
      - 5.6 mV (fast)
      -
      - met
@@ -191,7 +192,7 @@ from the run's printout and waveform.
    * - overshoot
      - 5 to 0.1 mA, 200 pF
      - at most 150 mV
-     - 157.9 mV (fast)
+     - 154.4 mV (fast)
      - 139.8 mV (fast)
      -
      - missed on the extracted core, pending
@@ -205,14 +206,14 @@ from the run's printout and waveform.
    * - vout
      - VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices
      - 1.176 to 1.224 V
-     - 1.2005 to 1.2051 V (all)
+     - 1.2005 to 1.2050 V (all)
      - 1.2011 to 1.2055 V (all)
      -
      - met
    * - wake_up
      - EN to VOUT within 2% of final, slow
      - at most 10 us
-     - 6.66 us (slow)
+     - 6.67 us (slow)
      - 6.44 us (slow)
      -
      - met
@@ -273,12 +274,14 @@ from the run's printout and waveform.
      - 27.4 mV (tt, run model_tt2)
      - missed, pending
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
-     - sequencer bench, reset test and flow
+     - sequencer bench and reset test in Icarus, stock OpenROAD flow with a 5%
+       derate
+     - 0 failures, 0 unknown outputs, 0 violations, slack at least 0
      -
      -
      -
-     -
-     - not built, pending
+     - met in runs s_tb2, s_reset2 and s_flow3 at commit 69691cd (0, 0, 0,
+       setup 19.48 ns, hold 0.142 ns), not yet in a CI run
    * - undershoot_stretch
      - as undershoot
      - at most 80 mV (stretch)
@@ -289,7 +292,7 @@ from the run's printout and waveform.
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
-     - 2.43 us (fast)
+     - 2.35 us (fast)
      - 2.26 us (slow)
      -
      - missed
@@ -372,9 +375,9 @@ Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit 3fe3d55 the current edge is 27 ns
+has 100 ns edges. In the CI run of commit dad812e the current edge is 27 ns
 (10 to 90%) at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries
-5.55, 5.06 and 5.90 mA. The static leg draws 100 uA at tt. The second plot puts the same circuit with its four
+5.58, 5.08 and 5.96 mA. The static leg draws 100 uA at tt. The second plot puts the same circuit with its four
 coupling capacitors removed beside the main one.
 
 .. figure:: img/sheet_nocap.png
