@@ -481,3 +481,27 @@ Loop benches reading a margin on a loop that leads
    Both loop benches now print no margin and fail when the phase at the lowest
    frequency is positive or the phase at 0 dB lies outside 0 to -360 degrees. Run:
    ``signoff sim`` of vset_loop on that copy at tt, which now ends with that error.
+
+Line rows refused for a deck without {vdd}
+   With the stretch rows line_up and line_down added, ``signoff sim`` stopped
+   with "the deck of bench line never uses {vdd}, which this row or its corners
+   set". The line deck drives VIN from its own PWL between 1.5 and 1.95 V. Both
+   rows now give that as their reason (commit febf445), and the corner sets
+   process, temperature and passives only.
+
+Transient stop time taken from a parameter
+   The first load_limit deck wrote ``tran 5n {t_stop}`` inside .control, where
+   ngspice does not expand parameters, and the run ended with "TSTOP is invalid".
+   The stop time is now a literal.
+
+Load ramp that measured tracking instead of load
+   With the overload gate ramped over 10 us the load current rose at up to about
+   30 mA/us, and VOUT hung near 1.15 V, on the edge of the window drive, from
+   0.4 mA upwards. The band's edge read 0.21 mA at tt. Over 300 us VOUT stays
+   within about 10 mV of its settled level at 5 mA and leaves the band at 66 mA.
+
+Loaded level read during the wake-up tail
+   load_limit first took the loaded VOUT from 7 to 8 us, where it was still
+   falling after the wake-up peak (1.2123 V at tt), so the rise on opening the
+   leg read 74 mV. It is now read from 23 to 24 us, after the leg has closed
+   again (1.2035 V, rise 83 mV).

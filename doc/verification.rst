@@ -1247,3 +1247,186 @@ The entry, to add once the row is met::
 
 It reruns the model bench at tt, slow and fast, about 70 s each plus the layout build
 and extraction.
+
+Datasheet runs
+--------------
+
+Every run below is on the circuit of commit dad812e with the core extracted, and
+uses ``signoff sim CONFIG BENCH --corner CORNERS --out build/work/sheet/RUN -j 2``
+with the sign-off configuration signoff/manrail.toml unless the development
+configuration is named.
+
+Rejection of VIN ripple
+   Bench psrr (run psrr, commit 2769d78, tt, slow and fast). VIN carries an AC
+   source of 1 V, and so do the control lines that sit at VIN, as the
+   sequencer's outputs do. 200 pF, loop closed, operating point from a 16 us
+   wake-up transient. The rejection is ``20 log |vin/vout|``. One run takes 6 to 7 s
+   at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, load
+        - 1 kHz (dB)
+        - 10 kHz (dB)
+        - 100 kHz (dB)
+        - 1 MHz (dB)
+        - 10 MHz (dB)
+        - Least over 100 Hz to 100 MHz (dB)
+      * - tt, 0.1 mA
+        - 40.75
+        - 21.63
+        - 4.20
+        - 0.47
+        - 17.74
+        - -0.17
+      * - tt, 5 mA
+        - 40.66
+        - 21.48
+        - 4.40
+        - 0.59
+        - 0.89
+        - 0.47
+      * - slow, 0.1 mA
+        - 38.62
+        - 19.85
+        - 3.18
+        - 0.30
+        - 15.79
+        - -0.25
+      * - slow, 5 mA
+        - 38.33
+        - 19.60
+        - 3.35
+        - 0.50
+        - 0.82
+        - 0.45
+      * - fast, 0.1 mA
+        - 42.12
+        - 23.40
+        - 5.28
+        - 0.45
+        - 18.77
+        - -0.09
+      * - fast, 5 mA
+        - 42.05
+        - 23.26
+        - 5.45
+        - 0.69
+        - 0.93
+        - 0.49
+
+   The rejection follows the loop gain (crossover 0.15 to 0.24 MHz) and is gone
+   from about 0.3 to 3 MHz. A negative least value means that VOUT carries a
+   little more ripple than VIN near 1 MHz.
+
+Line step on the extracted core
+   Bench line (run line, signoff/manrail.toml at commit febf445, tt, slow and
+   fast). One run takes 26 s at tt and 28 s at slow and fast.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - line_up_peak_mv
+        - 244.2
+        - 279.2
+        - 189.8
+      * - line_up_settle_us
+        - 3.09
+        - 3.61
+        - 2.73
+      * - line_down_dip_mv
+        - 267.7
+        - 350.9 (read from the waveform, 1.216 to 0.865 V)
+        - 205.9
+      * - line_down_settle_us
+        - 3.50
+        - not in band by the end of the run, 6 us after the step (1.173 V)
+        - 3.07
+
+   At slow the post step stops with "after level: not settled between 23 and
+   24 us: 13.7 mV peak to peak" and exits 1, so signoff voids that run and the
+   stretch rows line_up and line_down print no value at slow. The slow figures
+   above come from the post's printout (line_up) and the waveform (line_down).
+
+Loop gain on the extracted core
+   Bench loop with its new write of loop.raw (run loop, commit febf445, all 18
+   cases). The 18 margins equal those of the CI run of commit dad812e to the
+   printed digits, least 98.37 deg at fast, 0.1 mA, 200 pF, then 100.72 deg at
+   tt and 101.89 deg at slow in the same case. One run takes 5 to 8 s.
+
+No load, overload and short on VOUT
+   Development deck load_limit (``signoff sim dev/manrail_dev.toml load_limit``,
+   deck of commit afcde9b): regulator without the sequencer, 200 pF, the
+   tran bench's static leg behind an nfet switch that opens it from 8 to 20 us,
+   then the gate of a 1000/0.15 um nfet from VOUT to VSS ramped from 0 to VIN
+   over 300 us (24 to 324 us). Runs limit3 (tt, fast), limit3_slow and
+   limit3_fast_cold (``--corner fast --at temp=-40``). One run takes 37 s at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - fast, -40 C
+      * - VOUT at 0.1 mA, 23 to 24 us (V)
+        - 1.2035
+        - 1.2034
+        - 1.2055
+        - 1.2042
+      * - Rise when the 0.1 mA leg opens (mV)
+        - 83.1
+        - 75.1
+        - 83.8
+        - 69.0
+      * - VOUT with no load, 19 to 20 us (V)
+        - 1.2068
+        - 1.2007
+        - 1.2062
+        - 1.2050
+      * - Ripple with no load, 19 to 20 us (mV peak to peak)
+        - 0.12
+        - 3.74
+        - 0.28
+        - 0.30
+      * - Load at which VOUT falls below 1.176 V on the ramp (mA)
+        - 66.3
+        - 22.4
+        - 94.4
+        - 101.0
+      * - Load and VIN current into the short (mA)
+        - 115.7
+        - 43.4
+        - 171.7
+        - 166.9
+      * - VOUT in the short (mV)
+        - 94
+        - 37
+        - 160
+        - 73
+
+   After the leg opened VOUT was out of band from 8.09 to 10.64 us at tt (peak
+   1.287 V, lowest 1.182 V later in the open period) and from 8.11 to 10.38 us at
+   fast (peak 1.289 V). On the ramp VOUT passes 5 mA at 1.1932 V at tt, 10 mV
+   below its level at 0.1 mA in the same run, where the dc bench moves only 1.5
+   to 1.9 mV between 0.1 and 5 mA, so the figures of the band's edge are those
+   of a slow ramp, not of a static load.
+
+Model bench at tt
+   ``signoff sim signoff/manrail.toml model --corner tt --out
+   build/work/sheet/model_tt -j 1`` in the shared checkout at commit afcde9b
+   (model of 5454571) stopped after 24 s with "model_step: ngspice failed
+   (Error: Transient op failed, timestep too small)". The same command in a clean
+   worktree of commit 44e69f8 (model of d8ef583, after ``make layout``), run
+   model_tt2, took 75 s and gave undershoot_mv 163.44 (model), 136.01 on the
+   transistors, agreement_mv 27.43, model_step_s 0.35, transistor_step_s 13.7.
+   Both rows miss at that commit (at most 150 mV and 20 mV). The model plot
+   doc/img/sheet_model.png comes from this run. The model is unchanged in
+   334ae32. The worktree was removed after its run folder was copied to
+   build/work/sheet/model_tt2.
