@@ -140,22 +140,17 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-dad812e (SIGNOFF OPEN, 29.4 min), the run of the README's results table, except
+ce59ea2 (SIGNOFF OPEN, 28.0 min), the run of the README's results table, except
 where a cell names its own run. The schematic figures come from
 the runs of the sign-off benches on the schematic at commit d045576 (runs
 f_BENCH_CORNER, recorded in Verification runs outside CI, section "Core with the
-window drive"). The model figures come from the model bench at tt alone (run
-model_tt2, ``signoff sim signoff/manrail.toml model --corner tt`` in a clean
-checkout of commit 44e69f8), whose transistor step is the extracted core alone
-with the bias from the bench.
-
-The PSRR and line rows were added after that CI run. Their figures come from the
-runs psrr and line, made with ``signoff sim signoff/manrail.toml BENCH --corner
-tt,slow,fast`` at commits 2769d78 and febf445 on the circuit of commit dad812e,
-extracted core. At slow the line bench's measurement stops at the falling step,
-because VOUT is still recovering (1.173 V) at the end of the run 6 us later, so
-signoff reports no value there, and the slow figures of both line rows were read
-from the run's printout and waveform.
+window drive"). The model figures come from the model bench of the same CI run,
+whose transistor step is the extracted core alone with the bias from the bench.
+At slow the line bench's measurement stops at the falling step, because VOUT is
+still recovering (1.173 V) at the end of the run 6 us later, so signoff reports
+no value there, and the slow figures of both line rows were read from the
+printout and waveform of run line (``signoff sim signoff/manrail.toml line
+--corner tt,slow,fast`` at commit febf445, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +201,7 @@ from the run's printout and waveform.
    * - vout
      - VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices
      - 1.176 to 1.224 V
-     - 1.2005 to 1.2050 V (all)
+     - 1.2005 to 1.2052 V (all)
      - 1.2011 to 1.2055 V (all)
      -
      - met
@@ -264,14 +259,14 @@ from the run's printout and waveform.
      - at most 150 mV
      -
      -
-     - 163.4 mV (tt only, run model_tt2)
+     - 166.7 mV (fast; tt 163.4, slow 162.8)
      - missed, pending
    * - model_agreement
      - model against transistors on the same step, tt
      - at most 20 mV
-     - 136.0 mV on the core alone (tt, run model_tt2)
+     - 136.0 mV on the core alone (tt)
      -
-     - 27.4 mV (tt, run model_tt2)
+     - 27.4 mV (tt; 17.6 at slow, 24.8 at fast)
      - missed, pending
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
      - sequencer bench and reset test in Icarus, stock OpenROAD flow with a 5%
@@ -280,8 +275,7 @@ from the run's printout and waveform.
      -
      -
      -
-     - met in runs s_tb2, s_reset2 and s_flow3 at commit 69691cd (0, 0, 0,
-       setup 19.48 ns, hold 0.142 ns), not yet in a CI run
+     - met (0, 0, 0, setup 19.48 ns, hold 0.142 ns at the fast corner)
    * - undershoot_stretch
      - as undershoot
      - at most 80 mV (stretch)
@@ -309,39 +303,39 @@ from the run's printout and waveform.
      - none
      -
      -
-     - one seed does not regulate, pending
+     - one seed (sample 14) does not settle, pending
    * - psrr_1khz
      - VIN ripple rejection at 1 kHz, 0.1 and 5 mA, 200 pF
      - reported
-     - 38.3 dB (slow, 5 mA), 40.7 dB at tt, run psrr
+     - 38.3 dB (slow, 5 mA), 40.7 dB at tt, CI run
      -
      -
      - reported
    * - psrr_100khz
      - the same at 100 kHz
      - reported
-     - 3.2 dB (slow, 0.1 mA), 4.2 dB at tt, run psrr
+     - 3.2 dB (slow, 0.1 mA), 4.2 dB at tt, CI run
      -
      -
      - reported
    * - psrr_1mhz
      - the same at 1 MHz
      - reported
-     - 0.30 dB (slow, 0.1 mA), 0.47 dB at tt, run psrr
+     - 0.30 dB (slow, 0.1 mA), 0.47 dB at tt, CI run
      -
      -
      - reported
    * - line_up
      - 1 us VIN step 1.5 to 1.95 V, 5 mA
      - reported
-     - 279.2 mV (slow), 244.2 mV at tt, run line
+     - 279.2 mV (slow, run line), 244.2 mV at tt
      - 279.0 mV (slow)
      -
      - reported
    * - line_down
      - 1 us VIN step 1.95 to 1.5 V, 5 mA
      - reported
-     - 350.9 mV (slow, from the waveform), 267.7 mV at tt, run line
+     - 350.9 mV (slow, waveform of run line), 267.7 mV at tt
      - 337 mV (slow, from the waveform)
      -
      - reported
@@ -369,13 +363,13 @@ schematic, with stand-ins for the bias and the amplifier).
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit dad812e). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit ce59ea2). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit dad812e the current edge is 27 ns
+has 100 ns edges. In the CI run of commit ce59ea2 the current edge is 27 ns
 (10 to 90%) at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries
 5.58, 5.08 and 5.96 mA. The static leg draws 100 uA at tt. The second plot puts the same circuit with its four
 coupling capacitors removed beside the main one.
@@ -383,7 +377,7 @@ coupling capacitors removed beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit dad812e). The run with the capacitors uses the extracted
+   (CI run of commit ce59ea2). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -393,12 +387,12 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit dad812e).
+   extracted core (CI run of commit ce59ea2).
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (run line).
+   sequencer, extracted core (CI run of commit ce59ea2).
 
 Stability and supply rejection
 ------------------------------
@@ -406,13 +400,12 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (run loop at commit febf445, whose 18 margins
-   equal those of the CI run of commit dad812e).
+   phase margin, extracted core (CI run of commit ce59ea2).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (run psrr). The sequencer's outputs that sit at VIN carry
+   extracted core (CI run of commit ce59ea2). The sequencer's outputs that sit at VIN carry
    the ripple too.
 
 The rejection follows the loop gain. It is about 48 dB at 100 Hz, falls by 20 dB
@@ -426,15 +419,16 @@ Model
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. At commit 44e69f8 it undershoots 163.4 mV at tt against
-136.0 mV on the transistors, 27.4 mV apart where the specification allows 20 mV,
+own 0.1 to 5 mA step. In the CI run of commit ce59ea2 it undershoots 163.4 mV at
+tt against 136.0 mV on the transistors, 27.4 mV apart where the specification
+allows 20 mV, and 162.8 and 166.7 mV at slow and fast against the 150 mV limit,
 and it overshoots the rebound, so the model does not yet stand in for the
 transistors.
 
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (run model_tt2 of commit 44e69f8).
+   extracted core (CI run of commit ce59ea2).
 
 Layout
 ------

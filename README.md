@@ -37,16 +37,17 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit dad812e, taken from spec/table.md and spec/values.csv of that run. The
+commit ce59ea2, taken from spec/table.md and spec/values.csv of that run. The
 whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
 extracted netlist (Magic, capacitance only), with the bias generator and the
 amplifier as schematics and the sequencer as kit standard cells; signoff labels
 these rows "schematic" because those blocks are. The core's own row
 (signoff/manrail_core.toml) is on the extracted core alone. The schematic column
 is from the schematic runs of the same netlist at commit d045576
-(doc/verification.rst); the layout has changed since, the netlist has not. There
-is no model yet. The run ended SIGNOFF OPEN for manrail.toml and SIGNOFF PASS for
-manrail_core.toml, in 29.4 min.
+(doc/verification.rst); the layout has changed since, the netlist has not. The
+model column comes from the model bench of the same run, fitted on the extracted
+core. The run ended SIGNOFF OPEN for manrail.toml and SIGNOFF PASS for
+manrail_core.toml, in 28.0 min.
 
 | Row | Limit | Worst, extracted core | Where | Worst, schematic | Status |
 |---|---|---|---|---|---|
@@ -55,7 +56,7 @@ manrail_core.toml, in 29.4 min.
 | undershoot | at most 150 mV | 149.8 mV (tt 136.4, fast 134.4) | slow | 141.8 mV | met |
 | overshoot | at most 150 mV | 154.4 mV (tt 136.8, slow 132.0) | fast | 139.8 mV | missed on the extracted core, pending |
 | phase_margin | at least 45 deg | 98.4 deg | fast, 0.1 mA, 200 pF | 97.8 deg | met |
-| vout | 1.176 to 1.224 V | 1.2005 to 1.2050 V | all | 1.2011 to 1.2055 V (runs f_dc_tt, f_dc_slow, f_dc_fast) | met |
+| vout | 1.176 to 1.224 V | 1.2005 to 1.2052 V | all | 1.2011 to 1.2055 V (runs f_dc_tt, f_dc_slow, f_dc_fast) | met |
 | wake_up | at most 10 us | 6.67 us | slow | 6.44 us | met |
 | ready_order | at least 0 us | 1.49 us | slow | 1.71 us | met |
 | ground_current | at most 40 uA | 32.1 uA | tt | 31.0 uA | met |
@@ -63,12 +64,16 @@ manrail_core.toml, in 29.4 min.
 | vset_stability | at least 45 deg | 102.4 deg | fast | | met |
 | bias_startup | at least 0.5 | 0.673 | fast | | met |
 | core_undershoot (core alone) | at most 150 mV | 145.2 mV (tt 136.0) | slow | | met |
-| undershoot_model, model_agreement | | none | | | not built, pending |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | none | | | not built, pending |
+| undershoot_model (model) | at most 150 mV | 166.7 mV (tt 163.4, slow 162.8) | fast | | missed, pending |
+| model_agreement (model against the extracted core) | at most 20 mV | 27.4 mV (model 163.4, core 136.0) | tt | | missed, pending |
+| logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | met |
+| logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | worst of ss_n40C_1v40 and ff_n40C_1v95 | | met |
 | undershoot_stretch | at most 80 mV | 149.8 mV | slow | | missed (stretch) |
 | recovery_stretch | at most 1 us | 2.35 us | fast | 2.26 us | missed (stretch) |
 | nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | fast | 299.1 mV, 272.9 mV, 1.86 us | reported; the comparison copy is the schematic core less its coupling capacitors |
-| vout_mismatch | at most 24 mV, reported | none | tt | | one of 16 seeds does not settle, pending |
+| vout_mismatch | at most 24 mV, reported | none | tt | | sample 14 of 16 does not settle, pending |
+| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.3, 3.2, 0.30 dB | slow | | reported |
+| line_up, line_down | reported | 244.2, 267.7 mV at tt; 189.8, 205.9 mV at fast | | 279.0 mV, 337 mV at slow | no value at slow (VOUT not back by the end of the run; 279.2 and 350.9 mV from run line), pending as line_step |
 
 The drawn core is 158.4 x 199.7 um (31,623 um2), with zero DRC errors in KLayout
 and Magic and an LVS match. The 1 us line step, the slow load edges, the mismatch
