@@ -39,22 +39,39 @@ XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 set num_threads=1
 save v(vout) v(xcore.ndb) v(xcore.nub) v(xcore.vg) @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id]
 tran 2n 10u
-let vpp = -1
-let vout_v = -1
+* a failed meas keeps its old value, so each starts where no run can land
+let vpp = -1e9
+let vout_v = -1e9
+let ndb_v = -1e9
+let nub_v = -1e9
+let mdbs_a = -1e9
+let mubs_a = -1e9
+let mhs_a = -1e9
+let mls_a = -1e9
+let mup3_a = -1e9
+let mc2_a = -1e9
+let mdb_a = -1e9
+let mdbr_a = -1e9
+let mub_a = -1e9
+let mubr_a = -1e9
 meas tran vpp pp v(vout) from=9u to=10u
 meas tran vout_v avg v(vout) from=9u to=10u
 meas tran ndb_v avg v(xcore.ndb) from=9u to=10u
 meas tran nub_v avg v(xcore.nub) from=9u to=10u
-meas tran mdbs_na avg @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-meas tran mubs_na avg @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] from=9u to=10u
-meas tran mhs_na avg @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] from=9u to=10u
-meas tran mls_na avg @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-meas tran mup3_na avg @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
-meas tran mc2_na avg @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-meas tran mdb_na avg @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
-meas tran mdbr_na avg @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
-meas tran mub_na avg @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-meas tran mubr_na avg @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mdbs_a avg @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mubs_a avg @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] from=9u to=10u
+meas tran mhs_a avg @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] from=9u to=10u
+meas tran mls_a avg @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mup3_a avg @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+meas tran mc2_a avg @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mdb_a avg @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+meas tran mdbr_a avg @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+meas tran mub_a avg @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mubr_a avg @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+if (vpp lt -1e8) | (vout_v lt -1e8) | (ndb_v lt -1e8) | (nub_v lt -1e8) | (mdbs_a lt -1e8) | (mubs_a lt -1e8) | (mhs_a lt -1e8) | (mls_a lt -1e8) | (mup3_a lt -1e8) | (mc2_a lt -1e8) | (mdb_a lt -1e8) | (mdbr_a lt -1e8) | (mub_a lt -1e8) | (mubr_a lt -1e8)
+  echo "ERROR: a measurement found no point"
+  quit 1
+end
 let vpp_mv = vpp*1e3
 echo "vout_pp_mv = $&vpp_mv"
 echo "vout_idle_v = $&vout_v"

@@ -58,7 +58,7 @@ meas tran v_min min v(vout) from=12.95u to=15.95u
 meas tran i_step avg i(vsense) from=15.5u to=15.95u
 meas tran v_high avg v(vout) from=15.5u to=15.95u
 meas tran v_max max v(vout) from=15.95u to=19u
-if (v_settled lt 0) | (v_min lt 0) | (i_step lt 0) | (v_max lt 0)
+if (v_settled lt 0) | (v_min lt 0) | (i_step lt 0) | (v_high lt 0) | (v_max lt 0)
   echo "ERROR: a measurement found no point"
   quit 1
 end

@@ -54,7 +54,7 @@ meas tran low min v(vout) from=9.95u to=13.95u
 meas tran high max v(vout) from=13.95u to=18u
 meas tran final avg v(vout) from=17.5u to=18u
 meas tran ripple pp v(vout) from=17.5u to=18u
-if (light lt 0) | (heavy lt 0) | (low lt 0) | (final lt 0)
+if (light lt 0) | (heavy lt 0) | (low lt 0) | (high lt 0) | (final lt 0) | (ripple lt 0)
   echo "ERROR: a measurement found no point"
   quit 1
 end
