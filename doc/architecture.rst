@@ -381,14 +381,22 @@ absdelay.
        e = VOUT - vset and a small conductance gvg on VG
      - vset, isat, width, ilow, elow, wlow, ideep, edeep, wdeep, ihigh, ehigh,
        whigh, vg_ref, gvg
-   * - class-B boost
-     - the slope of VOUT through a lag tau (an internal node), a dead zone and a
-       saturating power law on each side, then a lag of its own (delay)
-     - tau, delay, idn, ddn, sdn, pdn, iup, dup, sup, pup
+   * - DN and UP gain stages
+     - for each stage, a sense node x (the source of MGD or MGU) that follows the fall
+       (rise) of VOUT and is pulled back by an exponential current,
+       t dx/dt = -t dVOUT/dt + n (1 - exp(x / n)); the lag l of its load node; a
+       drive u = i (1 - exp(-((x - d) / s)^p)) above the dead zone d; and an output
+       mirror whose pole moves with its current, m dy/dt = (u - y)(1 + y / y0)
+     - tdn, ndn, ldn, idn, ddn, sdn, pdn, mdn, ydn and the same for up
 
 Every current into VG is bounded (isat, the window heights, idn and iup), so the gate
-slews no faster than the fitted transistors allow. The boost is zero while VOUT stands
-still.
+slews no faster than the fitted transistors allow. The stages give no current while
+VOUT stands still. The exponential pull-back makes a stage recover faster the harder
+it fires, so its current outlasts the drop that started it, as on the transistors;
+the mirror's pole, slow at its idle current and fast once it carries hundreds of
+microamps, gives the near-fixed delay and the fast rise of the transistors' stages.
+Each state is an internal node of the model (sense_dn, load_dn, mirror_dn and their
+UP twins).
 
 The parameters come from block runs of the core at the same corner, made by the
 bench itself (manrail/model.py, decks in benches/model). The core is the one the
@@ -413,8 +421,11 @@ benches/core_step.sp at its last value).
    * - boost
      - VG held at its 0.1 mA level, VSNS ramped at -25, -10, -5, -3, -2, -1, 1, 3,
        10 and 25 V/us for at most 50 ns and 150 mV, held, and returned
-     - boost current (gate current less the fitted static drive) against the
-       slope of VSNS
+     - the stages' current (gate current less the fitted static drive) against
+       VSNS, fitted on a 0.25 ns grid with every state integrated exactly for a
+       VSNS slope held over each step; each parameter has a range (for example the
+       mirror's idle time constant 1 ns to 10 us), so that a stage that never fires
+       still gives finite parameters
 
 The sweeps are slow transients and not dc sweeps, because every dc point of this
 fixture needed gmin stepping (166 s for the first pass sweep). Both passes of each

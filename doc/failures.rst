@@ -448,9 +448,30 @@ Model undershoot 27 mV above the transistors at tt
    single lag with dead zones and a delay (18.8 uA rms), and no variant was chosen by
    its undershoot. A sense-node state (the source of MGD charged through CDG, with an exponential
    MGD current) fitted the onset better on the saved block data but drifted to its
-   linear limit or capped the peak, and was not put into the model. The row stays
-   open. A pure transport delay would fit the data best, but absdelay is one of the
-   functions that OpenVAF compiles wrongly.
+   linear limit or capped the peak, and was not put into the model. A pure transport
+   delay would fit the data best, but absdelay is one of the functions that OpenVAF
+   compiles wrongly.
+
+   The second attempt read the block runs more closely. Both stages fire once the
+   drop (rise) of VSNS passes 100 to 140 mV at every rate from 5 to 25 V/us, and
+   then rise within about 2 ns, but while VSNS is held the current persists down to
+   about 80 mV of high-passed drop: the stage has a memory, which no function of one
+   linear high-pass can give. The stages were modelled as their circuit is drawn:
+   the source of the sense device with an exponential pull-back, the lag of its load
+   node, the drive, and the output mirror whose pole moves with its current. The
+   structure was chosen by the block-run fit, which fell from 18.8 to 4.1 uA rms at
+   tt (onset error 29.9 to 5.6 uA; 4.6 and 4.6 uA rms at slow and fast). On the step
+   the model then gives 129.2 / 147.7 / 135.6 mV against 136.0 / 145.2 / 142.0 mV on
+   the extracted core at tt / slow / fast (runs n2_tt, n2_slow, n2_fast), agreement
+   6.8 / 2.5 / 6.4 mV. Both rows are met.
+
+Fit of a stage that never fires
+   With the DN driver drawn in the wrong flavour (the model's planted fault), the DN
+   stage gives no current within the 150 mV ramps, its parameters ran off without
+   bound, and ngspice refused the model card (mdn = inf) at tt and slow, so the row
+   gave no value there (runs f2_tt, f2_slow). Every stage parameter is now fitted
+   within a range, and the fault gives a figure: 247.7 mV at tt and 222.1 mV at slow
+   (runs f3_tt, f3_slow).
 
 Benches
 -------

@@ -394,9 +394,13 @@ def both_ways(sweep, value, start, stop, grid):
     return 0.5 * (passes[0] + passes[1])
 
 
-def lag(values, step, tau, block=64):
-    """First-order lag on a uniform grid, exact for a piecewise-constant input."""
+def lag(values, step, tau):
+    """First-order lag on a uniform grid, exact for a piecewise-constant input.
+
+    Summed in blocks over which the decay spans no more than e^50, so that no term
+    overflows."""
     decay = np.exp(-step / tau)
+    block = int(np.clip(50 * tau / step, 16, 4096))
     gain = 1 - decay
     output = np.empty_like(values)
     powers = decay ** np.arange(block)
@@ -411,41 +415,94 @@ def lag(values, step, tau, block=64):
     return output
 
 
-def slope_response(time, vsns, tau):
-    """VSNS slope in V/us through a first-order lag, as the model's slope node."""
+def slope_rates(time, vsns):
+    """Rate of VSNS in V/s over each sample interval, zero before the first sample."""
+    return np.concatenate(([0.0], np.diff(vsns) / np.diff(time)))
+
+
+def linear_recurrence(growth, offset, start):
+    """w[j] = exp(growth[j]) w[j-1] + offset[j] from w[-1] = start, all positive, summed in logs."""
+    total = np.cumsum(growth)
+    with np.errstate(divide="ignore"):
+        summed = np.logaddexp.accumulate(np.log(offset) - total)
+    return np.exp(total + np.logaddexp(np.log(start), summed))
+
+
+def sense_node(rate, step, tau, scale):
+    """Source node of a common-gate sense device, coupled to VSNS and pulled back by an exponential current.
+
+    dx/dt = rate + (scale / tau) (1 - exp(x / scale)), exact for a rate held over each
+    step, through w = exp(-x / scale), which obeys a linear equation."""
+    pull = scale / tau
+    k = -(rate + pull) / scale
+    kh = k * step
+    with np.errstate(divide="ignore", invalid="ignore"):
+        offset = np.where(np.abs(kh) > 1e-12, pull / scale * np.expm1(kh) / k, pull / scale * step)
+    return -scale * np.log(linear_recurrence(kh, offset, 1.0))
+
+
+def stage_drive(x, amplitude, dead, knee, power):
+    """Saturating drive of a gain stage against its lagged sense node, zero inside the dead zone."""
+    u = np.maximum(x - dead, 0) / knee
+    return amplitude * (1 - np.exp(-(u + 1e-12) ** power))
+
+
+def output_mirror(drive, step, idle_tau, idle):
+    """Current mirror whose pole moves with its current: idle_tau dy/dt = (u - y)(1 + y / idle).
+
+    Exact for a drive held over each step, through r = 1 / (y + idle)."""
+    total = drive + idle
+    kh = total * step / (idle_tau * idle)
+    offset = -np.expm1(-kh) / total
+    return 1.0 / linear_recurrence(-kh, offset, 1.0 / idle) - idle
+
+
+STAGE_NAMES = ("t", "n", "l", "i", "d", "s", "p", "m", "y")
+BOOST_NAMES = tuple(f"{name}{side}" for side in ("dn", "up") for name in STAGE_NAMES)
+# Range of each stage parameter in the fit, and whether it is searched on a log scale. A
+# stage that never fires within the ramps leaves its parameters undetermined, and the
+# range keeps them finite, so the model still runs and gives its figure.
+STAGE_BOUNDS = {"t": (5e-9, 5e-6, True), "n": (0.01, 1.0, False), "l": (0.05e-9, 50e-9, True),
+                "i": (0.0, BOOST_A, False), "d": (1e-4, 0.3, True), "s": (1e-3, 1.0, True),
+                "p": (1.0, 10.0, False), "m": (1e-9, 10e-6, True), "y": (1e-9, 50e-6, True)}
+
+
+def bounded(x, low, high, logarithmic):
+    """A fit variable mapped smoothly into its range."""
+    fraction = 0.5 * (1 + np.tanh(x / 2))
+    return low * (high / low) ** fraction if logarithmic else low + (high - low) * fraction
+
+
+def unbounded(value, low, high, logarithmic):
+    """The fit variable that bounded() maps to value."""
+    fraction = np.log(value / low) / np.log(high / low) if logarithmic else (value - low) / (high - low)
+    return float(np.log(fraction / (1 - fraction)))
+
+
+def stage_response(time, vsns, sign, tau, scale, delay, amplitude, dead, knee, power, idle_tau, idle):
+    """One gain stage: sense node, the lag of its load node, the drive and the output mirror."""
     step = time[1] - time[0]
-    return lag(np.gradient(vsns, time) * 1e-6, step, tau)
+    x = sense_node(sign * slope_rates(time, vsns), step, tau, scale)
+    return output_mirror(stage_drive(lag(x, step, delay), amplitude, dead, knee, power), step, idle_tau, idle)
 
 
-def boost_current(slope, idn, ddn, sdn, pdn, iup, dup, sup, pup):
-    fall = np.maximum(-slope - ddn, 0) / sdn
-    rise = np.maximum(slope - dup, 0) / sup
-    return -idn * (1 - np.exp(-(fall + 1e-12) ** pdn)) + iup * (1 - np.exp(-(rise + 1e-12) ** pup))
-
-
-BOOST_NAMES = ("tau", "delay", "idn", "ddn", "sdn", "pdn", "iup", "dup", "sup", "pup")
-
-
-def boost_response(time, vsns, tau, delay, *shape):
-    step = time[1] - time[0]
-    return lag(boost_current(slope_response(time, vsns, tau), *shape), step, delay)
+def boost_response(time, vsns, *parameters):
+    """Gate current of both stages, DN sinking from VG as VSNS falls and UP sourcing as it rises."""
+    count = len(STAGE_NAMES)
+    return (-stage_response(time, vsns, -1, *parameters[:count])
+            + stage_response(time, vsns, 1, *parameters[count:]))
 
 
 def fit_boost(time, vsns, current, static):
-    """The boost's current against the lagged slope of VSNS, once the static drive is taken off."""
+    """The stages' current against VSNS ramps, once the static drive is taken off."""
     grid = np.arange(time[0], time[-1], SAMPLE_S)
     vsns = np.interp(grid, time, vsns)
     boost = np.interp(grid, time, current) - static(vsns)
     slope = np.gradient(vsns, grid) * 1e-6
+    count = len(STAGE_NAMES)
 
-    # each side's current is held under BOOST_A, above the largest spike seen
     def unpack(x):
-        values = np.exp(x)
-        values[5] += 1
-        values[9] += 1
-        values[2] = BOOST_A / (1 + np.exp(-x[2]))
-        values[6] = BOOST_A / (1 + np.exp(-x[6]))
-        return tuple(values)
+        return tuple(bounded(value, *STAGE_BOUNDS[name[0]]) for value, name in zip(x, BOOST_NAMES))
 
     # Errors under 20 uA count little, and the first 20 ns after each edge of a ramp
     # count three times, so the fit follows the onset of the large spikes that set
@@ -458,14 +515,28 @@ def fit_boost(time, vsns, current, static):
         return (boost_response(grid, vsns, *unpack(x)) - boost) / weight
 
     falling, rising = boost[slope < 0], boost[slope > 0]
-    idn = max(-float(falling.min()) if len(falling) else 0.0, 1e-6)
-    iup = max(float(rising.max()) if len(rising) else 0.0, 1e-6)
-    # the stages fire past a dead zone, which a start at zero dead zone rarely finds
+    peaks = (max(-float(falling.min()) if len(falling) else 0.0, 1e-6),
+             max(float(rising.max()) if len(rising) else 0.0, 1e-6))
+    # The stages fire past a dead zone, which a start at zero dead zone rarely finds. Each
+    # start is fitted first with the load lag at 2 ns and the mirror's idle current at
+    # 1 uA, which keeps the search away from a mirror that never fires, and then freed.
+    held = [2, 8, count + 2, count + 8]
     best = None
-    for dead, knee in ((0.6, 0.3), (0.3, 0.6), (0.05, 1.5)):
-        start = np.log([100e-9, 5e-9, 1.0, dead, knee, 0.5, 1.0, dead, knee, 0.5])
-        start[2] = -np.log(BOOST_A / min(1.5 * idn, 0.9 * BOOST_A) - 1)
-        start[6] = -np.log(BOOST_A / min(1.5 * iup, 0.9 * BOOST_A) - 1)
+    for dead, knee in ((0.08, 0.03), (0.05, 0.05), (0.1, 0.02)):
+        start = []
+        for peak in peaks:
+            values = (80e-9, 0.04, 2e-9, min(1.5 * peak, 0.9 * BOOST_A), dead, knee, 2.0, 100e-9, 1e-6)
+            start.extend(unbounded(value, *STAGE_BOUNDS[name]) for value, name in zip(values, STAGE_NAMES))
+        start = np.array(start)
+        free = [index for index in range(len(start)) if index not in held]
+
+        def part_residual(y, start=start, free=free):
+            x = start.copy()
+            x[free] = y
+            return residual(x)
+
+        y, _ = least_squares(part_residual, start[free], iterations=100)
+        start[free] = y
         x, cost = least_squares(residual, start, iterations=100)
         if best is None or cost < best[1]:
             best = (x, cost)
@@ -473,7 +544,8 @@ def fit_boost(time, vsns, current, static):
     parameters = dict(zip(BOOST_NAMES, unpack(x)))
     model = boost_response(grid, vsns, *unpack(x))
     error = float(np.sqrt(np.mean((model - boost) ** 2)))
-    return parameters, error
+    onset_error = float(np.sqrt(np.mean((model - boost)[onset] ** 2)))
+    return parameters, error, onset_error
 
 
 # load steps
@@ -614,16 +686,21 @@ def fit(runner, parts, vdd, temp):
                                            stop=f"{stop:.6e}", **common), ["boost.raw"])["boost.raw"]
     time = np.real(plot["time"])
     shape = tuple(static[name] for name in STATIC_NAMES)
-    boost, boost_error = fit_boost(time, np.real(plot["v(vsns)"]), np.real(plot["i(vg)"]),
-                                   lambda values: static_drive(values, *shape))
+    boost, boost_error, onset_error = fit_boost(time, np.real(plot["v(vsns)"]), np.real(plot["i(vg)"]),
+                                                lambda values: static_drive(values, *shape))
     sink = static["isat"] + static["ilow"] + boost["idn"]
     source = static["isat"] + static["ihigh"] + boost["iup"]
-    figures.update(boost_tau_ns=boost["tau"] * 1e9, boost_delay_ns=boost["delay"] * 1e9,
-                   boost_dn_ua=boost["idn"] * 1e6, boost_dn_dead_v_per_us=boost["ddn"],
-                   boost_up_dead_v_per_us=boost["dup"],
-                   boost_dn_knee_v_per_us=boost["sdn"], boost_dn_power=boost["pdn"],
-                   boost_up_ua=boost["iup"] * 1e6, boost_up_knee_v_per_us=boost["sup"],
-                   boost_up_power=boost["pup"], boost_fit_rms_ua=boost_error * 1e6,
+    for side in ("dn", "up"):
+        figures.update({f"boost_{side}_sense_tau_ns": boost[f"t{side}"] * 1e9,
+                        f"boost_{side}_sense_scale_mv": boost[f"n{side}"] * 1e3,
+                        f"boost_{side}_load_lag_ns": boost[f"l{side}"] * 1e9,
+                        f"boost_{side}_ua": boost[f"i{side}"] * 1e6,
+                        f"boost_{side}_dead_mv": boost[f"d{side}"] * 1e3,
+                        f"boost_{side}_knee_mv": boost[f"s{side}"] * 1e3,
+                        f"boost_{side}_power": boost[f"p{side}"],
+                        f"boost_{side}_mirror_tau_ns": boost[f"m{side}"] * 1e9,
+                        f"boost_{side}_mirror_idle_ua": boost[f"y{side}"] * 1e6})
+    figures.update(boost_fit_rms_ua=boost_error * 1e6, boost_onset_rms_ua=onset_error * 1e6,
                    gate_slew_fall_v_per_us=sink / total * 1e-6,
                    gate_slew_rise_v_per_us=source / total * 1e-6)
 

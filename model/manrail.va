@@ -6,7 +6,7 @@
 module manrail(vin, vout, vss, vg);
     inout vin, vout, vss, vg;
     electrical vin, vout, vss, vg;
-    electrical slope, kick;
+    electrical sense_dn, sense_up, load_dn, load_up, mirror_dn, mirror_up;
 
     // pass device MP
     parameter real kp = 10e-3 from (0:inf);
@@ -38,20 +38,32 @@ module manrail(vin, vout, vss, vg);
     parameter real vg_ref = 1.3;
     parameter real gvg = 0;
 
-    // boost on the slope of VOUT, in V/us
-    parameter real tau = 150e-9 from (0:inf);
-    parameter real delay = 3e-9 from (0:inf);
-    parameter real idn = 100e-6 from [0:inf);
-    parameter real ddn = 0.8 from [0:inf);
-    parameter real sdn = 5 from (0:inf);
-    parameter real pdn = 2 from [1:inf);
-    parameter real iup = 100e-6 from [0:inf);
-    parameter real dup = 0.8 from [0:inf);
-    parameter real sup = 5 from (0:inf);
-    parameter real pup = 2 from [1:inf);
+    // DN and UP gain stages: a common-gate sense device whose source follows VOUT through
+    // a coupling capacitor and is pulled back by its own exponential current (time
+    // constant t, scale n), the lag l of its load node, a saturating drive above a dead
+    // zone (i, d, s, p) and an output mirror whose pole moves with its current (idle time
+    // constant m at idle current y)
+    parameter real tdn = 150e-9 from (0:inf);
+    parameter real ndn = 0.04 from (0:inf);
+    parameter real ldn = 2e-9 from (0:inf);
+    parameter real idn = 500e-6 from [0:inf);
+    parameter real ddn = 0.02 from [0:inf);
+    parameter real sdn = 0.06 from (0:inf);
+    parameter real pdn = 1.5 from [1:inf);
+    parameter real mdn = 500e-9 from (0:inf);
+    parameter real ydn = 0.2e-6 from (0:inf);
+    parameter real tup = 60e-9 from (0:inf);
+    parameter real nup = 0.2 from (0:inf);
+    parameter real lup = 4e-9 from (0:inf);
+    parameter real iup = 300e-6 from [0:inf);
+    parameter real dup = 0.02 from [0:inf);
+    parameter real sup = 0.06 from (0:inf);
+    parameter real pup = 1.5 from [1:inf);
+    parameter real mup = 500e-9 from (0:inf);
+    parameter real yup = 0.2e-6 from (0:inf);
 
     real thermal, vsg, vsd, inversion, veff, vdsat, ipass;
-    real error, idrive, fall, rise, iboost;
+    real error, idrive, arg_dn, arg_up, pull_dn, pull_up, drive_dn, drive_up;
 
     analog begin
         thermal = $vt;
@@ -81,17 +93,35 @@ module manrail(vin, vout, vss, vg);
                  + ihigh * 0.5 * (1 + tanh((error - ehigh) / whigh))
                  + gvg * (V(vg, vss) - vg_ref);
 
-        // slope of VOUT through the coupling lag, 1 V across the node per V/us
-        I(slope, vss) <+ V(slope, vss) + ddt(tau * V(slope, vss)) - 1e-6 * ddt(V(vout, vss));
+        // sense nodes in volts, the DN node moving as VOUT falls and the UP node as it rises:
+        // t dx/dt = -t dVOUT/dt + n (1 - exp(x / n)) and its mirror image
+        arg_dn = V(sense_dn, vss) / ndn;
+        arg_up = V(sense_up, vss) / nup;
+        if (arg_dn > 30)
+            pull_dn = exp(30) * (1 + arg_dn - 30);
+        else
+            pull_dn = exp(arg_dn);
+        if (arg_up > 30)
+            pull_up = exp(30) * (1 + arg_up - 30);
+        else
+            pull_up = exp(arg_up);
+        I(sense_dn, vss) <+ ddt(tdn * (V(sense_dn, vss) + V(vout, vss))) + ndn * (pull_dn - 1);
+        I(sense_up, vss) <+ ddt(tup * (V(sense_up, vss) - V(vout, vss))) + nup * (pull_up - 1);
 
-        // class-B boost, zero while VOUT stands still
-        fall = max(-V(slope, vss) - ddn, 0) / sdn;
-        rise = max(V(slope, vss) - dup, 0) / sup;
-        iboost = -idn * (1 - exp(-pow(fall + 1e-12, pdn))) + iup * (1 - exp(-pow(rise + 1e-12, pup)));
+        // load nodes, a first-order lag of the sense nodes
+        I(load_dn, vss) <+ V(load_dn, vss) + ddt(ldn * V(load_dn, vss)) - V(sense_dn, vss);
+        I(load_up, vss) <+ V(load_up, vss) + ddt(lup * V(load_up, vss)) - V(sense_up, vss);
 
-        // the stages' own delay, 1 V across the node per uA
-        I(kick, vss) <+ V(kick, vss) + ddt(delay * V(kick, vss)) - 1e6 * iboost;
+        // saturating drive above the dead zone, zero while VOUT stands still
+        drive_dn = idn * (1 - exp(-pow(max(V(load_dn, vss) - ddn, 0) / sdn + 1e-12, pdn)));
+        drive_up = iup * (1 - exp(-pow(max(V(load_up, vss) - dup, 0) / sup + 1e-12, pup)));
 
-        I(vg, vss) <+ -(idrive + 1e-6 * V(kick, vss));
+        // output mirrors, 1 V across the node per uA: m dy/dt = (u - y)(1 + y / y0)
+        I(mirror_dn, vss) <+ ddt(mdn * V(mirror_dn, vss))
+                             - (1e6 * drive_dn - V(mirror_dn, vss)) * (1 + max(V(mirror_dn, vss), 0) / (1e6 * ydn));
+        I(mirror_up, vss) <+ ddt(mup * V(mirror_up, vss))
+                             - (1e6 * drive_up - V(mirror_up, vss)) * (1 + max(V(mirror_up, vss), 0) / (1e6 * yup));
+
+        I(vg, vss) <+ -(idrive - 1e-6 * V(mirror_dn, vss) + 1e-6 * V(mirror_up, vss));
     end
 endmodule

@@ -10,6 +10,11 @@ PASS = {"kp": 0.08, "vth": 0.95, "nfactor": 1.3, "sigma": 0.05, "alpha": 1.1, "l
 STATIC = {"vset": 1.2077, "isat": 0.9e-6, "width": 0.06, "ilow": 5e-6, "elow": 0.05, "wlow": 0.01,
           "ideep": 9e-6, "edeep": 0.09, "wdeep": 0.02, "ihigh": 4e-6, "ehigh": 0.085, "whigh": 0.025}
 
+# a DN stage that fires near 100 mV of drop and an UP stage with a linear sense node
+BOOST = {"tdn": 150e-9, "ndn": 0.04, "ldn": 2e-9, "idn": 500e-6, "ddn": 0.03, "sdn": 0.06, "pdn": 1.5,
+         "mdn": 500e-9, "ydn": 0.2e-6, "tup": 60e-9, "nup": 1.0, "lup": 4e-9, "iup": 250e-6, "dup": 0.02,
+         "sup": 0.06, "pup": 2.0, "mup": 500e-9, "yup": 0.2e-6}
+
 DECK = """title
 .include ../spice/manrail.spice
 Vin vin 0 {vdd}
@@ -90,12 +95,11 @@ def test_boost_fit_recovers_lag_and_drive():
     points = model.ramp_waveform(1.2)
     time = np.arange(0, points[-1][0], model.SAMPLE_S)
     vsns = np.interp(time, *zip(*points))
-    truth = {"tau": 100e-9, "delay": 5e-9, "idn": 600e-6, "ddn": 0.3, "sdn": 1.0, "pdn": 2.0,
-             "iup": 300e-6, "dup": 0.3, "sup": 1.5, "pup": 2.0}
+    truth = dict(BOOST)
     current = model.boost_response(time, vsns, *truth.values())
-    fitted, error = model.fit_boost(time, vsns, current, lambda values: 0 * values)
+    fitted, error, onset_error = model.fit_boost(time, vsns, current, lambda values: 0 * values)
     assert error < 5e-6
-    assert fitted["tau"] == pytest.approx(truth["tau"], rel=0.15)
+    assert onset_error < 10e-6
     peak = model.boost_response(time, vsns, *fitted.values()).min()
     assert peak == pytest.approx(current.min(), rel=0.05)
 
@@ -104,11 +108,10 @@ def test_boost_fit_sees_a_weaker_stage():
     points = model.ramp_waveform(1.2)
     time = np.arange(0, points[-1][0], model.SAMPLE_S)
     vsns = np.interp(time, *zip(*points))
-    truth = {"tau": 100e-9, "delay": 5e-9, "idn": 600e-6, "ddn": 0.3, "sdn": 1.0, "pdn": 2.0,
-             "iup": 300e-6, "dup": 0.3, "sup": 1.5, "pup": 2.0}
+    truth = dict(BOOST)
     strong = model.boost_response(time, vsns, *truth.values())
-    weak = model.boost_response(time, vsns, *{**truth, "idn": 300e-6}.values())
-    fitted, _ = model.fit_boost(time, vsns, weak, lambda values: 0 * values)
+    weak = model.boost_response(time, vsns, *{**truth, "idn": 250e-6}.values())
+    fitted, _, _ = model.fit_boost(time, vsns, weak, lambda values: 0 * values)
     peak = model.boost_response(time, vsns, *fitted.values()).min()
     assert peak / strong.min() == pytest.approx(0.5, rel=0.1)
 
