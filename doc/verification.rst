@@ -1074,10 +1074,12 @@ Model against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Bench ``model`` of signoff/manrail.toml on the extracted core, run with
-``signoff sim signoff/manrail.toml model --corner CORNER --out build/work/model/m9_CORNER -j 1``
-at commit d8ef583. The step is core_step's 0.1 to 5 mA step into 200 pF, on the model
-and on the transistors. Undershoot figures are from the model and the extracted core
-as named.
+``signoff sim signoff/manrail.toml model --corner CORNER --out build/work/model/n2_CORNER -j 1``
+on the model and fit of commit 25d9f42 (the run came from its working tree, before a
+faster summation of the lag that changes no figure by more than 1e-15 and before one
+thread was set for the numerical libraries). The step is core_step's 0.1 to 5 mA step
+into 200 pF, on the model and on the transistors. Undershoot figures are from the
+model and the extracted core as named. The three corners ran side by side.
 
 .. list-table::
    :header-rows: 1
@@ -1088,28 +1090,34 @@ as named.
      - Agreement (mV)
      - Model step (s)
      - Transistor step (s)
-     - Bench (s)
+     - Block runs and fit (s)
    * - tt
-     - 163.4
+     - 129.2
      - 136.0
-     - 27.4
-     - 0.39
-     - 14.2
-     - 71
+     - 6.8
+     - 0.33
+     - 11.2
+     - 105
    * - slow
-     - 162.8
+     - 147.7
      - 145.2
-     - 17.6
-     - 0.44
-     - 14.7
-     - about 70
+     - 2.5
+     - 0.34
+     - 12.9
+     - 128
    * - fast
-     - 166.7
+     - 135.6
      - 142.0
-     - 24.8
-     - 0.86
+     - 6.4
+     - 0.50
      - 13.0
-     - about 70
+     - 68
+
+Both rows are met at every corner; the slow corner has 2.3 mV of margin on
+undershoot_model, as the transistors have 4.8 mV on core_undershoot. The first
+model (commit d8ef583, runs m9_tt, m9_slow, m9_fast) gave 163.4, 162.8 and
+166.7 mV; the change is recorded in the failure records (Model undershoot 27 mV
+above the transistors at tt).
 
 The transistor undershoots equal those of core_step in the sign-off run of
 signoff/manrail_core.toml (136.0, 145.2 and 142.0 mV), so the two benches simulate the
@@ -1142,29 +1150,54 @@ same step.
      - 0.96 / 12.65
      - 0.98 / 14.08
      - 0.96 / 11.30
-   * - boost lag / delay (ns)
-     - 103 / 6.8
-     - 139 / 7.0
-     - 106 / 7.3
-   * - boost fit error, rms (uA)
-     - 18.8
-     - 14.3
-     - 19.7
+   * - DN sense node: time constant (ns) / scale (mV)
+     - 156 / 37
+     - 226 / 86
+     - 154 / 41
+   * - DN load lag (ns)
+     - 2.4
+     - 3.0
+     - 2.2
+   * - DN drive height (uA) / dead zone (mV) / knee (mV)
+     - 657 / 14.5 / 82
+     - 229 / 28.4 / 63
+     - 2000 / 24.7 / 249
+   * - DN mirror: idle time constant (ns) / idle current (uA)
+     - 907 / 0.12
+     - 390 / 0.13
+     - 564 / 0.29
+   * - UP sense node: time constant (ns) / scale (mV)
+     - 52 / 1000
+     - 59 / 1000
+     - 53 / 1000
+   * - UP drive height (uA)
+     - 241
+     - 96
+     - 1798
+   * - stages' fit error, rms over all / within 20 ns of each ramp edge (uA)
+     - 4.1 / 5.6
+     - 4.6 / 5.6
+     - 4.6 / 7.6
    * - gate slew limit, falling (V/us)
-     - 147
-     - 133
+     - 49
+     - 16
      - 164
 
 At slow MP's fit is poorer (9.3% rms) because at VIN = 1.5 V two of the three VOUT
-levels leave MP near triode, where the alpha-power form fits worst.
+levels leave MP near triode, where the alpha-power form fits worst. The UP sense
+node's scale sits at its 1 V bound at every corner, so the fitted UP node is
+linear: the block runs did not call for an exponential pull-back there. At fast the DN
+drive sits at its 2 mA bound with a 249 mV knee, so within the 150 mV ramps it never
+saturates and its height and knee act as one slope. The falling slew limit is the
+sum of the bounded currents over the gate capacitance.
 
 Records on the model
 ~~~~~~~~~~~~~~~~~~~~
 
 Development bench ``model_records`` of dev/manrail_dev.toml (a fresh fit at the
 corner, then two model decks), run with
-``signoff sim dev/manrail_dev.toml model_records --corner CORNER --out build/work/model/r1_CORNER -j 1``
-at commit d8ef583. The line step is the line bench's (VIN 1.5 to 1.95 V in 1 us and
+``signoff sim dev/manrail_dev.toml model_records --corner CORNER --out build/work/model/r2_CORNER -j 1``
+on the model of commit 25d9f42 (its working tree, as for runs n2_CORNER above). The line step is the line bench's (VIN 1.5 to 1.95 V in 1 us and
 back at 5 mA, measured by the line bench's own code). The tail is a 0.1 to 5 mA step,
 a release after 6 us and 200 us of settling. All figures are from the model.
 
@@ -1176,77 +1209,79 @@ a release after 6 us and 200 us of settling. All figures are from the model.
      - slow
      - fast
    * - line step up, peak (mV)
-     - 134.0
-     - 113.3
-     - 140.2
+     - 134.2
+     - 114.6
+     - 142.6
    * - line step down, dip (mV)
-     - 58.7
-     - 79.0
-     - 51.6
+     - 58.4
+     - 78.4
+     - 51.4
    * - line settling, worst, within 2% (us)
-     - 2.08
-     - 1.86
-     - 2.12
+     - 2.34
+     - 1.84
+     - 2.13
    * - overshoot after the release (mV)
-     - 144.7
-     - 132.8
-     - 162.5
+     - 126.6
+     - 116.8
+     - 158.0
    * - settling after the release to 12 / 2 / 0.5 mV (us)
-     - 1.26 / 2.62 / 3.67
-     - 1.27 / 2.59 / 3.63
-     - 1.60 / 2.86 / 3.84
+     - 1.82 / 3.15 / 4.25
+     - 0.66 / 2.96 / 4.65
+     - 2.52 / 3.90 / 4.92
    * - error 10 us after the release (mV)
-     - 0.0001
-     - 0.0001
-     - 0.0001
+     - 0.0009
+     - -0.026
+     - 0.0005
 
 The model holds VS3, the bias and I0 fixed, so its line figures leave out what
 dominates the transistors' line response (VS3 following VIN by about 0.1 V and I0
 falling with VOUT). They are a record of the loop alone and do not stand in for the
 line bench on transistors. The tail shows no slow component on the model, because it
 has no coupled-gate RC paths of their own. The overshoot after the release is that of
-the model, whose fitted UP boost is as uncertain as its DN boost.
+the model on core_step's load; the first model (runs r1_CORNER, commit d8ef583) gave
+144.7 / 132.8 / 162.5 mV there and the same line figures within 2.3 mV.
 
 Circuit fault
 ~~~~~~~~~~~~~
 
 tests/faults/dn_driver_flavour.patch draws the DN stage's driver MDB as pfet_01v8
-instead of pfet_01v8_lvt, with its replica MDBR left lvt. It was applied to a git
-worktree of commit 334ae32 in build/work/model/fault_wt, the layout was rebuilt with
-``python3 layout/manrail_core.py``, and the bench was run there with
-``signoff sim signoff/manrail.toml model --corner tt --out build/work/model/fault_tt -j 1``.
+instead of pfet_01v8_lvt, with its replica MDBR left lvt. It is the [[fault]] of
+signoff/manrail.toml that must fail spec:undershoot_model. Before it was listed it
+was run by hand: the patch was applied to a copy of the working tree of commit
+25d9f42 in /tmp/fc, the layout rebuilt with ``python3 layout/manrail_core.py``, and
+the bench run there with
+``signoff sim signoff/manrail.toml model --corner CORNER --out build/work/model/f3_CORNER -j 1``.
 
 .. list-table::
    :header-rows: 1
 
-   * - tt
-     - Clean
-     - With the fault
+   * - Figure
+     - tt, clean (n2_tt)
+     - tt, with the fault (f3_tt)
+     - slow, with the fault (f3_slow)
+     - fast, with the fault (f3_fast)
    * - model undershoot (mV)
-     - 163.4
+     - 129.2
      - 247.7
+     - 222.1
+     - 264.8
    * - extracted core undershoot (mV)
      - 136.0
      - 265.5
-   * - fitted DN boost height (uA)
-     - 2000 (the fit's cap)
-     - 0 (the stage no longer fires in the block run)
+     - 221.8
+     - 295.4
    * - agreement (mV)
-     - 27.4
+     - 6.8
      - 17.8
+     - 0.4
+     - 30.6
 
-The fault moves the model figure by 84 mV. The [[fault]] entry is ready but not in
-signoff/manrail.toml, because undershoot_model already fails without the fault and
-the faults check asks for a passing item that the fault turns into a failing one.
-The entry, to add once the row is met::
-
-    [[fault]]
-    patch = "tests/faults/dn_driver_flavour.patch"
-    build = "python3 layout/manrail_core.py"
-    fails = "spec:undershoot_model"
-
-It reruns the model bench at tt, slow and fast, about 70 s each plus the layout build
-and extraction.
+With the fault the DN stage no longer fires in the block run (fitted height
+0.014 uA at tt), and the model follows the faulted transistors within 17.8 mV at
+tt. The first run with the fault (f2_tt, f2_slow) stopped at tt and slow because
+the parameters of the idle stage ran off (mdn = inf in the model card); this is in
+the failure records (Fit of a stage that never fires). The faults check reruns the
+bench at tt, slow and fast on the patched copy.
 
 Datasheet runs
 --------------
