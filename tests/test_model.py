@@ -15,6 +15,9 @@ BOOST = {"tdn": 150e-9, "ndn": 0.04, "ldn": 2e-9, "idn": 500e-6, "ddn": 0.03, "s
          "mdn": 500e-9, "ydn": 0.2e-6, "tup": 60e-9, "nup": 1.0, "lup": 4e-9, "iup": 250e-6, "dup": 0.02,
          "sup": 0.06, "pup": 2.0, "mup": 500e-9, "yup": 0.2e-6}
 
+# four of the bench's ramp rates, which keep each boost-fit case under 15 s
+RATES = (-10.0, -3.0, 3.0, 10.0)
+
 DECK = """title
 .include ../spice/manrail.spice
 Vin vin 0 {vdd}
@@ -92,7 +95,7 @@ def test_static_fit_refuses_an_inverted_loop():
 
 
 def test_boost_fit_recovers_lag_and_drive():
-    points = model.ramp_waveform(1.2)
+    points = model.ramp_waveform(1.2, RATES)
     time = np.arange(0, points[-1][0], model.SAMPLE_S)
     vsns = np.interp(time, *zip(*points))
     truth = dict(BOOST)
@@ -105,7 +108,7 @@ def test_boost_fit_recovers_lag_and_drive():
 
 
 def test_boost_fit_sees_a_weaker_stage():
-    points = model.ramp_waveform(1.2)
+    points = model.ramp_waveform(1.2, RATES)
     time = np.arange(0, points[-1][0], model.SAMPLE_S)
     vsns = np.interp(time, *zip(*points))
     truth = dict(BOOST)
