@@ -37,7 +37,7 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit ce59ea2, taken from spec/table.md and spec/values.csv of that run. The
+commit ce48a93, taken from spec/table.md and spec/values.csv of that run. The
 whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
 extracted netlist (Magic, capacitance only), with the bias generator and the
 amplifier as schematics and the sequencer as kit standard cells; signoff labels
@@ -47,7 +47,7 @@ is from the schematic runs of the same netlist at commit d045576
 (doc/verification.rst); the layout has changed since, the netlist has not. The
 model column comes from the model bench of the same run, fitted on the extracted
 core. The run ended SIGNOFF OPEN for manrail.toml and SIGNOFF PASS for
-manrail_core.toml, in 28.0 min.
+manrail_core.toml, in 28.6 min.
 
 | Row | Limit | Worst, extracted core | Where | Worst, schematic | Status |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ manrail_core.toml, in 28.0 min.
 | vset_stability | at least 45 deg | 102.4 deg | fast | | met |
 | bias_startup | at least 0.5 | 0.673 | fast | | met |
 | core_undershoot (core alone) | at most 150 mV | 145.2 mV (tt 136.0) | slow | | met |
-| undershoot_model (model) | at most 150 mV | 166.7 mV (tt 163.4, slow 162.8) | fast | | missed, pending |
-| model_agreement (model against the extracted core) | at most 20 mV | 27.4 mV (model 163.4, core 136.0) | tt | | missed, pending |
+| undershoot_model (model) | at most 150 mV | 147.7 mV (tt 129.2, fast 135.6) | slow | | met |
+| model_agreement (model against the extracted core) | at most 20 mV | 6.8 mV (model 129.2, core 136.0) | tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | worst of ss_n40C_1v40 and ff_n40C_1v95 | | met |
 | undershoot_stretch | at most 80 mV | 149.8 mV | slow | | missed (stretch) |
