@@ -392,9 +392,11 @@ absdelay.
 Every current into VG is bounded (isat, the window heights, idn and iup), so the gate
 slews no faster than the fitted transistors allow. The stages give no current while
 VOUT stands still. The exponential pull-back makes a stage recover faster the harder
-it fires, so its current outlasts the drop that started it, as on the transistors;
-the mirror's pole, slow at its idle current and fast once it carries hundreds of
-microamps, gives the near-fixed delay and the fast rise of the transistors' stages.
+it fires, so its current outlasts the drop that started it, as in the block runs of
+the transistors; the mirror's pole, slow at its idle current and fast once it carries
+hundreds of microamps, is the part of the form that lets the fit follow the stages'
+near-fixed delay and fast rise (see the failure records, Model undershoot 27 mV
+above the transistors at tt).
 Each state is an internal node of the model (sense_dn, load_dn, mirror_dn and their
 UP twins).
 

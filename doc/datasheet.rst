@@ -422,7 +422,8 @@ block runs of the extracted core) is compared with the transistors on the core's
 own 0.1 to 5 mA step. In the CI run of commit ce48a93 it undershoots 129.2 / 147.7 /
 135.6 mV at tt / slow / fast against 136.0 / 145.2 / 142.0 mV on the transistors,
 6.8 / 2.5 / 6.4 mV apart, and its step runs in 0.3 to 0.5 s against 12 to 17 s for the
-transistors. It is fitted for the undershoot and not for what follows: its rebound
+transistors. It is fitted for the undershoot and not for what follows (read from
+the model_step and transistor_step raw files of that run): its rebound
 peaks 21 mV higher at tt and 25 mV higher at fast, 0.1 us after the step it is
 39 mV below the transistors at tt and 20 mV above them at slow, and 1 us after the
 step it is still 3 to 11 mV from them, when they are within 2.4 mV of their level

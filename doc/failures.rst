@@ -452,18 +452,44 @@ Model undershoot 27 mV above the transistors at tt
    delay would fit the data best, but absdelay is one of the functions that OpenVAF
    compiles wrongly.
 
-   The second attempt read the block runs more closely. Both stages fire once the
-   drop (rise) of VSNS passes 100 to 140 mV at every rate from 5 to 25 V/us, and
-   then rise within about 2 ns, but while VSNS is held the current persists down to
-   about 80 mV of high-passed drop: the stage has a memory, which no function of one
-   linear high-pass can give. The stages were modelled as their circuit is drawn:
-   the source of the sense device with an exponential pull-back, the lag of its load
-   node, the drive, and the output mirror whose pole moves with its current. The
-   structure was chosen by the block-run fit, which fell from 18.8 to 4.1 uA rms at
-   tt (onset error 29.9 to 5.6 uA; 4.6 and 4.6 uA rms at slow and fast). On the step
-   the model then gives 129.2 / 147.7 / 135.6 mV against 136.0 / 145.2 / 142.0 mV on
-   the extracted core at tt / slow / fast (runs n2_tt, n2_slow, n2_fast), agreement
-   6.8 / 2.5 / 6.4 mV. Both rows are met.
+   The second attempt read the block runs more closely (the tt block run of the CI
+   run of commit ce59ea2, boost.raw, read by scratch scripts kept outside the
+   project). Both stages fire once the drop (rise) of VSNS passes 100 to 140 mV at
+   every rate from 5 to 25 V/us, and then rise within about 2 ns (-49 to -357 uA
+   between 14 and 16 ns of the -10 V/us ramp), but while VSNS is held the current
+   persists down to about 80 mV of drop high-passed with the first fit's 103 ns:
+   the stage has a memory, which no function of one linear high-pass can give.
+   Fits of that block run by the same scripts, rms error over the whole run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage form
+        - rms error (uA)
+      * - the bench's first form (lag after the drive)
+        - 18.8
+      * - drive after the lag, one or two lags
+        - 18.6, 18.3
+      * - sense node with exponential pull-back, lag before the drive
+        - 11.4
+      * - the same with the lag after the drive
+        - 13.1
+      * - the drive as a function of the sense current, lag before or after
+        - 36.2, 13.3
+      * - sense node and output mirror, no lag
+        - 35.1
+      * - sense node, 2 ns lag and output mirror (idle current held at 1 uA)
+        - 5.4
+
+   The last form models the stages as they are drawn: the source of the sense
+   device with an exponential pull-back, the lag of its load node, the drive, and
+   the output mirror whose pole moves with its current. It went into the bench with
+   the lag and the idle current fitted too. The form was chosen by these fits and
+   not by the undershoot. The bench prints the fit error: 4.1 uA rms at tt (5.6 uA
+   within 20 ns of each ramp edge), 4.6 uA at slow and 4.6 uA at fast (runs n2_tt,
+   n2_slow, n2_fast). On the step the model then gives 129.2 / 147.7 / 135.6 mV
+   against 136.0 / 145.2 / 142.0 mV on the extracted core at tt / slow / fast (same
+   runs), agreement 6.8 / 2.5 / 6.4 mV. Both rows are met.
 
 Fit of a stage that never fires
    With the DN driver drawn in the wrong flavour (the model's planted fault), the DN

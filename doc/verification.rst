@@ -1123,7 +1123,7 @@ The transistor undershoots equal those of core_step in the sign-off run of
 signoff/manrail_core.toml (136.0, 145.2 and 142.0 mV), so the two benches simulate the
 same step.
 
-.. list-table:: Fitted parameters (model bench, extracted core)
+.. list-table:: Fitted parameters (model bench, extracted core, runs n2_tt, n2_slow, n2_fast; the rows from VG to CG and CM are the same in runs m9_tt, m9_slow and m9_fast)
    :header-rows: 1
 
    * - Figure

@@ -397,10 +397,10 @@ def both_ways(sweep, value, start, stop, grid):
 def lag(values, step, tau):
     """First-order lag on a uniform grid, exact for a piecewise-constant input.
 
-    Summed in blocks over which the decay spans no more than e^50, so that no term
-    overflows."""
+    Summed in blocks over which the decay spans no more than e^50, or over single
+    steps for a lag shorter than a fiftieth of the step, so that no term overflows."""
     decay = np.exp(-step / tau)
-    block = int(np.clip(50 * tau / step, 16, 4096))
+    block = int(np.clip(50 * tau / step, 1, 4096))
     gain = 1 - decay
     output = np.empty_like(values)
     powers = decay ** np.arange(block)

@@ -103,6 +103,8 @@ def test_boost_fit_recovers_lag_and_drive():
     fitted, error, onset_error = model.fit_boost(time, vsns, current, lambda values: 0 * values)
     assert error < 5e-6
     assert onset_error < 10e-6
+    assert fitted["tdn"] == pytest.approx(truth["tdn"], rel=0.15)
+    assert fitted["ldn"] == pytest.approx(truth["ldn"], rel=0.15)
     peak = model.boost_response(time, vsns, *fitted.values()).min()
     assert peak == pytest.approx(current.min(), rel=0.05)
 
