@@ -140,7 +140,7 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-ce48a93 (SIGNOFF OPEN, 28.6 min), the run of the README's results table, except
+abb57d6 (SIGNOFF OPEN, 28.3 min), the run of the README's results table, except
 where a cell names its own run. The schematic figures come from
 the runs of the sign-off benches on the schematic at commit d045576 (runs
 f_BENCH_CORNER, recorded in Verification runs outside CI, section "Core with the
@@ -363,13 +363,13 @@ schematic, with stand-ins for the bias and the amplifier).
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit ce48a93). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit abb57d6). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit ce48a93 the current edge is 27 ns
+has 100 ns edges. In the CI run of commit abb57d6 the current edge is 27 ns
 (10 to 90%) at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries
 5.58, 5.08 and 5.96 mA. The static leg draws 100 uA at tt. The second plot puts the same circuit with its four
 coupling capacitors removed beside the main one.
@@ -377,7 +377,7 @@ coupling capacitors removed beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit ce48a93). The run with the capacitors uses the extracted
+   (CI run of commit abb57d6). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -387,12 +387,12 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit ce48a93).
+   extracted core (CI run of commit abb57d6).
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit ce48a93).
+   sequencer, extracted core (CI run of commit abb57d6).
 
 Stability and supply rejection
 ------------------------------
@@ -400,12 +400,12 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit ce48a93).
+   phase margin, extracted core (CI run of commit abb57d6).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit ce48a93). The sequencer's outputs that sit at VIN carry
+   extracted core (CI run of commit abb57d6). The sequencer's outputs that sit at VIN carry
    the ripple too.
 
 The rejection follows the loop gain. It is about 48 dB at 100 Hz, falls by 20 dB
@@ -419,9 +419,9 @@ Model
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit ce48a93 it undershoots 129.2 / 147.7 /
+own 0.1 to 5 mA step. In the CI run of commit abb57d6 it undershoots 129.2 / 147.7 /
 135.6 mV at tt / slow / fast against 136.0 / 145.2 / 142.0 mV on the transistors,
-6.8 / 2.5 / 6.4 mV apart, and its step runs in 0.3 to 0.5 s against 12 to 17 s for the
+6.8 / 2.5 / 6.4 mV apart, and its step runs in 0.3 to 0.4 s against 11 to 13 s for the
 transistors. It is fitted for the undershoot and not for what follows (read from
 the model_step and transistor_step raw files of that run): its rebound
 peaks 21 mV higher at tt and 25 mV higher at fast, 0.1 us after the step it is
@@ -433,7 +433,7 @@ recovery or the overshoot.
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit ce48a93).
+   extracted core (CI run of commit abb57d6).
 
 Layout
 ------

@@ -37,7 +37,7 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit ce48a93, taken from spec/table.md and spec/values.csv of that run. The
+commit abb57d6, taken from spec/table.md and spec/values.csv of that run. The
 whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
 extracted netlist (Magic, capacitance only), with the bias generator and the
 amplifier as schematics and the sequencer as kit standard cells; signoff labels
@@ -47,7 +47,7 @@ is from the schematic runs of the same netlist at commit d045576
 (doc/verification.rst); the layout has changed since, the netlist has not. The
 model column comes from the model bench of the same run, fitted on the extracted
 core. The run ended SIGNOFF OPEN for manrail.toml and SIGNOFF PASS for
-manrail_core.toml, in 28.6 min.
+manrail_core.toml, in 28.3 min.
 
 | Row | Limit | Worst, extracted core | Where | Worst, schematic | Status |
 |---|---|---|---|---|---|
