@@ -77,56 +77,98 @@ its gate at VSET. Its drain, node A, is folded by the common-gate nfet MC2 into
 the pass gate VG. MUP3 sources the UP path's current into VG, MDN3 and the fixed
 sink MFIX1 take current out of node A. The two sinks at node A (MFIX1 and MDN3), the
 VSET sink and the IFIX reference all see about 0.23 V of VDS, through cascodes
-biased from IC2, so MC1 carries exactly I0 at balance.
+biased from IC2, so MC1 carries its own fixed current at balance. MC1 and MC3 run
+at 2.5 I0, so MC1 gives about 25 uS at every corner.
 
 The control-voltage generator sets VSET = VREF - VSG(MC3). MC3 is a diode of
 MC1's size, drawn beside it, sunk by a copy of IFIX, and its source VS3 is held at
 VREF by manrail_vset. VOUT = VSET + VSG(MC1) = VREF, and the offset is the VSG
 difference of MC1 and MC3.
 
-The Miller capacitor CM (about 12 pF of MIM plus MP's Cgd) runs from VG to VOUT,
-MP's drain. Only MC1, the four coupling capacitors and their paths sit on VSNS, so
+The Miller capacitor CM (about 8 pF of MIM plus MP's Cgd) runs from VG to VOUT,
+MP's drain. Only MC1, the coupling capacitors and their paths sit on VSNS, so
 a loop break at VSNS measures the regulation loop that the phase budget describes.
 
-Spike detection
----------------
+Gate drive
+----------
 
-Two kinds of spike path act on the pass gate.
+Five kinds of path act on the pass gate. Their rest states are set by
+construction (see "Rest states" below), so that no path is held off by the
+difference of two nearly equal currents.
 
-The paths of Fig. 4 and Fig. 5(a) of the paper idle at half their references. The
-gate of MUP1 (nfet) is biased through RUP from the IUP diode and coupled to VSNS
-through CUP (about 1.9 pF). The gate of MDN1 (pfet at VIN) is biased through RDN
-from the IDN diode and coupled through CDN. A drop of VOUT cuts the UP current into
-VG and raises the DN current out of node A. RUP and RDN are about 85 kohm, so the
-RC corners sit near 1 MHz and the tail they leave after a step is short.
+.. list-table::
+   :header-rows: 1
 
-Two class-B gain stages carry the large-signal boost. In the DN stage, CDG (2 pF)
-couples VSNS to the source of the common-gate nfet MGD, whose load is a small lvt
-pfet diode with a source resistor to VIN. A VOUT drop pulls current through MGD,
-the load voltage grows faster than the log of that current, and MDB turns on from
-a fraction of a microamp to tens of microamps within about 40 mV of spike. MDBS
-copies MDB 18 times straight into VG. A pfet_01v8 diode across the load caps its
-swing (about 0.75 V at tt, 0.5 V at fast), so the DN drive does not grow with VIN
-and corner. The UP stage mirrors this with opposite devices, a 1 pF coupling
-capacitor CUG and an 8 times copy MUBS from VIN into VG. A static replica of each
-stage sinks twice the stage's idle output, so MDBS and MUBS are off at rest at
-every corner. Both stages are held off while HOLD is high.
+   * - Path
+     - Acts on
+     - At rest
+     - Moves VG when
+   * - MC1 through MC2
+     - VG, through node A
+     - 2.5 I0, its own fixed sink
+     - always, about 25 uS
+   * - UP and DN mirrors (MUP1 to MUP3, MDN1 to MDN3)
+     - VG and node A
+     - a quarter of I0 each, matched
+     - VOUT moves faster than the RC corners (about 1 MHz)
+   * - DN and UP gain stages
+     - VG
+     - off, comparison node at its rail
+     - VOUT falls (rises) faster than about 0.5 V/us
+   * - window drive (MWL, MWH)
+     - VG
+     - off, comparison node at its rail
+     - VOUT is more than 50 to 70 mV off its target
+   * - power-down and discharge release
+     - VG, VOUT
+     - off, gate beyond source or at VSS
+     - CORE_EN low, START
 
-The stages are sized so that each stops pulling VG soon after VOUT turns. Larger
-outputs (24 and 16 times) and slower load diodes moved VG past the level MP needed,
-and the rebound of VOUT then fired the other stage, so VOUT rang after each step
-and, at 20 pF, went into a limit cycle. The DN stage's I times R of about 40 mV
-keeps the 0.5 V/us fall of VOUT at 0.1 mA after an overshoot from firing it.
+The UP and DN mirrors follow Fig. 4 and Fig. 5(a) of the paper. The gate of MUP1
+(nfet) is biased through RUP from the IUP diode and coupled to VSNS through CUP
+(about 1.9 pF). The gate of MDN1 (pfet at VIN) is biased through RDN from the IDN
+diode and coupled through CDN. A drop of VOUT cuts the UP current into VG and
+raises the DN current out of node A. Both idle at a quarter of I0 into VG and node
+A, which keeps their mismatch below 5 mV of VOUT at 4 sigma. RUP and RDN are about
+85 kohm, so the RC corners sit near 1 MHz.
+
+The gain stages carry the large-signal drive. Each ends in a wide output device
+straight onto VG (MDBS, nfet 20/0.18 um, and MUBS, pfet 12/0.18 um) whose gate is a
+comparison node. A copy of a fast signal charges that node, and a copy of the
+opposite direction's coupled device discharges it.
+
+- DN stage. CDG (about 4 pF) drives the source of the common-gate nfet MGD, whose
+  idle I0 comes from an IFIX copy. The capacitor current flows through MGD from the
+  first nanosecond of a fall, so the stage follows the slope of VOUT. The lvt
+  mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, six copies
+  of the UP stage's MUX, sinks 6 I0. MDBD and MDBS copy the excess 20 times into VG.
+- UP stage. UPX is coupled to VSNS through CUX (about 4 pF) and held at the MUXR
+  diode level through RUX (10 kohm), a 20 ns high-pass. MUX (nfet 8/1 um) idles at
+  2 I0 and drains node NUB, which MUBK, five copies of MDN1, feeds with 5 I0. MUBD
+  and MUBS copy the excess 12 times into VG.
+
+Because each stage's comparison current is the other direction's coupled device,
+it collapses while VOUT moves the stage's way and grows as soon as VOUT turns. On a
+fall MUX's current drops with UPX, so the DN stage fires at a smaller slope than
+its rest ratio suggests, and on the rebound MUX's current rises and empties NDB
+within a few nanoseconds. The stage current follows the slope of VOUT and falls
+back as VOUT stops, so after each step VOUT crosses its settled value by more than
+12 mV at most once. The first version held its class-B stages off by subtracting
+twice a replica's current from that of a small lvt device, which left about 1.6
+sigma, and its stages kept pulling VG until their sense nodes recovered.
+
+The stage outputs are nfet_01v8 and pfet_01v8 at L = 0.18 um, because an off lvt
+device still leaks into VG at fast, and every 0.1 uA into VG moves VOUT by about
+4 mV.
 
 Window drive
 ------------
 
 The spike paths act only through capacitors, so outside their high-pass window the
-pass gate used to move only on bias-level currents into CM. Two more replicas of
-MC1, MWL and MWH (pfet_01v8_lvt, 20/4 um, wells at their sources), compare VSNS with
-the target and drive VG directly while VOUT is outside a window of about 50 mV on
-either side. Both are off at rest, so the small-signal loop and the phase budget do
-not see them.
+pass gate moves only on bias-level currents. Two replicas of MC1 at I0, MWL and MWH
+(pfet_01v8_lvt, 20/4 um, wells at their sources), compare VSNS with the target and
+drive VG directly while VOUT is outside a window of 50 to 70 mV. Both are off at
+rest, so the small-signal loop and the phase budget do not see them.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +178,9 @@ not see them.
      - Output
      - Held off
    * - low
-     - node L gets 0.5 I0 from an IDN copy and loses MWL's current (mirror MWLD,
-       MWLM). MLL carries the deficit once VOUT is about 50 mV low.
-     - MLS, 24 times MLD, sinks from VG, up to 12 I0 with MWL off
+     - node L gets 0.375 I0 from an IDN copy and loses MWL's current (mirror MWLD,
+       MWLM). MLL carries the deficit once VOUT is about 70 mV low.
+     - MLS, 32 times MLL, sinks from VG, up to 12 I0 with MWL off
      - CORE_EN low
    * - high
      - node H loses 2 I0 to an IFIX copy and gets MWH's current. MHD carries the
@@ -148,42 +190,234 @@ not see them.
      - HOLD high
 
 The replicas take their gate from their own reference VSETW, made by MC3W (two MC3
-in parallel) from VS3 and sunk by 2 I0, so it has MC3's VSG. Their gate
-capacitance (about 1 pF, mostly to their wells at VSNS) drags the gate with VOUT,
-and a diode sunk by I0 pulls it back at only I0/C. On VSET beside MC1 that carried
-the reference along with VOUT through the whole 1 us line step, so the replicas saw
-no error. VSETW slews at 2 I0 against the two replicas alone, and VSET keeps only
-MC1's drag.
+in parallel at I0 each) from VS3 and sunk by 2 I0, so it has MC3's VSG at the
+replicas' current. Their gate capacitance (about 1 pF, mostly to their wells at
+VSNS) drags the gate with VOUT, and on VSET beside MC1 that carried the reference
+along with VOUT through a 1 us line step, so the replicas saw no error.
 
 MHP and MHS are pfet_01v8, because an lvt output leaks into VG at fast even with its
-gate at VIN, and every 0.1 uA into VG moves VOUT by several mV. MLL, MLS and the copy
-MKN are built of 1 um fingers, because a 0.5 um wide nfet has a visibly higher
-threshold and the ratio came out near 4 instead of 24. They are 0.25 um long, which
-keeps node L near 60 fF, so the deficit charges it within about 0.1 us once VOUT
-leaves the window.
+gate at VIN. MLL, MLS and the copy MKN are built of 1 um fingers, because a 0.5 um
+wide nfet has a visibly higher threshold.
 
 Wake-up drive
 -------------
 
 The low side is also the start-up drive. While START is high and VOUT is far below
 its target, MWL is off, so MLS sinks its full 12 I0 from VG and VOUT ramps through
-CM. Over the last 50 to 150 mV the deficit tapers to zero, so the ramp ends on the
+CM. Over the last 70 to 150 mV the deficit tapers to zero, so the ramp ends on the
 error itself, not on a trip. The UP and DN mirrors are shut while the low side
 carries more than a quarter of its full current during START: node K gets 0.125 I0
 from an IDN copy during START and loses a copy of MLL's current, BG is its inverse
-and shuts the mirrors as before, and K is held high outside START. The count still
-releases the hold at 48 and raises READY at 80. The high side stays off while HOLD
-is high, like the class-B stages.
+and shuts the mirrors, and K is held high outside START. The count releases the
+hold at 48 and raises READY at 80. The gain stages and the high side stay off while
+HOLD is high.
 
-Mismatch budget
----------------
+The output discharge (SPD with RPD) is released by the core itself, not by
+CORE_EN. Its gate PDG is not (CORE_EN and (START_N or RP)), where RP rises once
+MPR, a 1/100 copy of MP on VG, carries more than a quarter of I0, that is once MP
+conducts about 25 uA. During START the gate's first swing from VIN down to MP's
+threshold therefore flows into the discharge path, and VOUT is released only when
+MP starts to charge it. With 12 pF of CM and 20 pF of load the first version let
+that swing pull a floating VOUT down to -0.2 V.
 
-MC1 carries I0 + I(MDN3) - I(MUP3) - I(MUBS) + I(MDBS), and its gm near 1 uA is
-only about 15 uS, so every 0.1 uA that enters VG or node A moves VOUT by about
-7 mV. The UP stage's output mirror MUBD and MUBS is pfet_01v8 rather than lvt, so it
-no longer leaks into VG at fast, and MUBS is 16 um (10.7 times) to keep its drive.
-MUB and its replica MUBR are 2/1 um, which halves their mismatch, and MUPR and MUP1
-are 2 um long.
+Rest states
+-----------
+
+Every device that drives VG or node A either carries a bias current copied from a
+counterpart of the same geometry, or is off with its comparison node at a rail.
+The error of a rest current k is referred to VOUT through MC1 as
+
+    dV_k = (I_k / I_1) * ((gm/ID)_k / (gm/ID)_1) * dVth_k,
+
+with I_1 and (gm/ID)_1 those of MC1 and dVth_k the 4-sigma threshold difference of
+the pair that sets I_k (kit mismatch coefficients 3.36, 5.86 and 10.9 mV um for
+nfet_01v8, pfet_01v8 and pfet_01v8_lvt, divided by the square root of the area).
+The operating points are from the regulator without the sequencer at 0.1 mA
+(schematic, build/scratch op runs of the development flow recorded in
+doc/verification.rst, "Second-version gate drive").
+
+.. list-table:: 4-sigma VOUT error of the rest currents into VG and node A (mV)
+   :header-rows: 1
+
+   * - Pair
+     - I_k at tt (uA)
+     - 4-sigma dVth (mV)
+     - tt
+     - slow
+     - fast
+   * - MUP2:MUP3 (lvt 16/2, 8/2)
+     - 0.38
+     - 13.3
+     - 3.2
+     - 3.1
+     - 3.3
+   * - MUPR:MUP1 (nfet 16/2, 8/2)
+     - 0.38
+     - 4.1
+     - 1.4
+     - 1.4
+     - 1.4
+   * - MDN2:MDN3 (nfet 16/2, 4/2)
+     - 0.28
+     - 5.3
+     - 1.3
+     - 1.1
+     - 1.5
+   * - MDNR:MDN1 (lvt 8/1, 8/1)
+     - 0.28
+     - 21.8
+     - 3.6
+     - 2.9
+     - 4.1
+   * - sum of squares
+     -
+     -
+     - 4.9
+     - 4.3
+     - 5.3
+   * - plain sum
+     -
+     -
+     - 9.0
+     - 7.9
+     - 9.8
+   * - leakage of MDBS, MUBS, MLS, MHS and SPG
+     -
+     -
+     - 0.02 nA
+     - 0.01 nA
+     - 1.9 nA, 0.07 mV
+
+The 4-sigma sum stays within 8 mV at every corner, and the plain sum within
+10 mV. MC1's own sinks and MC3 are sized for the reported mismatch row: MC1:MC3
+gives 6.9 mV and each of MFIXR:MFIX1 and MFIXR:MFIX3 about 10 mV at 4 sigma,
+15.7 mV together at tt, or 11.7 mV at 3 sigma.
+
+The gain stages and the window sides are off because a copy of a well-matched
+current exceeds the current it compares against. Each ratio is taken with the
+drain-voltage difference of the copy against its diode, because an lvt device at
+L = 1 um gives 0.27/V of gds/ID, and MDB with its drain near VSS runs 1.33 times
+MLD's share.
+
+.. list-table:: Comparison margins at rest, tt (fast)
+   :header-rows: 1
+
+   * - Node
+     - Comes in
+     - Goes out, saturated
+     - Ratio
+     - 4-sigma spread of the ratio
+   * - NDB
+     - MDB 2.96 uA (4.09)
+     - MDBK, six MUX copies, 8.3 uA (11.8)
+     - 2.8 (2.9)
+     - 1.8: MLD:MDB 4.7 mV, SGD:MFIXR 2.4 mV, MDBK:MUXR 1.9 mV, MUXI:MDNR
+       5.5 mV, IFIX against IDN 6 %
+   * - NUB
+     - MUBK, five MDN1 copies, 5.5 uA (7.9)
+     - MUX 2.75 uA (3.92)
+     - 2.0 (2.0)
+     - 1.6: MUX:MUXR 2.1 mV, MUXI:MDNR 5.5 mV, MUBK:MDNR 4.2 mV
+   * - L
+     - MWLP 0.375 I0, 0.51 I0 with its drain at VIN
+     - MWL through MWLD:MWLM, I0
+     - 2.0
+     - 1.7: MWLP:MDNR 8 mV, MWL:MC3W 1.5 mV, MWLD:MWLM 1.7 mV, IFIX against IDN
+   * - H
+     - MWH, I0
+     - MWHS, 2 I0
+     - 2.0
+     - 1.35: MWH:MC3W 1.5 mV, MWHS:MFIXR 2.1 mV, MFIXW:MFIXR 2.1 mV
+
+Hand figures
+------------
+
+The loop crosses over at GM/CM, with GM MC1's 25 uS plus the spike paths above
+their corner, and CM about 8.3 pF with MP's Cgd. The output pole sits at
+gm(MP)/(CL (1 + CG/CM)), with CG about 0.6 pF. The first version crossed over at
+0.20, 0.16 and 0.24 MHz at tt, slow and fast (0.1 mA, 200 pF, loop bench on its
+schematic).
+
+.. list-table:: Unity-gain frequency and output pole
+   :header-rows: 1
+
+   * - Case
+     - gm1 (uS)
+     - GM/CM (MHz)
+     - gm(MP) (mS)
+     - output pole, 200 pF (MHz)
+     - output pole, 20 pF (MHz)
+     - loop bench: UGF (MHz), phase margin (deg)
+   * - slow, 0.1 mA
+     - 25.0
+     - 0.48
+     - 1.90
+     - 1.40
+     - 14.0
+     - 0.41, 91 at 200 pF
+   * - fast, 0.1 mA
+     - 29.0
+     - 0.56
+     - 1.60
+     - 1.18
+     - 11.8
+     - 0.55, 76 at 200 pF
+   * - slow, 5 mA
+     - 25.0
+     - 0.48
+     - 51
+     - 38
+     - 380
+     - 0.43, 106
+   * - fast, 5 mA
+     - 29.0
+     - 0.56
+     - 49
+     - 36
+     - 360
+     - 0.72, 104
+
+With one pole at the output, 90 - atan(fu/p2) gives 71 and 65 degrees at slow and
+fast with 200 pF. The loop bench reads more, 91 and 76 degrees, because the spike
+paths add a zero near their RC corner. The crossover is 2.6 and 2.3 times the first
+version's at slow and fast.
+
+For the 0.1 to 5 mA step the gate must move from its light-load level by 0.24 V at
+slow (VSG 0.93 to 1.17 V) and 0.34 V at fast (0.52 to 0.86 V). With VOUT falling
+about 0.11 V, the charge is CG dVG + CM (dVG - dVOUT), 1.3 pC at slow and 2.0 pC
+at fast, and it has to arrive within the 15 to 40 ns current edge, so the DN stage
+peaks at 0.4 to 0.5 mA (455 and 404 uA in the runs, 3.0 pC in the first 0.5 us).
+The release needs the same charge the other way. The UP stage peaks near 80 uA and
+keeps pulling while VOUT stays high, so VG overshoots its light-load level and MP
+switches off until VOUT is back.
+
+.. list-table:: Ground current, hand sum at tt (uA)
+   :header-rows: 1
+
+   * - Part
+     - 0.1 mA
+     - 5 mA
+   * - MC1, MC3 and their sinks at 2.5 I0
+     - 5.0
+     - 5.0
+   * - DN stage (SGD, MDB) and UP stage (MUXR, MUX)
+     - 7.8
+     - 7.8
+   * - UP and DN mirrors with IUP and IDN references
+     - 3.6
+     - 3.6
+   * - window replicas, VSETW and the K node
+     - 5.4
+     - 5.4
+   * - MC2 bias, IFIX reference, discharge release
+     - 2.3
+     - 2.3
+   * - bias generator, amplifier and sequencer
+     - 6.5
+     - 6.5
+
+The hand sum is about 31 uA at both loads, because no current tracks the load. The
+measured figures are in the README and doc/verification.rst.
 
 Bias generator
 --------------
@@ -353,6 +587,10 @@ Changes since the reviewed plan
   which now idle at half their references.
 - Cascodes from IC2 equalise the VDS of every I0 sink.
 - The sequencer has both polarities of each control and a HOLD register preset by EN.
+- Second-version gate drive (review findings G1 to G5 and G6 onwards): gain stages
+  that compare a copy of a fast signal with a copy of the opposite direction's
+  coupled device, rest states by construction with 4-sigma margins, MC1 at
+  2.5 I0, CM of 8 pF, and the output discharge released by a replica of MP.
 
 Behavioural model
 -----------------
