@@ -27,7 +27,7 @@ build/gds/manrail_core.gds: layout/manrail_core.py spice/manrail_core.spice
 build: seq nocap gmid layout
 
 # whole-circuit wake-up and load steps at typical, with a plot of VOUT
-sim: seq nocap
+sim: seq nocap layout
 	signoff sim $(CONFIG) tran --corner tt
 	$(PYTHON) -m manrail.plot build/signoff/manrail.sim.tran/spec/tran/tt/tran.raw build/plots/tran_tt.png
 
