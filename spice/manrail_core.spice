@@ -127,7 +127,8 @@ XMBGN BGN BG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * exponentially with the overshoot, lifted VG to VIN after the 5 to 0.1 mA step, and
 * the DN stage fired on the following fall, a 100 mV limit cycle for 3 us at fast.
 * MHP and MHS are pfet_01v8, not lvt, because an lvt output leaks into VG at fast even
-* with its gate at VIN. Held off while HOLD is high, like the gain stages.
+* with its gate at VIN. Held off while HOLD is high, like the gain stages, and while
+* MP is nearly off (RP low).
 XMWHS NH IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=3.5 pd=19 ps=28
 XMHD NH NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMHN NP NH NHL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
@@ -135,19 +136,24 @@ XMHL NHL IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.3 as=3.5 pd=19 p
 XMHP NP NP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMHS VG NP VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.6 as=0.9 pd=5.2 ps=7.8
 XSHI NH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XSHK NP RP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * power-down
 XSPG VG CORE_EN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XSPD VOUT PDG NPD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=2 ad=1.5 as=2.9 pd=12 ps=24
 XRPD NPD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=5
 
+* MP conduction sense
+* MPR is 1/25 of MP and meets I0, so RP is high once MP carries about 25 uA, a
+* quarter of the light load. RP releases the output discharge during START and
+* stops the UP drive once MP is nearly off.
+XMPR RP VG VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=0.18 nf=4 ad=4.6 as=6.9 pd=38 ps=57
+XMRPK RP IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
+
 * discharge release
 * The output discharge stays on through START until MP conducts, so the gate's first
-* swing through CM lands in the discharge and not on a floating VOUT. MPR is 1/100 of
-* MP and meets a quarter of I0, so RP rises once MP carries about 25 uA.
+* swing through CM lands in the discharge and not on a floating VOUT.
 * PDG = not (CORE_EN and (START_N or RP)).
-XMPR RP VG VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.3 as=2.3 pd=17 ps=17
-XMRPK RP IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XPG1 PDG CORE_EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XPG2 PDG START_N NPG VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XPG3 NPG RP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
@@ -193,6 +199,11 @@ XMUBK NUB DNG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.4 p
 XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=3 ad=1.7 as=2.3 pd=14 ps=19
 XSUB NUB HOLD_N VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* UP stage and high side stopped once MP is nearly off
+* Without this, VG went 0.3 V past its light-load level after the release, and VOUT
+* fell through its target at 0.5 V/us before the gate could come back, which fired
+* the DN stage and lifted VOUT by another 90 mV.
+XSUK NUB RP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XSUX NUXR HOLD UPX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 .ends manrail_core
