@@ -74,6 +74,24 @@ def last_entry(time, values, center, band, start, stop):
     return float(span_time[index] + fraction * (span_time[index + 1] - span_time[index]))
 
 
+def crossings(time, values, center, band, start, stop):
+    """Times values swing from beyond one side of center +- band to beyond the other.
+
+    The first excursion after start sets the side, and every later excursion to the
+    opposite side counts once, so a step that settles from one side counts zero.
+    """
+    _, span = window(time, values, start, stop)
+    side = 0
+    count = 0
+    for value in span:
+        here = 1 if value > center + band else (-1 if value < center - band else 0)
+        if here and here != side:
+            if side:
+                count += 1
+            side = here
+    return count
+
+
 def edge_time(time, values, start, stop):
     """10 to 90% transition time of a step between two windows' levels."""
     before = average(time, values, start - 0.5e-6, start)
@@ -170,6 +188,7 @@ class Tran:
                                              ("down", t_down, "vout_release_v", self.stop)):
             if final_key not in figures:
                 continue
+            figures[f"crossings_{name}"] = crossings(time, vout, figures[final_key], 12e-3, start, stop)
             try:
                 entry = last_entry(time, vout, figures[final_key], 12e-3, start, stop)
                 figures[f"recovery_{name}_us"] = (entry - start) * 1e6

@@ -205,3 +205,45 @@ def test_wake_up_extremes(tmp_path):
     figures, _ = measure.Tran().figures(read_plot(path))
     assert figures["wake_min_v"] == pytest.approx(-0.12, abs=1e-6)
     assert figures["wake_peak_v"] == pytest.approx(1.28, abs=1e-6)
+
+
+def ringing(tmp_path, case, cycles, period_ns=200.0, amplitude_mv=40.0, after="up"):
+    from rawfile import write_raw
+    from synthetic import waveform
+    time, vout, enable, ready, load = waveform(case)
+    begin = (case["step_up_us"] if after == "up" else case["step_down_us"]) * 1e-6 + 0.5e-6
+    final = case["heavy_v"] if after == "up" else case["release_v"]
+    ring = (time >= begin) & (time < begin + cycles * period_ns * 1e-9)
+    phase = (time[ring] - begin) / (period_ns * 1e-9)
+    vout[ring] = final + amplitude_mv * 1e-3 * np.sin(2 * np.pi * phase)
+    return write_raw(tmp_path / "tran.raw", ["time", "v(vout)", "v(en)", "v(ready)", "i(vsense)"],
+                     [time, vout, enable, ready, load])
+
+
+def test_a_step_settling_from_one_side_has_no_crossing(tmp_path):
+    figures, errors = figures_of(tmp_path, load_case())
+    assert errors == []
+    assert figures["crossings_up"] == 0
+    assert figures["crossings_down"] == 0
+
+
+@pytest.mark.parametrize("cycles", [1, 3])
+def test_ringing_counts_each_swing_through_the_band(tmp_path, cycles):
+    # the undershoot sits below the band, then each sine cycle goes up and down once
+    figures, _ = measure.Tran().figures(read_plot(ringing(tmp_path, load_case(), cycles)))
+    assert figures["crossings_up"] == 2 * cycles
+    assert figures["crossings_down"] == 0
+
+
+def test_ringing_after_the_release_is_counted_there(tmp_path):
+    # the overshoot sits above the band, so the first swing down is the first crossing
+    path = ringing(tmp_path, load_case(), 2, after="down")
+    figures, _ = measure.Tran().figures(read_plot(path))
+    assert figures["crossings_down"] == 3
+    assert figures["crossings_up"] == 0
+
+
+def test_swings_inside_the_band_are_not_crossings(tmp_path):
+    path = ringing(tmp_path, load_case(), 3, amplitude_mv=10.0)
+    figures, _ = measure.Tran().figures(read_plot(path))
+    assert figures["crossings_up"] == 0
