@@ -40,262 +40,45 @@ Rstep step_source step_gate 1k
 .option method=gear
 .control
 set num_threads=1
-save v(vout) i(vin) i(vsense) @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[id] @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[gm] @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[gds] @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[cgg] @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[vth] @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[gm] @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[gds] @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[cgg] @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[vth] @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[gm] @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[gds] @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[cgg] @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[vth] @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[id] @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[gm] @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[gds] @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[cgg] @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[vth] @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[id] @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[gm] @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[gds] @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[cgg] @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[vth] @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[gm] @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[gds] @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[cgg] @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[vth]
+save v(vout) v(x1.xcore.vg)
+foreach dev mp mubs mhs spg mpr
+  foreach q id gm cgg
+    save @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[{$q}]
+  end
+end
+foreach dev mc1 mc3 mup3 mdb mubk mdn1 mwl mwh mwlp
+  foreach q id gm cgg
+    save @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[{$q}]
+  end
+end
+foreach dev mc2 mdn3 mfix1 mdbs mls mdbk mux mgd mup1 mwhs
+  foreach q id gm cgg
+    save @m.x1.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[{$q}]
+  end
+end
 tran 2n 14u
-let i1 = length(time) - 1
-meas tran l__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmp_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmp.msky130_fd_pr__pfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmc1_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmc1.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmc3_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmc3.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmc2_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmc2.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmup3_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmdn3_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmdn3.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmfix1_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmfix1.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmdbs_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmdbs.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmubs_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmubs.msky130_fd_pr__pfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmls_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmls.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmhs_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmhs.msky130_fd_pr__pfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xspg_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xspg.msky130_fd_pr__pfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmdb_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmdbk_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmdbk.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmux_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmux.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmubk_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmgd_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmgd.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmld_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmld.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_id_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_gm_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_gds_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_cgg_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmpr_msky130_fd_pr__pfet_01v8_vth_ find @m.x1.xcore.xmpr.msky130_fd_pr__pfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmwl_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmwl.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmwh_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmwh.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmwlp_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmwlp.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmwhs_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmwhs.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
-meas tran h__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_id_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[id] at=13.9u
-meas tran l__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
-meas tran h__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_gm_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[gm] at=13.9u
-meas tran l__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[gds] at=9.9u
-meas tran h__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_gds_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[gds] at=13.9u
-meas tran l__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_cgg_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[vth] at=9.9u
-meas tran h__m_x1_xcore_xmdn1_msky130_fd_pr__pfet_01v8_lvt_vth_ find @m.x1.xcore.xmdn1.msky130_fd_pr__pfet_01v8_lvt[vth] at=13.9u
-meas tran l__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[id] at=9.9u
-meas tran h__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_id_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[id] at=13.9u
-meas tran l__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[gm] at=9.9u
-meas tran h__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_gm_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[gm] at=13.9u
-meas tran l__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[gds] at=9.9u
-meas tran h__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_gds_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[gds] at=13.9u
-meas tran l__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[cgg] at=9.9u
-meas tran h__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_cgg_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[cgg] at=13.9u
-meas tran l__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[vth] at=9.9u
-meas tran h__m_x1_xcore_xmup1_msky130_fd_pr__nfet_01v8_vth_ find @m.x1.xcore.xmup1.msky130_fd_pr__nfet_01v8[vth] at=13.9u
-meas tran l_i_vin_ find i(vin) at=9.9u
-meas tran h_i_vin_ find i(vin) at=13.9u
-meas tran l_v_vout_ find v(vout) at=9.9u
-meas tran h_v_vout_ find v(vout) at=13.9u
+
+* light load at 9.9 us and 5 mA at 13.9 us
+foreach dev mp mubs mhs spg mpr
+  foreach q id gm cgg
+    meas tran l_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[{$q}] at=9.9u
+    meas tran h_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[{$q}] at=13.9u
+  end
+end
+foreach dev mc1 mc3 mup3 mdb mubk mdn1 mwl mwh mwlp
+  foreach q id gm cgg
+    meas tran l_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[{$q}] at=9.9u
+    meas tran h_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[{$q}] at=13.9u
+  end
+end
+foreach dev mc2 mdn3 mfix1 mdbs mls mdbk mux mgd mup1 mwhs
+  foreach q id gm cgg
+    meas tran l_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[{$q}] at=9.9u
+    meas tran h_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[{$q}] at=13.9u
+  end
+end
+meas tran l_vout find v(vout) at=9.9u
+meas tran l_vg find v(x1.xcore.vg) at=9.9u
+meas tran h_vg find v(x1.xcore.vg) at=13.9u
 .endc
 .end
