@@ -123,6 +123,10 @@ difference of two nearly equal currents.
      - VG, VOUT
      - off, gate beyond source or at VSS
      - CORE_EN low, START
+   * - MP conduction sense (MPR, RP)
+     - the UP stage and the high side
+     - RP high
+     - MP carries less than about 25 uA
 
 The UP and DN mirrors follow Fig. 4 and Fig. 5(a) of the paper. The gate of MUP1
 (nfet) is biased through RUP from the IUP diode and coupled to VSNS through CUP
@@ -156,6 +160,14 @@ back as VOUT stops, so after each step VOUT crosses its settled value by more th
 12 mV at most once. The first version held its class-B stages off by subtracting
 twice a replica's current from that of a small lvt device, which left about 1.6
 sigma, and its stages kept pulling VG until their sense nodes recovered.
+
+After the release the UP stage alone would hold VG well past its light-load
+level, so MP switches off completely, VOUT falls at the load's 0.5 V/us, and the
+gate cannot come back by the time VOUT reaches its target. The DN stage then fires
+on that fall and VOUT swings up again. MPR, a 1/25 copy of MP, meets I0 at node
+RP, so RP falls once MP carries less than about 25 uA, and it then stops the UP
+stage and the window's high side. VG stops about 50 mV above its light-load level,
+and VOUT comes back at 0.4 V/us without the DN stage.
 
 The stage outputs are nfet_01v8 and pfet_01v8 at L = 0.18 um, because an off lvt
 device still leaks into VG at fast, and every 0.1 uA into VG moves VOUT by about
@@ -214,8 +226,7 @@ HOLD is high.
 
 The output discharge (SPD with RPD) is released by the core itself, not by
 CORE_EN. Its gate PDG is not (CORE_EN and (START_N or RP)), where RP rises once
-MPR, a 1/100 copy of MP on VG, carries more than a quarter of I0, that is once MP
-conducts about 25 uA. During START the gate's first swing from VIN down to MP's
+MP conducts about 25 uA. During START the gate's first swing from VIN down to MP's
 threshold therefore flows into the discharge path, and VOUT is released only when
 MP starts to charge it. With 12 pF of CM and 20 pF of load the first version let
 that swing pull a floating VOUT down to -0.2 V.

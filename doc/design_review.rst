@@ -7,7 +7,10 @@ section "Changes since the reviewed plan") was reviewed again the same way, whic
 added R15 to R22. The window drive, the bias floor and the drawn core
 (doc/architecture.rst, sections "Window drive" and "Core layout") were reviewed
 in a third reading of the changed plan against the specification, which added
-R23 to R25, and R26 to R32 record the repairs made with them. The cases were then
+R23 to R25, and R26 to R32 record the repairs made with them. The second-version
+gate drive (doc/architecture.rst, sections "Gate drive" to "Hand figures") came with
+the plan's own review of its rules, G1 to G5, and one fresh reading of the changed
+plan against the specification, which added G6 and G7. The cases were then
 run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
@@ -278,3 +281,65 @@ Where a covering run has not been made yet, the row says so.
        tt on the drawn core and was dropped.
      - core_release and tran at fast: 154.4 mV on the whole circuit. Open,
        listed as manrail:spec:overshoot.
+   * - G1
+     - Every corner at 5 mA: a load-tracking bias through MC1 that MC3 does not
+       carry shifts VOUT by 130 to 160 mV at 1% tracking.
+     - serious
+     - No current tracks the load. MC1 keeps a fixed sink matched to MC3's, and
+       the load-dependent drive acts only through the gain stages, which are off
+       at rest.
+     - ``vout`` row (dc, every corner, 0.1 and 5 mA).
+   * - G2
+     - Fast corner: raising MC1's current does not shrink the error of its own
+       sinks, about 10 mV each at 4 sigma.
+     - serious
+     - The error is summed per device in doc/architecture.rst ("Rest states"):
+       drive devices 4.9 to 5.3 mV at 4 sigma (root sum of squares), MC1's sinks
+       and MC3 15.7 mV, 11.7 mV at 3 sigma, within the reported row's 24 mV.
+     - ``vout_mismatch`` (tt, 16 seeds) and the 16-seed dc runs at slow and fast
+       recorded in doc/verification.rst.
+   * - G3
+     - Fast, 1.95 V, 85 C, 0.1 mA: an off device on VG still leaks, 40 to 100 nA
+       from the first version's lvt MUBS and 29 nA/um from pfet_01v8 at 0.15 um.
+     - serious
+     - Every device off at rest on VG or node A is nfet_01v8 or pfet_01v8 at
+       L = 0.18 um or more (MDBS, MUBS, MLS, MHS, SPG), or has its gate beyond its
+       source (SDN). Their leakage at fast sums to 1.9 nA, 0.07 mV.
+     - ``vout`` row at fast and 0.1 mA, and the core_op development deck.
+   * - G4
+     - Slow, 1.5 V, -40 C, 20 pF, wake-up: VG falls from VIN to MP's threshold
+       with VOUT floating, and CM couples -0.198 V onto VOUT.
+     - serious
+     - The output discharge is released by the core once MPR, a 1/25 copy of MP,
+       sees about 25 uA, so the first gate swing lands in the discharge path.
+       READY stays at count 80, which still leaves 2.0 us of margin at slow.
+     - ``wake_up`` and ``ready_order`` rows, and the 20 pF wake-up at three
+       corners (check_tran_20p, recorded).
+   * - G5
+     - Typical, 5 mA: 36 uA of quiescent current plus 1% of the load is 86 uA
+       against the 50 uA budget.
+     - minor
+     - No current tracks the load, so the ground current at 5 mA equals the one
+       at 0.1 mA.
+     - iq bench at 5 mA, recorded.
+   * - G6
+     - Release at 200 pF and at 20 pF: the UP stage holds VG past its light-load
+       level, VOUT falls at 0.1 mA / CL, and the DN stage fires on that fall as
+       VOUT passes its target, so VOUT swings back up. At 20 pF the fall is
+       3.5 V/us and the stages ping-pong.
+     - serious
+     - RP, high while MP carries more than about 25 uA, stops the UP stage and
+       the window's high side once MP is nearly off, so VG stays near its
+       light-load level and the fall needs no DN pull. Holding the DN stage off
+       through node A while VOUT is high made the dip worse (failure record).
+     - tran (every corner), crossings printed. At 200 pF on the schematic each
+       step crosses at most once. At 20 pF the release still crosses four times
+       in 0.4 us at tt and slow; open, listed as crossings_20p.
+   * - G7
+     - Fast, 5 to 0.1 mA: the plan's UP stage peaks near 80 uA, below the
+       0.1 to 0.2 mA that a 2 pC gate charge needs within a 15 ns edge.
+     - serious
+     - The UP stage rises within the edge, because UPX follows VOUT without a
+       common-gate barrier, and MP's current falls with the gate's first
+       0.1 V. The overshoot row is met with margin; the peak stays as drawn.
+     - ``overshoot`` row (tran, every corner, extracted core in CI).

@@ -174,6 +174,75 @@ Line step beyond the window drive (open)
    This is the first recorded attempt. It is listed in signoff/pending as
    line_step.
 
+Gate drive, second version
+--------------------------
+
+These were met while sizing the second-version gate drive on the schematic, with
+the core alone (development deck core_steps) and the regulator without the
+sequencer (the steps of mismatch_analog at three corners). Undershoot and
+overshoot are quoted at tt, slow and fast where all three were run.
+
+Comparison node starting from its rail
+   The first cut kept the paper's coupled gates and hung a comparator on each: a
+   second device on DNG and UPG against three times its idle current, and the
+   excess copied 16 times into VG. The comparison node had to charge from its rail
+   to the output's threshold with a small excess, so the DN drive reached VG when
+   VOUT was already 150 mV down: 231 mV of undershoot and 176 mV of overshoot at
+   tt. The DN stage went back to a common-gate sense whose current follows the
+   slope from the first nanosecond, and the UP stage got its own fast gate (UPX).
+
+Hidden hair trigger from drain voltage
+   With a comparison ratio of 1.5 the DN stage gave 107 to 138 mV of undershoot,
+   but reading the rest currents showed MDB at 1.31 times its share of MLD's
+   current at tt (1.33 at fast), because its drain sits near VSS and MLD's at its
+   own gate, and lvt at L = 1 um has 0.27/V of gds/ID. The effective margin was
+   1.1, no better than the first version's. Every comparison ratio now includes the
+   drain-voltage difference, and the DN stage compares against three copies of MUX
+   (2.8 at tt, 1.8 needed for 4 sigma).
+
+Cascoded DN mirror too slow
+   Cascoding MLD and MDB so that both see the same VSD removed the drain-voltage
+   term, but the two extra nodes cost 35 to 60 mV: 158 to 174 mV at tt and 173 to
+   199 mV at fast. The cascodes were dropped and the ratio carries the term.
+
+Cross-coupling the common-gate stages
+   Taking each stage's comparison current from the other common-gate stage's load
+   diode rang: the UP diode node falls slowly at low current, and with 8 pF of CM
+   the release overshot 308 mV at tt with 18 crossings. The cross-coupling now
+   uses the RC-coupled gates (UPX for the DN stage, DNG for the UP stage), which
+   follow VOUT at once.
+
+Voltage-mode DN stage too weak
+   A DN stage driven from a coupled gate, like the UP stage, gave 150 to 195 mV of
+   undershoot with an lvt pfet (gm/ID near 15, strong drain-voltage effect) and
+   160 to 186 mV with pfet_01v8, whose wide drain loaded the comparison node. The DN
+   stage stays a common-gate current sense.
+
+MC1 at 40 um dragging VSET
+   Doubling MC1 to 40/4 um doubled its gate charge, and in the whole regulator VSET
+   followed VOUT by 60 to 90 mV after each step and recovered with the amplifier's
+   slow loop, which rang the release for 1.5 us. MC1 stays 20/4 um and runs at
+   2.5 I0 instead.
+
+Release swinging back up
+   After the release the UP stage held VG 0.3 V past its light-load level, VOUT
+   fell through its target at 0.5 V/us, the DN stage fired on that fall, and VOUT
+   went up again: 1.29 V at tt and 1.30 V twice at slow, two to four crossings.
+   Holding the DN stage off through node A while VOUT was high deepened the dip to
+   38 and 43 mV. A VG ceiling from a replica of MP changed nothing at slow and
+   leaked at fast. A 3 to 6 pF capacitor on VSET changed nothing. The fix was to
+   stop the UP stage and the high side once MP carries less than about 25 uA
+   (RP). RP's first version (MPR 1/100 against 0.25 I0) fell too slowly at slow to
+   catch the UP burst; at 1/25 against I0 the release crosses at most once at all
+   three corners, with dips of 0 to 10 mV.
+
+Release at 20 pF still rings (open)
+   With 20 pF the load-limited fall after the release is ten times faster, the DN
+   stage fires on it, and the release crosses its settled value four times within
+   0.4 us at tt and slow (overshoot 129 mV at tt, dips of 33 to 60 mV). VOUT is
+   settled within 1.3 us. The load steps of the specification use 200 pF, so this
+   is recorded and listed as crossings_20p.
+
 Bias generator
 --------------
 
