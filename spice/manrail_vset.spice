@@ -20,9 +20,10 @@ XMLD D1 D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XMLX X D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * driver
-* Two load fingers, so at the mirror's VSG it carries exactly MC3's 1 uA and the systematic
-* offset stays under 0.1 mV. VSD is 0.3 V at VIN 1.5 V, still three VDSsat.
-XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Nine load fingers, so at the mirror's VSG it carries the 4.5 I0 of MC3 and MC3W and X
+* sits at D1's level. With two fingers X fell until the pair kept only 0.12 V of VDS
+* margin at slow and 1.5 V.
+XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=9 ad=2.9 as=3.5 pd=23 ps=27
 
 * compensation
 * CC 2 pF puts fu at gm(pair)/CC, about 0.7 MHz, below the OUT pole that the driver's
