@@ -27,7 +27,7 @@ XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=9 ad=2.9 as=3.5 pd=2
 
 * compensation
 * CC 2 pF puts fu at gm(pair)/CC, about 0.7 MHz, below the OUT pole that the driver's
-* 9 to 12 uS makes against the VSET load. RZ (about 100 kohm, twice 1/gm of the driver)
+* 45 uS at 4.5 I0 makes against the VSET load. RZ (about 100 kohm, twice 1/gm of the driver)
 * turns the Miller zero into a left-half-plane zero near 1.5 MHz.
 XRZ X Z VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
