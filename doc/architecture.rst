@@ -630,30 +630,49 @@ absdelay.
        e = VOUT - vset and a small conductance gvg on VG
      - vset, isat, width, ilow, elow, wlow, ideep, edeep, wdeep, ihigh, ehigh,
        whigh, vg_ref, gvg
-   * - DN and UP gain stages
-     - for each stage, a sense node x (the source of MGD or MGU) that follows the fall
-       (rise) of VOUT and is pulled back by an exponential current,
-       t dx/dt = -t dVOUT/dt + n (1 - exp(x / n)); the lag l of its load node; a
-       drive u = i (1 - exp(-((x - d) / s)^p)) above the dead zone d; and an output
-       mirror whose pole moves with its current, m dy/dt = (u - y)(1 + y / y0)
-     - tdn, ndn, ldn, idn, ddn, sdn, pdn, mdn, ydn and the same for up
+   * - coupled nodes SGD, UPX and DNG
+     - for the drop x of SGD, the rise u of UPX and the drop z of DNG, a capacitor
+       from VOUT into a node pulled back by an exponential current,
+       t dx/dt = -t dVOUT/dt + n (1 - exp(x / n)), with +t dVOUT/dt for the rise
+     - tsgd, nsgd, tupx, nupx, tdng, ndng
+   * - DN gain stage
+     - MGD's copy exp(xl / nsgd), with xl the drop of SGD lagged by ldn, against
+       MDBK's kdn exp(u / smux); the excess e = gdn (exp(xl / nsgd) - kdn exp(u / smux))
+       is bounded as hdn (1 - exp(-e / hdn)) and drives an output mirror whose pole
+       moves with its current, mdn dy/dt = (drive - y)(1 + y / ydn)
+     - gdn, kdn, ldn, hdn, mdn, ydn, smux
+   * - UP gain stage
+     - MUX's copy exp(ul / smux), with ul the rise of UPX lagged by lup, against
+       MUBK's kup exp(z / smubk), through the same bound and output mirror
+     - gup, kup, lup, hup, mup, yup, smubk
 
-Every current into VG is bounded (isat, the window heights, idn and iup), so the gate
-slews no faster than the fitted transistors allow. The stages give no current while
-VOUT stands still. The exponential pull-back makes a stage recover faster the harder
-it fires, so its current outlasts the drop that started it, as in the block runs of
-the transistors; the mirror's pole, slow at its idle current and fast once it carries
-hundreds of microamps, is the part of the form that lets the fit follow the stages'
-near-fixed delay and fast rise (see the failure records, Model undershoot 27 mV
-above the transistors at tt).
-Each state is an internal node of the model (sense_dn, load_dn, mirror_dn and their
-UP twins).
+Each coupled node is the circuit's own: CDG into the source of MGD, whose idle I0
+grows as exp(x / n) and pulls the node back; CUX into UPX, held at the MUXR diode
+through RUX; and CDN into DNG, held at the IDN diode through RDN. The time constant
+is the coupling capacitance times the scale over the idle current, and the pull-back
+is bounded on the side where the device runs out of its idle current, so each node
+recovers quickly from its own direction's swing and slowly from the other. MGD's law
+shares the SGD node's scale, because MGD's current is that node's pull-back. DNG
+fits with a scale near 0.5 V at every corner, so it acts as the plain RC high-pass
+that RDN and CDN make.
+
+Each stage compares its sense copy with the other direction's coupled device, as the
+core does. On a fall MDBK's current drops with UPX, so the DN stage fires at a
+smaller slope than its rest ratio suggests, and on the rebound MDBK's current rises
+and ends the pull. The UP stage mirrors this through MUBK and DNG. Every current
+into VG is bounded (isat, the window heights, hdn and hup), so the gate slews no
+faster than the fitted transistors allow, and the stages give no current while VOUT
+stands still. Each state is an internal node of the model (sgd, upx, dng, lag_dn,
+lag_up, mirror_dn and mirror_up). The model leaves out the stop of the UP stage by
+RP, which acts only after MP is nearly off.
 
 The parameters come from block runs of the core at the same corner, made by the
 bench itself (manrail/model.py, decks in benches/model). The core is the one the
 configuration simulates, which in sign-off is the extracted layout. The bias and the
 control levels are those of core_step at the end of its wake-up (every pwl source of
-benches/core_step.sp at its last value).
+benches/core_step.sp at its last value). Every fit is a bounded least-squares
+search (scipy.optimize.least_squares), with times, currents and scales searched on
+a log scale.
 
 .. list-table::
    :header-rows: 1
@@ -671,13 +690,17 @@ benches/core_step.sp at its last value).
      - gate current against VSNS, gvg, CG and CM
    * - boost
      - VG held at its 0.1 mA level, VSNS ramped at -25, -10, -5, -3, -2, -1, 1, 3,
-       10 and 25 V/us for at most 50 ns and 150 mV, held, and returned
-     - the stages' current (gate current less the fitted static drive) against
-       VSNS, fitted on a 0.25 ns grid with every state integrated exactly for a
-       VSNS slope held over each step; each parameter has a range (for example the
-       mirror's idle time constant 1 ns to 10 us), so that a stage that never fires
-       still gives finite parameters
+       10 and 25 V/us for at most 50 ns and 150 mV, held, and returned, with SGD,
+       UPX and DNG recorded
+     - each coupled node's time constant and scale against its own level, then the
+       stages' current (gate current less the fitted static drive) against VSNS
+       from the fitted nodes, on a 0.25 ns grid with every state integrated exactly
+       for a VSNS slope held over each step; each parameter has a range (for
+       example the mirror's idle time constant 0.05 ns to 10 us), so that a stage
+       that never fires still gives finite parameters
 
 The sweeps are slow transients and not dc sweeps, because every dc point of this
 fixture needed gmin stepping (166 s for the first pass sweep). Both passes of each
-sweep are averaged, which cancels the capacitive currents.
+sweep are averaged, which cancels the capacitive currents. On the schematic at tt
+the coupled nodes fit within 0.8, 2.6 and 4.2 mV rms (SGD, UPX, DNG), and the
+stages' current within 6.3 uA rms, 11.4 uA in the 20 ns after each ramp edge.

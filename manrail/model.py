@@ -9,6 +9,7 @@ import time as clock
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from manrail import measure
 from manrail.raw import RawError, read_plot
@@ -33,7 +34,6 @@ HOLD_S = 100e-9
 RETURN_S = 150e-9
 REST_S = 250e-9
 SAMPLE_S = 0.25e-9
-BOOST_A = 2e-3
 
 # slow sweeps: VOUT levels and VSG span of the pass sweep, VSNS span of the drive sweep
 PASS_VOUT = (1.0, 1.2, 1.4)
@@ -173,48 +173,31 @@ class Runner:
 
 # fitting
 
-def least_squares(residual, start, iterations=300):
-    """Levenberg-Marquardt on a residual vector, with a forward-difference Jacobian."""
+def solve(residual, start, ranges, evaluations=None):
+    """Least squares within each parameter's range, given as (low, high, logarithmic).
+
+    A logarithmic parameter is searched as its logarithm, so that a range such as 1 ns
+    to 10 us is stepped evenly."""
+    logarithmic = [log for _, _, log in ranges]
+    low = np.array([np.log(bottom) if log else bottom for bottom, _, log in ranges])
+    high = np.array([np.log(top) if log else top for _, top, log in ranges])
+    inside = 1e-9 * (high - low)
+    first = np.clip([np.log(value) if log else value for value, log in zip(start, logarithmic)],
+                    low + inside, high - inside)
+
+    def values(z):
+        return np.array([np.exp(x) if log else x for x, log in zip(z, logarithmic)])
+
+    # a trial that overflows is a bad trial, not the end of the search
+    def finite(z):
+        r = residual(values(z))
+        return np.where(np.isfinite(r), r, 1e12)
+
     with np.errstate(all="ignore"):
-        return _least_squares(residual, start, iterations)
-
-
-def _least_squares(residual, start, iterations):
-    x = np.array(start, dtype=float)
-    r = residual(x)
-    if not np.all(np.isfinite(r)):
-        raise ModelError("the fit's starting point gives no finite residual")
-    cost = float(r @ r)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((len(r), len(x)))
-        for index in range(len(x)):
-            step = 1e-6 * max(abs(x[index]), 1e-2)
-            shifted = x.copy()
-            shifted[index] += step
-            jacobian[:, index] = (residual(shifted) - r) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-        improved = False
-        while damping < 1e10:
-            scaled = normal + damping * np.diag(np.diag(normal) + 1e-12)
-            try:
-                delta = np.linalg.solve(scaled, -gradient)
-            except np.linalg.LinAlgError:
-                damping *= 10
-                continue
-            trial = x + delta
-            trial_r = residual(trial)
-            trial_cost = float(trial_r @ trial_r) if np.all(np.isfinite(trial_r)) else np.inf
-            if trial_cost < cost:
-                improved = cost - trial_cost > 1e-12 * cost
-                x, r, cost = trial, trial_r, trial_cost
-                damping = max(damping / 3, 1e-9)
-                break
-            damping *= 4
-        if not improved:
-            break
-    return x, cost
+        if not np.all(np.isfinite(residual(values(first)))):
+            raise ModelError("the fit's starting point gives no finite residual")
+        result = optimize.least_squares(finite, first, bounds=(low, high), max_nfev=evaluations)
+    return values(result.x), float(result.fun @ result.fun)
 
 
 def pass_current(vsg, vsd, kp, vth, nfactor, sigma, alpha, lam, gain, floor, thermal):
@@ -225,6 +208,8 @@ def pass_current(vsg, vsd, kp, vth, nfactor, sigma, alpha, lam, gain, floor, the
 
 
 PASS_NAMES = ("kp", "vth", "nfactor", "sigma", "alpha", "lambda", "vdsat_gain", "vdsat_min")
+PASS_RANGES = ((1e-4, 10.0, True), (0.0, 2.0, False), (0.5, 5.0, True), (-0.5, 0.5, False),
+               (1.0, 3.0, False), (0.0, 2.0, False), (0.0, 5.0, False), (1e-3, 1.0, True))
 
 
 def fit_pass(vsg, vsd, current, thermal):
@@ -234,18 +219,13 @@ def fit_pass(vsg, vsd, current, thermal):
         raise ModelError(f"pass sweep has {mask.sum()} points between 10 uA and 20 mA")
     vsg, vsd, current = vsg[mask], vsd[mask], current[mask]
 
-    def unpack(x):
-        return (np.exp(x[0]), x[1], np.exp(x[2]), x[3], 1 + np.exp(x[4]), np.exp(x[5]),
-                np.exp(x[6]), 1e-3 + np.exp(x[7]))
-
-    def residual(x):
-        model = pass_current(vsg, vsd, *unpack(x), thermal)
+    def residual(values):
+        model = pass_current(vsg, vsd, *values, thermal)
         return np.log(np.maximum(model, 1e-30)) - np.log(current)
 
-    start = [np.log(0.05), 0.6, np.log(1.5), 0.05, 0.0, np.log(0.1), np.log(0.5), np.log(0.05)]
-    x, cost = least_squares(residual, start)
+    values, cost = solve(residual, [0.05, 0.6, 1.5, 0.05, 2.0, 0.1, 0.5, 0.05], PASS_RANGES)
     error = float(np.sqrt(cost / len(current)))
-    return dict(zip(PASS_NAMES, unpack(x))), error
+    return dict(zip(PASS_NAMES, values)), error
 
 
 def static_drive(vsns, vset, isat, width, ilow, elow, wlow, ideep, edeep, wdeep, ihigh, ehigh, whigh):
@@ -288,17 +268,14 @@ def fit_static(vsns, current):
     weight = 0.05 * np.abs(current) + 0.05e-6
 
     # the main loop's width stays within 5 to 150 mV, so its current stays bounded
-    def main_unpack(x):
-        return x[0], np.exp(x[1]), 5e-3 + 0.145 / (1 + np.exp(-x[2]))
-
     inner = np.abs(vsns - vset) < 0.04
 
-    def main_residual(x):
-        centre, isat, width = main_unpack(x)
+    def main_residual(values):
+        centre, isat, width = values
         return (isat * np.tanh((vsns[inner] - centre) / width) - current[inner]) / weight[inner]
 
-    x, _ = least_squares(main_residual, [vset, np.log(gm * 0.05), 0.0])
-    centre, isat, width = main_unpack(x)
+    main_ranges = ((vset - 0.1, vset + 0.1, False), (1e-9, 1e-3, True), (5e-3, 0.15, False))
+    (centre, isat, width), _ = solve(main_residual, [vset, gm * 0.05, 0.0775], main_ranges)
     rest = current - isat * np.tanh((vsns - centre) / width)
 
     # two steps on the low side, whose current keeps growing past the first
@@ -306,18 +283,18 @@ def fit_static(vsns, current):
     for sign, start in ((-1, [0.5, 0.06, 0.02, 0.5, 0.15, 0.05]), (1, [1.0, 0.08, 0.03])):
         side = sign * (vsns - centre) > 0
 
-        def side_residual(y, side=side, sign=sign):
-            terms = np.exp(y).reshape(-1, 3)
+        def side_residual(values, side=side, sign=sign):
             distance = sign * (vsns[side] - centre)
             model = sign * sum(amplitude * 0.5 * (1 + np.tanh((distance - edge) / spread))
-                               for amplitude, edge, spread in terms)
+                               for amplitude, edge, spread in values.reshape(-1, 3))
             return (model - rest[side]) / weight[side]
 
         peak = max(float(np.max(sign * rest[side])), 0.1e-6)
         start = np.array(start)
         start[0::3] *= peak
-        y, _ = least_squares(side_residual, np.log(start))
-        sides.append(tuple(np.exp(y)))
+        step_ranges = ((1e-10, 1e-3, True), (1e-3, 0.5, True), (1e-3, 0.5, True)) * (len(start) // 3)
+        values, _ = solve(side_residual, start, step_ranges)
+        sides.append(tuple(values))
     parameters = dict(zip(STATIC_NAMES, (centre, isat, width) + sides[0] + sides[1]))
     model = static_drive(vsns, *parameters.values())
     error = float(np.sqrt(np.mean((model - current) ** 2)))
@@ -428,10 +405,10 @@ def linear_recurrence(growth, offset, start):
     return np.exp(total + np.logaddexp(np.log(start), summed))
 
 
-def sense_node(rate, step, tau, scale):
-    """Source node of a common-gate sense device, coupled to VSNS and pulled back by an exponential current.
+def coupled_node(rate, step, tau, scale):
+    """A node coupled to VSNS through a capacitor and pulled back by an exponential current.
 
-    dx/dt = rate + (scale / tau) (1 - exp(x / scale)), exact for a rate held over each
+    tau dx/dt = tau rate + scale (1 - exp(x / scale)), exact for a rate held over each
     step, through w = exp(-x / scale), which obeys a linear equation."""
     pull = scale / tau
     k = -(rate + pull) / scale
@@ -439,12 +416,6 @@ def sense_node(rate, step, tau, scale):
     with np.errstate(divide="ignore", invalid="ignore"):
         offset = np.where(np.abs(kh) > 1e-12, pull / scale * np.expm1(kh) / k, pull / scale * step)
     return -scale * np.log(linear_recurrence(kh, offset, 1.0))
-
-
-def stage_drive(x, amplitude, dead, knee, power):
-    """Saturating drive of a gain stage against its lagged sense node, zero inside the dead zone."""
-    u = np.maximum(x - dead, 0) / knee
-    return amplitude * (1 - np.exp(-(u + 1e-12) ** power))
 
 
 def output_mirror(drive, step, idle_tau, idle):
@@ -457,95 +428,129 @@ def output_mirror(drive, step, idle_tau, idle):
     return 1.0 / linear_recurrence(-kh, offset, 1.0 / idle) - idle
 
 
-STAGE_NAMES = ("t", "n", "l", "i", "d", "s", "p", "m", "y")
-BOOST_NAMES = tuple(f"{name}{side}" for side in ("dn", "up") for name in STAGE_NAMES)
-# Range of each stage parameter in the fit, and whether it is searched on a log scale. A
-# stage that never fires within the ramps leaves its parameters undetermined, and the
-# range keeps them finite, so the model still runs and gives its figure.
-STAGE_BOUNDS = {"t": (5e-9, 5e-6, True), "n": (0.01, 1.0, False), "l": (0.05e-9, 50e-9, True),
-                "i": (0.0, BOOST_A, False), "d": (1e-4, 0.3, True), "s": (1e-3, 1.0, True),
-                "p": (1.0, 10.0, False), "m": (1e-9, 10e-6, True), "y": (1e-9, 50e-6, True)}
+def limited_exp(argument):
+    """exp, continued as a straight line above 30, as in the model."""
+    return np.where(argument > 30, np.exp(30) * (1 + argument - 30), np.exp(np.minimum(argument, 30)))
 
 
-def bounded(x, low, high, logarithmic):
-    """A fit variable mapped smoothly into its range."""
-    fraction = 0.5 * (1 + np.tanh(x / 2))
-    return low * (high / low) ** fraction if logarithmic else low + (high - low) * fraction
+# Coupled nodes of the gain stages, each with the sign that turns the VSNS slope into its
+# own: the drop of SGD (MGD's source), the rise of UPX and the drop of DNG.
+NODES = (("sgd", -1), ("upx", 1), ("dng", -1))
+NODE_RANGES = ((1e-9, 10e-6, True), (5e-3, 2.0, True))
+NODE_LIMIT = 0.15
+
+STAGE_NAMES = ("gdn", "kdn", "ldn", "hdn", "mdn", "ydn", "gup", "kup", "lup", "hup", "mup", "yup",
+               "smux", "smubk")
+# Range of each stage parameter: gain, comparison ratio, lag, height, mirror time constant
+# and idle current of each stage, then the scales of the comparison devices' laws. A stage
+# that never fires within the ramps leaves its parameters undetermined, and the range
+# keeps them finite, so the model still runs and gives its figure.
+STAGE_RANGES = {"g": (1e-7, 1e-2, True), "k": (0.05, 100.0, True), "l": (0.05e-9, 50e-9, True),
+                "h": (1e-6, 10e-3, True), "m": (0.05e-9, 10e-6, True), "y": (1e-9, 100e-6, True),
+                "s": (5e-3, 1.0, True)}
 
 
-def unbounded(value, low, high, logarithmic):
-    """The fit variable that bounded() maps to value."""
-    fraction = np.log(value / low) / np.log(high / low) if logarithmic else (value - low) / (high - low)
-    return float(np.log(fraction / (1 - fraction)))
+def node_rest(vsns, level):
+    """Level of a node before VSNS first moves."""
+    moved = np.nonzero(np.abs(vsns - vsns[0]) > 1e-6)[0]
+    first = moved[0] if len(moved) else len(vsns)
+    return float(np.mean(level[:max(first, 1)]))
 
 
-def stage_response(time, vsns, sign, tau, scale, delay, amplitude, dead, knee, power, idle_tau, idle):
-    """One gain stage: sense node, the lag of its load node, the drive and the output mirror."""
+def fit_node(time, vsns, level, sign):
+    """Time constant and scale of a coupled node from its level in a block run, and the rms error."""
     step = time[1] - time[0]
-    x = sense_node(sign * slope_rates(time, vsns), step, tau, scale)
-    return output_mirror(stage_drive(lag(x, step, delay), amplitude, dead, knee, power), step, idle_tau, idle)
+    rate = sign * slope_rates(time, vsns)
+    deviation = sign * (level - node_rest(vsns, level))
+    peak = float(np.max(np.abs(deviation)))
+    if peak < 5e-3:
+        raise ModelError(f"the node moves by {peak * 1e3:.2f} mV over the ramps")
+
+    def residual(values):
+        return (coupled_node(rate, step, *values) - deviation) / peak
+
+    values, cost = solve(residual, [100e-9, 0.05], NODE_RANGES)
+    error = float(np.sqrt(cost / len(time))) * peak
+    if error > NODE_LIMIT * peak:
+        raise ModelError(f"the node misses its fit by {error * 1e3:.1f} mV rms of a "
+                         f"{peak * 1e3:.1f} mV swing")
+    return tuple(values), error
 
 
-def boost_response(time, vsns, *parameters):
-    """Gate current of both stages, DN sinking from VG as VSNS falls and UP sourcing as it rises."""
-    count = len(STAGE_NAMES)
-    return (-stage_response(time, vsns, -1, *parameters[:count])
-            + stage_response(time, vsns, 1, *parameters[count:]))
+def stage_drive(excess, height):
+    """Excess current at a comparison node, saturating at the output's headroom."""
+    return height * -np.expm1(-np.maximum(excess, 0) / height)
 
 
-def fit_boost(time, vsns, current, static):
-    """The stages' current against VSNS ramps, once the static drive is taken off."""
+def stage_currents(step, nodes, scale, parameters):
+    """The DN stage's current out of VG and the UP stage's into it.
+
+    nodes are the drop of SGD, the rise of UPX and the drop of DNG, scale is SGD's, which
+    is also MGD's law."""
+    sgd, upx, dng = nodes
+    p = dict(zip(STAGE_NAMES, parameters))
+    mux = limited_exp(upx / p["smux"])
+    sense = limited_exp(lag(sgd, step, p["ldn"]) / scale)
+    excess_dn = p["gdn"] * (sense - p["kdn"] * mux)
+    lagged_mux = limited_exp(lag(upx, step, p["lup"]) / p["smux"])
+    excess_up = p["gup"] * (lagged_mux - p["kup"] * limited_exp(dng / p["smubk"]))
+    down = output_mirror(stage_drive(excess_dn, p["hdn"]), step, p["mdn"], p["ydn"])
+    up = output_mirror(stage_drive(excess_up, p["hup"]), step, p["mup"], p["yup"])
+    return down, up
+
+
+def boost_response(time, vsns, node_parameters, parameters):
+    """Gate current of both stages against VSNS, from the fitted coupled nodes."""
+    step = time[1] - time[0]
+    rate = slope_rates(time, vsns)
+    nodes = [coupled_node(sign * rate, step, *node_parameters[name]) for name, sign in NODES]
+    down, up = stage_currents(step, nodes, node_parameters["sgd"][1], parameters)
+    return up - down
+
+
+def fit_boost(time, vsns, current, levels, static):
+    """Coupled nodes against their levels, then the stages' current once the static drive is taken off.
+
+    levels holds the block run's SGD, UPX and DNG against time. Returns the node
+    parameters, the stage parameters and the fit errors."""
     grid = np.arange(time[0], time[-1], SAMPLE_S)
-    vsns = np.interp(grid, time, vsns)
-    boost = np.interp(grid, time, current) - static(vsns)
-    slope = np.gradient(vsns, grid) * 1e-6
-    count = len(STAGE_NAMES)
-
-    def unpack(x):
-        return tuple(bounded(value, *STAGE_BOUNDS[name[0]]) for value, name in zip(x, BOOST_NAMES))
+    sense = np.interp(grid, time, vsns)
+    boost = np.interp(grid, time, current) - static(sense)
+    errors = {}
+    node_parameters = {}
+    for name, sign in NODES:
+        node_parameters[name], errors[name] = fit_node(grid, sense, np.interp(grid, time, levels[name]), sign)
 
     # Errors under 20 uA count little, and the first 20 ns after each edge of a ramp
     # count three times, so the fit follows the onset of the large spikes that set
     # the undershoot rather than their long decay.
+    slope = slope_rates(grid, sense) * 1e-6
     edges = np.abs(np.diff(np.sign(np.round(slope, 3)))) > 0
     onset = np.convolve(edges.astype(float), np.ones(int(20e-9 / SAMPLE_S)), "full")[:len(grid)] > 0
     weight = (0.1 * np.abs(boost) + 20e-6) / np.where(onset, 3.0, 1.0)
 
-    def residual(x):
-        return (boost_response(grid, vsns, *unpack(x)) - boost) / weight
+    def residual(values):
+        return (boost_response(grid, sense, node_parameters, values) - boost) / weight
 
     falling, rising = boost[slope < 0], boost[slope > 0]
     peaks = (max(-float(falling.min()) if len(falling) else 0.0, 1e-6),
              max(float(rising.max()) if len(rising) else 0.0, 1e-6))
-    # The stages fire past a dead zone, which a start at zero dead zone rarely finds. Each
-    # start is fitted first with the load lag at 2 ns and the mirror's idle current at
-    # 1 uA, which keeps the search away from a mirror that never fires, and then freed.
-    held = [2, 8, count + 2, count + 8]
+    ranges = [STAGE_RANGES[name[0]] for name in STAGE_NAMES]
+    # a fast and a slow output mirror to start from, as either can be the nearer
     best = None
-    for dead, knee in ((0.08, 0.03), (0.05, 0.05), (0.1, 0.02)):
+    for mirror, idle in ((100e-9, 1e-6), (1e-6, 0.1e-6)):
         start = []
         for peak in peaks:
-            values = (80e-9, 0.04, 2e-9, min(1.5 * peak, 0.9 * BOOST_A), dead, knee, 2.0, 100e-9, 1e-6)
-            start.extend(unbounded(value, *STAGE_BOUNDS[name]) for value, name in zip(values, STAGE_NAMES))
-        start = np.array(start)
-        free = [index for index in range(len(start)) if index not in held]
-
-        def part_residual(y, start=start, free=free):
-            x = start.copy()
-            x[free] = y
-            return residual(x)
-
-        y, _ = least_squares(part_residual, start[free], iterations=100)
-        start[free] = y
-        x, cost = least_squares(residual, start, iterations=100)
+            start += [peak / 20, 2.0, 2e-9, min(1.5 * peak, 5e-3), mirror, idle]
+        start += [0.05, 0.07]
+        values, cost = solve(residual, start, ranges, evaluations=400)
         if best is None or cost < best[1]:
-            best = (x, cost)
-    x = best[0]
-    parameters = dict(zip(BOOST_NAMES, unpack(x)))
-    model = boost_response(grid, vsns, *unpack(x))
-    error = float(np.sqrt(np.mean((model - boost) ** 2)))
-    onset_error = float(np.sqrt(np.mean((model - boost)[onset] ** 2)))
-    return parameters, error, onset_error
+            best = (values, cost)
+    parameters = dict(zip(STAGE_NAMES, best[0]))
+    model = boost_response(grid, sense, node_parameters, best[0])
+    errors["stages"] = float(np.sqrt(np.mean((model - boost) ** 2)))
+    errors["onset"] = float(np.sqrt(np.mean((model - boost)[onset] ** 2)))
+    return node_parameters, parameters, errors
 
 
 # load steps
@@ -686,21 +691,24 @@ def fit(runner, parts, vdd, temp):
                                            stop=f"{stop:.6e}", **common), ["boost.raw"])["boost.raw"]
     time = np.real(plot["time"])
     shape = tuple(static[name] for name in STATIC_NAMES)
-    boost, boost_error, onset_error = fit_boost(time, np.real(plot["v(vsns)"]), np.real(plot["i(vg)"]),
-                                                lambda values: static_drive(values, *shape))
-    sink = static["isat"] + static["ilow"] + boost["idn"]
-    source = static["isat"] + static["ihigh"] + boost["iup"]
+    coupled = {name: np.real(plot[f"v(xcore.{name})"]) for name, _ in NODES}
+    nodes, stages, errors = fit_boost(time, np.real(plot["v(vsns)"]), np.real(plot["i(vg)"]), coupled,
+                                      lambda values: static_drive(values, *shape))
+    sink = static["isat"] + static["ilow"] + stages["hdn"]
+    source = static["isat"] + static["ihigh"] + stages["hup"]
+    for name, _ in NODES:
+        figures.update({f"node_{name}_tau_ns": nodes[name][0] * 1e9,
+                        f"node_{name}_scale_mv": nodes[name][1] * 1e3,
+                        f"node_{name}_fit_rms_mv": errors[name] * 1e3})
     for side in ("dn", "up"):
-        figures.update({f"boost_{side}_sense_tau_ns": boost[f"t{side}"] * 1e9,
-                        f"boost_{side}_sense_scale_mv": boost[f"n{side}"] * 1e3,
-                        f"boost_{side}_load_lag_ns": boost[f"l{side}"] * 1e9,
-                        f"boost_{side}_ua": boost[f"i{side}"] * 1e6,
-                        f"boost_{side}_dead_mv": boost[f"d{side}"] * 1e3,
-                        f"boost_{side}_knee_mv": boost[f"s{side}"] * 1e3,
-                        f"boost_{side}_power": boost[f"p{side}"],
-                        f"boost_{side}_mirror_tau_ns": boost[f"m{side}"] * 1e9,
-                        f"boost_{side}_mirror_idle_ua": boost[f"y{side}"] * 1e6})
-    figures.update(boost_fit_rms_ua=boost_error * 1e6, boost_onset_rms_ua=onset_error * 1e6,
+        figures.update({f"stage_{side}_gain_ua": stages[f"g{side}"] * 1e6,
+                        f"stage_{side}_ratio": stages[f"k{side}"],
+                        f"stage_{side}_lag_ns": stages[f"l{side}"] * 1e9,
+                        f"stage_{side}_height_ua": stages[f"h{side}"] * 1e6,
+                        f"stage_{side}_mirror_tau_ns": stages[f"m{side}"] * 1e9,
+                        f"stage_{side}_mirror_idle_ua": stages[f"y{side}"] * 1e6})
+    figures.update(stage_mux_scale_mv=stages["smux"] * 1e3, stage_mubk_scale_mv=stages["smubk"] * 1e3,
+                   boost_fit_rms_ua=errors["stages"] * 1e6, boost_onset_rms_ua=errors["onset"] * 1e6,
                    gate_slew_fall_v_per_us=sink / total * 1e-6,
                    gate_slew_rise_v_per_us=source / total * 1e-6)
 
@@ -708,7 +716,9 @@ def fit(runner, parts, vdd, temp):
     parameters.update(cg=total - miller, cm=miller)
     parameters.update(static)
     parameters.update(vg_ref=levels["light"], gvg=gvg)
-    parameters.update(boost)
+    for name, _ in NODES:
+        parameters.update({f"t{name}": nodes[name][0], f"n{name}": nodes[name][1]})
+    parameters.update(stages)
     return parameters, figures
 
 

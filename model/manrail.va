@@ -6,7 +6,7 @@
 module manrail(vin, vout, vss, vg);
     inout vin, vout, vss, vg;
     electrical vin, vout, vss, vg;
-    electrical sense_dn, sense_up, load_dn, load_up, mirror_dn, mirror_up;
+    electrical sgd, upx, dng, lag_dn, lag_up, mirror_dn, mirror_up;
 
     // pass device MP
     parameter real kp = 10e-3 from (0:inf);
@@ -38,32 +38,47 @@ module manrail(vin, vout, vss, vg);
     parameter real vg_ref = 1.3;
     parameter real gvg = 0;
 
-    // DN and UP gain stages: a common-gate sense device whose source follows VOUT through
-    // a coupling capacitor and is pulled back by its own exponential current (time
-    // constant t, scale n), the lag l of its load node, a saturating drive above a dead
-    // zone (i, d, s, p) and an output mirror whose pole moves with its current (idle time
-    // constant m at idle current y)
-    parameter real tdn = 150e-9 from (0:inf);
-    parameter real ndn = 0.04 from (0:inf);
-    parameter real ldn = 2e-9 from (0:inf);
-    parameter real idn = 500e-6 from [0:inf);
-    parameter real ddn = 0.02 from [0:inf);
-    parameter real sdn = 0.06 from (0:inf);
-    parameter real pdn = 1.5 from [1:inf);
-    parameter real mdn = 500e-9 from (0:inf);
-    parameter real ydn = 0.2e-6 from (0:inf);
-    parameter real tup = 60e-9 from (0:inf);
-    parameter real nup = 0.2 from (0:inf);
-    parameter real lup = 4e-9 from (0:inf);
-    parameter real iup = 300e-6 from [0:inf);
-    parameter real dup = 0.02 from [0:inf);
-    parameter real sup = 0.06 from (0:inf);
-    parameter real pup = 1.5 from [1:inf);
-    parameter real mup = 500e-9 from (0:inf);
-    parameter real yup = 0.2e-6 from (0:inf);
+    // coupled nodes: time constant t and scale n of the drop of SGD (MGD's source), the
+    // rise of UPX and the drop of DNG, each a capacitor into an exponential restoring current
+    parameter real tsgd = 130e-9 from (0:inf);
+    parameter real nsgd = 0.04 from (0:inf);
+    parameter real tupx = 150e-9 from (0:inf);
+    parameter real nupx = 0.12 from (0:inf);
+    parameter real tdng = 300e-9 from (0:inf);
+    parameter real ndng = 0.5 from (0:inf);
+
+    // gain stages: gain g on the sense device, comparison ratio k, lag l, output headroom h,
+    // output mirror with idle time constant m at idle current y, and the laws of the
+    // comparison devices (MUX and its copy MDBK on UPX, MUBK on DNG)
+    parameter real gdn = 60e-6 from [0:inf);
+    parameter real kdn = 3 from [0:inf);
+    parameter real ldn = 1.5e-9 from (0:inf);
+    parameter real hdn = 2.5e-3 from (0:inf);
+    parameter real mdn = 250e-9 from (0:inf);
+    parameter real ydn = 1e-6 from (0:inf);
+    parameter real gup = 12e-6 from [0:inf);
+    parameter real kup = 4 from [0:inf);
+    parameter real lup = 1e-9 from (0:inf);
+    parameter real hup = 200e-6 from (0:inf);
+    parameter real mup = 70e-9 from (0:inf);
+    parameter real yup = 0.5e-6 from (0:inf);
+    parameter real smux = 0.04 from (0:inf);
+    parameter real smubk = 0.045 from (0:inf);
 
     real thermal, vsg, vsd, inversion, veff, vdsat, ipass;
-    real error, idrive, arg_dn, arg_up, pull_dn, pull_up, drive_dn, drive_up;
+    real error, idrive, mux, excess_dn, excess_up, drive_dn, drive_up;
+
+    // exp continued as a straight line above 30, so that Newton's first wild steps cannot overflow
+    analog function real limited_exp;
+        input argument;
+        real argument;
+        begin
+            if (argument > 30)
+                limited_exp = exp(30) * (1 + argument - 30);
+            else
+                limited_exp = exp(argument);
+        end
+    endfunction
 
     analog begin
         thermal = $vt;
@@ -93,28 +108,22 @@ module manrail(vin, vout, vss, vg);
                  + ihigh * 0.5 * (1 + tanh((error - ehigh) / whigh))
                  + gvg * (V(vg, vss) - vg_ref);
 
-        // sense nodes in volts, the DN node moving as VOUT falls and the UP node as it rises:
-        // t dx/dt = -t dVOUT/dt + n (1 - exp(x / n)) and its mirror image
-        arg_dn = V(sense_dn, vss) / ndn;
-        arg_up = V(sense_up, vss) / nup;
-        if (arg_dn > 30)
-            pull_dn = exp(30) * (1 + arg_dn - 30);
-        else
-            pull_dn = exp(arg_dn);
-        if (arg_up > 30)
-            pull_up = exp(30) * (1 + arg_up - 30);
-        else
-            pull_up = exp(arg_up);
-        I(sense_dn, vss) <+ ddt(tdn * (V(sense_dn, vss) + V(vout, vss))) + ndn * (pull_dn - 1);
-        I(sense_up, vss) <+ ddt(tup * (V(sense_up, vss) - V(vout, vss))) + nup * (pull_up - 1);
+        // coupled nodes in volts, each with the sign of its own motion:
+        // t dx/dt = -t dVOUT/dt + n (1 - exp(x / n)) for the drops, +t dVOUT/dt for the rise
+        I(sgd, vss) <+ ddt(tsgd * (V(sgd, vss) + V(vout, vss))) + nsgd * (limited_exp(V(sgd, vss) / nsgd) - 1);
+        I(upx, vss) <+ ddt(tupx * (V(upx, vss) - V(vout, vss))) + nupx * (limited_exp(V(upx, vss) / nupx) - 1);
+        I(dng, vss) <+ ddt(tdng * (V(dng, vss) + V(vout, vss))) + ndng * (limited_exp(V(dng, vss) / ndng) - 1);
 
-        // load nodes, a first-order lag of the sense nodes
-        I(load_dn, vss) <+ V(load_dn, vss) + ddt(ldn * V(load_dn, vss)) - V(sense_dn, vss);
-        I(load_up, vss) <+ V(load_up, vss) + ddt(lup * V(load_up, vss)) - V(sense_up, vss);
+        // mirror lags
+        I(lag_dn, vss) <+ V(lag_dn, vss) + ddt(ldn * V(lag_dn, vss)) - V(sgd, vss);
+        I(lag_up, vss) <+ V(lag_up, vss) + ddt(lup * V(lag_up, vss)) - V(upx, vss);
 
-        // saturating drive above the dead zone, zero while VOUT stands still
-        drive_dn = idn * (1 - exp(-pow(max(V(load_dn, vss) - ddn, 0) / sdn + 1e-12, pdn)));
-        drive_up = iup * (1 - exp(-pow(max(V(load_up, vss) - dup, 0) / sup + 1e-12, pup)));
+        // comparison nodes: the sense copy against the other direction's coupled device
+        mux = limited_exp(V(upx, vss) / smux);
+        excess_dn = gdn * (limited_exp(V(lag_dn, vss) / nsgd) - kdn * mux);
+        excess_up = gup * (limited_exp(V(lag_up, vss) / smux) - kup * limited_exp(V(dng, vss) / smubk));
+        drive_dn = hdn * (1 - exp(-max(excess_dn, 0) / hdn));
+        drive_up = hup * (1 - exp(-max(excess_up, 0) / hup));
 
         // output mirrors, 1 V across the node per uA: m dy/dt = (u - y)(1 + y / y0)
         I(mirror_dn, vss) <+ ddt(mdn * V(mirror_dn, vss))

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,10 +13,9 @@ PASS = {"kp": 0.08, "vth": 0.95, "nfactor": 1.3, "sigma": 0.05, "alpha": 1.1, "l
 STATIC = {"vset": 1.2077, "isat": 0.9e-6, "width": 0.06, "ilow": 5e-6, "elow": 0.05, "wlow": 0.01,
           "ideep": 9e-6, "edeep": 0.09, "wdeep": 0.02, "ihigh": 4e-6, "ehigh": 0.085, "whigh": 0.025}
 
-# a DN stage that fires near 100 mV of drop and an UP stage with a linear sense node
-BOOST = {"tdn": 150e-9, "ndn": 0.04, "ldn": 2e-9, "idn": 500e-6, "ddn": 0.03, "sdn": 0.06, "pdn": 1.5,
-         "mdn": 500e-9, "ydn": 0.2e-6, "tup": 60e-9, "nup": 1.0, "lup": 4e-9, "iup": 250e-6, "dup": 0.02,
-         "sup": 0.06, "pup": 2.0, "mup": 500e-9, "yup": 0.2e-6}
+CASE = json.loads((Path(__file__).parent / "cases" / "stages.json").read_text())
+NODES = {name: (entry["tau_ns"] * 1e-9, entry["scale_mv"] * 1e-3) for name, entry in CASE["nodes"].items()}
+STAGES = CASE["stages"]
 
 # four of the bench's ramp rates, which keep each boost-fit case under 15 s
 RATES = (-10.0, -3.0, 3.0, 10.0)
@@ -94,31 +96,86 @@ def test_static_fit_refuses_an_inverted_loop():
         model.fit_static(vsns, current)
 
 
-def test_boost_fit_recovers_lag_and_drive():
-    points = model.ramp_waveform(1.2, RATES)
+def ramps(rates=RATES):
+    points = model.ramp_waveform(1.2, rates)
     time = np.arange(0, points[-1][0], model.SAMPLE_S)
-    vsns = np.interp(time, *zip(*points))
-    truth = dict(BOOST)
-    current = model.boost_response(time, vsns, *truth.values())
-    fitted, error, onset_error = model.fit_boost(time, vsns, current, lambda values: 0 * values)
-    assert error < 5e-6
-    assert onset_error < 10e-6
-    assert fitted["tdn"] == pytest.approx(truth["tdn"], rel=0.15)
-    assert fitted["ldn"] == pytest.approx(truth["ldn"], rel=0.15)
-    peak = model.boost_response(time, vsns, *fitted.values()).min()
-    assert peak == pytest.approx(current.min(), rel=0.05)
+    return time, np.interp(time, *zip(*points))
 
 
-def test_boost_fit_sees_a_weaker_stage():
-    points = model.ramp_waveform(1.2, RATES)
-    time = np.arange(0, points[-1][0], model.SAMPLE_S)
-    vsns = np.interp(time, *zip(*points))
-    truth = dict(BOOST)
-    strong = model.boost_response(time, vsns, *truth.values())
-    weak = model.boost_response(time, vsns, *{**truth, "idn": 250e-6}.values())
-    fitted, _, _ = model.fit_boost(time, vsns, weak, lambda values: 0 * values)
-    peak = model.boost_response(time, vsns, *fitted.values()).min()
-    assert peak / strong.min() == pytest.approx(0.5, rel=0.1)
+def synthetic_boost(nodes=NODES, stages=STAGES, rates=RATES):
+    """VSNS, the coupled nodes' levels and the stages' current of a known core."""
+    time, vsns = ramps(rates)
+    rate = model.slope_rates(time, vsns)
+    levels = {name: 0.5 + sign * model.coupled_node(sign * rate, model.SAMPLE_S, *nodes[name])
+              for name, sign in model.NODES}
+    current = model.boost_response(time, vsns, nodes, [stages[name] for name in model.STAGE_NAMES])
+    return time, vsns, levels, current
+
+
+def no_static(values):
+    return 0 * values
+
+
+@pytest.mark.parametrize("held", CASE["held_ramps"], ids=lambda held: f"{held['node']}_{held['vsns_v_per_us']}")
+def test_coupled_node_settles_where_its_ramp_and_pull_back_balance(held):
+    sign = dict(model.NODES)[held["node"]]
+    time = np.arange(0, 3e-6, model.SAMPLE_S)
+    rate = np.full_like(time, sign * held["vsns_v_per_us"] * 1e6)
+    level = model.coupled_node(rate, model.SAMPLE_S, *NODES[held["node"]])
+    assert level[-1] * 1e3 == pytest.approx(held["level_mv"], abs=0.05)
+
+
+@pytest.mark.parametrize("held", CASE["held_levels"], ids=("falling", "rising"))
+def test_stage_currents_at_held_node_levels(held):
+    count = int(20e-6 / model.SAMPLE_S)
+    nodes = [np.full(count, held[f"{name}_mv"] * 1e-3) for name, _ in model.NODES]
+    down, up = model.stage_currents(model.SAMPLE_S, nodes, NODES["sgd"][1],
+                                    [STAGES[name] for name in model.STAGE_NAMES])
+    assert down[-1] * 1e6 == pytest.approx(held["down_ua"], abs=0.01)
+    assert up[-1] * 1e6 == pytest.approx(held["up_ua"], abs=0.01)
+
+
+def test_boost_sinks_from_the_gate_on_a_fall_and_sources_on_a_rise():
+    time, vsns, _, current = synthetic_boost()
+    slope = model.slope_rates(time, vsns)
+    assert current[slope < -5e6].min() < -300e-6
+    assert current[slope > 5e6].max() > 30e-6
+    assert current[slope < -5e6].max() < 5e-6
+
+
+def test_boost_fit_recovers_nodes_and_stages():
+    time, vsns, levels, current = synthetic_boost()
+    nodes, stages, errors = model.fit_boost(time, vsns, current, levels, no_static)
+    for name, _ in model.NODES:
+        assert nodes[name][0] == pytest.approx(NODES[name][0], rel=0.02)
+        assert nodes[name][1] == pytest.approx(NODES[name][1], rel=0.02)
+        assert errors[name] < 0.5e-3
+    assert errors["stages"] < 5e-6
+    assert errors["onset"] < 10e-6
+    fitted = model.boost_response(time, vsns, nodes, [stages[name] for name in model.STAGE_NAMES])
+    assert fitted.min() == pytest.approx(current.min(), rel=0.05)
+    assert fitted.max() == pytest.approx(current.max(), rel=0.05)
+
+
+def test_boost_fit_sees_half_the_output():
+    time, vsns, levels, current = synthetic_boost()
+    nodes, stages, _ = model.fit_boost(time, vsns, 0.5 * current, levels, no_static)
+    fitted = model.boost_response(time, vsns, nodes, [stages[name] for name in model.STAGE_NAMES])
+    assert fitted.min() / current.min() == pytest.approx(0.5, rel=0.05)
+    assert fitted.max() / current.max() == pytest.approx(0.5, rel=0.05)
+
+
+def test_boost_fit_refuses_a_node_that_moves_against_vsns():
+    time, vsns, levels, current = synthetic_boost()
+    garbled = dict(levels, upx=1.0 - levels["upx"])
+    with pytest.raises(model.ModelError):
+        model.fit_boost(time, vsns, current, garbled, no_static)
+
+
+def test_boost_fit_refuses_a_node_that_stands_still():
+    time, vsns, levels, current = synthetic_boost()
+    with pytest.raises(model.ModelError):
+        model.fit_boost(time, vsns, current, dict(levels, sgd=np.full_like(time, 0.5)), no_static)
 
 
 def step_raw(tmp_path, undershoot_v=0.1, level=1.2077, current=5.5e-3, stop=15e-6, binary=True):
