@@ -27,7 +27,7 @@ Rload vout 0 {1.2/iload}
 .control
 set num_threads=1
 save v(vout) v(en) @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds] @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat]
-tran 2n 16u 0 10n
+tran 2n 13u 0 10n
 let last = length(v(vout)) - 1
 let margin_fb = @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vds][last] - @m.x1.xanalog.xvset.xminn.msky130_fd_pr__nfet_01v8[vdsat][last]
 let margin_ref = @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vds][last] - @m.x1.xanalog.xvset.xminp.msky130_fd_pr__nfet_01v8[vdsat][last]

@@ -397,7 +397,7 @@ def main(argv=None):
         if args.bench == "shutdown":
             return run_supply(folder, stem, 1e-6, 3e-6, "supply_ua")
         if args.bench == "dc":
-            return run_dc(folder, stem, 14e-6, 16e-6, args.magnitude)
+            return run_dc(folder, stem, 11e-6, 13e-6, args.magnitude)
         if args.bench == "line":
             return run_waveform(folder, stem, Line())
         if args.bench == "edges":
