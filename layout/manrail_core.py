@@ -14,89 +14,90 @@ CELL = "manrail_core"
 PORTS = "VIN VSS VOUT VSNS VS3 IFIX IUP IDN IC2 CORE_EN CORE_EN_N HOLD HOLD_N START START_N".split()
 
 # Rows from the bottom up. Every row has its own wiring channel above it, and a
-# line is one device or one matched group. Each stage sits in one row with its
-# resistor, so that its inner nodes stay on short tracks of one channel, and a
-# class-B stage and its idle replica are mirrored about their resistor pair.
+# line is one device or one matched group. Rows end at the spines on their right,
+# so that the tracks that leave a row stay short.
 # "dummy:REF:NET" draws a copy of REF with every terminal on NET, which netgen
 # drops as a shorted device.
 ROWS = [
-    ("dn_stage", [
-        "SGD",
-        "MDBS MDBE MDBD MDB",
-        "MGD SDG MLC MLD",
-        "RSD RSDR",
-        "MLDR MLCR MGDR",
-        "MDBR MDRD",
-        "SGDR",
-    ]),
-    ("pass", [
+    ("output", [
+        "MB2A MB2B",
+        "MBGP MBGN",
+        "PG1 PG2 PG3",
+        "NG1 NG2 NG3",
+        "SPG",
+        "RPD",
+        "SPD",
+        "MPR",
         "MP",
     ]),
-    ("bias", [
-        "MFIXR MFIXC",
-        "MB2A MB2B",
-        "SPG",
-        "SPD",
-        "RPD",
-        "MBGP MBGN",
-    ]),
-    ("up_path", [
+    ("up_window", [
         "RUP",
         "MUPR SUP MUP1",
-        "MUP2 MUP3 SUPM",
-    ]),
-    ("dn_path", [
-        "RDN",
-        "MDNR SDN MDN1",
-        "MDN2C MDN2 SDNM",
-    ]),
-    ("window", [
-        "MWLD MWLM",
-        "MWLP",
-        "MLL MLS SLO",
-        "MKN MKP SKS SKP",
+        "MUP2 MUP3",
+        "SUPM",
         "MKIP MKIN",
-        "MWHS MHD SHI",
-        "MHN MHL",
+        "MKN SKS SKP",
         "MHP MHS",
+        "SHK",
+        "MHN",
+        "MHD SHI",
+        "MWLD MWLM",
+        "MLL MLS SLO",
     ]),
-    ("sinks", [
+    ("dn_sense", [
+        "RDN",
+        "SDN",
+        "MDN2C",
+        "MDN2 MDN3",
+        "SDNM",
         "MC2",
-        "MFIX1 MDN3",
-        "MFIX3C MFIX3",
-        "MFIXWC MFIXW",
-    ]),
-    ("sense", [
+        "MFIX3C",
+        "MFIXWC",
         "dummy:MC1:VIN",
         "MC1 MC3 MWL MWH MC3W",
         "dummy:MC1:VIN",
     ]),
-    ("up_stage", [
-        "SGU",
-        "MUBS MUBE MUBD MUB",
-        "MGU",
-        "SUG MLU",
-        "RSU RSUR",
-        "MLUR",
-        "MURD MUBR",
-        "MGUR",
-        "SGUR",
+    # Both gain stages share this row, because MUX and MDBK mirror the same diode
+    # MUXR. The IFIX copies end at SGD and the IDN copies at MUBK, so that each
+    # stage keeps its nodes in its own stretch of the channel.
+    ("gain", [
+        "MFIXC",
+        "MHL MWHS MFIXW MFIX1 MFIXR MFIX3 MRPK SGD",
+        "MGD",
+        "MLD MDB",
+        "MDBD SDB MDBS",
+        "MDBK MUXR MUX",
+        "SUX",
+        "RUX",
+        "MUBD SUB SUK MUBS",
+        "MUBK MUXI MDNR MDN1 MWLP MKP",
     ]),
 ]
 
-# inner nodes of the spike paths, given the lowest tracks of their channels so
-# that their stubs are short
-FAST_NODES = {"DGD", "NDB", "NLD", "DGU", "NUB", "NLU", "NL", "NA", "VSET", "NWL", "NH", "NP", "VSETW"}
+# The gain row runs on under the spines, which cross it in met3.
+OVER_SPINES = {"gain"}
+
+# inner nodes of the gain stages, lowest first in their channel
+STAGE_NODES = ["DGD", "NDB", "NUB", "SGD", "UPX"]
+
+# other nodes that get the lowest tracks left, so that their stubs are short
+FAST_NODES = set(STAGE_NODES) | {"NL", "NA", "VSET", "NWL", "NH", "NP", "VSETW"}
 
 # guard rings of substrate taps around these runs of rows
-RINGS = [("dn_stage", "dn_stage"), ("sinks", "sense"), ("up_stage", "up_stage")]
+RINGS = [("dn_sense", "dn_sense"), ("gain", "gain")]
 
-# MIM capacitors over the rows, in columns from the spines leftwards, each
+# MIM capacitors under the gain row, in columns from the spines leftwards, each
 # column listed from the top down
+CAP_ROW = "gain"
 CAP_COLUMNS = [
-    ["CM", "CUP", "CDN"],
-    ["CDG", "CUG"],
+    ["CUX", "CUP"],
+    ["CDG", "CDN"],
+    ["CM"],
 ]
+
+# Top plates that rise on met4 straight into the channel of the gain row, over
+# their own pins. A spine would add some 100 um of met3 beside VG and VSNS.
+RISERS = {"CDG", "CUX"}
 
 # layers
 NWELL = (64, 20)
@@ -133,6 +134,7 @@ STRAP = (0.25, 0.55)  # gate strap above the diffusion
 TRACK = 0.30         # channel track width
 TRACK_GAP = 0.16
 FAST_GAP = 0.7       # after a fast node's track, so that two of them do not couple
+SHARE_GAP = 1.0      # between two tracks on one level
 WIDE = {"VIN": 2.0, "VOUT": 2.0, "VSS": 0.6}   # channel tracks that carry the load current
 SPINE = 0.5
 SPINE_GAP = 0.5
@@ -424,11 +426,12 @@ def tap_ring(shapes, x0, y0, x1, y1):
         shapes.add(PSDM, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
         horizontal = (sx1 - sx0) > (sy1 - sy0)
         span = (sx0 + 0.6, sx1 - 0.6) if horizontal else (sy0 + 0.6, sy1 - 0.6)
-        for c in column(span[1] - span[0], 0.17, 0.33, sum(span) / 2):
+        # cut centres on the grid, or the 0.17 um cuts lose a grid step when snapped
+        for c in column(span[1] - span[0], 0.17, 0.33, snap(sum(span) / 2)):
             if horizontal:
-                cut(shapes, LICON, c, (sy0 + sy1) / 2, 0.17)
+                cut(shapes, LICON, c, snap((sy0 + sy1) / 2), 0.17)
             else:
-                cut(shapes, LICON, (sx0 + sx1) / 2, c, 0.17)
+                cut(shapes, LICON, snap((sx0 + sx1) / 2), c, 0.17)
 
 
 def via_stack(shapes, layer, x0, y0, x1, y1, size, space, inset):
@@ -443,6 +446,29 @@ def mim(shapes, x0, y0, width, length, plate=True):
     if plate:
         shapes.add(MET3, x0 - 0.3, y0 - 0.3, x0 + width + 0.3, y0 + length + 0.3)
     via_stack(shapes, VIA3, x0 + 0.4, y0 + 0.4, x0 + width - 0.4, y0 + length - 0.4, 0.2, 0.8, 0.0)
+
+
+def rank(net):
+    """Track order in a channel: gain stage nodes lowest, then the other fast nodes."""
+    if net in STAGE_NODES:
+        return STAGE_NODES.index(net)
+    return len(STAGE_NODES) + (net not in FAST_NODES)
+
+
+def channel_levels(spans):
+    """Track levels of one channel, lowest first. Nets whose spans lie apart share a level."""
+    levels = []
+    for net, left, right in spans:
+        width = WIDE.get(net, TRACK)
+        for level in levels:
+            if level["width"] == width and all(right + SHARE_GAP < other_left or left > other_right + SHARE_GAP
+                                               for _, other_left, other_right in level["nets"]):
+                break
+        else:
+            level = {"width": width, "nets": []}
+            levels.append(level)
+        level["nets"].append((net, left, right))
+    return levels
 
 
 def main():
@@ -478,15 +504,16 @@ def main():
             pins += [(net, px + dx, py) for net, px, py in part_pins]
             x = x1 + dx + gap
         rows.append((name, shapes, pins))
+    row_edge = max(shapes.box()[2] for name, shapes, _ in rows if name not in OVER_SPINES)
+    rows_right = row_edge + 2.0
+    row_index = {name: index for index, (name, _, _) in enumerate(rows)}
 
-    # channel tracks per row; nets that leave a channel get a spine
-    channel_nets = []
-    for _, _, pins in rows:
-        order = lambda n: (n not in FAST_NODES, min(px for m, px, _ in pins if m == n))
-        channel_nets.append(sorted({net for net, _, _ in pins}, key=order))
+    # nets per channel; nets that leave a channel get a spine
+    channel_nets = [sorted({net for net, _, _ in pins}) for _, _, pins in rows]
     cap_nets = set()
     for name in [n for stack in CAP_COLUMNS for n in stack]:
-        cap_nets.update(devices[name].nets)
+        plates = devices[name].nets[1:] if name in RISERS else devices[name].nets
+        cap_nets.update(plates)
     spine_nets = [n for n in PORTS]
     for nets in channel_nets:
         for net in nets:
@@ -495,26 +522,6 @@ def main():
     for net in cap_nets:
         if net not in spine_nets:
             spine_nets.append(net)
-
-    # stack the rows
-    ring_rows = {row for pair in RINGS for row in pair}
-    y = 0.0
-    placed_rows, tracks = [], {}
-    for index, (name, shapes, pins) in enumerate(rows):
-        _, low, _, high = shapes.box()
-        margin = 3.0 if name in ring_rows else 1.5
-        top_line = y + margin - low
-        top.extend(shapes, 0.0, top_line)
-        track_y = top_line + high + 0.6
-        for net in channel_nets[index]:
-            width = WIDE.get(net, TRACK)
-            tracks[(index, net)] = (track_y, track_y + width)
-            track_y += width + (FAST_GAP if net in FAST_NODES else TRACK_GAP)
-        placed_rows.append((name, top_line + low, track_y, pins, top_line))
-        y = track_y + (1.5 if name in ring_rows else 0.0)
-
-    rows_right = max(r[3] for r in top.rects) + 2.0
-    rows_top = y
     spine_x, x = {}, rows_right + 1.0
     for net in spine_nets:
         width = WIDE_SPINE.get(net, SPINE)
@@ -522,52 +529,118 @@ def main():
         x += width + (2 * FAST_GAP if net in FAST_NODES else SPINE_GAP)
     spines_right = x
 
+    # rows end at the spines; a spanning row ends at their far side
+    for index, (name, shapes, pins) in enumerate(rows):
+        dx = (spines_right if name in OVER_SPINES else row_edge) - shapes.box()[2]
+        moved = Shapes()
+        moved.extend(shapes, dx)
+        rows[index] = (name, moved, [(net, px + dx, py) for net, px, py in pins])
+
+    # capacitor columns, from the spines leftwards
+    cap_x = {}
+    x_right = rows_right - 6.0
+    for stack in CAP_COLUMNS:
+        for name in stack:
+            cap_x[name] = x_right - devices[name].params["w"]
+        x_right -= max(devices[name].params["w"] for name in stack) + 4.5
+
+    # risers land on the top plate as close to their pins as it allows
+    _, _, cap_pins = rows[row_index[CAP_ROW]]
+    risers = {}
+    for name in RISERS:
+        net, width = devices[name].nets[0], devices[name].params["w"]
+        xs = [px for n, px, _ in cap_pins if n == net]
+        if not any(stack[0] == name for stack in CAP_COLUMNS) or not xs or net in spine_nets:
+            sys.exit(f"manrail_core.py: {name} must head its column and have {net} in row {CAP_ROW} only")
+        centre = sum(xs) / len(xs)
+        risers[net] = snap(min(max(centre, cap_x[name] + 1.0), cap_x[name] + width - 1.0))
+
+    # track levels per channel
+    channel_levels_of = []
+    for index, (name, _, pins) in enumerate(rows):
+        spans = []
+        for net in channel_nets[index]:
+            xs = [px for n, px, _ in pins if n == net]
+            if net in spine_x:
+                xs += spine_x[net] if name in OVER_SPINES else [spine_x[net][1]]
+            elif net in risers and name == CAP_ROW:
+                xs += [risers[net] - 0.2, risers[net] + 0.2]
+            elif len(xs) < 2:
+                sys.exit(f"manrail_core.py: net {net} has one pin only")
+            spans.append((net, min(xs) - 0.2, max(xs) + 0.2))
+        spans.sort(key=lambda span: (rank(span[0]), span[1]))
+        channel_levels_of.append(channel_levels(spans))
+
+    # stack the rows
+    ring_rows = {row for pair in RINGS for row in pair}
+    y = 0.0
+    placed_rows, tracks = [], {}
+    for index, (name, shapes, pins) in enumerate(rows):
+        x_low, low, x_high, high = shapes.box()
+        margin = 3.0 if name in ring_rows else 1.5
+        top_line = y + margin - low
+        top.extend(shapes, 0.0, top_line)
+        track_y = top_line + high + 0.6
+        for level in channel_levels_of[index]:
+            for net, left, right in level["nets"]:
+                tracks[(index, net)] = (track_y, track_y + level["width"], left, right)
+            fast = any(net in FAST_NODES for net, _, _ in level["nets"])
+            track_y += level["width"] + (FAST_GAP if fast else TRACK_GAP)
+        placed_rows.append((name, top_line + low, track_y, pins, top_line, x_low, x_high))
+        y = track_y + (1.5 if name in ring_rows else 0.0)
+
     # stubs, tracks and vias
     spine_low, spine_high = {}, {}
-    for index, (name, row_low, row_high, pins, top_line) in enumerate(placed_rows):
+    for index, (name, _, _, pins, top_line, _, _) in enumerate(placed_rows):
         for net in channel_nets[index]:
-            t0, t1 = tracks[(index, net)]
-            xs = [px for n, px, _ in pins if n == net]
-            left, right = min(xs) - 0.2, max(xs) + 0.2
+            t0, t1, left, right = tracks[(index, net)]
             if net in spine_x:
-                right = max(right, spine_x[net][1])
                 via_stack(top, VIA2, spine_x[net][0], t0, spine_x[net][1], t1, 0.2, 0.2, 0.09)
                 spine_low[net] = min(spine_low.get(net, t0), t0)
                 spine_high[net] = max(spine_high.get(net, t1), t1)
-            elif len(xs) < 2:
-                sys.exit(f"manrail_core.py: net {net} has one pin only")
             top.add(MET2, left, t0, right, t1)
         for net, px, py in pins:
-            t0, t1 = tracks[(index, net)]
+            t0, t1, _, _ = tracks[(index, net)]
             vias = column(t1 - t0 - 0.15, 0.15, 0.17, (t0 + t1) / 2)
             for yc in vias:
                 cut(top, VIA1, px, yc, 0.15)
             top.add(MET1, px - 0.13, py + top_line, px + 0.13, vias[-1] + 0.075 + 0.085)
 
     # guard rings
+    ring_low = {}
     for first, last in RINGS:
         lows = [r for r in placed_rows if r[0] in (first, last)]
         low = min(r[1] for r in lows) - 1.6
         high = max(r[2] for r in lows) + 1.3
-        tap_ring(top, -2.5, low, rows_right - 1.0, high)
+        left = min(r[5] for r in lows) - 2.5
+        right = max(rows_right - 1.0, max(r[6] for r in lows) + 2.5)
+        tap_ring(top, left, low, right, high)
+        ring_low[first] = ring_low[last] = low
 
-    # capacitors over the rows: capm sits between met3 and met4, above all the
-    # device wiring. Every plate reaches its spine on a met5 line, which can
-    # cross the other capacitors.
+    # capacitors under the gain row: capm sits between met3 and met4, above all the
+    # device wiring. Every plate but a riser reaches its spine on a met5 line,
+    # which can cross the other capacitors.
+    cap_row = row_index[CAP_ROW]
     links = []   # (net, y_low, y_high, x where the met5 line starts, connection)
-    x_right = rows_right - 6.0
     for stack in CAP_COLUMNS:
-        y = rows_top - 0.5
+        y = ring_low[CAP_ROW] - 1.0
         for name in stack:
             cap = devices[name]
             width, length = cap.params["w"], cap.params["l"]
-            x0, y0 = x_right - width, y - length
+            x0, y0 = cap_x[name], y - length
             mim(top, x0, y0, width, length, plate=False)
             top.add(MET3, x0 - 0.3, y0 - 0.3, x0 + width + 2.6, y0 + length + 0.3)
-            links.append((cap.nets[0], y0 + 1.5, y0 + length - 1.5, x0 + width - 0.1, "top"))
+            if name in RISERS:
+                xr = risers[cap.nets[0]]
+                t0, t1, _, _ = tracks[(cap_row, cap.nets[0])]
+                top.add(MET4, xr - 0.5, y0 + length - 0.5, xr + 0.5, t0 - 0.4)
+                top.add(MET3, xr - 0.3, t0 - 1.1, xr + 0.3, t1 + 0.1)
+                cut(top, VIA3, xr, t0 - 0.7, 0.2)
+                cut(top, VIA2, xr, (t0 + t1) / 2, 0.2)
+            else:
+                links.append((cap.nets[0], y0 + 1.5, y0 + length - 1.5, x0 + width - 0.1, "top"))
             links.append((cap.nets[1], y0 + 1.5, y0 + length - 1.5, x0 + width + 0.8, "bottom"))
             y = y0 - 3.0
-        x_right -= max(devices[name].params["w"] for name in stack) + 4.5
 
     used = []
     for net, low, high, x_start, kind in links:
