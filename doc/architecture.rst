@@ -144,8 +144,8 @@ opposite direction's coupled device discharges it.
 - DN stage. CDG (about 4 pF) drives the source of the common-gate nfet MGD, whose
   idle I0 comes from an IFIX copy. The capacitor current flows through MGD from the
   first nanosecond of a fall, so the stage follows the slope of VOUT. The lvt
-  mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, three
-  copies of the UP stage's MUX, sinks 6 I0. MDBD and MDBS copy the excess 20 times into VG.
+  mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, two and a
+  half copies of the UP stage's MUX, sinks 5 I0. MDBD and MDBS copy the excess 20 times into VG.
 - UP stage. UPX is coupled to VSNS through CUX (about 4 pF) and held at the MUXR
   diode level through RUX (10 kohm), a 20 ns high-pass. MUX (nfet 8/1 um) idles at
   2 I0 and drains node NUB, which MUBK, five copies of MDN1, feeds with 5 I0. MUBD
@@ -320,8 +320,8 @@ MLD's share.
      - 4-sigma spread of the ratio
    * - NDB
      - MDB 2.96 uA (4.09)
-     - MDBK, three MUX copies, 8.3 uA (11.8)
-     - 2.8 (2.9)
+     - MDBK, 2.5 MUX copies, 6.9 uA (9.8)
+     - 2.3 (2.4)
      - 1.8: MLD:MDB 4.7 mV, SGD:MFIXR 2.4 mV, MDBK:MUXR 1.9 mV, MUXI:MDNR
        5.5 mV, IFIX against IDN 6 %
    * - NUB

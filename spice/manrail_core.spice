@@ -162,8 +162,8 @@ XNG2 NNG START_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6
 XNG3 NNG RP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * gain stages
-* Each stage compares a copy of a fast signal with a current three (DN) or two and a
-* half (UP) times its rest value, so its comparison node sits at a rail at rest and
+* Each stage compares a copy of a fast signal with a current about 2.3 (DN) or two
+* (UP) times its rest value, so its comparison node sits at a rail at rest and
 * the output into VG is off. The comparison current is itself a copy of the other
 * direction's coupled device, so it collapses while VOUT moves the stage's way and
 * grows as soon as VOUT turns, which ends the pull before VOUT is back. The ratios
@@ -179,8 +179,8 @@ XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 p
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMLD DGD DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
-* copy of MUX, 6 I0 saturated against MDB's 2.6 I0
-XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.5 as=4.1 pd=28 ps=33
+* two and a half copies of MUX, 5 I0 saturated against MDB's 2.6 I0
+XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=2.9 as=3.5 pd=23 ps=28
 XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.4 pd=24 ps=35
 XSDB NDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
