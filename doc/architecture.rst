@@ -527,55 +527,34 @@ rows, one line for each device or matched group.
 
 Every device is a row of vertical fingers with its gate strap on the channel side
 and its own well tap. Each source and drain strip, gate contact and tap rises on
-a met1 stub into the wiring channel above its row, where every net of the row has
-one met2 track. A net that appears in more than one channel, a port and every
-capacitor plate have a vertical met3 spine to the right of the rows. The wiring
-is therefore two metal layers over the devices, and met3 to met5 above the rows
-are left to the capacitors.
+a met1 stub into the wiring channel above its row, where the nets of the row share
+met2 track levels wherever their spans do not overlap. A net that appears in more
+than one channel, a port and every capacitor plate have a vertical met3 spine to
+the right of the rows.
 
-.. list-table::
-   :header-rows: 1
+Both gain stages share the top row, because MUX and MDBK mirror the same diode
+MUXR. The IFIX copies end at SGD on one side and the IDN copies begin at MUBK on
+the other, so each stage keeps its inner nodes (DGD, NDB, NUB, SGD, UPX) on the
+lowest tracks of its own stretch of the channel. CDG and CUX sit directly under
+that row and their top plates rise on met4 into the channel above their pins, while
+the row itself stays clear of every plate and runs on beneath the met3 spines.
+Below it, the DN path shares the sense row with MC1, MC3, MWL, MWH and MC3W between
+their dummies, the UP path shares a row with the window drive, and the bottom row
+holds MP with its replica MPR, the release gates, the power-down switches and the
+bias.
 
-   * - Row, from the bottom
-     - Contents
-   * - dn_stage
-     - the DN class-B stage and its idle replica, mirrored about RSD and RSDR
-   * - pass
-     - MP, 80 fingers of 10/0.18 um, gate strapped and contacted at both ends
-   * - bias
-     - IFIX reference and cascode, MC2 gate bias, power-down switches and RPD
-   * - up_path, dn_path
-     - RUP and RDN with their diodes, hold switches, MUP1 and MDN1 and the mirrors
-   * - window
-     - the low-side deficit mirrors, the START comparison and the high side
-   * - sinks
-     - MC2 and the I0 sinks at node A, under VSET and under VSETW
-   * - sense
-     - MC1, MC3, MWL, MWH and MC3W side by side between two dummies
-   * - up_stage
-     - the UP class-B stage and its idle replica, mirrored about RSU and RSUR
+Each mirror sits beside its reference in the same orientation (MLD with MDB; MDBK,
+MUXR and MUX; MUBK, MUXI, MDNR, MDN1, MWLP and MKP; MDN2 with MDN3; MUP2 with MUP3;
+MFIXR with every IFIX copy), and every finger of the core runs in the same
+direction. The res_high_po resistors are 0.35 um strips joined in met1 at
+alternating ends, with a dummy strip on each side of every group. The MIM
+capacitors have their bottom plates on the low-impedance side (VOUT for CM, VSNS for
+the coupling capacitors).
 
-MC1, MC3 and the window replicas are equal 20/4 um lvt devices in one row, each in
-its own n-well tied to its source, with a dummy of the same size at each end (all
-terminals on VIN, so netgen drops it). Each mirror sits beside its reference in
-the same orientation, and every finger of the core runs in the same direction. The
-res_high_po resistors are 0.35 um strips joined in met1 at alternating ends, with
-a dummy strip on each side of every group. Substrate tap rings enclose the sense
-and sink rows and each class-B stage row.
-
-The inner nodes of the DN stage set the undershoot margin: about 23 fF of wiring
-on DGD, NDB and NLD costs about 8 mV at slow. Each class-B stage therefore shares
-one row and one channel with its own resistor, its inner nodes get the lowest
-tracks, next to the devices, and the row stays out from under the capacitor
-plates.
-
-The MIM capacitors sit over the rows, since capm lies between met3 and met4 above
-the device wiring. Every bottom plate is on the low-impedance side (VOUT for CM,
-VSNS for the coupling capacitors) and every plate reaches its spine on met5. The
-ports are labelled on the met3 spines at the top edge. VIN and VOUT have 2 um
-tracks and 3 um spines for the 5 mA load current.
-
-The core measures 158.4 x 199.7 um, 31,623 um\ :sup:`2` (0.032 mm\ :sup:`2`).
+The wiring of the gain stages' inner nodes is 7.5 fF on DGD, 11.3 fF on NDB and
+16.8 fF on NUB (extracted, capacitance only), and it costs about 9 mV of undershoot
+at fast against the schematic, mostly on NDB. The core measures 215.6 x 108.8 um,
+23,446 um\ :sup:`2` (0.023 mm\ :sup:`2`).
 
 .. image:: img/layout_core.png
    :width: 100%

@@ -7,6 +7,108 @@ each section. They are a
 record, not a gate, and they do not yet cover every crossing that the
 specification's ranges allow. That list is open in signoff/pending.
 
+Second-version gate drive
+-------------------------
+
+The runs below are on the second-version core (doc/architecture.rst, "Gate drive"),
+schematic unless a row says otherwise, with the netlist of the commit that added
+this section. The sign-off benches ran through
+``signoff sim signoff/manrail.toml BENCH --schematic`` (run sch, all rows at their
+corners), the development decks through ``signoff sim dev/manrail_dev.toml``. The
+sizing runs came from copies of the core and of the mismatch_analog deck with the
+gate-drive nodes saved, kept outside the project; the figures quoted from them are
+the ones in the failure records.
+
+.. list-table:: Sign-off rows on the schematic (run sch)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - undershoot (mV)
+     - 115.4
+     - 108.4
+     - 126.0
+   * - overshoot (mV)
+     - 112.5
+     - 106.1
+     - 119.7
+   * - crossings by more than 12 mV after the step, up and down
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - rebound above the light level after the undershoot (mV)
+     - 78.4
+     - 60.9
+     - 56.3
+   * - recovery to 12 mV (us)
+     - 1.62
+     - 2.53
+     - 0.63
+   * - wake-up (us), READY margin (us)
+     - 5.50, 2.65
+     - 6.10, 2.05
+     - 4.14, 4.01
+   * - lowest VOUT during the wake-up (V)
+     - -0.010
+     - -0.010
+     - -0.005
+   * - settled VOUT, 0.1 and 5 mA, 1.5 and 1.95 V (V)
+     - 1.1988 to 1.2002
+     - 1.1991 to 1.2003
+     - 1.1976 to 1.1996
+   * - phase margin, least of 6 cases (deg)
+     - 
+     - 
+     - 75.6 (0.1 mA, 200 pF)
+   * - ground current at 0.1 mA (uA)
+     - 31.8
+     -
+     -
+   * - shutdown current (uA)
+     -
+     -
+     - 0.90
+   * - without the coupling capacitors: undershoot, overshoot (mV)
+     - 273, 249
+     - 230, 211
+     - 302, 275
+
+The unity-gain frequency at 0.1 mA and 200 pF is 0.48, 0.41 and 0.55 MHz at tt,
+slow and fast (loop bench), against 0.20, 0.16 and 0.24 MHz for the first version's
+schematic in the same bench, run on a copy of its netlist (commit 55caacc). The
+control-voltage amplifier's driver was resized after run sch (MDRV 18/2 um); with
+it the pair keeps 0.26 V of VDS margin at slow and 1.5 V (dc, 0.12 V before) and
+the amplifier's phase margin is 128 to 138 degrees.
+
+On the same decks the first version's schematic gave 124/142/122 mV of undershoot
+and 122/125/140 mV of overshoot at tt/slow/fast (regulator without the sequencer),
+against 111/105/120 and 112/106/120 mV for the second version.
+
+Load edges (development deck edges, runs edges and edges_slow)
+   Undershoot and overshoot for gate edges of 100 ns, 1 us and 10 us: 111/61/39
+   and 112/78/64 mV at tt, 105/46/37 and 106/68/53 mV at slow, 120/78/37 and
+   119/96/74 mV at fast. No slower edge is worse than the 100 ns step.
+
+Wake-up and steps with 20 pF (check_tran_20p, run t20)
+   VOUT's lowest point during the wake-up is -0.016, -0.011 and -0.014 V at tt,
+   slow and fast, wake-up 2.2, 4.3 and 2.9 us, READY margin 5.9, 3.9 and 5.3 us.
+   The steps ring: the release overshoots 146/155/139 mV and crosses its level
+   6/8/2 times within about 0.4 us, the 0.1 to 5 mA step twice (see the failure
+   record "Release at 20 pF still rings").
+
+Mismatch, dc bench (``signoff sim signoff/manrail.toml mismatch --corner slow,fast
+--schematic``, run mm_sf, the CI seed, 16 samples a corner)
+   Every seed regulates at both corners. The signed error is -6.3 to +7.3 mV at
+   slow (mean 1.5 mV, sigma 4.2 mV) and -5.3 to +8.3 mV at fast (mean 2.7 mV,
+   sigma 3.8 mV). The row's statistic, the spread of the magnitudes, gives 11.2 mV
+   at fast. The 32-seed runs and the extracted core are not run yet.
+
+Operating points (development deck core_op)
+   The figures of the rest-state tables in doc/architecture.rst come from this
+   deck, at 9.9 us (0.1 mA) and 13.9 us (5 mA).
+
 Control-voltage amplifier
 -------------------------
 
