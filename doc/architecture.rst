@@ -402,33 +402,29 @@ The release needs the same charge the other way. The UP stage peaks near 80 uA a
 keeps pulling while VOUT stays high, so VG overshoots its light-load level and MP
 switches off until VOUT is back.
 
-.. list-table:: Ground current, hand sum at tt (uA)
+.. list-table:: Ground current at tt, schematic (development deck iq_split, regulator without the sequencer)
    :header-rows: 1
 
-   * - Part
-     - 0.1 mA
-     - 5 mA
-   * - MC1, MC3 and their sinks at 2.5 I0
-     - 5.0
-     - 5.0
-   * - DN stage (SGD, MDB) and UP stage (MUXR, MUX)
-     - 7.8
-     - 7.8
-   * - UP and DN mirrors with IUP and IDN references
-     - 3.6
-     - 3.6
-   * - window replicas, VSETW and the K node
-     - 5.4
-     - 5.4
-   * - MC2 bias, IFIX reference, discharge release
-     - 2.3
-     - 2.3
-   * - bias generator, amplifier and sequencer
-     - 6.5
-     - 6.5
+   * - Block
+     - 0.1 mA (uA)
+     - 5 mA (uA)
+   * - core (MP's current less the load and the bias block's draw from VOUT)
+     - 17.4
+     - 17.3
+   * - bias generator, with its 2.4 uA from VOUT
+     - 8.8
+     - 8.8
+   * - control-voltage amplifier, with the 4.5 I0 it sources into MC3 and MC3W
+     - 5.5
+     - 5.5
+   * - sum
+     - 31.7
+     - 31.6
 
-The hand sum is about 31 uA at both loads, because no current tracks the load. The
-measured figures are in the README and doc/verification.rst.
+In the core, MC1 and the window replicas draw about 4.6 uA from VOUT, the gain
+stages 5.7 uA at rest (SGD with MDB, and MUX with MUXR), and the UP and DN mirrors
+with their references about 2.6 uA. No current tracks the load, so the figure is
+the same at 5 mA. The sequencer adds about 0.1 uA in the iq bench.
 
 Bias generator
 --------------

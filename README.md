@@ -10,10 +10,12 @@ The core is a flipped voltage follower with a folded common-gate error stage.
 MIM capacitors couple VOUT into the paths that charge and discharge the pass
 gate, so the gate current rises only while VOUT moves (direct voltage-spike
 detection, after "An Output-Capacitorless Low-Dropout Regulator With Direct
-Voltage-Spike Detection", Section III). Two class-B gain stages on the same
-coupling carry the large-signal boost, and a window drive from two replicas of the
-sense transistor pulls the gate while VOUT is more than about 50 mV off its target,
-whatever its slope. The core is drawn with gdstk and signed off on its extracted
+Voltage-Spike Detection", Section III). Two gain stages carry the
+large-signal drive. Each is off at rest with its comparison node at a rail, follows
+the slope of VOUT, and compares against a copy of the other direction's coupled
+device, so its pull ends as soon as VOUT turns. A window drive from two replicas of
+the sense transistor pulls the gate while VOUT is 50 to 70 mV or more off its
+target, whatever its slope. The core is drawn with gdstk and signed off on its extracted
 netlist. The design is described in
 doc/architecture.rst.
 
@@ -24,9 +26,9 @@ doc/architecture.rst.
       │          │ I0 from VOUT, │                     │ MP MC1 MC2   │  │
       │          │ start-up      ├──┐ IAMP             │ MC3, window  │◄─┘ VSNS
       │          └───────▲───────┘  ▼                  │ spike paths, │
-      │                  │   ┌──────────────┐   VS3    │ class-B gain │
- VREF ┼──────────────────┼──►│ manrail_vset ├─────────►│ stages, CM,  │
-      │                  │   │ buffer       │◄─ FB     │ boost, PD    │
+      │                  │   ┌──────────────┐   VS3    │ gain stages, │
+ VREF ┼──────────────────┼──►│ manrail_vset ├─────────►│ CM, MP sense,│
+      │                  │   │ buffer       │◄─ FB     │ PD, release  │
       │           BIAS_EN│   └──────────────┘          └──────▲───────┘
  EN ──┼──►┌──────────────┴┐                                   │ CORE_EN HOLD START
  CLK ─┴──►│  manrail_seq  ├───────────────────────────────────┘
