@@ -422,9 +422,10 @@ switches off until VOUT is back.
      - 31.6
 
 In the core, MC1 and the window replicas draw about 4.6 uA from VOUT, the gain
-stages 5.7 uA at rest (SGD with MDB, and MUX with MUXR), and the UP and DN mirrors
-with their references about 2.6 uA. No current tracks the load, so the figure is
-the same at 5 mA. The sequencer adds about 0.1 uA in the iq bench.
+stages about 7.8 uA at rest (MLD and MDB, MUXR and MUX), the UP and DN mirrors with
+the IDN diode about 2.9 uA, MPR against its sink 1 uA and the window's comparison
+copies about 0.6 uA (core_op operating points). No current tracks the load, so the
+figure is the same at 5 mA.
 
 Bias generator
 --------------
