@@ -332,9 +332,11 @@ Where a covering run has not been made yet, the row says so.
        the window's high side once MP is nearly off, so VG stays near its
        light-load level and the fall needs no DN pull. Holding the DN stage off
        through node A while VOUT is high made the dip worse (failure record).
-     - tran (every corner), crossings printed. At 200 pF on the schematic each
-       step crosses at most once. At 20 pF the release still crosses four times
-       in 0.4 us at tt and slow; open, listed as crossings_20p.
+     - tran (every corner), crossings printed. At 200 pF each step crosses at
+       most once on the schematic and on the extracted core, except the release
+       at slow on the extracted core (twice). VOUT still rises a second time by 70
+       to 100 mV after the release (release_rebound), and at 20 pF the release
+       crosses six to eight times at tt and slow (crossings_20p); both open.
    * - G7
      - Fast, 5 to 0.1 mA: the plan's UP stage peaks near 80 uA, below the
        0.1 to 0.2 mA that a 2 pC gate charge needs within a 15 ns edge.

@@ -234,7 +234,19 @@ Release swinging back up
    stop the UP stage and the high side once MP carries less than about 25 uA
    (RP). RP's first version (MPR 1/100 against 0.25 I0) fell too slowly at slow to
    catch the UP burst; at 1/25 against I0 the release crosses at most once at all
-   three corners, with dips of 0 to 10 mV.
+   three corners on the schematic, with dips of 0 to 10 mV.
+
+Release rising a second time (open)
+   The crossing count hides what remains after the release: VOUT falls back to
+   its level and rises again by 70 to 100 mV, once at tt and fast and four times at
+   slow on the extracted core (CI run of commit 98162ed), and once at tt and slow
+   on the schematic. The UP stage's burst (86 uA for about 40 ns at tt) lifts VG
+   about 185 mV past its light-load level before RP falls, so MP stays off until
+   VOUT is back, and the DN stage then pulls VG about 75 mV below its level. On
+   the extracted core the slow release also dips 17.8 mV below its level, so it
+   crosses twice. A separate short coupling (0.3 to 0.5 pF through 10 to 30 kohm) for
+   the DN stage's comparison copy left the second rise at 71 mV at tt and did not
+   help at slow. The release stays listed as release_rebound.
 
 Release at 20 pF still rings (open)
    With 20 pF the load-limited fall after the release is ten times faster, the DN

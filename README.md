@@ -39,48 +39,55 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit abb57d6, taken from spec/table.md and spec/values.csv of that run. The
-whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
-extracted netlist (Magic, capacitance only), with the bias generator and the
-amplifier as schematics and the sequencer as kit standard cells; signoff labels
-these rows "schematic" because those blocks are. The core's own row
-(signoff/manrail_core.toml) is on the extracted core alone. The schematic column
-is from the schematic runs of the same netlist at commit d045576
-(doc/verification.rst); the layout has changed since, the netlist has not. The
-model column comes from the model bench of the same run, fitted on the extracted
-core. The run ended SIGNOFF OPEN for manrail.toml and SIGNOFF PASS for
-manrail_core.toml, in 28.3 min.
+commit 98162ed, with an empty HOME, taken from spec/table.md and spec/values.csv of
+that run. It ended SIGNOFF PASS for signoff/manrail.toml and for
+signoff/manrail_core.toml, in 28.6 min. The whole-circuit rows (signoff/manrail.toml)
+simulate the drawn core from its extracted netlist (Magic, capacitance only), with
+the bias generator and the amplifier as schematics and the sequencer as kit standard
+cells; signoff labels these rows "schematic" because those blocks are. The core's own
+row (signoff/manrail_core.toml) is on the extracted core alone. The schematic column
+is from the sign-off benches on the schematic (run sch, doc/verification.rst,
+section "Second-version gate drive"), and the model column from the model bench of
+the CI run, fitted on the extracted core.
 
-| Row | Limit | Worst, extracted core | Where | Worst, schematic | Status |
-|---|---|---|---|---|---|
-| function_typical | at most 24 mV | 4.65 mV | tt | 4.8 mV | met |
-| function | at most 24 mV | 4.90 mV | fast | 5.6 mV | met |
-| undershoot | at most 150 mV | 149.8 mV (tt 136.4, fast 134.4) | slow | 141.8 mV | met |
-| overshoot | at most 150 mV | 154.4 mV (tt 136.8, slow 132.0) | fast | 139.8 mV | missed on the extracted core, pending |
-| phase_margin | at least 45 deg | 98.4 deg | fast, 0.1 mA, 200 pF | 97.8 deg | met |
-| vout | 1.176 to 1.224 V | 1.2005 to 1.2052 V | all | 1.2011 to 1.2055 V (runs f_dc_tt, f_dc_slow, f_dc_fast) | met |
-| wake_up | at most 10 us | 6.67 us | slow | 6.44 us | met |
-| ready_order | at least 0 us | 1.49 us | slow | 1.71 us | met |
-| ground_current | at most 40 uA | 32.1 uA | tt | 31.0 uA | met |
-| shutdown_current | at most 5 uA | 1.57 uA | fast | 1.57 uA | met |
-| vset_stability | at least 45 deg | 102.4 deg | fast | | met |
-| bias_startup | at least 0.5 | 0.673 | fast | | met |
-| core_undershoot (core alone) | at most 150 mV | 145.2 mV (tt 136.0) | slow | | met |
-| undershoot_model (model) | at most 150 mV | 147.7 mV (tt 129.2, fast 135.6) | slow | | met |
-| model_agreement (model against the extracted core) | at most 20 mV | 6.8 mV (model 129.2, core 136.0) | tt | | met |
-| logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | | met |
-| logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | worst of ss_n40C_1v40 and ff_n40C_1v95 | | met |
-| undershoot_stretch | at most 80 mV | 149.8 mV | slow | | missed (stretch) |
-| recovery_stretch | at most 1 us | 2.35 us | fast | 2.26 us | missed (stretch) |
-| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | fast | 299.1 mV, 272.9 mV, 1.86 us | reported; the comparison copy is the schematic core less its coupling capacitors |
-| vout_mismatch | at most 24 mV, reported | none | tt | | sample 14 of 16 does not settle, pending |
-| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.3, 3.2, 0.30 dB | slow | | reported |
-| line_up, line_down | reported | 244.2, 267.7 mV at tt; 189.8, 205.9 mV at fast | | 279.0 mV, 337 mV at slow | no value at slow (VOUT not back by the end of the run; 279.2 and 350.9 mV from run line), pending as line_step |
+| Row | Limit | Extracted core, tt / slow / fast | Schematic, tt / slow / fast | Status |
+|---|---|---|---|---|
+| function_typical | at most 24 mV | 1.83 mV | 0.45 mV | met |
+| function | at most 24 mV | 1.83 / 1.54 / 1.93 mV | 0.45 / 0.87 / 1.06 mV | met |
+| undershoot | at most 150 mV | 120.5 / 113.4 / 128.5 mV | 115.4 / 108.4 / 126.0 mV | met |
+| overshoot | at most 150 mV | 119.8 / 115.6 / 124.8 mV | 112.5 / 106.1 / 119.7 mV | met |
+| phase_margin | at least 45 deg | 71.8 deg worst (fast, 0.1 mA, 200 pF) | 75.6 deg (fast, 0.1 mA, 200 pF) | met |
+| vout | 1.176 to 1.224 V | 1.2009 to 1.2020 V | 1.1976 to 1.2003 V | met |
+| wake_up | at most 10 us | 4.29 us (slow) | 6.10 us (slow) | met |
+| ready_order | at least 0 us | 4.15 / 3.86 / 5.04 us | 2.65 / 2.05 / 4.01 us | met |
+| ground_current | at most 40 uA | 31.9 uA (tt) | 31.8 uA (tt) | met |
+| shutdown_current | at most 5 uA | 0.90 uA (fast) | 0.90 uA (fast) | met |
+| vset_stability | at least 45 deg | 130.8 / 136.1 / 125.9 deg | | met |
+| bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
+| core_undershoot (core alone) | at most 150 mV | 120.5 / 101.1 / 137.8 mV | 115.4 / 97.6 / 133.9 mV | met |
+| undershoot_model (model) | at most 150 mV | 119.2 / 100.3 / 136.4 mV | | met |
+| model_agreement (model against the extracted core alone) | at most 20 mV | 1.32 mV at tt (0.89 at slow, 1.36 at fast) | | met |
+| logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
+| logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
+| undershoot_stretch | at most 80 mV | 128.5 mV (fast) | | missed (stretch) |
+| recovery_stretch | at most 1 us | 2.25 / 3.80 / 1.61 us | 1.62 / 2.53 / 0.63 us | missed (stretch) |
+| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 302.0 mV, 272.0 mV (fast), 1.51 us (tt) | reported; the comparison copy is the schematic core less its coupling capacitors |
+| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 10.7 mV (3 sigma), every seed regulates, -4.8 to +8.7 mV | | reported |
+| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 46.0, 7.3, -1.2 dB worst (slow, slow, fast) | | reported |
+| line_up, line_down | reported | 192.5 / - / 172.6 mV and 224.4 / - / 198.5 mV | 193 / 230 / 174 and 239 / 224 / 196 mV | no value at slow, where VOUT is still 12 mV peak to peak off its level 6 us after the rising step; pending as line_step |
 
-The drawn core is 158.4 x 199.7 um (31,623 um2), with zero DRC errors in KLayout
-and Magic and an LVS match. The 1 us line step, the slow load edges, the mismatch
-seeds and the 20 pF wake-up are recorded in doc/verification.rst and are open in
-signoff/pending with their figures.
+In the same run the loop crosses over at 0.47 / 0.40 / 0.53 MHz at 0.1 mA and
+200 pF (tt / slow / fast), against 0.20 / 0.16 / 0.24 MHz for the first version's
+schematic on the same bench. After each load step VOUT crosses its settled value by
+more than 12 mV at most once, except after the release at slow (twice). After the
+release VOUT falls back to its level and then rises a second time, by 70 to 100 mV
+at tt and slow, before it settles; this and the 20 pF release are open in
+signoff/pending.
+
+The drawn core is 215.6 x 108.8 um (23,446 um2), with zero DRC errors in KLayout
+and Magic and an LVS match. The line step, the slow load edges on the drawn core,
+the mismatch records, the crossings and the VIN ramps are open in signoff/pending
+with their figures.
 
 ## Using it
 
