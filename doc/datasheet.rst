@@ -8,12 +8,13 @@ single enable pin on a 10 MHz clock, and raises READY once its output is in band
 The core is a flipped voltage follower with an 800/0.18 um pfet_01v8 pass device
 and a folded common-gate error stage. MIM capacitors couple VOUT into the paths
 that charge and discharge the pass gate, so the gate current rises only while
-VOUT moves, and two class-B stages on the same coupling carry the large-signal
-boost. A window drive pulls the gate whenever VOUT is more than about 50 mV off
-its target, and it also ramps VOUT during the wake-up. The core is drawn and
-signed off on its extracted netlist (Magic, capacitance only). The bias generator
-and the control-voltage amplifier are schematics with junction areas and
-estimated wire loads, and the sequencer is built of kit standard cells.
+VOUT moves, and two gain stages carry the large-signal drive: each follows the
+slope of VOUT and stops as soon as VOUT turns. A window drive pulls the gate
+whenever VOUT is 50 to 70 mV or more off its target, and it also ramps VOUT during
+the wake-up. The core is drawn and signed off on its extracted netlist (Magic,
+capacitance only). The bias generator and the control-voltage amplifier are
+schematics with junction areas and estimated wire loads, and the sequencer is built
+of kit standard cells.
 
 Every figure below names the run that made it and says whether it comes from the
 extracted core, the schematic or the model. The whole-circuit figures marked
@@ -84,11 +85,10 @@ Operating conditions
 
 The load must draw at least 0.1 mA, the least load at which the rows are
 verified. Below it VOUT still regulates, but only the regulator's own few
-microamps pull it back after an overshoot. In the development run limit3
-(extracted core, deck load_limit at commit afcde9b), opening the last 0.1 mA with
-a 100 ns edge lifted VOUT by 83 mV at tt and 84 mV at fast, to 1.287 and 1.289 V,
-and it was back in band 2.5 us later. With no load at all it then settled at
-1.2068 V at tt and 1.2062 V at fast, with under 0.3 mV of ripple.
+microamps pull it back after an overshoot. In the development run ll (extracted
+core, deck load_limit, commit 98162ed), opening the last 0.1 mA with a 100 ns edge
+lifted VOUT by 59 mV at tt, 56 mV at slow and 74 mV at fast, and with no load at
+all it then settled at 1.2017, 1.2025 and 1.2025 V with under 0.8 mV of ripple.
 
 VOUT must not be driven from outside, and VREF must be driven at 1.2 V whenever
 EN is high.
@@ -98,8 +98,9 @@ Absolute limits
 
 The regulator has no current limit. A short on VOUT draws what MP passes with
 its gate pulled down, and all of it comes from VIN. The figures below are from the
-development deck load_limit at commit afcde9b, extracted core, where the gate of a
-1000/0.15 um nfet from VOUT to VSS is ramped over 300 us until it is fully on.
+development deck load_limit at commit 98162ed, extracted core (runs ll and llc),
+where the gate of a 1000/0.15 um nfet from VOUT to VSS is ramped over 300 us until
+it is fully on.
 
 .. list-table::
    :header-rows: 1
@@ -108,20 +109,20 @@ development deck load_limit at commit afcde9b, extracted core, where the gate of
      - VOUT leaves the band at
      - VIN current into a short
      - VOUT in the short
-   * - tt (limit3)
-     - 66 mA
+   * - tt (ll)
+     - 79 mA
      - 116 mA
      - 94 mV
-   * - slow (limit3_slow)
-     - 22 mA
-     - 43 mA
+   * - slow (ll)
+     - 27 mA
+     - 44 mA
      - 37 mV
-   * - fast (limit3)
-     - 94 mA
+   * - fast (ll)
+     - 117 mA
      - 172 mA
      - 160 mV
-   * - fast at -40 C (limit3_fast_cold)
-     - 101 mA
+   * - fast at -40 C (llc)
+     - 119 mA
      - 167 mA
      - 73 mV
 
@@ -140,17 +141,13 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-abb57d6 (SIGNOFF OPEN, 28.3 min), the run of the README's results table, except
-where a cell names its own run. The schematic figures come from
-the runs of the sign-off benches on the schematic at commit d045576 (runs
-f_BENCH_CORNER, recorded in Verification runs outside CI, section "Core with the
-window drive"). The model figures come from the model bench of the same CI run,
-whose transistor step is the extracted core alone with the bias from the bench.
-At slow the line bench's measurement stops at the falling step, because VOUT is
-still recovering (1.173 V) at the end of the run 6 us later, so signoff reports
-no value there, and the slow figures of both line rows were read from the
-printout and waveform of run line (``signoff sim signoff/manrail.toml line
---corner tt,slow,fast`` at commit febf445, extracted core).
+98162ed (SIGNOFF PASS for both configurations, 28.6 min), the run of the README's
+results table. The schematic figures come from the sign-off benches on the
+schematic (run sch, doc/verification.rst, section "Second-version gate drive").
+The model figures come from the model bench of the same CI run, whose transistor
+step is the extracted core alone with the bias from the bench. At slow the line
+bench's measurement stops at the rising step, because VOUT is still 12 mV peak to
+peak off its level 6 us later, so signoff reports no value there.
 
 .. list-table::
    :header-rows: 1
@@ -166,77 +163,77 @@ printout and waveform of run line (``signoff sim signoff/manrail.toml line
    * - function_typical
      - settled VOUT error after wake-up, at 5 mA and after the release, tt
      - at most 24 mV
-     - 4.65 mV (tt)
-     - 4.8 mV (tt)
+     - 1.83 mV (tt)
+     - 0.45 mV (tt)
      -
      - met
    * - function
      - the same at every corner
      - at most 24 mV
-     - 4.90 mV (fast)
-     - 5.6 mV (fast)
+     - 1.93 mV (fast)
+     - 1.06 mV (fast)
      -
      - met
    * - undershoot
      - 0.1 to 5 mA, 200 pF
      - at most 150 mV
-     - 149.8 mV (slow)
-     - 141.8 mV (slow)
+     - 128.5 mV (fast; tt 120.5, slow 113.4)
+     - 126.0 mV (fast)
      -
      - met
    * - overshoot
      - 5 to 0.1 mA, 200 pF
      - at most 150 mV
-     - 154.4 mV (fast)
-     - 139.8 mV (fast)
+     - 124.8 mV (fast; tt 119.8, slow 115.6)
+     - 119.7 mV (fast)
      -
-     - missed on the extracted core, pending
+     - met
    * - phase_margin
      - loop broken at VSNS, 0.1 and 5 mA, 20, 60 and 200 pF
      - at least 45 deg
-     - 98.4 deg (fast, 0.1 mA, 200 pF)
-     - 97.8 deg (fast)
+     - 71.8 deg (fast, 0.1 mA, 200 pF)
+     - 75.6 deg (fast)
      -
      - met
    * - vout
      - VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices
      - 1.176 to 1.224 V
-     - 1.2005 to 1.2052 V (all)
-     - 1.2011 to 1.2055 V (all)
+     - 1.2009 to 1.2020 V (all)
+     - 1.1976 to 1.2003 V (all)
      -
      - met
    * - wake_up
      - EN to VOUT within 2% of final, slow
      - at most 10 us
-     - 6.67 us (slow)
-     - 6.44 us (slow)
+     - 4.29 us (slow)
+     - 6.10 us (slow)
      -
      - met
    * - ready_order
      - READY rising less VOUT entering 2% for good
      - at least 0 us
-     - 1.49 us (slow)
-     - 1.71 us (slow)
+     - 3.86 us (slow)
+     - 2.05 us (slow)
      -
      - met
    * - ground_current
      - VIN current less the load, 0.1 mA, tt
      - at most 40 uA
-     - 32.1 uA (tt)
-     - 31.0 uA (tt)
+     - 31.9 uA (tt)
+     - 31.8 uA (tt)
      -
      - met
    * - shutdown_current
      - EN low, CLK running, VOUT discharged, fast
      - at most 5 uA
-     - 1.57 uA (fast)
-     - 1.57 uA (fast)
+     - 0.90 uA (fast)
+     - 0.90 uA (fast)
      -
      - met
    * - vset_stability
      - control-voltage amplifier, loop broken, loaded by the core
      - at least 45 deg
-     - 102.4 deg (fast)
+     - 125.9 deg (fast)
      -
      -
      - met
@@ -250,8 +247,8 @@ printout and waveform of run line (``signoff sim signoff/manrail.toml line
    * - core_undershoot
      - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
      - at most 150 mV
-     - 145.2 mV (slow)
-     -
+     - 137.8 mV (fast; tt 120.5, slow 101.1)
+     - 133.9 mV (fast)
      -
      - met
    * - undershoot_model
@@ -259,14 +256,14 @@ printout and waveform of run line (``signoff sim signoff/manrail.toml line
      - at most 150 mV
      -
      -
-     - 147.7 mV (slow; tt 129.2, fast 135.6)
+     - 136.4 mV (fast; tt 119.2, slow 100.3)
      - met
    * - model_agreement
      - model against transistors on the same step, tt
      - at most 20 mV
-     - 136.0 mV on the core alone (tt)
+     - 120.5 mV on the core alone (tt)
      -
-     - 6.8 mV (tt; 2.5 at slow, 6.4 at fast)
+     - 1.32 mV (tt; 0.89 at slow, 1.36 at fast)
      - met
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
      - sequencer bench and reset test in Icarus, stock OpenROAD flow with a 5%
@@ -279,105 +276,116 @@ printout and waveform of run line (``signoff sim signoff/manrail.toml line
    * - undershoot_stretch
      - as undershoot
      - at most 80 mV (stretch)
-     - 149.8 mV (slow)
-     - 141.8 mV (slow)
+     - 128.5 mV (fast)
+     - 126.0 mV (fast)
      -
      - missed
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
-     - 2.35 us (fast)
-     - 2.26 us (slow)
+     - 3.80 us (slow)
+     - 2.53 us (slow)
      -
      - missed
    * - nocap_undershoot, nocap_overshoot, nocap_recovery
      - coupling capacitors removed, reported
      -
      -
-     - 299.1 mV, 272.9 mV, 1.86 us (fast)
+     - 302.0 mV, 272.0 mV (fast), 1.51 us (tt)
      -
      - reported
    * - vout_mismatch
-     - untrimmed VOUT error, 16 seeds, mean plus 3 sigma, tt
+     - untrimmed VOUT error, 16 seeds, 3 sigma, tt
      - 24 mV, reported
-     - none
+     - 10.7 mV, every seed regulates (-4.8 to +8.7 mV)
      -
      -
-     - one seed (sample 14) does not settle, pending
+     - reported
    * - psrr_1khz
      - VIN ripple rejection at 1 kHz, 0.1 and 5 mA, 200 pF
      - reported
-     - 38.3 dB (slow, 5 mA), 40.7 dB at tt, CI run
+     - 46.0 dB (slow, 5 mA), 48.0 dB at tt
      -
      -
      - reported
    * - psrr_100khz
      - the same at 100 kHz
      - reported
-     - 3.2 dB (slow, 0.1 mA), 4.2 dB at tt, CI run
+     - 7.3 dB (slow, 0.1 mA), 8.8 dB at tt
      -
      -
      - reported
    * - psrr_1mhz
      - the same at 1 MHz
      - reported
-     - 0.30 dB (slow, 0.1 mA), 0.47 dB at tt, CI run
+     - -1.2 dB (fast, 0.1 mA), -1.0 dB at tt
      -
      -
      - reported
    * - line_up
      - 1 us VIN step 1.5 to 1.95 V, 5 mA
      - reported
-     - 279.2 mV (slow, run line), 244.2 mV at tt
-     - 279.0 mV (slow)
+     - 192.5 mV (tt), 172.6 mV (fast), no value at slow
+     - 230 mV (slow, waveform of run sch)
      -
      - reported
    * - line_down
      - 1 us VIN step 1.95 to 1.5 V, 5 mA
      - reported
-     - 350.9 mV (slow, waveform of run line), 267.7 mV at tt
-     - 337 mV (slow, from the waveform)
+     - 224.4 mV (tt), 198.5 mV (fast), no value at slow
+     - 224 mV (slow, waveform of run sch)
      -
      - reported
 
 The nocap figures are from the comparison copy, which is the schematic core less
-its four coupling capacitors, so they sit in the schematic column. The overshoot
-at fast, the line step and the mismatch seed that does not regulate are open
-items of the pending list.
+its four coupling capacitors, so they sit in the schematic column. The line step,
+the second rise of VOUT after the release and the 20 pF release are open items of
+the pending list.
 
-The drawn core measures 158.4 x 199.7 um (31,623 um\ :sup:`2`), with zero DRC
+The drawn core measures 215.6 x 108.8 um (23,446 um\ :sup:`2`), with zero DRC
 errors in KLayout and Magic and an LVS match.
 
 Wake-up and power-down
 ----------------------
 
 When EN rises, the sequencer enables the bias and the amplifier after 0.25 us and
-the core after 0.95 us. The low-side window drive then pulls the pass gate down
-and ramps VOUT, and it tapers off over the last 50 to 150 mV below the target, so
-VOUT comes into band from below with a peak of 1.24 to 1.28 V with 200 pF
-(schematic runs of commit d045576). The spike detector is released at 4.95 us and
-READY rises at 8.15 us. EN low pulls the pass gate to VIN and discharges VOUT to
-0.12 V in 220 to 335 ns over the three corners (core development bench core_tb,
-schematic, with stand-ins for the bias and the amplifier).
+the core after 0.95 us. The output discharge stays on until the pass device starts
+to conduct, so the gate's first swing does not pull a floating VOUT below ground:
+the lowest VOUT during the wake-up is -11, -10 and -6 mV with 200 pF at tt, slow
+and fast, and -16, -11 and -14 mV with 20 pF (schematic, run t20). The low-side
+window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
+the last 70 to 150 mV below the target, so VOUT comes into band from below with a
+peak of 1.22 to 1.23 V with 200 pF. The spike detector is released at 4.95 us and
+READY rises at 8.15 us. EN low pulls the pass gate to VIN and discharges VOUT
+through the discharge switch.
 
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit abb57d6). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit 98162ed). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit abb57d6 the current edge is 27 ns
-(10 to 90%) at tt, 32 ns at slow and 27 ns at fast, and the switched leg carries
-5.58, 5.08 and 5.96 mA. The static leg draws 100 uA at tt. The second plot puts the same circuit with its four
-coupling capacitors removed beside the main one.
+has 100 ns edges. In the CI run of commit 98162ed the current edge is 23 ns
+(10 to 90%) at tt, 24 ns at slow and 26 ns at fast, and the switched leg carries
+5.57, 5.08 and 5.95 mA. The static leg draws 100 uA at tt.
+
+After the 0.1 to 5 mA step VOUT rises back above its level once, by 94, 70 and
+69 mV at tt, slow and fast, and is within 12 mV after 0.06, 0.65 and 0.10 us. After
+the release it falls back at the load's 0.5 V/us, then rises a second time by up
+to 104 mV at tt and 115 mV at slow, and is within 12 mV after 2.3, 3.8 and 1.6 us.
+Load edges of 1 us and 10 us give less undershoot and overshoot than the 100 ns
+step at every corner (schematic, development deck edges). With 20 pF the release
+rings six to eight times at tt and slow within about 0.4 us (schematic, run t20).
+The second plot puts the same circuit with its four coupling capacitors removed
+beside the main one.
 
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit abb57d6). The run with the capacitors uses the extracted
+   (CI run of commit 98162ed). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -387,12 +395,12 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit abb57d6).
+   extracted core (CI run of commit 98162ed).
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit abb57d6).
+   sequencer, extracted core (CI run of commit 98162ed).
 
 Stability and supply rejection
 ------------------------------
@@ -400,40 +408,37 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit abb57d6).
+   phase margin, extracted core (CI run of commit 98162ed).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit abb57d6). The sequencer's outputs that sit at VIN carry
-   the ripple too.
+   extracted core (CI run of commit 98162ed). The sequencer's outputs that sit at
+   VIN carry the ripple too.
 
-The rejection follows the loop gain. It is about 48 dB at 100 Hz, falls by 20 dB
-a decade, and is nearly gone at the loop's crossover near 0.2 MHz. Between about
-0.3 and 3 MHz VOUT carries the whole ripple, and at the worst point up to 0.25 dB
-more than VIN (0.1 mA). A supply with ripple in that band needs its own filter
-ahead of VIN.
+The loop crosses over at 0.47, 0.40 and 0.53 MHz at 0.1 mA and 200 pF (tt, slow,
+fast). The rejection follows the loop gain: it is 46 to 50 dB at 1 kHz, 7 to 10 dB
+at 100 kHz, and gone at 1 MHz, where VOUT carries up to 1.2 dB more ripple than VIN
+(0.1 mA). A supply with ripple near 1 MHz needs its own filter ahead of VIN.
 
 Model
 -----
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit abb57d6 it undershoots 129.2 / 147.7 /
-135.6 mV at tt / slow / fast against 136.0 / 145.2 / 142.0 mV on the transistors,
-6.8 / 2.5 / 6.4 mV apart, and its step runs in 0.3 to 0.4 s against 11 to 13 s for the
-transistors. It is fitted for the undershoot and not for what follows (read from
-the model_step and transistor_step raw files of that run): its rebound
-peaks 21 mV higher at tt and 25 mV higher at fast, 0.1 us after the step it is
-39 mV below the transistors at tt and 20 mV above them at slow, and 1 us after the
-step it is still 3 to 11 mV from them, when they are within 2.4 mV of their level
-at the end of the run. Use it for the depth of a fast load step, not for the
-recovery or the overshoot.
+own 0.1 to 5 mA step. In the CI run of commit 98162ed it undershoots 119.2 / 100.3 /
+136.4 mV at tt / slow / fast against 120.5 / 101.1 / 137.8 mV on the transistors,
+1.3 / 0.9 / 1.4 mV apart, and its step runs in 0.32 to 0.33 s against 12.8 to
+14.6 s for the transistors. It is fitted for the undershoot and not for what
+follows: its level before the step sits 7.5 mV above the transistors' at tt, its
+rebound peaks 29 mV higher, 0.2 to 0.8 us after the step it is still 30 to 41 mV
+above them, and 2 us after the step 10 mV (model_step and transistor_step raw files of that run). Use it for
+the depth of a fast load step, not for the recovery or the overshoot.
 
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit abb57d6).
+   extracted core (CI run of commit 98162ed).
 
 Layout
 ------
@@ -441,5 +446,5 @@ Layout
 .. figure:: img/layout_core.png
    :width: 100%
 
-   The drawn core, 158.4 x 199.7 um (layout/plot_core.py on the GDS of
+   The drawn core, 215.6 x 108.8 um (layout/plot_core.py on the GDS of
    ``make layout``).
