@@ -105,6 +105,12 @@ Mismatch, dc bench (``signoff sim signoff/manrail.toml mismatch --corner slow,fa
    sigma 3.8 mV). The row's statistic, the spread of the magnitudes, gives 11.2 mV
    at fast. The 32-seed runs and the extracted core are not run yet.
 
+Overload and short on VOUT (development deck load_limit, extracted core, runs ll
+at tt, slow and fast and llc at fast and -40 C)
+   VOUT leaves the band at 79, 27, 117 and 119 mA, and a short draws 116, 44, 172
+   and 167 mA from VIN with VOUT at 94, 37, 160 and 73 mV. Opening the last 0.1 mA
+   lifts VOUT by 59, 56, 74 and 56 mV.
+
 Operating points (development deck core_op)
    The figures of the rest-state tables in doc/architecture.rst come from this
    deck, at 9.9 us (0.1 mA) and 13.9 us (5 mA).
