@@ -147,7 +147,8 @@ opposite direction's coupled device discharges it.
   mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, two and a
   half copies of the UP stage's MUX, sinks 5 I0. MDBD and MDBS copy the excess 20 times into VG.
 - UP stage. UPX is coupled to VSNS through CUX (about 4 pF) and held at the MUXR
-  diode level through RUX (10 kohm), a 20 ns high-pass. MUX (nfet 8/1 um) idles at
+  diode level through RUX (10 kohm). With MUXR's 1/gm in series the high-pass is
+  about 0.2 us, and UPX follows the spike itself. MUX (nfet 8/1 um) idles at
   2 I0 and drains node NUB, which MUBK, five copies of MDN1, feeds with 5 I0. MUBD
   and MUBS copy the excess 12 times into VG.
 
@@ -156,8 +157,10 @@ it collapses while VOUT moves the stage's way and grows as soon as VOUT turns. O
 fall MUX's current drops with UPX, so the DN stage fires at a smaller slope than
 its rest ratio suggests, and on the rebound MUX's current rises and empties NDB
 within a few nanoseconds. The stage current follows the slope of VOUT and falls
-back as VOUT stops, so after each step VOUT crosses its settled value by more than
-12 mV at most once. The first version held its class-B stages off by subtracting
+back as VOUT stops, so after each 200 pF step VOUT crosses its settled value by more
+than 12 mV at most once, except after the release at slow on the drawn core. What
+is left after the release is a second rise of VOUT, described under the MP
+conduction sense below. The first version held its class-B stages off by subtracting
 twice a replica's current from that of a small lvt device, which left about 1.6
 sigma, and its stages kept pulling VG until their sense nodes recovered.
 
@@ -166,8 +169,11 @@ level, so MP switches off completely, VOUT falls at the load's 0.5 V/us, and the
 gate cannot come back by the time VOUT reaches its target. The DN stage then fires
 on that fall and VOUT swings up again. MPR, a 1/25 copy of MP, meets I0 at node
 RP, so RP falls once MP carries less than about 25 uA, and it then stops the UP
-stage and the window's high side. VG stops about 50 mV above its light-load level,
-and VOUT comes back at 0.4 V/us without the DN stage.
+stage and the window's high side. RP falls only late in the UP burst, so VG still
+goes about 0.18 V past its light-load level at tt (0.3 V without RP). When VOUT is
+back at its level the DN stage pulls VG about 75 mV below it, and VOUT rises a
+second time by 70 to 100 mV before it settles. This is open (release_rebound in the
+pending list).
 
 The stage outputs are nfet_01v8 and pfet_01v8 at L = 0.18 um, because an off lvt
 device still leaks into VG at fast, and every 0.1 uA into VG moves VOUT by about

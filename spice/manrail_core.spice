@@ -166,9 +166,9 @@ XNG3 NNG RP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2
 * (UP) times its rest value, so its comparison node sits at a rail at rest and
 * the output into VG is off. The comparison current is itself a copy of the other
 * direction's coupled device, so it collapses while VOUT moves the stage's way and
-* grows as soon as VOUT turns, which ends the pull before VOUT is back. The ratios
+* grows as soon as VOUT turns, which ends the pull within a few nanoseconds. The ratios
 * include the drain-voltage difference of each copy against its diode, and keep at
-* least 4 sigma of the pairs' mismatch (doc/architecture.rst, "Rest states").
+* least 4 sigma of the pairs' mismatch (Manrail design, section "Rest states").
 
 * DN gain stage
 * CDG drives the source of the common-gate MGD, so its current follows the slope of
@@ -186,9 +186,9 @@ XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.4 pd=2
 XSDB NDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * UP gain stage
-* UPX is coupled to VSNS through CUX and held at the MUXR diode level through RUX, a
-* 20 ns high-pass, so MUX rises with the spike itself and lets go within a few tens of
-* nanoseconds after VOUT stops. MUX idles at 2 I0 from MUXR's I0.
+* UPX is coupled to VSNS through CUX and held at the MUXR diode level through RUX.
+* MUXR's 1/gm adds to RUX, so the high-pass is about 0.2 us, and MUX rises with the
+* spike itself. MUX idles at 2 I0 from MUXR's I0.
 XMUXI NUXR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMUXR NUXR NUXR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRUX NUXR UPX VSS sky130_fd_pr__res_high_po w=0.35 l=10.6
@@ -200,9 +200,9 @@ XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps
 XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=3 ad=1.7 as=2.3 pd=14 ps=19
 XSUB NUB HOLD_N VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 * UP stage and high side stopped once MP is nearly off
-* Without this, VG went 0.3 V past its light-load level after the release, and VOUT
-* fell through its target at 0.5 V/us before the gate could come back, which fired
-* the DN stage and lifted VOUT by another 90 mV.
+* After the release VG went 0.3 V past its light-load level without this, and about
+* 0.18 V with it, because RP falls only late in the UP burst. The gate coming back
+* from there still lifts VOUT a second time (release_rebound in the pending list).
 XSUK NUB RP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XSUX NUXR HOLD UPX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
