@@ -178,8 +178,10 @@ Gate drive, second version
 --------------------------
 
 These were met while sizing the second-version gate drive on the schematic, with
-the core alone (development deck core_steps) and the regulator without the
-sequencer (the steps of mismatch_analog at three corners). Undershoot and
+the core alone (development deck core_steps, and copies of it with the gate-drive
+nodes saved) and the regulator without the sequencer (a copy of the
+mismatch_analog deck with the gate-drive nodes saved, at three corners). The
+copies were kept outside the project. Undershoot and
 overshoot are quoted at tt, slow and fast where all three were run.
 
 Comparison node starting from its rail
