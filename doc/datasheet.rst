@@ -141,7 +141,7 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-98162ed (SIGNOFF PASS for both configurations, 28.6 min), the run of the README's
+285d507 (SIGNOFF PASS for both configurations, 25.7 min), the run of the README's
 results table. The schematic figures come from the sign-off benches on the
 schematic (run sch, doc/verification.rst, section "Second-version gate drive").
 The model figures come from the model bench of the same CI run, whose transistor
@@ -362,13 +362,13 @@ through the discharge switch.
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit 98162ed). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit 285d507). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit 98162ed the current edge is 23 ns
+has 100 ns edges. In the CI run of commit 285d507 the current edge is 23 ns
 (10 to 90%) at tt, 24 ns at slow and 26 ns at fast, and the switched leg carries
 5.57, 5.08 and 5.95 mA. The static leg draws 100 uA at tt.
 
@@ -385,7 +385,7 @@ beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit 98162ed). The run with the capacitors uses the extracted
+   (CI run of commit 285d507). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -395,12 +395,12 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit 98162ed).
+   extracted core (CI run of commit 285d507).
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit 98162ed).
+   sequencer, extracted core (CI run of commit 285d507).
 
 Stability and supply rejection
 ------------------------------
@@ -408,12 +408,12 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit 98162ed).
+   phase margin, extracted core (CI run of commit 285d507).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit 98162ed). The sequencer's outputs that sit at
+   extracted core (CI run of commit 285d507). The sequencer's outputs that sit at
    VIN carry the ripple too.
 
 The loop crosses over at 0.47, 0.40 and 0.53 MHz at 0.1 mA and 200 pF (tt, slow,
@@ -426,7 +426,7 @@ Model
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit 98162ed it undershoots 119.2 / 100.3 /
+own 0.1 to 5 mA step. In the CI run of commit 285d507 it undershoots 119.2 / 100.3 /
 136.4 mV at tt / slow / fast against 120.5 / 101.1 / 137.8 mV on the transistors,
 1.3 / 0.9 / 1.4 mV apart, and its step runs in 0.32 to 0.33 s against 12.8 to
 14.6 s for the transistors. It is fitted for the undershoot and not for what
@@ -438,7 +438,7 @@ the depth of a fast load step, not for the recovery or the overshoot.
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit 98162ed).
+   extracted core (CI run of commit 285d507).
 
 Layout
 ------
