@@ -103,7 +103,11 @@ Mismatch, dc bench (``signoff sim signoff/manrail.toml mismatch --corner slow,fa
    Every seed regulates at both corners. The signed error is -6.3 to +7.3 mV at
    slow (mean 1.5 mV, sigma 4.2 mV) and -5.3 to +8.3 mV at fast (mean 2.7 mV,
    sigma 3.8 mV). The row's statistic, the spread of the magnitudes, gives 11.2 mV
-   at fast. The 32-seed runs and the extracted core are not run yet.
+   at fast. On the extracted core (``signoff sim signoff/manrail.toml mismatch
+   --corner slow,fast``, run mm_ext, commit 285d507) every seed regulates too:
+   -5.8 to +8.2 mV at slow (sigma 4.25 mV) and -4.5 to +8.9 mV at fast (sigma
+   4.21 mV), and the row's statistic gives 10.9 mV at fast. The 32-seed runs are
+   not run yet.
 
 Overload and short on VOUT (development deck load_limit, extracted core, runs ll
 at tt, slow and fast and llc at fast and -40 C)
