@@ -250,8 +250,8 @@ with I_1 and (gm/ID)_1 those of MC1 and dVth_k the 4-sigma threshold difference 
 the pair that sets I_k (kit mismatch coefficients 3.36, 5.86 and 10.9 mV um for
 nfet_01v8, pfet_01v8 and pfet_01v8_lvt, divided by the square root of the area).
 The operating points are from the regulator without the sequencer at 0.1 mA
-(schematic, build/scratch op runs of the development flow recorded in
-doc/verification.rst, "Second-version gate drive").
+(schematic, development deck core_op, run op in doc/verification.rst, section
+"Second-version gate drive").
 
 .. list-table:: 4-sigma VOUT error of the rest currents into VG and node A (mV)
    :header-rows: 1
@@ -263,52 +263,52 @@ doc/verification.rst, "Second-version gate drive").
      - slow
      - fast
    * - MUP2:MUP3 (lvt 16/2, 8/2)
-     - 0.38
+     - 0.26
      - 13.3
-     - 3.2
-     - 3.1
-     - 3.3
+     - 2.1
+     - 1.6
+     - 2.5
    * - MUPR:MUP1 (nfet 16/2, 8/2)
-     - 0.38
+     - 0.26
      - 4.1
-     - 1.4
-     - 1.4
-     - 1.4
+     - 0.8
+     - 0.7
+     - 1.0
    * - MDN2:MDN3 (nfet 16/2, 4/2)
-     - 0.28
+     - 0.31
      - 5.3
      - 1.3
-     - 1.1
+     - 1.0
      - 1.5
    * - MDNR:MDN1 (lvt 8/1, 8/1)
-     - 0.28
+     - 0.31
      - 21.8
-     - 3.6
-     - 2.9
-     - 4.1
+     - 3.5
+     - 2.7
+     - 4.0
    * - sum of squares
      -
      -
-     - 4.9
      - 4.3
-     - 5.3
+     - 3.4
+     - 5.0
    * - plain sum
      -
      -
-     - 9.0
-     - 7.9
-     - 9.8
+     - 7.7
+     - 6.1
+     - 8.9
    * - leakage of MDBS, MUBS, MLS, MHS and SPG
      -
      -
-     - 0.02 nA
      - 0.01 nA
-     - 1.9 nA, 0.07 mV
+     - under 0.01 nA
+     - 1.9 nA, 0.06 mV
 
 The 4-sigma sum stays within 8 mV at every corner, and the plain sum within
 10 mV. MC1's own sinks and MC3 are sized for the reported mismatch row: MC1:MC3
 gives 6.9 mV and each of MFIXR:MFIX1 and MFIXR:MFIX3 about 10 mV at 4 sigma,
-15.7 mV together at tt, or 11.7 mV at 3 sigma.
+15.9 mV together at tt, or 11.9 mV at 3 sigma.
 
 The gain stages and the window sides are off because a copy of a well-matched
 current exceeds the current it compares against. Each ratio is taken with the
@@ -316,44 +316,52 @@ drain-voltage difference of the copy against its diode, because an lvt device at
 L = 1 um gives 0.27/V of gds/ID, and MDB with its drain near VSS runs 1.33 times
 MLD's share.
 
-.. list-table:: Comparison margins at rest, tt (fast)
+.. list-table:: Comparison margins at rest, schematic, 0.1 mA (tt / slow / fast)
    :header-rows: 1
 
    * - Node
-     - Comes in
-     - Goes out, saturated
-     - Ratio
-     - 4-sigma spread of the ratio
+     - Current that would fire the stage
+     - Current that holds the node at its rail, saturated near the trip level
+     - Measured ratio
+     - 4-sigma spread of the ratio (hand sum)
    * - NDB
-     - MDB 2.96 uA (4.09)
-     - MDBK, 2.5 MUX copies, 6.9 uA (9.8)
-     - 2.3 (2.4)
+     - MDB, 2.95 / 1.95 / 4.09 uA
+     - MDBK (2.5 MUX copies) with its drain at 0.4 V
+     - 1.97 / 1.87 / 2.04
      - 1.8: MLD:MDB 4.7 mV, SGD:MFIXR 2.4 mV, MDBK:MUXR 1.9 mV, MUXI:MDNR
        5.5 mV, IFIX against IDN 6 %
    * - NUB
-     - MUBK, five MDN1 copies, 5.5 uA (7.9)
-     - MUX 2.75 uA (3.92)
-     - 2.0 (2.0)
+     - MUX, 2.75 / 1.72 / 3.92 uA
+     - MUBK (five MDN1 copies) with its drain 0.5 V below VIN
+     - 1.83 / 1.95 / 1.85
      - 1.6: MUX:MUXR 2.1 mV, MUXI:MDNR 5.5 mV, MUBK:MDNR 4.2 mV
    * - L
-     - MWLP 0.375 I0, 0.51 I0 with its drain at VIN
-     - MWL through MWLD:MWLM, I0
-     - 2.0
+     - MWLP, 0.53 / 0.35 / 0.73 uA with its drain near VSS
+     - MWLM (copy of MWL's current) with its drain at 0.3 V
+     - 1.89 / 1.92 / 1.89
      - 1.7: MWLP:MDNR 8 mV, MWL:MC3W 1.5 mV, MWLD:MWLM 1.7 mV, IFIX against IDN
    * - H
-     - MWH, I0
-     - MWHS, 2 I0
-     - 2.0
+     - MWH, 1.06 / 0.74 / 1.46 uA
+     - MWHS (2 I0) with its drain at 0.3 V
+     - 1.91 / 1.95 / 1.88
      - 1.35: MWH:MC3W 1.5 mV, MWHS:MFIXR 2.1 mV, MFIXW:MFIXR 2.1 mV
+
+The ratios were read on a copy of the core with a second instance of each holding
+device beside the first, its drain held near the trip level by a source (kept
+outside the project, regulator without the sequencer, at 9.8 us). Every ratio clears
+its 4-sigma spread, the DN stage by the least: 1.87 against 1.8 at slow, about
+4.3 sigma. The 48 mismatch seeds of the extracted core at tt, slow and fast all
+regulate (doc/verification.rst).
 
 Hand figures
 ------------
 
-The loop crosses over at GM/CM, with GM MC1's 25 uS plus the spike paths above
-their corner, and CM about 8.3 pF with MP's Cgd. The output pole sits at
+The loop crosses over at GM/CM, with GM MC1's 27 to 30 uS plus the spike paths
+above their corner, and CM about 8.3 pF with MP's Cgd. The output pole sits at
 gm(MP)/(CL (1 + CG/CM)), with CG about 0.6 pF. The first version crossed over at
 0.20, 0.16 and 0.24 MHz at tt, slow and fast (0.1 mA, 200 pF, loop bench on its
-schematic).
+schematic). gm1, gm(MP) and CG are from the core_op deck (run op), the last column
+from the loop bench of run sch, both on the schematic.
 
 .. list-table:: Unity-gain frequency and output pole
    :header-rows: 1
@@ -364,46 +372,48 @@ schematic).
      - gm(MP) (mS)
      - output pole, 200 pF (MHz)
      - output pole, 20 pF (MHz)
-     - loop bench: UGF (MHz), phase margin (deg)
+     - loop bench, 200 pF: UGF (MHz), phase margin (deg)
    * - slow, 0.1 mA
-     - 25.0
-     - 0.48
-     - 1.90
-     - 1.40
-     - 14.0
-     - 0.41, 91 at 200 pF
+     - 26.9
+     - 0.52
+     - 1.91
+     - 1.41
+     - 14.1
+     - 0.42, 83.5
    * - fast, 0.1 mA
-     - 29.0
-     - 0.56
-     - 1.60
-     - 1.18
-     - 11.8
-     - 0.55, 76 at 200 pF
+     - 30.2
+     - 0.58
+     - 1.61
+     - 1.19
+     - 11.9
+     - 0.56, 73.0
    * - slow, 5 mA
-     - 25.0
-     - 0.48
+     - 26.9
+     - 0.52
      - 51
      - 38
      - 380
-     - 0.43, 106
+     - 0.41, 97.7
    * - fast, 5 mA
-     - 29.0
-     - 0.56
+     - 30.2
+     - 0.58
      - 49
      - 36
      - 360
-     - 0.72, 104
+     - 0.63, 97.3
 
-With one pole at the output, 90 - atan(fu/p2) gives 71 and 65 degrees at slow and
-fast with 200 pF. The loop bench reads more, 91 and 76 degrees, because the spike
-paths add a zero near their RC corner. The crossover is 2.6 and 2.3 times the first
-version's at slow and fast.
+With one pole at the output, 90 - atan(fu/p2) gives 70 and 64 degrees at slow and
+fast with 200 pF. The loop bench reads more, 83.5 and 73.0 degrees, because the
+spike paths add a zero near their RC corner. The crossover is 2.7 and 2.3 times the
+first version's at slow and fast.
 
 For the 0.1 to 5 mA step the gate must move from its light-load level by 0.24 V at
-slow (VSG 0.93 to 1.17 V) and 0.34 V at fast (0.52 to 0.86 V). With VOUT falling
-about 0.11 V, the charge is CG dVG + CM (dVG - dVOUT), 1.3 pC at slow and 2.0 pC
-at fast, and it has to arrive within the 15 to 40 ns current edge, so the DN stage
-peaks at 0.4 to 0.5 mA (455 and 404 uA in the runs, 3.0 pC in the first 0.5 us).
+slow (VSG 0.93 to 1.18 V) and 0.34 V at fast (0.52 to 0.86 V, run op). With VOUT
+falling about 0.1 V, the charge is CG dVG + CM (dVG - dVOUT), 1.4 pC at slow and
+2.0 pC at fast, and it has to arrive within the 15 to 40 ns current edge, so the DN
+stage peaks at 0.4 to 0.5 mA. On a copy of the mismatch_analog deck with the stage
+currents saved (kept outside the project, netlist of commit 285d507) it peaks at
+430 and 383 uA at slow and fast and delivers 3.0 and 3.1 pC in the first 0.5 us.
 The release needs the same charge the other way. The UP stage peaks near 80 uA and
 keeps pulling while VOUT stays high, so VG overshoots its light-load level and MP
 switches off until VOUT is back.

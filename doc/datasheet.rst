@@ -143,7 +143,8 @@ figure is the worst over the corners of its row, with the corner in parentheses.
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
 285d507 (SIGNOFF PASS for both configurations, 25.7 min), the run of the README's
 results table. The schematic figures come from the sign-off benches on the
-schematic (run sch, doc/verification.rst, section "Second-version gate drive").
+schematic of the same netlist (run sch, doc/verification.rst, section
+"Second-version gate drive").
 The model figures come from the model bench of the same CI run, whose transistor
 step is the extracted core alone with the bias from the bench. At slow the line
 bench's measurement stops at the rising step, because VOUT is still 12 mV peak to
@@ -164,63 +165,63 @@ peak off its level 6 us later, so signoff reports no value there.
      - settled VOUT error after wake-up, at 5 mA and after the release, tt
      - at most 24 mV
      - 1.83 mV (tt)
-     - 0.45 mV (tt)
+     - 1.83 mV (tt)
      -
      - met
    * - function
      - the same at every corner
      - at most 24 mV
      - 1.93 mV (fast)
-     - 1.06 mV (fast)
+     - 2.14 mV (fast)
      -
      - met
    * - undershoot
      - 0.1 to 5 mA, 200 pF
      - at most 150 mV
      - 128.5 mV (fast; tt 120.5, slow 113.4)
-     - 126.0 mV (fast)
+     - 121.4 mV (fast)
      -
      - met
    * - overshoot
      - 5 to 0.1 mA, 200 pF
      - at most 150 mV
      - 124.8 mV (fast; tt 119.8, slow 115.6)
-     - 119.7 mV (fast)
+     - 119.1 mV (fast)
      -
      - met
    * - phase_margin
      - loop broken at VSNS, 0.1 and 5 mA, 20, 60 and 200 pF
      - at least 45 deg
      - 71.8 deg (fast, 0.1 mA, 200 pF)
-     - 75.6 deg (fast)
+     - 73.0 deg (fast)
      -
      - met
    * - vout
      - VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices
      - 1.176 to 1.224 V
      - 1.2009 to 1.2020 V (all)
-     - 1.1976 to 1.2003 V (all)
+     - 1.2009 to 1.2022 V (all)
      -
      - met
    * - wake_up
      - EN to VOUT within 2% of final, slow
      - at most 10 us
      - 4.29 us (slow)
-     - 6.10 us (slow)
+     - 4.21 us (slow)
      -
      - met
    * - ready_order
      - READY rising less VOUT entering 2% for good
      - at least 0 us
      - 3.86 us (slow)
-     - 2.05 us (slow)
+     - 3.94 us (slow)
      -
      - met
    * - ground_current
      - VIN current less the load, 0.1 mA, tt
      - at most 40 uA
      - 31.9 uA (tt)
-     - 31.8 uA (tt)
+     - 31.9 uA (tt)
      -
      - met
    * - shutdown_current
@@ -248,7 +249,7 @@ peak off its level 6 us later, so signoff reports no value there.
      - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
      - at most 150 mV
      - 137.8 mV (fast; tt 120.5, slow 101.1)
-     - 133.9 mV (fast)
+     - 131.7 mV (fast)
      -
      - met
    * - undershoot_model
@@ -277,14 +278,14 @@ peak off its level 6 us later, so signoff reports no value there.
      - as undershoot
      - at most 80 mV (stretch)
      - 128.5 mV (fast)
-     - 126.0 mV (fast)
+     - 121.4 mV (fast)
      -
      - missed
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
      - 3.80 us (slow)
-     - 2.53 us (slow)
+     - 2.42 us (slow)
      -
      - missed
    * - nocap_undershoot, nocap_overshoot, nocap_recovery
@@ -326,14 +327,14 @@ peak off its level 6 us later, so signoff reports no value there.
      - 1 us VIN step 1.5 to 1.95 V, 5 mA
      - reported
      - 192.5 mV (tt), 172.6 mV (fast), no value at slow
-     - 230 mV (slow, waveform of run sch)
+     - 229 mV (slow, waveform of run sch)
      -
      - reported
    * - line_down
      - 1 us VIN step 1.95 to 1.5 V, 5 mA
      - reported
      - 224.4 mV (tt), 198.5 mV (fast), no value at slow
-     - 224 mV (slow, waveform of run sch)
+     - about 222 mV (slow, waveform of run sch)
      -
      - reported
 
@@ -378,7 +379,8 @@ the release it falls back at the load's 0.5 V/us, then rises a second time by up
 to 104 mV at tt and 115 mV at slow, and is within 12 mV after 2.3, 3.8 and 1.6 us.
 Load edges of 1 us and 10 us give less undershoot and overshoot than the 100 ns
 step at every corner (schematic, development deck edges). With 20 pF the release
-rings six to eight times at tt and slow within about 0.4 us (schematic, run t20).
+overshoots 162/185/138 mV and rings six to ten times at tt and slow before it
+settles (schematic, run t20).
 The second plot puts the same circuit with its four coupling capacitors removed
 beside the main one.
 

@@ -294,8 +294,8 @@ Where a covering run has not been made yet, the row says so.
        sinks, about 10 mV each at 4 sigma.
      - serious
      - The error is summed per device in doc/architecture.rst ("Rest states"):
-       drive devices 4.9 to 5.3 mV at 4 sigma (root sum of squares), MC1's sinks
-       and MC3 15.7 mV, 11.7 mV at 3 sigma, within the reported row's 24 mV.
+       drive devices 3.4 to 5.0 mV at 4 sigma (root sum of squares), MC1's sinks
+       and MC3 15.9 mV at tt, 11.9 mV at 3 sigma, within the reported row's 24 mV.
      - ``vout_mismatch`` (tt, 16 seeds) and the 16-seed dc runs at slow and fast
        recorded in doc/verification.rst.
    * - G3
@@ -304,7 +304,7 @@ Where a covering run has not been made yet, the row says so.
      - serious
      - Every device off at rest on VG or node A is nfet_01v8 or pfet_01v8 at
        L = 0.18 um or more (MDBS, MUBS, MLS, MHS, SPG), or has its gate beyond its
-       source (SDN). Their leakage at fast sums to 1.9 nA, 0.07 mV.
+       source (SDN). Their leakage at fast sums to 1.9 nA, 0.06 mV (core_op).
      - ``vout`` row at fast and 0.1 mA, and the core_op development deck.
    * - G4
      - Slow, 1.5 V, -40 C, 20 pF, wake-up: VG falls from VIN to MP's threshold
@@ -312,7 +312,8 @@ Where a covering run has not been made yet, the row says so.
      - serious
      - The output discharge is released by the core once MPR, a 1/25 copy of MP,
        sees about 25 uA, so the first gate swing lands in the discharge path.
-       READY stays at count 80, which still leaves 2.0 us of margin at slow.
+       READY stays at count 80, which still leaves 3.9 us of margin at slow
+       (extracted, CI).
      - ``wake_up`` and ``ready_order`` rows, and the 20 pF wake-up at three
        corners (check_tran_20p, recorded).
    * - G5
@@ -336,7 +337,7 @@ Where a covering run has not been made yet, the row says so.
        most once on the schematic and on the extracted core, except the release
        at slow on the extracted core (twice). VOUT still rises a second time by 70
        to 100 mV after the release (release_rebound), and at 20 pF the release
-       crosses six to eight times at tt and slow (crossings_20p); both open.
+       crosses six to ten times at tt and slow (crossings_20p); both open.
    * - G7
      - Fast, 5 to 0.1 mA: the plan's UP stage peaks near 80 uA, below the
        0.1 to 0.2 mA that a 2 pC gate charge needs within a 15 ns edge.

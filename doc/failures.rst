@@ -252,10 +252,11 @@ Release rising a second time (open)
 
 Release at 20 pF still rings (open)
    With 20 pF the load-limited fall after the release is ten times faster, the DN
-   stage fires on it, and the release crosses its settled value four times within
-   0.4 us at tt and slow (overshoot 129 mV at tt, dips of 33 to 60 mV). VOUT is
-   settled within 1.3 us. The load steps of the specification use 200 pF, so this
-   is recorded and listed as crossings_20p.
+   stage fires on it, and the release rings (check_tran_20p, run t20, schematic):
+   it overshoots 162, 185 and 138 mV at tt, slow and fast, dips 43, 92 and 28 mV
+   below its level, crosses it by more than 12 mV 6, 10 and 2 times, and is back
+   within 12 mV after 2.0, 3.1 and 1.0 us. The load steps of the specification use
+   200 pF, so this is recorded and listed as crossings_20p.
 
 Bias generator
 --------------

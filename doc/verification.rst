@@ -11,13 +11,13 @@ Second-version gate drive
 -------------------------
 
 The runs below are on the second-version core (doc/architecture.rst, "Gate drive"),
-schematic unless a row says otherwise, with the netlist of the commit that added
-this section. The sign-off benches ran through
-``signoff sim signoff/manrail.toml BENCH --schematic`` (run sch, all rows at their
-corners), the development decks through ``signoff sim dev/manrail_dev.toml``. The
-sizing runs came from copies of the core and of the mismatch_analog deck with the
-gate-drive nodes saved, kept outside the project; the figures quoted from them are
-the ones in the failure records.
+schematic unless a row says otherwise, with the netlist of commit 285d507 (the
+devices have not changed since commit 3aab7ac). The sign-off benches ran through
+``signoff sim signoff/manrail.toml tran dc iq shutdown loop line startup vset_loop
+--schematic`` (run sch), the development decks through ``signoff sim
+dev/manrail_dev.toml``. The sizing runs came from copies of the core and of the
+mismatch_analog deck with the gate-drive nodes saved, kept outside the project;
+the figures quoted from them are the ones in the failure records.
 
 .. list-table:: Sign-off rows on the schematic (run sch)
    :header-rows: 1
@@ -27,87 +27,90 @@ the ones in the failure records.
      - slow
      - fast
    * - undershoot (mV)
-     - 115.4
-     - 108.4
-     - 126.0
+     - 111.4
+     - 104.4
+     - 121.4
    * - overshoot (mV)
-     - 112.5
-     - 106.1
-     - 119.7
+     - 112.0
+     - 105.6
+     - 119.1
    * - crossings by more than 12 mV after the step, up and down
      - 1, 0
      - 1, 0
      - 1, 0
    * - rebound above the light level after the undershoot (mV)
-     - 78.4
-     - 60.9
-     - 56.3
+     - 76.1
+     - 60.5
+     - 55.6
    * - recovery to 12 mV (us)
-     - 1.62
-     - 2.53
-     - 0.63
+     - 1.50
+     - 2.42
+     - 1.23
    * - wake-up (us), READY margin (us)
-     - 5.50, 2.65
-     - 6.10, 2.05
-     - 4.14, 4.01
+     - 3.91, 4.24
+     - 4.21, 3.94
+     - 3.08, 5.07
    * - lowest VOUT during the wake-up (V)
+     - -0.011
      - -0.010
-     - -0.010
-     - -0.005
+     - -0.006
    * - settled VOUT, 0.1 and 5 mA, 1.5 and 1.95 V (V)
-     - 1.1988 to 1.2002
-     - 1.1991 to 1.2003
-     - 1.1976 to 1.1996
+     - 1.2011 to 1.2020
+     - 1.2009 to 1.2017
+     - 1.2011 to 1.2022
    * - phase margin, least of 6 cases (deg)
-     - 
-     - 
-     - 75.6 (0.1 mA, 200 pF)
+     - 77.9 (0.1 mA, 200 pF)
+     - 83.5 (0.1 mA, 200 pF)
+     - 73.0 (0.1 mA, 200 pF)
    * - ground current at 0.1 mA (uA)
-     - 31.8
+     - 31.9
      -
      -
    * - shutdown current (uA)
      -
      -
      - 0.90
-   * - without the coupling capacitors: undershoot, overshoot (mV)
-     - 273, 249
-     - 230, 211
-     - 302, 275
+   * - line step up and down at 5 mA (mV)
+     - 190, 227
+     - no value
+     - 171, 192
+   * - core alone, core_step undershoot (mV)
+     - 111.3
+     - 94.1
+     - 131.7
 
-The unity-gain frequency at 0.1 mA and 200 pF is 0.48, 0.41 and 0.55 MHz at tt,
-slow and fast (loop bench), against 0.20, 0.16 and 0.24 MHz for the first version's
-schematic in the same bench, run on a copy of its netlist (commit 55caacc). The
-control-voltage amplifier's driver was resized after run sch (MDRV 18/2 um); with
-it the pair keeps 0.26 V of VDS margin at slow and 1.5 V (dc, 0.12 V before) and
-the amplifier's phase margin is 128 to 138 degrees.
+The unity-gain frequency at 0.1 mA and 200 pF is 0.48, 0.42 and 0.56 MHz at tt,
+slow and fast (0.51, 0.41 and 0.63 MHz at 5 mA), against 0.20, 0.16 and 0.24 MHz
+for the first version's schematic in the same bench, run on a copy of its netlist
+(commit 55caacc) in a configuration kept outside the project. The
+control-voltage amplifier's pair keeps 0.26 V of VDS margin at slow and 1.5 V and
+0.43 V at fast and 1.5 V (dc), and its phase margin is 128 to 138 degrees. At slow
+the line bench gives no value: VOUT rises to 1.430 V on the rising step and is
+at 1.210 V on average in the last us before the falling step, 6 us later (11.2 mV
+peak to peak in that us, 1.205 V at the step), then dips to 0.984 V and is back at
+1.1995 V at the end of the run.
 
-On the same decks the first version's schematic gave 124/142/122 mV of undershoot
-and 122/125/140 mV of overshoot at tt/slow/fast (regulator without the sequencer),
-against 111/105/120 and 112/106/120 mV for the second version.
-
-Load edges (development deck edges, runs edges and edges_slow)
-   Undershoot and overshoot for gate edges of 100 ns, 1 us and 10 us: 111/61/39
-   and 112/78/64 mV at tt, 105/46/37 and 106/68/53 mV at slow, 120/78/37 and
-   119/96/74 mV at fast. No slower edge is worse than the 100 ns step.
+Load edges (development deck edges, run edges)
+   Undershoot and overshoot for gate edges of 100 ns, 1 us and 10 us: 107/52/40
+   and 112/79/65 mV at tt, 98/40/38 and 106/68/54 mV at slow, 117/71/38 and
+   119/97/75 mV at fast. No slower edge is worse than the 100 ns step.
 
 Wake-up and steps with 20 pF (check_tran_20p, run t20)
    VOUT's lowest point during the wake-up is -0.016, -0.011 and -0.014 V at tt,
    slow and fast, wake-up 2.2, 4.3 and 2.9 us, READY margin 5.9, 3.9 and 5.3 us.
-   The steps ring: the release overshoots 146/155/139 mV and crosses its level
-   6/8/2 times within about 0.4 us, the 0.1 to 5 mA step twice (see the failure
-   record "Release at 20 pF still rings").
+   The steps ring: the release overshoots 162/185/138 mV, dips 43/92/28 mV below
+   its level and crosses it 6/10/2 times before settling in 2.0/3.1/1.0 us, and
+   the 0.1 to 5 mA step (123/112/131 mV) crosses twice (see the failure record
+   "Release at 20 pF still rings").
 
-Mismatch, dc bench (``signoff sim signoff/manrail.toml mismatch --corner slow,fast
---schematic``, run mm_sf, the CI seed, 16 samples a corner)
-   Every seed regulates at both corners. The signed error is -6.3 to +7.3 mV at
-   slow (mean 1.5 mV, sigma 4.2 mV) and -5.3 to +8.3 mV at fast (mean 2.7 mV,
-   sigma 3.8 mV). The row's statistic, the spread of the magnitudes, gives 11.2 mV
-   at fast. On the extracted core (``signoff sim signoff/manrail.toml mismatch
-   --corner slow,fast``, run mm_ext, commit 285d507) every seed regulates too:
+Mismatch, dc bench (``signoff sim signoff/manrail.toml mismatch --corner slow,fast``,
+the CI seed, 16 samples a corner)
+   On the extracted core (run mm_ext, commit 285d507) every seed regulates:
    -5.8 to +8.2 mV at slow (sigma 4.25 mV) and -4.5 to +8.9 mV at fast (sigma
-   4.21 mV), and the row's statistic gives 10.9 mV at fast. The 32-seed runs are
-   not run yet.
+   4.21 mV), and the row's statistic, the spread of the magnitudes, gives 10.9 mV
+   at fast. An earlier run on the schematic (run mm_sf, netlist of commit f4ad4e7,
+   with the DN comparison at three MUX copies) regulated on every seed too, -6.3 to
+   +7.3 and -5.3 to +8.3 mV. The 32-seed runs are not run yet.
 
 Overload and short on VOUT (development deck load_limit, extracted core, runs ll
 at tt, slow and fast and llc at fast and -40 C)
@@ -115,9 +118,14 @@ at tt, slow and fast and llc at fast and -40 C)
    and 167 mA from VIN with VOUT at 94, 37, 160 and 73 mV. Opening the last 0.1 mA
    lifts VOUT by 59, 56, 74 and 56 mV.
 
-Operating points (development deck core_op)
-   The figures of the rest-state tables in doc/architecture.rst come from this
-   deck, at 9.9 us (0.1 mA) and 13.9 us (5 mA).
+Operating points (development deck core_op, run op)
+   The figures of the rest-state and hand-figure tables in doc/architecture.rst
+   come from this deck at tt, slow and fast, at 9.9 us (0.1 mA) and 13.9 us
+   (5 mA). MC1 carries 2.58, 1.80 and 3.54 uA with 28.1, 26.9 and 30.2 uS.
+
+Ground current of each block (development deck iq_split, tt, 0.1 and 5 mA)
+   Core 17.4 and 17.3 uA, bias generator 8.8 uA, amplifier 5.5 uA, 31.7 and
+   31.6 uA in all.
 
 Control-voltage amplifier
 -------------------------

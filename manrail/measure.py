@@ -188,8 +188,8 @@ class Tran:
                                              ("down", t_down, "vout_release_v", self.stop)):
             if final_key not in figures:
                 continue
-            figures[f"crossings_{name}"] = crossings(time, vout, figures[final_key], 12e-3, start, stop)
             try:
+                figures[f"crossings_{name}"] = crossings(time, vout, figures[final_key], 12e-3, start, stop)
                 entry = last_entry(time, vout, figures[final_key], 12e-3, start, stop)
                 figures[f"recovery_{name}_us"] = (entry - start) * 1e6
                 recovery.append(figures[f"recovery_{name}_us"])

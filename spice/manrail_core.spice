@@ -162,8 +162,8 @@ XNG2 NNG START_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6
 XNG3 NNG RP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * gain stages
-* Each stage compares a copy of a fast signal with a current about 2.3 (DN) or two
-* (UP) times its rest value, so its comparison node sits at a rail at rest and
+* Each stage compares a copy of a fast signal with a current about twice its rest
+* value, so its comparison node sits at a rail at rest and
 * the output into VG is off. The comparison current is itself a copy of the other
 * direction's coupled device, so it collapses while VOUT moves the stage's way and
 * grows as soon as VOUT turns, which ends the pull within a few nanoseconds. The ratios
@@ -173,13 +173,14 @@ XNG3 NNG RP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2
 * DN gain stage
 * CDG drives the source of the common-gate MGD, so its current follows the slope of
 * VSNS from the first nanosecond. MLD and MDB are large enough to match (4.7 mV for
-* the pair). MDB runs 1.3 times its share at rest, because its drain sits near VSS.
+* the pair, sigma). MDB runs 1.3 times its share at rest, because its drain sits
+* near VSS.
 XSGD SGD IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMLD DGD DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
-* two and a half copies of MUX, 5 I0 saturated against MDB's 2.6 I0
+* two and a half copies of MUX, about twice MDB's current near the trip level
 XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=2.9 as=3.5 pd=23 ps=28
 XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.4 pd=24 ps=35
@@ -194,7 +195,7 @@ XMUXR NUXR NUXR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=
 XRUX NUXR UPX VSS sky130_fd_pr__res_high_po w=0.35 l=10.6
 XCUX UPX VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMUX NUB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-* five copies of MDN1, 5 I0 saturated against MUX's 2.3 I0
+* five copies of MDN1, about twice MUX's current near the trip level
 XMUBK NUB DNG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.4 pd=46 ps=51
 XMUBD NUB NUB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMUBS VG NUB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=3 ad=1.7 as=2.3 pd=14 ps=19

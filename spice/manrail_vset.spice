@@ -26,9 +26,11 @@ XMLX X D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=9 ad=2.9 as=3.5 pd=23 ps=27
 
 * compensation
-* CC 2 pF puts fu at gm(pair)/CC, about 0.7 MHz, below the OUT pole that the driver's
-* 45 uS at 4.5 I0 makes against the VSET load. RZ (about 100 kohm, twice 1/gm of the driver)
-* turns the Miller zero into a left-half-plane zero near 1.5 MHz.
+* CC 2 pF sets the crossover at gm(pair)/CC, below the OUT pole that the driver's
+* 48 uS at 4.5 I0 (core_op deck, tt) makes against the VSET load; the vset_loop bench puts it at
+* 0.94 to 1.94 MHz over slow, tt and fast with 128 degrees or more of phase margin.
+* RZ (about 112 kohm with its contacts, five times the driver's 1/gm of 21 kohm) moves
+* the Miller zero into the left half-plane at 1/(2 pi CC (RZ - 1/gm)), near 0.9 MHz.
 XRZ X Z VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -37,7 +37,7 @@ XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 
 .control
 set num_threads=1
-save v(vout) v(xcore.ndb) v(xcore.nub) v(xcore.vg) @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(xcore.ndb) v(xcore.nub) v(xcore.vg) @m.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmhs.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdbk.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xmux.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 10u
 * a failed meas keeps its old value, so each starts where no run can land
 let vpp = -1e9
@@ -51,9 +51,9 @@ let mls_a = -1e9
 let mup3_a = -1e9
 let mc2_a = -1e9
 let mdb_a = -1e9
-let mdbr_a = -1e9
-let mub_a = -1e9
-let mubr_a = -1e9
+let mdbk_a = -1e9
+let mux_a = -1e9
+let mubk_a = -1e9
 meas tran vpp pp v(vout) from=9u to=10u
 meas tran vout_v avg v(vout) from=9u to=10u
 meas tran ndb_v avg v(xcore.ndb) from=9u to=10u
@@ -65,10 +65,10 @@ meas tran mls_a avg @m.xcore.xmls.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
 meas tran mup3_a avg @m.xcore.xmup3.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
 meas tran mc2_a avg @m.xcore.xmc2.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
 meas tran mdb_a avg @m.xcore.xmdb.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
-meas tran mdbr_a avg @m.xcore.xmdbr.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
-meas tran mub_a avg @m.xcore.xmub.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-meas tran mubr_a avg @m.xcore.xmubr.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
-if (vpp lt -1e8) | (vout_v lt -1e8) | (ndb_v lt -1e8) | (nub_v lt -1e8) | (mdbs_a lt -1e8) | (mubs_a lt -1e8) | (mhs_a lt -1e8) | (mls_a lt -1e8) | (mup3_a lt -1e8) | (mc2_a lt -1e8) | (mdb_a lt -1e8) | (mdbr_a lt -1e8) | (mub_a lt -1e8) | (mubr_a lt -1e8)
+meas tran mdbk_a avg @m.xcore.xmdbk.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mux_a avg @m.xcore.xmux.msky130_fd_pr__nfet_01v8[id] from=9u to=10u
+meas tran mubk_a avg @m.xcore.xmubk.msky130_fd_pr__pfet_01v8_lvt[id] from=9u to=10u
+if (vpp lt -1e8) | (vout_v lt -1e8) | (ndb_v lt -1e8) | (nub_v lt -1e8) | (mdbs_a lt -1e8) | (mubs_a lt -1e8) | (mhs_a lt -1e8) | (mls_a lt -1e8) | (mup3_a lt -1e8) | (mc2_a lt -1e8) | (mdb_a lt -1e8) | (mdbk_a lt -1e8) | (mux_a lt -1e8) | (mubk_a lt -1e8)
   echo "ERROR: a measurement found no point"
   quit 1
 end

@@ -56,29 +56,61 @@ foreach dev mc2 mdn3 mfix1 mdbs mls mdbk mux mgd mup1 mwhs
     save @m.x1.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[{$q}]
   end
 end
+* driver of the VS3 amplifier, for its gm against RZ
+save @m.x1.xvset.xmdrv.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xvset.xmdrv.msky130_fd_pr__pfet_01v8_lvt[gm]
 tran 2n 14u
 
 * light load at 9.9 us and 5 mA at 13.9 us
+* A failed meas keeps the value set before it, so every figure starts at a flag value
+* and the deck stops if one is left.
+let missed = 0
 foreach dev mp mubs mhs spg mpr
   foreach q id gm cgg
+    let l_{$dev}_{$q} = -1e30
+    let h_{$dev}_{$q} = -1e30
     meas tran l_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[{$q}] at=9.9u
     meas tran h_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[{$q}] at=13.9u
   end
 end
 foreach dev mc1 mc3 mup3 mdb mubk mdn1 mwl mwh mwlp
   foreach q id gm cgg
+    let l_{$dev}_{$q} = -1e30
+    let h_{$dev}_{$q} = -1e30
     meas tran l_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[{$q}] at=9.9u
     meas tran h_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[{$q}] at=13.9u
   end
 end
 foreach dev mc2 mdn3 mfix1 mdbs mls mdbk mux mgd mup1 mwhs
   foreach q id gm cgg
+    let l_{$dev}_{$q} = -1e30
+    let h_{$dev}_{$q} = -1e30
     meas tran l_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[{$q}] at=9.9u
     meas tran h_{$dev}_{$q} find @m.x1.xcore.x{$dev}.msky130_fd_pr__nfet_01v8[{$q}] at=13.9u
   end
 end
+let l_vout = -1e30
+let l_vg = -1e30
+let h_vg = -1e30
+let vset_drv_id = -1e30
+let vset_drv_gm = -1e30
+meas tran vset_drv_id find @m.x1.xvset.xmdrv.msky130_fd_pr__pfet_01v8_lvt[id] at=9.9u
+meas tran vset_drv_gm find @m.x1.xvset.xmdrv.msky130_fd_pr__pfet_01v8_lvt[gm] at=9.9u
 meas tran l_vout find v(vout) at=9.9u
 meas tran l_vg find v(x1.xcore.vg) at=9.9u
 meas tran h_vg find v(x1.xcore.vg) at=13.9u
+foreach dev mp mubs mhs spg mpr mc1 mc3 mup3 mdb mubk mdn1 mwl mwh mwlp mc2 mdn3 mfix1 mdbs mls mdbk mux mgd mup1 mwhs
+  foreach q id gm cgg
+    let missed = missed + (l_{$dev}_{$q} lt -1e29) + (h_{$dev}_{$q} lt -1e29)
+  end
+end
+if (l_vout lt -1e29) | (l_vg lt -1e29) | (h_vg lt -1e29) | (vset_drv_id lt -1e29) | (vset_drv_gm lt -1e29) | (missed gt 0)
+  echo "ERROR: a measurement found no point"
+  quit 1
+end
+* a core that never woke reads rest currents of the zero-current state
+if abs(l_vout - 1.2) gt 0.024
+  echo "ERROR: VOUT is not within 2% of 1.2 V at 9.9 us"
+  quit 1
+end
 .endc
 .end

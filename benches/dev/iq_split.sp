@@ -45,11 +45,28 @@ Rload load_top 0 {1.2/iload}
 set num_threads=1
 save i(vcore) i(vbias) i(vvset) i(vbvout) i(vload) v(vout)
 tran 2n 12u
+* a failed meas keeps the value set before it, and no current here can reach 1 A
+let core_a = 1
+let bias_a = 1
+let vset_a = 1
+let bvout_a = 1
+let load_a = 1
+let vout_v = -1
 meas tran core_a avg i(vcore) from=11u to=12u
 meas tran bias_a avg i(vbias) from=11u to=12u
 meas tran vset_a avg i(vvset) from=11u to=12u
 meas tran bvout_a avg i(vbvout) from=11u to=12u
 meas tran load_a avg i(vload) from=11u to=12u
+meas tran vout_v avg v(vout) from=11u to=12u
+if (core_a = 1) | (bias_a = 1) | (vset_a = 1) | (bvout_a = 1) | (load_a = 1) | (vout_v lt 0)
+  echo "ERROR: a measurement found no point"
+  quit 1
+end
+* a regulator that never woke would read the currents of its zero-current state
+if abs(vout_v - 1.2) gt 0.024
+  echo "ERROR: VOUT is not within 2% of 1.2 V"
+  quit 1
+end
 * supply sources report current into their plus node, so VIN currents are negative
 let core_ua = (-core_a - load_a - bvout_a)*1e6
 let bias_ua = (-bias_a + bvout_a)*1e6

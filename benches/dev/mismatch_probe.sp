@@ -22,7 +22,7 @@ Rload vout_load 0 {1.2/iload}
 .option method=gear trtol=1
 .control
 set num_threads=1
-save v(vout) v(en) i(vin) i(vsense) v(x1.xanalog.xcore.sgd) v(x1.xanalog.xcore.sgu) v(x1.xanalog.xcore.dng) v(x1.xanalog.xcore.upg) v(x1.xanalog.xcore.nhl) v(x1.vs3) v(x1.hold) v(x1.start) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.vset) v(x1.xanalog.xcore.vsetw) v(x1.xanalog.xcore.na) v(x1.xanalog.xcore.nl) v(x1.xanalog.xcore.nh) v(x1.xanalog.xcore.np) v(x1.xanalog.xcore.nub) v(x1.xanalog.xcore.nubr) v(x1.xanalog.xcore.ndb) v(x1.xanalog.xcore.ndbr) v(x1.xanalog.xcore.dgd) v(x1.xanalog.xcore.dgu) v(x1.xanalog.xcore.upd) v(x1.xanalog.xcore.dnd) v(x1.xanalog.xcore.nwl) v(x1.xanalog.xcore.bg) v(x1.xanalog.xcore.nk) v(x1.xanalog.ifix) v(x1.xanalog.iup) v(x1.xanalog.idn) v(x1.xanalog.ic2)
+save v(vout) v(en) i(vin) i(vsense) v(x1.xanalog.xcore.sgd) v(x1.xanalog.xcore.dng) v(x1.xanalog.xcore.nhl) v(x1.vs3) v(x1.hold) v(x1.start) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.vset) v(x1.xanalog.xcore.vsetw) v(x1.xanalog.xcore.na) v(x1.xanalog.xcore.nl) v(x1.xanalog.xcore.nh) v(x1.xanalog.xcore.np) v(x1.xanalog.xcore.nub) v(x1.xanalog.xcore.ndb) v(x1.xanalog.xcore.dgd) v(x1.xanalog.xcore.upd) v(x1.xanalog.xcore.dnd) v(x1.xanalog.xcore.nwl) v(x1.xanalog.xcore.bg) v(x1.xanalog.xcore.nk) v(x1.xanalog.ifix) v(x1.xanalog.iup) v(x1.xanalog.idn) v(x1.xanalog.ic2) v(x1.xanalog.xcore.upx) v(x1.xanalog.xcore.upg)
 tran 2n 20u
 let last = length(v(vout)) - 1
 let vfinal = v(vout)[last]

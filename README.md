@@ -47,35 +47,35 @@ simulate the drawn core from its extracted netlist (Magic, capacitance only), wi
 the bias generator and the amplifier as schematics and the sequencer as kit standard
 cells; signoff labels these rows "schematic" because those blocks are. The core's own
 row (signoff/manrail_core.toml) is on the extracted core alone. The schematic column
-is from the sign-off benches on the schematic (run sch, doc/verification.rst,
-section "Second-version gate drive"), and the model column from the model bench of
+is from the sign-off benches on the schematic of the same netlist (run sch,
+doc/verification.rst, section "Second-version gate drive"), and the model column from the model bench of
 the CI run, fitted on the extracted core.
 
 | Row | Limit | Extracted core, tt / slow / fast | Schematic, tt / slow / fast | Status |
 |---|---|---|---|---|
-| function_typical | at most 24 mV | 1.83 mV | 0.45 mV | met |
-| function | at most 24 mV | 1.83 / 1.54 / 1.93 mV | 0.45 / 0.87 / 1.06 mV | met |
-| undershoot | at most 150 mV | 120.5 / 113.4 / 128.5 mV | 115.4 / 108.4 / 126.0 mV | met |
-| overshoot | at most 150 mV | 119.8 / 115.6 / 124.8 mV | 112.5 / 106.1 / 119.7 mV | met |
-| phase_margin | at least 45 deg | 71.8 deg worst (fast, 0.1 mA, 200 pF) | 75.6 deg (fast, 0.1 mA, 200 pF) | met |
-| vout | 1.176 to 1.224 V | 1.2009 to 1.2020 V | 1.1976 to 1.2003 V | met |
-| wake_up | at most 10 us | 4.29 us (slow) | 6.10 us (slow) | met |
-| ready_order | at least 0 us | 4.15 / 3.86 / 5.04 us | 2.65 / 2.05 / 4.01 us | met |
-| ground_current | at most 40 uA | 31.9 uA (tt) | 31.8 uA (tt) | met |
+| function_typical | at most 24 mV | 1.83 mV | 1.83 mV | met |
+| function | at most 24 mV | 1.83 / 1.54 / 1.93 mV | 1.83 / 1.27 / 2.14 mV | met |
+| undershoot | at most 150 mV | 120.5 / 113.4 / 128.5 mV | 111.4 / 104.4 / 121.4 mV | met |
+| overshoot | at most 150 mV | 119.8 / 115.6 / 124.8 mV | 112.0 / 105.6 / 119.1 mV | met |
+| phase_margin | at least 45 deg | 71.8 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF) | met |
+| vout | 1.176 to 1.224 V | 1.2009 to 1.2020 V | 1.2009 to 1.2022 V | met |
+| wake_up | at most 10 us | 4.29 us (slow) | 4.21 us (slow) | met |
+| ready_order | at least 0 us | 4.15 / 3.86 / 5.04 us | 4.24 / 3.94 / 5.07 us | met |
+| ground_current | at most 40 uA | 31.9 uA (tt) | 31.9 uA (tt) | met |
 | shutdown_current | at most 5 uA | 0.90 uA (fast) | 0.90 uA (fast) | met |
 | vset_stability | at least 45 deg | 130.8 / 136.1 / 125.9 deg | | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
-| core_undershoot (core alone) | at most 150 mV | 120.5 / 101.1 / 137.8 mV | 115.4 / 97.6 / 133.9 mV | met |
+| core_undershoot (core alone) | at most 150 mV | 120.5 / 101.1 / 137.8 mV | 111.3 / 94.1 / 131.7 mV | met |
 | undershoot_model (model) | at most 150 mV | 119.2 / 100.3 / 136.4 mV | | met |
 | model_agreement (model against the extracted core alone) | at most 20 mV | 1.32 mV at tt (0.89 at slow, 1.36 at fast) | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
 | undershoot_stretch | at most 80 mV | 128.5 mV (fast) | | missed (stretch) |
-| recovery_stretch | at most 1 us | 2.25 / 3.80 / 1.61 us | 1.62 / 2.53 / 0.63 us | missed (stretch) |
+| recovery_stretch | at most 1 us | 2.25 / 3.80 / 1.61 us | 1.50 / 2.42 / 1.23 us | missed (stretch) |
 | nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 302.0 mV, 272.0 mV (fast), 1.51 us (tt) | reported; the comparison copy is the schematic core less its coupling capacitors |
 | vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 10.7 mV (3 sigma), every seed regulates, -4.8 to +8.7 mV | | reported |
 | psrr_1khz, psrr_100khz, psrr_1mhz | reported | 46.0, 7.3, -1.2 dB worst (slow, slow, fast) | | reported |
-| line_up, line_down | reported | 192.5 / - / 172.6 mV and 224.4 / - / 198.5 mV | 193 / 230 / 174 and 239 / 224 / 196 mV | no value at slow, where VOUT is still 12 mV peak to peak off its level 6 us after the rising step; pending as line_step |
+| line_up, line_down | reported | 192.5 / - / 172.6 mV and 224.4 / - / 198.5 mV | 190 / 229 / 171 and 227 / 222 / 192 mV (slow read from the waveform of run sch: the peak less the level before the step, the level at the falling step less the dip) | no value at slow, where VOUT is still 12 mV peak to peak off its level 6 us after the rising step; pending as line_step |
 
 In the same run the loop crosses over at 0.47 / 0.40 / 0.53 MHz at 0.1 mA and
 200 pF (tt / slow / fast), against 0.20 / 0.16 / 0.24 MHz for the first version's
