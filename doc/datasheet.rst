@@ -141,8 +141,9 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-285d507 (SIGNOFF PASS for both configurations, 25.7 min), the run of the README's
-results table. The schematic figures come from the sign-off benches on the
+1f4b526 (SIGNOFF PASS for both configurations, 24.9 min), the run of the README's
+results table; the run at commit 285d507 gave the same spec/values.csv byte for byte
+and its waveforms drew the plots below, which name it. The schematic figures come from the sign-off benches on the
 schematic of the same netlist (run sch, doc/verification.rst, section
 "Second-version gate drive").
 The model figures come from the model bench of the same CI run, whose transistor

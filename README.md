@@ -39,10 +39,12 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit 285d507, with an empty HOME, taken from spec/table.md and spec/values.csv of
+commit 1f4b526, with an empty HOME, taken from spec/table.md and spec/values.csv of
 that run. It ended SIGNOFF PASS for signoff/manrail.toml and for
-signoff/manrail_core.toml, in 25.7 min. An earlier run at commit 98162ed, before
-changes to comments and documents only, gave the same figures in 28.6 min. The whole-circuit rows (signoff/manrail.toml)
+signoff/manrail_core.toml, in 24.9 min. The earlier runs at commits 285d507 (25.7 min)
+and 98162ed (28.6 min), before changes to comments, development decks and documents
+only, gave the same spec/values.csv byte for byte; the plots are drawn from the
+waveforms of the run at 285d507. The whole-circuit rows (signoff/manrail.toml)
 simulate the drawn core from its extracted netlist (Magic, capacitance only), with
 the bias generator and the amplifier as schematics and the sequencer as kit standard
 cells; signoff labels these rows "schematic" because those blocks are. The core's own
