@@ -3,7 +3,7 @@ manrail loop: Tian break at VSNS with {iload} and {cload}, operating point from 
 
 .param iload=100u cload=200p
 .param ns_vout=0 ns_vs3=0 ns_vg=0 ns_na=0 ns_vset=0 ns_upg=0 ns_upd=0 ns_dng=0 ns_dnd=0
-.param ns_nb2=0 ns_b=0 ns_n0=0 ns_pd=0 ns_tail=0 ns_d1=0 ns_x=0 ns_z=0
+.param ns_nb2=0 ns_b=0 ns_n0=0 ns_pd=0 ns_tail=0 ns_d1=0 ns_x=0
 
 Vin vin 0 {vdd}
 Vref vref_source 0 1.2
@@ -41,12 +41,12 @@ Rload vout 0 {1.2/iload}
 .nodeset v(x1.xcore.vset)={ns_vset} v(x1.xcore.upg)={ns_upg} v(x1.xcore.upd)={ns_upd}
 .nodeset v(x1.xcore.dng)={ns_dng} v(x1.xcore.dnd)={ns_dnd} v(x1.xcore.nb2)={ns_nb2}
 .nodeset v(x1.xbias.b)={ns_b} v(x1.xbias.n0)={ns_n0} v(x1.xbias.pd)={ns_pd}
-.nodeset v(x1.xvset.tail)={ns_tail} v(x1.xvset.d1)={ns_d1} v(x1.xvset.x)={ns_x} v(x1.xvset.z)={ns_z}
+.nodeset v(x1.xvset.tail)={ns_tail} v(x1.xvset.d1)={ns_d1} v(x1.xvset.x)={ns_x}
 
 .control
 set num_threads=1
-set nodes = ( vout vs3 x1.xcore.vg x1.xcore.na x1.xcore.vset x1.xcore.upg x1.xcore.upd x1.xcore.dng x1.xcore.dnd x1.xcore.nb2 x1.xbias.b x1.xbias.n0 x1.xbias.pd x1.xvset.tail x1.xvset.d1 x1.xvset.x x1.xvset.z )
-set names = ( ns_vout ns_vs3 ns_vg ns_na ns_vset ns_upg ns_upd ns_dng ns_dnd ns_nb2 ns_b ns_n0 ns_pd ns_tail ns_d1 ns_x ns_z )
+set nodes = ( vout vs3 x1.xcore.vg x1.xcore.na x1.xcore.vset x1.xcore.upg x1.xcore.upd x1.xcore.dng x1.xcore.dnd x1.xcore.nb2 x1.xbias.b x1.xbias.n0 x1.xbias.pd x1.xvset.tail x1.xvset.d1 x1.xvset.x )
+set names = ( ns_vout ns_vs3 ns_vg ns_na ns_vset ns_upg ns_upd ns_dng ns_dnd ns_nb2 ns_b ns_n0 ns_pd ns_tail ns_d1 ns_x )
 
 * wake-up transient
 tran 5n 16u 0 20n

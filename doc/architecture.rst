@@ -490,10 +490,34 @@ VSS and its pfet mirror at VIN), the start-up branch and the amplifier.
 Control-voltage amplifier
 -------------------------
 
-A unity-gain buffer with an nmos pair (2/2 um), an lvt pfet mirror load and an
-lvt pfet driver into VS3. The lvt load keeps the pair's drains near 0.74 V, so the
-pair stays out of triode at VIN 1.5 V. Miller compensation of 2 pF with about
-100 kohm in series puts the zero in the left half-plane. Its tail is a copy of IAMP.
+A unity-gain buffer that holds VS3 at VREF. It is a single-stage OTA: an nmos pair
+(6/2 um) on three times IAMP, two lvt pfet diode loads (12/4 um), and an lvt pfet
+driver three times the load (36/4 um) that copies the X side into VS3. At balance
+the driver sources the 4.5 I0 that MC3 and MC3W sink. VS3 is the only
+high-impedance node, and 10 pF of MIM from VS3 to VSS sets the dominant pole there.
+The lvt loads keep the pair's drains near 0.74 V, so the pair stays out of triode at
+VIN 1.5 V.
+
+X is a diode node, so it follows VIN through 1/gm of MLX and the driver's current
+stays put on a supply step. The first amplifier was a two-stage Miller design (mirror
+load, 2 pF and about 100 kohm from X to VS3). On a supply ramp X has to follow VIN to
+keep the driver's VSG, so the Miller capacitor needs CC times the supply slope from
+the first stage, 0.9 uA at 0.45 V/us. That is about the whole tail current, so the
+pair slewed and VS3 rose with VIN by 100 mV at tt and 155 mV at slow during the 1 us
+line step. The ratio of that current to the tail is set by the crossover alone
+(CC/Itail = 1/(2 n UT 2 pi fc)), so no resizing of the Miller design helps at 1 MHz.
+
+The price is DC gain and offset. The vset_loop bench gives 38 to 46 dB against 70 to
+74 dB before, with unity gain at 0.51 to 0.86 MHz and 74 to 83 degrees of phase
+margin. Only the X side reaches VS3, so a ratio error between the driver's current
+and the sinks reaches the input as about 2 n UT (73 mV in weak inversion, more at
+85 C) times that error. Two terms dominate. The first is mismatch of MLX against
+MDRV and of the tail against IAMP, which is why the tail runs at 3 I0 with a 3:1
+driver instead of I0 with 9:1, so the diode and the tail's reference can be three
+and four times larger in area at the same driver gate. The second is the driver's
+VDS, which is VIN less 1.2 V, and L = 4 um halves it. VOUT moves by 3.3 to 4.5 mV
+from VIN 1.5 to 1.95 V at 5 mA (line bench, schematic), against 1.3 mV with the
+Miller design. The VOUT row allows 24 mV either side.
 
 Wake-up
 -------

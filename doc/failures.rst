@@ -163,7 +163,7 @@ High-side limit cycle
    stage then fired on the 0.5 V/us fall that followed. VOUT cycled between 1.22
    and 1.33 V for 3 us. MHL now caps the high side at 8 I0 into VG.
 
-Line step beyond the window drive (open)
+Line step beyond the window drive (mended)
    With the window drive in (commit d045576), the 1 us VIN step at 5 mA still
    rises 185 to 279 mV and dips 203 to 337 mV (line bench, schematic), and at slow
    VOUT is not back within 2% 6 us after the falling step. Two causes dominate.
@@ -171,8 +171,9 @@ Line step beyond the window drive (open)
    of the error, and I0 falls with VOUT, so the low side gives 2 to 4 uA instead
    of 12 I0. The next attempts are a faster control-voltage amplifier (or a
    filter on VSET against VIN) and a low-side drive sized from the trip current.
-   This is the first recorded attempt. It is listed in signoff/pending as
-   line_step.
+   This was the first recorded attempt, listed in signoff/pending as line_step.
+   The second attempt, the faster control-voltage amplifier, is the OTA of
+   "Supply ramp through the Miller capacitor" under Control-voltage amplifier.
 
 Gate drive, second version
 --------------------------
@@ -350,6 +351,28 @@ READY with EN tied to VIN
 
 Control-voltage amplifier
 -------------------------
+
+Supply ramp through the Miller capacitor
+   On the 1 us line step at 5 mA and slow, VOUT rose to 1.43 V and was still 5 to
+   10 mV high when VIN fell again 5 us later, with VG only 7 mV short of its final
+   level (line bench with the core's nodes saved, schematic, run lp0). VS3 followed
+   VIN up by 155 mV (97 mV at tt) although the driver's current fell. The 2 pF
+   Miller capacitor from X to VS3 had to carry 0.9 uA to let X follow VIN, about the
+   whole tail current, so the pair slewed and VS3 went along. A capacitor from X to
+   VIN (4, 8 and 16 pF, runs lq_L1 to lq_L3) changed nothing, because X already
+   followed VIN and the current still had to come from the pair. The amplifier is now
+   a single-stage OTA with diode loads and 10 pF from VS3 to VSS (runs lq_L4 to
+   lq_L8 and l9, the last kept), and the line step settles within 2.8 us at every
+   corner on the schematic.
+
+Offset of the single-stage amplifier
+   The first OTA ran its tail at I0 with a 9:1 driver and 4/4 um diodes. On the
+   schematic at tt (mismatch bench, run mm_ota) one seed of the first nine was
+   14.7 mV off and two were 7 mV off, where the Miller amplifier had given at most
+   8.7 mV over 16 seeds (extracted core in CI), because a ratio error at VS3 is
+   now divided by the OTA's transconductance alone. The tail now runs at 3 I0
+   with a 3:1 driver, so MLX and the tail's reference are three and four times
+   larger at the same driver gate (run mm_l9).
 
 Phase margin at fast
    The first cut had 1 pF of compensation and a series resistor of 1/gm of the

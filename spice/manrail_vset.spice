@@ -3,36 +3,39 @@
 .subckt manrail_vset VIN VSS VREF FB OUT IAMP BIAS_EN BIAS_EN_N
 
 * tail bias
-* 1:1 with IAMP (1 uA). L = 4 for output resistance, VDS 0.44 V at slow against VDSsat 0.10 V
-XMREF IAMP IAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTAIL TAIL IAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Three times IAMP (1 uA). L = 8 for output resistance and matching, because the
+* driver's current follows the tail and any ratio error against the core's sinks shows
+* at the input. VDS 0.44 V at slow against VDSsat 0.10 V.
+XMREF IAMP IAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTAIL TAIL IAMP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=3 ad=2.3 as=3.5 pd=17 ps=26
 
 * input pair
-* 0.25 uA/um, weak inversion at gm/ID near 20 /V. Kept narrow so VGS (0.76 V at slow, with
-* body effect) holds TAIL low and the pair VDS at 0.30 V for VIN 1.5 V.
-XMINN D1 FB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMINP X VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.25 uA/um, weak inversion at gm/ID near 20 /V. Kept at that density so VGS (0.76 V
+* at slow, with body effect) holds TAIL low and the pair VDS at 0.30 V for VIN 1.5 V.
+XMINN D1 FB TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=7 ps=14
+XMINP X VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=7 ps=14
 
-* mirror load
-* The load is lvt because a pfet_01v8 needs VSG 1.24 V at 0.25 uA/um and slow, which would
-* leave the pair drains at 0.26 V. The lvt needs 0.76 V, so D1 and X sit near 0.74 V.
-XMLD D1 D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLX X D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads
+* Both loads are diodes, so X follows VIN through MLX's 1/gm and the driver's current
+* stays put on a supply step. The lvt device needs VSG 0.76 V at this density and
+* slow, where a pfet_01v8 needs 1.24 V and would leave the pair drains at 0.26 V. MLD
+* only keeps the pair's drains equal.
+XMLD D1 D1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=3 ad=2.3 as=3.5 pd=17 ps=26
+XMLX X X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=3 ad=2.3 as=3.5 pd=17 ps=26
 
 * driver
-* Nine load fingers, so at the mirror's VSG it carries the 4.5 I0 of MC3 and MC3W and X
-* sits at D1's level. With two fingers X fell until the pair kept only 0.12 V of VDS
-* margin at slow and 1.5 V.
-XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=9 ad=2.9 as=3.5 pd=23 ps=27
+* Three times MLX, so at balance it sources the 4.5 I0 of MC3 and MC3W. The amplifier
+* is a single-stage OTA with its one high-impedance node at OUT, so a ratio error
+* between this current and the sinks shows at the input as about 2 nUT times that
+* error. L = 4 halves the error from the driver's VDS, which moves with VIN.
+XMDRV OUT X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=9 ad=5.8 as=7.0 pd=41 ps=49
 
 * compensation
-* CC 2 pF sets the crossover at gm(pair)/CC, below the OUT pole that the driver's
-* 48 uS at 4.5 I0 (core_op deck, tt) makes against the VSET load; the vset_loop bench puts it at
-* 0.94 to 1.94 MHz over slow, tt and fast with 128 degrees or more of phase margin.
-* RZ (about 112 kohm with its contacts, five times the driver's 1/gm of 21 kohm) moves
-* the Miller zero into the left half-plane at 1/(2 pi CC (RZ - 1/gm)), near 0.9 MHz.
-XRZ X Z VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* CL to VSS sets the dominant pole at OUT, so OUT is held to ground and not to VIN.
+* A Miller capacitor from X coupled VIN into OUT at 2 pF times the supply slope, which
+* slewed the pair on the 1 us line step and lifted VS3 by 100 to 155 mV. 10 pF puts the
+* crossover at 0.5 to 0.9 MHz, below X's pole at gm(MLX) over the driver's 1.3 pF gate.
+XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * power-down
 * X and D1 pulled to VIN and the tail gate to VSS, so no current flows and OUT floats.

@@ -6,9 +6,9 @@ vset_loop: control-voltage amplifier, loop broken between VS3 and FB
 .param wmc=40
 
 * nodesets from the settled transient
-.param ns_out=0 ns_vset=0 ns_tail=0 ns_d1=0 ns_x=0 ns_z=0 ns_iamp=0 ns_nref=0
+.param ns_out=0 ns_vset=0 ns_tail=0 ns_d1=0 ns_x=0 ns_iamp=0 ns_nref=0
 .nodeset v(out)={ns_out} v(fb)={ns_out} v(vset)={ns_vset} v(xvset.tail)={ns_tail}
-.nodeset v(xvset.d1)={ns_d1} v(xvset.x)={ns_x} v(xvset.z)={ns_z} v(iamp)={ns_iamp}
+.nodeset v(xvset.d1)={ns_d1} v(xvset.x)={ns_x} v(iamp)={ns_iamp}
 .nodeset v(nref)={ns_nref}
 
 * supply and reference
@@ -52,7 +52,7 @@ CWOUT OUT 0 0.1p
 .control
 set num_threads=1
 set tsettle=40u
-save v(out) v(vset) v(xvset.tail) v(xvset.d1) v(xvset.x) v(xvset.z) v(iamp) v(nref)
+save v(out) v(vset) v(xvset.tail) v(xvset.d1) v(xvset.x) v(iamp) v(nref)
 
 * settle from the all-off state
 tran 10n $tsettle uic
@@ -61,7 +61,6 @@ meas tran ns_vset_v find v(vset) at=$tsettle
 meas tran ns_tail_v find v(xvset.tail) at=$tsettle
 meas tran ns_d1_v find v(xvset.d1) at=$tsettle
 meas tran ns_x_v find v(xvset.x) at=$tsettle
-meas tran ns_z_v find v(xvset.z) at=$tsettle
 meas tran ns_iamp_v find v(iamp) at=$tsettle
 meas tran ns_nref_v find v(nref) at=$tsettle
 
@@ -70,7 +69,6 @@ alterparam ns_vset=$&ns_vset_v
 alterparam ns_tail=$&ns_tail_v
 alterparam ns_d1=$&ns_d1_v
 alterparam ns_x=$&ns_x_v
-alterparam ns_z=$&ns_z_v
 alterparam ns_iamp=$&ns_iamp_v
 alterparam ns_nref=$&ns_nref_v
 reset
