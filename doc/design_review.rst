@@ -10,7 +10,10 @@ in a third reading of the changed plan against the specification, which added
 R23 to R25, and R26 to R32 record the repairs made with them. The second-version
 gate drive (doc/architecture.rst, sections "Gate drive" to "Hand figures") came with
 the plan's own review of its rules, G1 to G5, and one fresh reading of the changed
-plan against the specification, which added G6 and G7. The cases were then
+plan against the specification, which added G6 and G7. The single-stage
+control-voltage amplifier (doc/architecture.rst, section "Control-voltage
+amplifier") had one fresh reading against the specification, which added A1 to
+A6. The cases were then
 run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
@@ -346,3 +349,57 @@ Where a covering run has not been made yet, the row says so.
        common-gate barrier, and MP's current falls with the gate's first
        0.1 V. The overshoot row is met with margin; the peak stays as drawn.
      - ``overshoot`` row (tran, every corner, extracted core in CI).
+   * - A1
+     - Mismatch: the OTA's offset is not in the rest-state budget, and because only
+       the X side reaches VS3, a ratio error between MLX and the driver, or between
+       the tail and the core's sinks, reaches the input doubled. By hand 27 to
+       31 mV at 4 sigma for the amplifier of 4/4 um diodes and a 9:1 driver.
+     - serious
+     - The tail runs at 3 I0 with a 3:1 driver, so MLX (12/4 um) and the tail's
+       reference (4/8 um) are three and four times larger at the same driver
+       gate. The mismatch error stays larger than with the Miller amplifier,
+       because the sinks' own ratio errors now reach VS3 through the OTA's
+       transconductance alone. The trade is recorded in the failure records
+       (Offset of the single-stage amplifier).
+     - mismatch bench, 16 seeds at tt (schematic, run mm_l9; vout_mismatch row of
+       CI on the extracted core) and 32 seeds at slow and fast (mismatch records
+       in doc/verification.rst).
+   * - A2
+     - The 73 mV per unit of ratio error assumes weak inversion; near an inversion
+       coefficient of 1 and at 85 C it is 100 to 120 mV, and the systematic
+       terms (the driver's VSD against its diode's, the tail against its
+       reference) are not tabulated.
+     - risk
+     - The pair, the diodes and the tail keep the current densities of the
+       Miller design. The driver's VDS term is the line term below.
+     - dc bench at every corner and both VIN ends (vout row, extracted core in
+       CI): -2.8 to +2.7 mV with nominal devices on the schematic (run ota_sch).
+   * - A3
+     - VS3 starts slowly from zero: the driver slews it at 9 I0 over 10 pF, the
+       bias sits at its floor while VOUT is low, and VS3 could settle 3 to 8 us
+       after BIAS_EN at ss, -40 C, 1.5 V.
+     - risk
+     - None needed: see the runs.
+     - wake_up row (tran, slow, extracted core in CI) and the tran bench at the
+       crossings (ss_rclow is ss, -40 C, 1.5 V), recorded in doc/verification.rst.
+   * - A4
+     - VS3 floats while BIAS_EN is low; at ff and 85 C the driver's leakage could
+       charge it toward VIN, and a wake-up then starts from the wrong end.
+     - risk
+     - None needed: the tran bench starts from the operating point with EN low,
+       which is the leakage balance after a long power-down.
+     - tran at fast (extracted core in CI), with VS3 read in a copy of the bench
+       (see doc/verification.rst, section "Control-voltage amplifier").
+   * - A5
+     - VS3 is a 22 kohm node from about 20 kHz to 0.7 MHz, VOUT couples into it
+       through VSET and VSETW, and the amplifier's crossover sits near the core's.
+     - remark
+     - The loop bench already ties FB to VS3, so the two loops run together.
+     - loop bench (phase_margin row, every corner, extracted core in CI) and the
+       wake-up peak in tran.
+   * - A6
+     - Stability with the VSET load: X's pole at 1.5 to 4 MHz against a crossover
+       near 0.7 MHz.
+     - remark
+     - None.
+     - vset_stability row: 74 to 83 degrees on the schematic (run l9).

@@ -7,6 +7,74 @@ each section. They are a
 record, not a gate, and they do not yet cover every crossing that the
 specification's ranges allow. That list is open in signoff/pending.
 
+Control-voltage amplifier
+-------------------------
+
+The amplifier became a single-stage OTA with its pole at VS3 (doc/architecture.rst,
+"Control-voltage amplifier") in commit dc661b7. The core did not change, so its
+layout and extraction are those of the runs below. The line bench with the core
+extracted ran with ``signoff sim signoff/manrail.toml line --corner tt,slow,fast
+--out build/rec/line_ext`` on that commit.
+
+.. list-table:: 1 us line step at 5 mA, core extracted (run line_ext)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VOUT at 1.5 V and at 1.95 V (V)
+     - 1.1982, 1.2015
+     - 1.1992, 1.2027
+     - 1.1965, 1.2010
+   * - rise on the 1.5 to 1.95 V step (mV)
+     - 114.0
+     - 129.9
+     - 116.2
+   * - back within 2% after the rising step (us)
+     - 2.37
+     - 2.73
+     - 2.12
+   * - dip on the 1.95 to 1.5 V step (mV)
+     - 150.2
+     - 212.5
+     - 129.2
+   * - back within 2% after the falling step (us)
+     - 2.30
+     - 3.006
+     - 1.91
+
+The target of 3 us is met at tt and fast and missed by 6 ns at slow. There VOUT
+dips to 0.990 V at the end of the falling ramp, is back at 1.10 V 0.6 us later
+while the low-side window pulls VG, and then climbs at about 55 mV/us, because at
+slow, 1.5 V and 5 mA VG already sits near the folded stage's floor (0.33 V at rest,
+schematic probe run l9) and MP has little current to spare. With the Miller
+amplifier the extracted core gave 192.5/172.6 mV up and 224.4/198.5 mV down at
+tt/fast, back within 2% after 3.4/2.9 us (CI run of commit 285d507), and no value
+at slow (VOUT at 1.43 V on the schematic, see below). The row line_step stays in
+signoff/pending.
+
+The sizing runs used copies of the netlists in a configuration kept outside the
+project, with the line bench's nodes saved (runs lp0 to lq_L8 and l9 on the
+schematic, failure records "Supply ramp through the Miller capacitor" and "Offset of
+the single-stage amplifier"). On the schematic of commit dc661b7 (run l9 for the
+probes, run fin_sch for ``signoff sim signoff/manrail.toml vset_loop iq --corner
+tt,slow,fast --schematic``):
+
+- vset_loop: 38.2/45.1/46.3 dB of DC gain, unity gain at 0.51/0.67/0.86 MHz and
+  83.3/78.6/74.3 degrees at slow/tt/fast (Miller amplifier: 70 to 74 dB, 0.94 to
+  1.94 MHz, 128 to 138 degrees).
+- Ground current at 0.1 mA and tt: 33.85 uA (31.84 uA before). The tail now runs
+  at 3 I0. The iq bench gives no value at slow and fast, because its load resistor
+  moves with the corner's passives (89.5 and 111.4 uA); the row is judged at tt.
+- Line step on the schematic: settles within 2.76/2.40/2.12 us (rising) and
+  2.70/2.08/1.76 us (falling) at slow/tt/fast.
+- Wake-up at ss, -40 C, 1.5 V (ss_rclow) with VS3 saved, in a copy of the tran
+  bench (run vs3wake): with EN low VS3 sits at 0.19 V, and after EN it rises from
+  1.2 us to 1.196 V at 3 us. VOUT is within 2% at about 3 us and READY rises at
+  8.6 us.
+- Mismatch, 16 seeds of the mismatch bench at tt (run mm_l9): MISMATCH_L9.
+
 Second-version gate drive
 -------------------------
 
