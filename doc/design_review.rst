@@ -388,8 +388,10 @@ Where a covering run has not been made yet, the row says so.
      - risk
      - None needed: the tran bench starts from the operating point with EN low,
        which is the leakage balance after a long power-down.
-     - tran at fast (extracted core in CI), with VS3 read in a copy of the bench
-       (see doc/verification.rst, section "Control-voltage amplifier").
+     - wake_up and ready_order rows (tran at fast, extracted core in CI). VS3
+       itself was read only at ss, -40 C, 1.5 V (0.19 V with EN low, run
+       vs3wake); the same copy of the bench at fast stopped at signoff's time-out
+       on a loaded machine (run vs3wake_fast) and was not rerun.
    * - A5
      - VS3 is a 22 kohm node from about 20 kHz to 0.7 MHz, VOUT couples into it
        through VSET and VSETW, and the amplifier's crossover sits near the core's.

@@ -73,7 +73,12 @@ tt,slow,fast --schematic``):
   bench (run vs3wake): with EN low VS3 sits at 0.19 V, and after EN it rises from
   1.2 us to 1.196 V at 3 us. VOUT is within 2% at about 3 us and READY rises at
   8.6 us.
-- Mismatch, 16 seeds of the mismatch bench at tt (run mm_l9): MISMATCH_L9.
+- Mismatch, 16 seeds of the mismatch bench at tt (run mm_l9, ``signoff sim`` of the
+  bench with 16 samples in the copy of the configuration): every seed regulates,
+  VOUT - VREF from -12.1 to +7.7 mV with a standard deviation of 6.0 mV (3 sigma
+  18.1 mV). The Miller amplifier gave -4.8 to +8.7 mV and 3 sigma 10.7 mV (extracted
+  core, CI run of commit 1f4b526). Seed 6, the worst at 14.7 mV with the first OTA
+  sizes (run mm_ota, stopped after nine seeds), is 10.3 mV here.
 
 Second-version gate drive
 -------------------------
