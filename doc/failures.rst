@@ -373,10 +373,12 @@ Offset of the single-stage amplifier
    now divided by the OTA's transconductance alone. The tail now runs at 3 I0
    with a 3:1 driver, so MLX and the tail's reference are three and four times
    larger at the same driver gate. Over 16 seeds (run mm_l9) VOUT is -12.1 to
-   +7.7 mV off, 3 sigma 18.1 mV against 10.7 mV before. The rest of the spread is
-   the core's sinks under VS3 against their reference, which the OTA now passes
-   on divided by its transconductance alone. The error is reported, not bound, and
-   stays within the 24 mV of the VOUT row. It is the price of the line step.
+   +7.7 mV off, 3 sigma 18.1 mV against 10.7 mV before. By hand the spread comes
+   from ratio errors at VS3 that the OTA passes on divided by its
+   transconductance alone (MLX against the driver, the tail against IAMP, and the
+   core's sinks under VS3 against their reference). Which of them dominates was
+   not measured. The error is reported, not bound, and stays within the 24 mV of
+   the VOUT row. It is the price of the line step.
 
 Phase margin at fast
    The first cut had 1 pF of compensation and a series resistor of 1/gm of the
