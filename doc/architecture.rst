@@ -425,19 +425,21 @@ switches off until VOUT is back.
      - 0.1 mA (uA)
      - 5 mA (uA)
    * - core (MP's current less the load and the bias block's draw from VOUT)
-     - 17.4
+     - 17.3
      - 17.3
    * - bias generator, with its 2.4 uA from VOUT
      - 8.8
      - 8.8
    * - control-voltage amplifier, with the 4.5 I0 it sources into MC3 and MC3W
-     - 5.5
-     - 5.5
+     - 7.5
+     - 7.5
    * - sum
-     - 31.7
-     - 31.6
+     - 33.6
+     - 33.6
 
-In the core, MC1 and the window replicas draw about 4.6 uA from VOUT, the gain
+The figures are from runs iq01_sch and iq5_sch on commit dc661b7. The amplifier
+drew 5.5 uA before its tail went to 3 I0. In the core, MC1 and the window replicas
+draw about 4.6 uA from VOUT, the gain
 stages about 7.8 uA at rest (MLD and MDB, MUXR and MUX), the UP and DN mirrors with
 the IDN diode about 2.9 uA, MPR against its sink 1 uA and the window's comparison
 copies about 0.6 uA (core_op operating points). No current tracks the load, so the
