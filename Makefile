@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/manrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean
+.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean records-ramps
 
 all: build
 
@@ -45,6 +45,20 @@ flow:
 test: build
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# VIN ramps and the ground current at 5 mA, development records in build/rec
+DEV_CONFIG := dev/manrail_dev.toml
+RECORD_J ?= 2
+RAMP_SIM = signoff sim $(DEV_CONFIG) vin_ramp -j $(RECORD_J)
+
+records-ramps: seq layout
+	signoff sim $(DEV_CONFIG) iq_split --corner tt --at iload=5m --schematic --out build/rec/iq5_sch -j 1
+	$(RAMP_SIM) --corner slow,fast --at ramp=100u --out build/rec/ramp100_low
+	$(RAMP_SIM) --corner tt --at ramp=1m --at en_vin=0,1 --schematic --out build/rec/ramp1m_tt_sch
+	$(RAMP_SIM) --corner slow --at ramp=1m --at en_vin=0,1 --schematic --out build/rec/ramp1m_slow_sch
+	$(RAMP_SIM) --corner fast --at ramp=1m --at en_vin=0,1 --schematic --out build/rec/ramp1m_fast_sch
+	for run in iq5_sch ramp100_low ramp1m_tt_sch ramp1m_slow_sch ramp1m_fast_sch; do \
+		echo "== $$run"; cat build/rec/$$run/spec/table.md; done
 
 clean:
 	rm -rf build

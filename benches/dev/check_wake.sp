@@ -1,5 +1,8 @@
-manrail wake check: wake-up to 12 us with the domain load, whole circuit
+manrail wake check: wake-up to {stop} with the static domain load and {iload} more from time zero, whole circuit
 .include ../../spice/manrail.spice
+
+.param stop=12u iload=0
+.csparam wake_stop={stop}
 
 * supply, reference and logic drivers
 Vin vin 0 {vdd}
@@ -15,21 +18,23 @@ x1 vin 0 vout vref en clk ready manrail
 Vlogic vlogic 0 {vdd}
 Xready ready 0 0 vlogic vlogic ready_n sky130_fd_sc_hd__inv_1
 
-* domain load as in the load-step bench, the switched leg stays off before 14 us
+* domain load as in the load-step bench with the switched leg held off, and iload
+* more from time zero through a resistor (none unless set)
 Cload vout 0 200p
-XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=250
-Vsense vout step_top 0
-XRstep step_top step_mid sky130_fd_pr__res_generic_po w=5 l=20
+Vsense vout load_top 0
+XRstatic load_top 0 sky130_fd_pr__res_generic_po w=1 l=250
+XRstep load_top step_mid sky130_fd_pr__res_generic_po w=5 l=20
 XMstep step_mid step_gate 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.38 as=6.38 pd=86 ps=86
-Vstep step_source 0 pwl(0 0 14u 0 14.1u {vdd} 24u {vdd} 24.1u 0)
+Vstep step_source 0 0
 Rstep step_source step_gate 1k
+Rload load_top 0 {iload > 0 ? 1.2/iload : 1e12}
 
 * The kit flops need the tight truncation-error control to count right.
 .option method=gear trtol=1
 .control
 set num_threads=1
 save v(vout) v(en) v(ready) i(vsense) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.bg) v(x1.start) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
-tran 2n 12u
+tran 2n $&wake_stop
 write wake.raw v(vout) v(en) v(ready) i(vsense) v(x1.xanalog.xcore.vg) v(x1.xanalog.xcore.bg) v(x1.start) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end
