@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/manrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean records-ramps
+.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean
 
 all: build
 
@@ -46,19 +46,25 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# VIN ramps and the ground current at 5 mA, development records in build/rec
+# VIN ramps and the ground current at 5 mA, one run folder each in build/rec. Every
+# run takes one core and a 1 ms ramp takes hours, so use make -k -j 2 records-ramps.
 DEV_CONFIG := dev/manrail_dev.toml
-RECORD_J ?= 2
-RAMP_SIM = signoff sim $(DEV_CONFIG) vin_ramp -j $(RECORD_J)
+SHORT_RECORDS := iq5_sch ramp100_low_slow ramp100_low_fast
+LONG_RAMPS := $(foreach corner,tt slow fast,ramp1m_low_$(corner)_sch ramp1m_vin_$(corner)_sch)
+.PHONY: records-ramps $(SHORT_RECORDS) $(LONG_RAMPS)
 
-records-ramps: seq layout
-	signoff sim $(DEV_CONFIG) iq_split --corner tt --at iload=5m --schematic --out build/rec/iq5_sch -j 1
-	$(RAMP_SIM) --corner slow,fast --at ramp=100u --out build/rec/ramp100_low
-	$(RAMP_SIM) --corner tt --at ramp=1m --at en_vin=0,1 --schematic --out build/rec/ramp1m_tt_sch
-	$(RAMP_SIM) --corner slow --at ramp=1m --at en_vin=0,1 --schematic --out build/rec/ramp1m_slow_sch
-	$(RAMP_SIM) --corner fast --at ramp=1m --at en_vin=0,1 --schematic --out build/rec/ramp1m_fast_sch
-	for run in iq5_sch ramp100_low ramp1m_tt_sch ramp1m_slow_sch ramp1m_fast_sch; do \
-		echo "== $$run"; cat build/rec/$$run/spec/table.md; done
+records-ramps: $(SHORT_RECORDS) $(LONG_RAMPS)
+
+iq5_sch: seq layout
+	signoff sim $(DEV_CONFIG) iq_split --corner tt --at iload=5m --schematic --out build/rec/$@ -j 1
+
+ramp100_low_slow ramp100_low_fast: seq layout
+	signoff sim $(DEV_CONFIG) vin_ramp --corner $(lastword $(subst _, ,$@)) --at ramp=100u --out build/rec/$@ -j 1
+
+# the extracted core would take about four hours a run, so these use the schematic
+$(LONG_RAMPS): seq layout
+	signoff sim $(DEV_CONFIG) vin_ramp --corner $(word 3,$(subst _, ,$@)) --at ramp=1m \
+		--at en_vin=$(if $(findstring _vin_,$@),1,0) --schematic --out build/rec/$@ -j 1
 
 clean:
 	rm -rf build
