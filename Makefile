@@ -48,23 +48,26 @@ test: build
 
 # VIN ramps and the ground current at 5 mA, one run folder each in build/rec. Every
 # run takes one core and a 1 ms ramp takes hours, so use make -k -j 2 records-ramps.
+# A ramp's name gives its time, EN (low or tied to VIN), corner and the schematic.
 DEV_CONFIG := dev/manrail_dev.toml
-SHORT_RECORDS := iq5_sch ramp100_low_slow ramp100_low_fast
+SHORT_RAMPS := ramp10_low_tt ramp10_vin_tt ramp10_low_slow ramp10_low_fast ramp100_low_slow ramp100_low_fast
 LONG_RAMPS := $(foreach corner,tt slow fast,ramp1m_low_$(corner)_sch ramp1m_vin_$(corner)_sch)
-.PHONY: records-ramps $(SHORT_RECORDS) $(LONG_RAMPS)
+.PHONY: records-ramps iq5_sch $(SHORT_RAMPS) $(LONG_RAMPS)
 
-records-ramps: $(SHORT_RECORDS) $(LONG_RAMPS)
+records-ramps: iq5_sch $(SHORT_RAMPS) $(LONG_RAMPS)
 
 iq5_sch: seq layout
 	signoff sim $(DEV_CONFIG) iq_split --corner tt --at iload=5m --schematic --out build/rec/$@ -j 1
 
-ramp100_low_slow ramp100_low_fast: seq layout
-	signoff sim $(DEV_CONFIG) vin_ramp --corner $(lastword $(subst _, ,$@)) --at ramp=100u --out build/rec/$@ -j 1
+ramp_words = $(subst _, ,$@)
+ramp_time = $(patsubst ramp%,%,$(firstword $(ramp_words)))
 
-# the extracted core would take about four hours a run, so these use the schematic
-$(LONG_RAMPS): seq layout
-	signoff sim $(DEV_CONFIG) vin_ramp --corner $(word 3,$(subst _, ,$@)) --at ramp=1m \
-		--at en_vin=$(if $(findstring _vin_,$@),1,0) --schematic --out build/rec/$@ -j 1
+# the extracted core would take about four hours for 1 ms, so those use the schematic
+$(SHORT_RAMPS) $(LONG_RAMPS): seq layout
+	signoff sim $(DEV_CONFIG) vin_ramp --corner $(word 3,$(ramp_words)) \
+		--at ramp=$(if $(filter %m,$(ramp_time)),$(ramp_time),$(ramp_time)u) \
+		--at en_vin=$(if $(filter vin,$(word 2,$(ramp_words))),1,0) \
+		$(if $(filter sch,$(word 4,$(ramp_words))),--schematic) --out build/rec/$@ -j 1
 
 clean:
 	rm -rf build
