@@ -127,6 +127,19 @@ Ground current of each block (development deck iq_split, tt, 0.1 and 5 mA)
    Core 17.4 and 17.3 uA, bias generator 8.8 uA, amplifier 5.5 uA, 31.7 and
    31.6 uA in all.
 
+Ground current at 5 mA, tt (run iq5_sch, schematic, netlist of commit dc661b7)
+   ``make iq5_sch``, which runs ``signoff sim dev/manrail_dev.toml iq_split
+   --corner tt --at iload=5m --schematic --out build/rec/iq5_sch -j 1``. With
+   5.003 mA in the load and VOUT at 1.2007 V, the regulator without the sequencer
+   draws 33.6 uA beyond the load: core 17.3 uA, bias generator 8.8 uA and the
+   single-stage amplifier 7.5 uA, within the 50 uA budget for 5 mA at tt. The
+   sign-off iq bench has a fixed 0.1 mA poly load and no load parameter,
+   so it was not run at 5 mA, and this figure leaves out the sequencer (about
+   0.2 uA at 0.1 mA, 31.9 uA from the iq bench in run sch against 31.7 uA from
+   this deck). An earlier run into the same folder, on the netlist of commit
+   2d4373b before the amplifier change, gave 31.6 uA with 5.5 uA in the
+   amplifier.
+
 Control-voltage amplifier
 -------------------------
 
@@ -248,7 +261,9 @@ Review cases on the whole circuit
 ---------------------------------
 
 Runs of benches/dev/check_*.sp, whole circuit with the sequencer as kit cells,
-made while the core was being reworked. The netlist each used is named.
+made while the core was being reworked. The netlist each used is named. The 5 mA
+wake-up came from check_wake_heavy.sp, now ``check_wake --at iload=5m``, and the
+dc case from check_dc.sp (see "How the runs are made").
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +307,98 @@ and fs) to the three sign-off corners. Temperature and supply crossings use
 Runs made before this configuration existed used a standalone runner with the same
 model header, now removed.
 
+Decks that differed only in a time, a load or the nodes they save are now one deck
+each, with ``.param`` defaults that ``--at`` overrides. The records below that name
+an earlier deck are reproduced with the deck and parameters of this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Earlier deck
+     - Deck now
+     - Parameters
+   * - vin_ramp_10us_en_low.sp
+     - vin_ramp.sp
+     - none (ramp=10u, en_vin=0)
+   * - vin_ramp_10us_en_vin.sp
+     - vin_ramp.sp
+     - ``--at en_vin=1``
+   * - vin_ramp_100us_en_low.sp
+     - vin_ramp.sp
+     - ``--at ramp=100u``
+   * - vin_ramp_100us_en_vin.sp
+     - vin_ramp.sp
+     - ``--at ramp=100u --at en_vin=1``
+   * - check_dc.sp
+     - check_dc.sp
+     - none (iload=100u, probe=0)
+   * - check_dc_probe.sp
+     - check_dc.sp
+     - ``--at probe=1 --schematic``
+   * - check_wake.sp
+     - check_wake.sp
+     - none (stop=12u, iload=0), ``--schematic``
+   * - check_wake_long.sp
+     - check_wake.sp
+     - ``--at stop=40u --schematic``
+   * - check_wake_heavy.sp
+     - check_wake.sp
+     - ``--at iload=5m --schematic``
+
+check_wake saves the core's device currents, so it needs ``--schematic`` now
+that the core has a layout, as does check_dc with probe=1. In the heavy case the
+5 mA resistor (240 ohm) now sits beside the static leg of the domain load, which
+the earlier deck left out, so the load is about 0.1 mA higher. vin_ramp drives EN
+from a behavioural source at 0 V or at VIN through the same 1 kohm, and runs for
+at least 20 us and at least 4 us past the end of the ramp (20 us for 10 us, 104 us
+for 100 us, as before).
+
+Each new deck was run at tt beside the deck it replaced, on the netlist of commit
+2d4373b, with the same command otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, source
+     - Earlier deck (run)
+     - New deck (run)
+   * - vin_ramp, EN low, extracted
+     - peak 0.1474 V, 0.5477 uA at the end (old_vin10_low_tt)
+     - peak 0.1474 V, 0.5479 uA at the end (final_vin10_low_tt)
+   * - vin_ramp, EN tied to VIN, extracted
+     - READY 12.451 us, 1.2099 V at READY, margin 0.689 us, peak 1.4669 V
+       (old_vin10_vin_tt)
+     - READY 12.451 us, 1.2099 V at READY, margin 0.689 us, peak 1.4669 V
+       (final_vin10_vin_tt)
+   * - check_dc, extracted
+     - pair VDS margin 0.66277 V, VOUT 1.20183 V at 20 us (old_dc_tt)
+     - the same, VOUT equal at every time point (new_dc_tt)
+   * - check_dc probe=1, schematic
+     - pair VDS margin 0.66277 V, VOUT 1.20183 V, VS3 1.19999 V
+       (old_dc_probe_tt_sch)
+     - the same, every saved node equal at every time point
+       (new_dc_probe_tt_sch)
+   * - check_wake, schematic
+     - peak 1.2282 V, lowest -0.0107 V, in 2% 3.924 us and READY 8.151 us after
+       EN, 1.20184 V at the end (old_wake_tt_sch)
+     - the same, VOUT within 9 uV of the earlier run throughout
+       (new_wake_tt_sch)
+   * - check_wake iload=5m, schematic
+     - 5.006 mA, peak 1.2236 V, in 2% 2.319 us after EN, 1.20140 V at the end
+       (old_wake_heavy_tt_sch)
+     - 5.100 mA, peak 1.2235 V, in 2% 2.318 us after EN, 1.20139 V at the end
+       (new_wake_heavy_tt_sch)
+
+The check_dc and check_wake figures are read from their raw files. The VIN current
+at the end of the EN-low ramp moved by 0.2 nA because EN now comes from a
+behavioural source in place of a 0 V source, and the check_wake runs differ by
+microvolts because the new deck adds a 1 Tohm resistor for iload=0 and senses the
+whole load. The first-version records of the VIN ramps (see "VIN ramps, whole
+circuit") were made on older netlists, so the same deck gives other figures on
+the current one. With EN tied to VIN, READY rises at 12.45 us as in the
+first-version record at tt, while with EN low the peak is now 0.147 V against
+0.064 V then.
+
 Core with the window drive
 --------------------------
 
@@ -301,7 +408,8 @@ Mismatch at fast before the fix
    1189b52, 85 C, 1.95 V, 0.1 mA. Nominal (run probe_fast_nom): VOUT 1.1940 V,
    MUBS 70 nA, MC1 1.306 uA against MC3 1.366 uA. Over 16 seeds: mean 1.1912 V,
    sigma 11.3 mV, lowest 1.1571 V (MUBS 482 nA), highest 1.2062 V, one seed below
-   1.176 V.
+   1.176 V. check_dc_probe.sp is now ``check_dc --at probe=1``, which needs
+   ``--schematic`` on the drawn core.
 
 Mismatch at fast after the fix
    ``signoff sim dev/manrail_dev.toml check_dc_probe --corner fast --at iload=100u
@@ -721,98 +829,207 @@ are the first wake-up of the same run, against the level just before EN fell
 VIN ramps, whole circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/dev/vin_ramp_10us_en_low.sp, vin_ramp_10us_en_vin.sp and the 100 us pair:
-VIN from 0 to 1.8 V, VREF at 1.2 V from the start, the clock at the VIN level,
-200 pF and 0.1 mA (runs e_vin10_off_C, e_vin10_on_C, e_vin100_off_C,
-e_vin100_on_C). READY counts as high above half of VIN once VIN is above 0.9 V.
-With EN low, the last column is the VIN current after the ramp. With EN tied to
-VIN it gives VOUT at READY and the READY margin against the last time VOUT was
-outside 2% of its settled value. The 1 ms ramp of the pending list and the 100 us ramp with EN low at slow and fast
-were not run. With EN tied to VIN, READY already stands at half of VIN when VIN
-passes 0.9 V (50 us into the 100 us ramp at tt and fast), because the sequencer
-has no power-on reset, so the negative margins there belong to that case and not
-to the regulator. With EN low, READY never rose and VOUT stayed below 0.08 V.
+benches/dev/vin_ramp.sp ramps VIN from 0 to 1.8 V in ``ramp`` (10 us unless set),
+with VREF at 1.2 V from the start, the clock at the VIN level, 200 pF and 0.1 mA.
+EN is held low (en_vin=0) or tied to VIN (en_vin=1), in both cases through
+1 kohm. READY counts as high above half of VIN once VIN is above 0.9 V.
 
-.. list-table::
-   :header-rows: 1
+With EN low, VOUT must stay discharged, below 0.1 V, and READY must stay low. The
+deck prints the peak of VOUT, the time from the first to the last point where VOUT
+is above 0.1 V, and the VIN current in the last microsecond. With EN tied to VIN
+it prints when READY rose, VOUT and VIN at that moment, the last time VOUT was
+outside 2% of its settled value (taken as the wake-up) and the READY margin
+between the two. EN tied to VIN is outside the operating conditions, because
+nothing else resets the sequencer, so those runs are kept as a record only.
 
-   * - Case
-     - READY
-     - Peak VOUT (V)
-     - Final VOUT (V)
-     - Settles
-     - At the end
-     - Commit
-   * - 10 us, EN low, tt
-     - never
-     - 0.064
-     - below 0.001
-     - yes
-     - 0.42 uA
-     - c332a86
-   * - 10 us, EN low, slow
-     - never
-     - 0.059
-     - below 0.001
-     - yes
-     - 0.36 uA
-     - 8857b61
-   * - 10 us, EN low, fast
-     - never
-     - 0.072
-     - below 0.001
-     - yes
-     - 1.39 uA
-     - c332a86
-   * - 10 us, EN tied to VIN, tt
-     - 12.45 us
-     - 1.402
-     - 1.2045
-     - yes
-     - 1.219 V at READY, margin 0.67 us
-     - c332a86
-   * - 10 us, EN tied to VIN, slow
-     - 5.00 us
-     - 1.291
-     - 1.2037
-     - yes
-     - 0.079 V at READY, margin -6.89 us
-     - 8857b61
-   * - 10 us, EN tied to VIN, fast
-     - 10.95 us
-     - 1.320
-     - 1.2048
-     - yes
-     - 1.238 V at READY, margin -0.31 us
-     - c332a86
-   * - 100 us, EN low, tt
-     - never
-     - 0.033
-     - below 0.001
-     - yes
-     - 0.45 uA
-     - c332a86
-   * - 100 us, EN tied to VIN, tt
-     - 50.00 us
-     - 1.225
-     - 1.2060
-     - yes
-     - 0.747 V at READY, margin -22.37 us
-     - c332a86
-   * - 100 us, EN tied to VIN, slow
-     - 55.30 us
-     - 1.229
-     - 1.2066
-     - yes
-     - 0.279 V at READY, margin -17.54 us
-     - c332a86
-   * - 100 us, EN tied to VIN, fast
-     - 50.00 us
-     - 1.222
-     - 1.2055
-     - yes
-     - 0.773 V at READY, margin -22.98 us
-     - c332a86
+Second version
+   Each run is one target of the Makefile, named after its run folder in
+   build/rec (``make ramp100_low_fast``), and ``make -k -j 2 records-ramps`` runs
+   them all. A target calls ``signoff sim dev/manrail_dev.toml vin_ramp --corner C
+   --at ramp=R --at en_vin=E [--schematic] --out build/rec/RUN -j 1``. The 10 and
+   100 us ramps use the extracted core. A 1 ms ramp would take four to five hours
+   there, so the 1 ms targets use the schematic (see "Not run" below). The 10 us
+   ramps repeat the first version's cases on the second.
+
+   .. list-table:: EN low
+      :header-rows: 1
+
+      * - Ramp, corner
+        - Run, source, netlist
+        - Peak VOUT (V)
+        - Above 0.1 V
+        - READY
+        - VIN current at the end (uA)
+      * - 10 us, tt
+        - ramp10_low_tt, extracted, dc661b7
+        - 0.147 at 4.41 us (VIN 0.79 V)
+        - 0.93 us from 3.94 us
+        - never
+        - 0.54
+      * - 10 us, slow
+        - ramp10_low_slow, extracted, dc661b7
+        - 0.132 at 5.50 us (VIN 0.99 V)
+        - 0.58 us from 5.26 us
+        - never
+        - 0.48
+      * - 10 us, fast
+        - ramp10_low_fast, extracted, dc661b7
+        - 0.149 at 3.64 us (VIN 0.66 V)
+        - 1.14 us from 3.01 us
+        - never
+        - 0.89
+      * - 100 us, slow
+        - ramp100_low_slow, extracted, dc661b7
+        - 0.032 at 47.7 us (VIN 0.86 V)
+        - never
+        - never
+        - 0.57
+      * - 100 us, fast
+        - ramp100_low_fast, extracted, dc661b7
+        - 0.088 at 26.1 us (VIN 0.47 V)
+        - never
+        - never
+        - 1.02
+
+   .. list-table:: EN tied to VIN
+      :header-rows: 1
+
+      * - Ramp, corner
+        - Run, source, netlist
+        - READY (us, VIN)
+        - VOUT at READY (V)
+        - Wake-up, last outside 2% (us, VIN)
+        - READY margin (us)
+        - Peak VOUT (V)
+        - Settled VOUT (V)
+      * - 10 us, tt
+        - ramp10_vin_tt, extracted, dc661b7
+        - 12.45, 1.8 V
+        - 1.203
+        - 11.05, 1.8 V
+        - 1.40
+        - 1.326
+        - 1.2011
+
+   With EN low on the 10 us ramp at tt, VOUT leaves ground once VIN passes about
+   0.55 V (10 mV at 3.08 us). It crosses 0.1 V at 3.94 us (VIN 0.71 V), peaks at
+   0.147 V at 4.41 us (VIN 0.79 V), is back below 0.1 V at 4.87 us (VIN 0.88 V)
+   and below 10 mV at 5.62 us (VIN 1.01 V). At slow it is above 0.1 V from
+   5.26 to 5.84 us (VIN 0.95 to 1.05 V) and below 10 mV from 6.73 us (VIN
+   1.21 V) on, and at fast above 0.1 V from 3.01 to 4.16 us (VIN 0.54 to
+   0.75 V) and below 10 mV from 4.83 us (VIN 0.87 V) on. The first version
+   peaked at 0.064, 0.059 and 0.072 V in the same cases, so the 10 us ramp with
+   EN low is a miss of the second version, open in signoff/pending. On the 100 us ramp VOUT stays below 0.1 V, with
+   12 mV to spare at fast, where it rises between VIN 0.28 and 0.61 V. These
+   times come from each run's vin_ramp.raw. The deck comparison on the netlist of
+   commit 2d4373b gave the same 10 us figures with EN low (0.1474 V), while with
+   EN tied to VIN the single-stage amplifier lowered the peak from 1.467 to
+   1.326 V and raised the READY margin from 0.69 to 1.40 us.
+
+   Not run
+      No 1 ms ramp has a record. With the machine's eight cores shared, one 100 us
+      ramp took 25 and 28 min on the extracted core (ramp100_low_slow,
+      ramp100_low_fast), so a 1 ms ramp would take four to five hours there. The
+      schematic is not much faster: the 1 ms ramp with EN low at tt
+      (ramp1m_low_tt_sch, started at 09:02 on the netlist of commit 2d4373b,
+      before the netlist was final) had not finished after 2 h 13 min and was
+      stopped. The other five (EN low at slow and fast, EN tied to VIN at tt, slow
+      and fast) were not started, because at two cores they need about eight
+      hours. ``make ramp1m_low_tt_sch`` and its five companions run them.
+
+First version
+   The decks were vin_ramp_10us_en_low.sp, vin_ramp_10us_en_vin.sp and the 100 us
+   pair, now vin_ramp.sp with the parameters under "How the runs are made" (runs
+   e_vin10_off_C, e_vin10_on_C, e_vin100_off_C, e_vin100_on_C, netlists of the
+   commits in the table). With EN low, the last column is the VIN current after the
+   ramp. With EN tied to VIN it gives VOUT at READY and the READY margin. The 1 ms
+   ramp and the 100 us ramp with EN low at slow and fast were not run on this
+   version. With EN tied to VIN, READY already stands at half of VIN when VIN
+   passes 0.9 V (50 us into the 100 us ramp at tt and fast), because the sequencer
+   has no power-on reset, so the negative margins there belong to that case and
+   not to the regulator. With EN low, READY never rose and VOUT stayed below
+   0.08 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - READY
+        - Peak VOUT (V)
+        - Final VOUT (V)
+        - Settles
+        - At the end
+        - Commit
+      * - 10 us, EN low, tt
+        - never
+        - 0.064
+        - below 0.001
+        - yes
+        - 0.42 uA
+        - c332a86
+      * - 10 us, EN low, slow
+        - never
+        - 0.059
+        - below 0.001
+        - yes
+        - 0.36 uA
+        - 8857b61
+      * - 10 us, EN low, fast
+        - never
+        - 0.072
+        - below 0.001
+        - yes
+        - 1.39 uA
+        - c332a86
+      * - 10 us, EN tied to VIN, tt
+        - 12.45 us
+        - 1.402
+        - 1.2045
+        - yes
+        - 1.219 V at READY, margin 0.67 us
+        - c332a86
+      * - 10 us, EN tied to VIN, slow
+        - 5.00 us
+        - 1.291
+        - 1.2037
+        - yes
+        - 0.079 V at READY, margin -6.89 us
+        - 8857b61
+      * - 10 us, EN tied to VIN, fast
+        - 10.95 us
+        - 1.320
+        - 1.2048
+        - yes
+        - 1.238 V at READY, margin -0.31 us
+        - c332a86
+      * - 100 us, EN low, tt
+        - never
+        - 0.033
+        - below 0.001
+        - yes
+        - 0.45 uA
+        - c332a86
+      * - 100 us, EN tied to VIN, tt
+        - 50.00 us
+        - 1.225
+        - 1.2060
+        - yes
+        - 0.747 V at READY, margin -22.37 us
+        - c332a86
+      * - 100 us, EN tied to VIN, slow
+        - 55.30 us
+        - 1.229
+        - 1.2066
+        - yes
+        - 0.279 V at READY, margin -17.54 us
+        - c332a86
+      * - 100 us, EN tied to VIN, fast
+        - 50.00 us
+        - 1.222
+        - 1.2055
+        - yes
+        - 0.773 V at READY, margin -22.98 us
+        - c332a86
 
 Drawn core
 ----------
