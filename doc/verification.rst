@@ -890,6 +890,12 @@ Second version
         - never
         - never
         - 1.02
+      * - 1 ms, tt
+        - ramp1m_low_tt_sch, schematic, 2d4373b
+        - 0.020 at 280 us (VIN 0.51 V)
+        - never
+        - never
+        - 0.40
 
    .. list-table:: EN tied to VIN
       :header-rows: 1
@@ -919,23 +925,29 @@ Second version
    1.21 V) on, and at fast above 0.1 V from 3.01 to 4.16 us (VIN 0.54 to
    0.75 V) and below 10 mV from 4.83 us (VIN 0.87 V) on. The first version
    peaked at 0.064, 0.059 and 0.072 V in the same cases, so the 10 us ramp with
-   EN low is a miss of the second version, open in signoff/pending. On the 100 us ramp VOUT stays below 0.1 V, with
-   12 mV to spare at fast, where it rises between VIN 0.28 and 0.61 V. These
-   times come from each run's vin_ramp.raw. The deck comparison on the netlist of
+   EN low is a miss of the second version, open in signoff/pending. On the
+   100 us ramp VOUT stays below 0.1 V, with 12 mV to spare at fast, where it
+   rises between VIN 0.28 and 0.61 V. These times come from each run's
+   vin_ramp.raw. The deck comparison on the netlist of
    commit 2d4373b gave the same 10 us figures with EN low (0.1474 V), while with
    EN tied to VIN the single-stage amplifier lowered the peak from 1.467 to
    1.326 V and raised the READY margin from 0.69 to 1.40 us.
 
+   The 1 ms ramp with EN low at tt took 2 h 27 min on the schematic. It was
+   started before the netlist was final, so it ran on the netlist of commit
+   2d4373b. The amplifier change that followed (commit dc661b7) barely touches a
+   ramp with EN low: an earlier run into ramp100_low_slow on the older netlist
+   gave 0.03242 V against 0.03243 V now.
+
    Not run
-      No 1 ms ramp has a record. With the machine's eight cores shared, one 100 us
-      ramp took 25 and 28 min on the extracted core (ramp100_low_slow,
-      ramp100_low_fast), so a 1 ms ramp would take four to five hours there. The
-      schematic is not much faster: the 1 ms ramp with EN low at tt
-      (ramp1m_low_tt_sch, started at 09:02 on the netlist of commit 2d4373b,
-      before the netlist was final) had not finished after 2 h 13 min and was
-      stopped. The other five (EN low at slow and fast, EN tied to VIN at tt, slow
-      and fast) were not started, because at two cores they need about eight
-      hours. ``make ramp1m_low_tt_sch`` and its five companions run them.
+      The other five 1 ms ramps (EN low at slow and fast, EN tied to VIN at tt,
+      slow and fast) and a rerun of the tt ramp on the final netlist. With the
+      machine's eight cores shared, one 100 us ramp took 25 and 28 min on the
+      extracted core (ramp100_low_slow, ramp100_low_fast), so a 1 ms ramp would
+      take four to five hours there, and 2.5 hours on the schematic. At two cores
+      the five would need about seven hours. ``make -k -j 2 ramp1m_low_slow_sch
+      ramp1m_low_fast_sch ramp1m_vin_tt_sch ramp1m_vin_slow_sch
+      ramp1m_vin_fast_sch`` runs them.
 
 First version
    The decks were vin_ramp_10us_en_low.sp, vin_ramp_10us_en_vin.sp and the 100 us
