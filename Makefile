@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/manrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean
+.PHONY: all gmid seq nocap layout build sim plots flow test signoff clean \
+	records-mismatch records-mismatch-tran records-mismatch-dc records-mismatch-sheet
 
 all: build
 
@@ -45,6 +46,39 @@ flow:
 test: build
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# mismatch records on the extracted core, outside CI: the whole circuit at 8 seeds
+# and the dc bench at 32 seeds, slow and fast (rows record_mismatch_* of the
+# development configuration). Use make -k, so that a failed tran run still lets the
+# dc run go. Each run folder gets its tables in records.rst.
+RECORDS := build/rec
+RECORD_JOBS ?= 3
+DEV_CONFIG := dev/manrail_dev.toml
+
+records-mismatch: records-mismatch-tran records-mismatch-dc records-mismatch-sheet
+
+records-mismatch-tran: seq nocap layout
+	rm -rf $(RECORDS)/mm_tran8
+	signoff sim $(DEV_CONFIG) mismatch_tran --corner slow,fast --out $(RECORDS)/mm_tran8 -j $(RECORD_JOBS)
+	$(PYTHON) -m manrail.records mismatch $(RECORDS)/mm_tran8 --samples 8 > $(RECORDS)/mm_tran8/records.tmp
+	mv $(RECORDS)/mm_tran8/records.tmp $(RECORDS)/mm_tran8/records.rst
+
+records-mismatch-dc: seq nocap layout
+	rm -rf $(RECORDS)/mm_dc32
+	signoff sim $(DEV_CONFIG) mismatch_dc --corner slow,fast --out $(RECORDS)/mm_dc32 -j $(RECORD_JOBS)
+	$(PYTHON) -m manrail.records mismatch $(RECORDS)/mm_dc32 --samples 32 > $(RECORDS)/mm_dc32/records.tmp
+	mv $(RECORDS)/mm_dc32/records.tmp $(RECORDS)/mm_dc32/records.rst
+
+# datasheet table of both runs; CI_MISMATCH names the spec/mismatch folder of a CI
+# run for the tt column, CI_LABEL that run
+CI_MISMATCH ?=
+comma := ,
+CI_LABEL ?= CI run
+records-mismatch-sheet:
+	$(PYTHON) -m manrail.records sheet $(if $(CI_MISMATCH),"$(CI_LABEL)=$(CI_MISMATCH)") \
+		$(RECORDS)/mm_dc32 $(RECORDS)/mm_tran8 --samples $(if $(CI_MISMATCH),16$(comma))32,8 \
+		> $(RECORDS)/mm_sheet.tmp
+	mv $(RECORDS)/mm_sheet.tmp $(RECORDS)/mm_sheet.rst
 
 clean:
 	rm -rf build
