@@ -405,6 +405,72 @@ Regulation
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
    sequencer, extracted core (CI run of commit 285d507).
 
+Mismatch
+--------
+
+Under mismatch VOUT moves with the offsets of the control-voltage amplifier and of
+the core's replicas, and the gain stages' thresholds move with their devices. The
+table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
+for the signed dc error, mean - 3 sigma for the READY margin, mean + 3 sigma for
+the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
+row, from the CI run of commit 1f4b526, whose control-voltage amplifier was still
+the Miller amplifier. The slow and fast columns are the whole-circuit record
+mm_tran8 on the netlist of commit dc661b7, outside CI (doc/verification.rst,
+section "Mismatch records, second version"). Every figure comes from the
+extracted core, with the other blocks as schematics.
+
+.. The table and the Runs line below are printed by
+   python3 -m manrail.records sheet "CI run of commit 1f4b526=CI_RUN/spec/mismatch"
+   build/rec/mm_tran8 --samples 16,8 (make records-mismatch-sheet without the dc run).
+
+.. list-table:: VOUT error and load steps under mismatch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VOUT error, dc bench (mV), mean +- 3 sigma
+     - -11.07 to +14.21, worst +8.72 (seed 16)
+     - not run
+     - not run
+   * - \|VOUT error\|, dc bench (mV), mean + 3 sigma, the vout_mismatch row's statistic
+     - 10.73
+     - not run
+     - not run
+   * - Settled VOUT error, whole circuit (mV), mean + 3 sigma
+     - not run
+     - 16.18, worst 9.52 (seed 2), no value on seeds 6, 7, 8
+     - 20.83, worst 15.04 (seed 6)
+   * - Undershoot, whole circuit (mV), mean + 3 sigma
+     - not run
+     - 125.8, worst 120.9 (seed 1)
+     - 143.0, worst 136.3 (seed 1)
+   * - Overshoot, whole circuit (mV), mean + 3 sigma
+     - not run
+     - 375.6, worst 286.6 (seed 6)
+     - 144.9, worst 134.5 (seed 7)
+   * - Wake-up, whole circuit (us), mean + 3 sigma
+     - not run
+     - 4.79, worst 4.40 (seed 4)
+     - 2.34, worst 2.07 (seed 7)
+   * - READY margin, whole circuit (us), mean - 3 sigma
+     - not run
+     - 3.37, worst 3.75 (seed 4)
+     - 5.81, worst 6.08 (seed 7)
+
+Runs: CI run of commit 1f4b526 (tt, 16 seeds, extracted core); mm_tran8 (slow, fast, 8 seeds, extracted core).
+
+At slow, seeds 6 and 8 do not regulate after the 5 to 0.1 mA release. VOUT
+passes 1.4 V within 2.5 us and stays between 1.39 and 1.47 V in a limit cycle of
+53 and 64 mV peak to peak until the run ends 8 us after the release, so they print no
+settled error, and their overshoot (286.6 and 258.1 mV) is the top of that climb.
+Seed 7 falls back and is within 12 mV of 1.2 V about 6 us after the release, too
+late for the bench's quiet window. Every seed at fast regulates. The 3 sigma bound
+of the settled error at slow covers the five seeds that print one. The dc bench at
+slow and fast was not run on this netlist. These misses are open items of the
+pending list.
+
 Stability and supply rejection
 ------------------------------
 

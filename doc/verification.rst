@@ -110,7 +110,8 @@ the CI seed, 16 samples a corner)
    4.21 mV), and the row's statistic, the spread of the magnitudes, gives 10.9 mV
    at fast. An earlier run on the schematic (run mm_sf, netlist of commit f4ad4e7,
    with the DN comparison at three MUX copies) regulated on every seed too, -6.3 to
-   +7.3 and -5.3 to +8.3 mV. The 32-seed runs are not run yet.
+   +7.3 and -5.3 to +8.3 mV. The 32-seed runs were not run on the frozen netlist
+   (section "Mismatch records, second version").
 
 Overload and short on VOUT (development deck load_limit, extracted core, runs ll
 at tt, slow and fast and llc at fast and -40 C)
@@ -126,6 +127,338 @@ Operating points (development deck core_op, run op)
 Ground current of each block (development deck iq_split, tt, 0.1 and 5 mA)
    Core 17.4 and 17.3 uA, bias generator 8.8 uA, amplifier 5.5 uA, 31.7 and
    31.6 uA in all.
+
+Mismatch records, second version
+--------------------------------
+
+CI runs the dc bench under mismatch with 16 seeds at tt only (row vout_mismatch).
+These records add the whole circuit under mismatch, with the sequencer, and the dc
+bench at the two extreme corners, on the extracted core with the other blocks as
+schematics. The decks are the sign-off benches benches/tran.sp and benches/dc.sp
+with their own post steps, listed in dev/manrail_dev.toml as mismatch_tran and
+mismatch_dc. Their rows record_mismatch_* hold 8 and 32 samples at slow and fast,
+and they print only. The seeds are signoff's sample numbers from 1 (its default
+seed), so the dc bench draws the sample numbers of CI's 16 at the other corners.
+signoff prints these rows as "measured on the schematic", but the cells.spice of
+every sample folder holds the core as extracted by Magic.
+
+The records are made with ``make -k records-mismatch`` after ``make build``, on
+the netlist of commit dc661b7 (the control-voltage amplifier as a single-stage
+OTA). The target runs
+
+.. code-block:: sh
+
+   signoff sim dev/manrail_dev.toml mismatch_tran --corner slow,fast --out build/rec/mm_tran8 -j 3
+   signoff sim dev/manrail_dev.toml mismatch_dc --corner slow,fast --out build/rec/mm_dc32 -j 3
+   python3 -m manrail.records mismatch build/rec/mm_tran8 --samples 8
+   python3 -m manrail.records mismatch build/rec/mm_dc32 --samples 32
+
+and keeps each table in the run folder as records.rst, and
+``make records-mismatch-sheet`` prints the datasheet's table. The module reads
+the post printout (post.log) of each sample folder and stops on a missing sample,
+a missing printout or a line it cannot parse. A seed whose post reports a measure
+error is kept in the table with "no value" and listed under the table. signoff
+writes the printouts only when the whole run has ended, so an interrupted run
+leaves none.
+
+Whole circuit, 8 seeds (run mm_tran8)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tran bench wakes the regulator at 0.5 us, steps the load from 0.1 to 5 mA at
+14 us and back at 24 us into 200 pF, and ends at 32 us. The settled error is the
+largest of the three settled levels' distance from 1.2 V, so a seed without a
+quiet level after the release prints none.
+
+.. list-table:: Seeds of run mm_tran8 (extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Settled VOUT error (mV)
+     - Undershoot (mV)
+     - Overshoot (mV)
+     - Wake-up (us)
+     - READY margin (us)
+   * - slow
+     - 1
+     - 3.33
+     - 120.9
+     - 110.8
+     - 3.72
+     - 4.43
+   * - slow
+     - 2
+     - 9.52
+     - 115.0
+     - 110.4
+     - 4.17
+     - 3.98
+   * - slow
+     - 3
+     - 0.83
+     - 117.6
+     - 104.6
+     - 3.45
+     - 4.70
+   * - slow
+     - 4
+     - 8.47
+     - 109.1
+     - 122.6
+     - 4.40
+     - 3.75
+   * - slow
+     - 5
+     - 4.56
+     - 115.1
+     - 110.4
+     - 3.55
+     - 4.60
+   * - slow
+     - 6
+     - no value
+     - 112.3
+     - 286.6
+     - 3.85
+     - 4.30
+   * - slow
+     - 7
+     - no value
+     - 116.8
+     - 125.9
+     - 3.67
+     - 4.48
+   * - slow
+     - 8
+     - no value
+     - 113.8
+     - 258.1
+     - 3.86
+     - 4.29
+   * - fast
+     - 1
+     - 5.53
+     - 136.3
+     - 121.1
+     - 1.97
+     - 6.18
+   * - fast
+     - 2
+     - 11.05
+     - 132.5
+     - 120.3
+     - 1.75
+     - 6.40
+   * - fast
+     - 3
+     - 0.73
+     - 133.9
+     - 113.4
+     - 2.04
+     - 6.11
+   * - fast
+     - 4
+     - 5.84
+     - 126.3
+     - 133.5
+     - 1.79
+     - 6.36
+   * - fast
+     - 5
+     - 1.93
+     - 133.8
+     - 121.8
+     - 2.06
+     - 6.10
+   * - fast
+     - 6
+     - 15.04
+     - 125.9
+     - 123.7
+     - 2.05
+     - 6.10
+   * - fast
+     - 7
+     - 2.43
+     - 129.5
+     - 134.5
+     - 2.07
+     - 6.08
+   * - fast
+     - 8
+     - 1.53
+     - 126.0
+     - 123.2
+     - 2.02
+     - 6.13
+
+.. list-table:: Summary of run mm_tran8, sigma over the seeds (n - 1)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Seeds
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Worst (seed)
+   * - Settled VOUT error (mV)
+     - slow
+     - 5 (no value: 6, 7, 8)
+     - 5.34
+     - 3.61
+     - -5.50
+     - 16.18
+     - 9.52 (2)
+   * - Settled VOUT error (mV)
+     - fast
+     - 8
+     - 5.51
+     - 5.11
+     - -9.81
+     - 20.83
+     - 15.04 (6)
+   * - Undershoot (mV)
+     - slow
+     - 8
+     - 115.1
+     - 3.6
+     - 104.4
+     - 125.8
+     - 120.9 (1)
+   * - Undershoot (mV)
+     - fast
+     - 8
+     - 130.5
+     - 4.2
+     - 118.1
+     - 143.0
+     - 136.3 (1)
+   * - Overshoot (mV)
+     - slow
+     - 8
+     - 153.7
+     - 74.0
+     - -68.2
+     - 375.6
+     - 286.6 (6)
+   * - Overshoot (mV)
+     - fast
+     - 8
+     - 124.0
+     - 7.0
+     - 103.0
+     - 144.9
+     - 134.5 (7)
+   * - Wake-up (us)
+     - slow
+     - 8
+     - 3.83
+     - 0.32
+     - 2.88
+     - 4.79
+     - 4.40 (4)
+   * - Wake-up (us)
+     - fast
+     - 8
+     - 1.97
+     - 0.12
+     - 1.60
+     - 2.34
+     - 2.07 (7)
+   * - READY margin (us)
+     - slow
+     - 8
+     - 4.32
+     - 0.32
+     - 3.37
+     - 5.27
+     - 3.75 (4)
+   * - READY margin (us)
+     - fast
+     - 8
+     - 6.18
+     - 0.12
+     - 5.81
+     - 6.56
+     - 6.08 (7)
+
+Measure errors:
+
+- slow, seed 6: vout_release_v: not settled between 30 and 32 us: 52.9 mV peak to peak (no Settled VOUT error)
+- slow, seed 7: vout_release_v: not settled between 30 and 32 us: 9.2 mV peak to peak (no Settled VOUT error)
+- slow, seed 8: vout_release_v: not settled between 30 and 32 us: 64.0 mV peak to peak (no Settled VOUT error)
+
+At fast every seed regulates. The worst undershoot is seed 1's: VOUT dives from
+1.2055 V to 1.069 V 51 ns after the 0.1 to 5 mA step, rebounds to 1.265 V 15 ns
+later and is back within 12 mV of its level 0.10 us after the step. After the
+release it peaks at 1.326 V and is back within 12 mV after 1.65 us. The largest
+settled error is seed 6's, 1.1856 V at 0.1 mA and 1.1850 V at 5 mA, 15.0 mV low
+but inside the 24 mV of the function row. The same sample number at slow settles
+lowest too (1.1814 V).
+
+At slow, seeds 6 and 8 do not regulate after the release. VOUT overshoots to 1.30
+and 1.31 V, falls back at the load's rate to 1.16 and 1.18 V at 24.34 us, and MP
+then conducts in bursts of up to 2.1 mA, each of which lifts VOUT a little
+further. VOUT passes 1.4 V at 26.2 and 26.5 us and stays between 1.39 and 1.47 V
+in a limit cycle of about 210 and 240 ns, 53 and 64 mV peak to peak, until the run
+ends 8 us after the release (1.446 and 1.436 V at 32 us). Seed 7 starts the same
+way, but its bursts die out by 26.8 us. VOUT sits at 1.25 to 1.31 V until about
+26 us, comes back down at the loop's pace, and is within 12 mV of 1.2 V from
+29.7 us and at 1.1999 V at the end. The bench's quiet window (30 to 32 us) still
+holds 9.2 mV peak to peak against its 8 mV, so seed 7 prints no settled error
+either. All three regulate up to the release, seed 6 at 1.1814 V at 0.1 mA, the
+lowest level of the run. The overshoot printed for seeds 6 and 8 (286.6 and
+258.1 mV) is the top of the climb, not of the release itself.
+
+So the record misses at slow, where 2 of the 8 seeds lose regulation after the
+release and a third is back within 12 mV only about 6 us after it. This is a
+design fault of the release at slow under mismatch, not of the bench. It is listed in signoff/pending
+as mismatch_records. The waveforms are in the raw files of run mm_tran8
+(slow_sample_6, slow_sample_7 and slow_sample_8), which save VOUT, EN, READY, the
+load and VIN currents but none of the core's nodes.
+
+Whole circuit on the netlist of commit 1f4b526 (interrupted)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same target ran first on the netlist of commit 1f4b526 (Miller amplifier),
+as ``make -k records-mismatch RECORDS=build/rec/pre``, and was stopped when the
+netlist was frozen at commit dc661b7. The eight slow seeds and fast seed 1 had
+finished, and their figures were taken by the bench's own post step on their raw
+files (``python3 -m manrail.measure tran --dir
+build/rec/pre/mm_tran8/spec/mismatch_tran/slow_sample_N``).
+
+Seeds 2, 3 and 4 at slow lost regulation after the release. VOUT overshot to
+about 1.32 V, fell back at the load's rate to 1.19 V by 24.3 us, and then MP
+conducted in bursts of up to 3 mA about every 0.3 us, each lifting VOUT a little
+further. VOUT passed 1.4 V at 24.6, 27.4 and 25.4 us and stayed between 1.41 and
+1.48 V in a limit cycle of about 220 ns with 46 to 60 mV peak to peak until the
+end of the run, 8 us after the release. Their undershoot was 105 to 112 mV and
+their levels before the release within 3.4 mV of 1.2 V. The other five slow seeds
+regulated with a settled error of 1.3 to 6.2 mV, undershoot 110 to 123 mV,
+overshoot 117 to 122 mV, wake-up 4.3 to 4.6 us and READY margin 3.5 to 3.9 us.
+Fast seed 1 gave 2.5 mV, 127.4 mV, 132.4 mV, 3.14 us and 5.01 us. The sample
+numbers are the same as in run mm_tran8, but the draws need not be, because the
+amplifier's devices changed.
+
+dc bench, 32 seeds (run mm_dc32)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Not run. The netlist was frozen at commit dc661b7 at about 09:50 UTC, and with the
+machine's other work (load average 7 to 15 on 8 cores) a tran seed took 13 to 20
+minutes at -j 3 against about 9 minutes on an idle core, and a dc seed 6 to 7
+minutes. The 16 tran seeds, which came first, took until about 11:30 UTC, and the
+64 dc seeds would have needed well over an hour more, past the close of these
+records at 12:00 UTC. The dc run that the target starts after the tran run was
+stopped at once, and so was a shorter run with 8 seeds a corner (``signoff sim
+dev/manrail_dev.toml mismatch_dc --corner slow,fast --samples 8 --out
+build/rec/mm_dc8 -j 2``, beside the last tran seed) after two slow seeds, because
+it could not end in time either. The latest dc records at slow and fast are the
+16-seed runs on the netlist of commit 285d507 (run mm_ext, section "Second-version
+gate drive"), made before the amplifier became an OTA, whose offset now sets
+VOUT's error directly. On the frozen netlist the settled levels of the tran seeds
+above stand in for them at 0.1 and 5 mA.
 
 Control-voltage amplifier
 -------------------------
