@@ -411,7 +411,7 @@ Mismatch
 Under mismatch VOUT moves with the offsets of the control-voltage amplifier and of
 the core's replicas, and the gain stages' thresholds move with their devices. The
 table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
-for the signed dc error, mean - 3 sigma for the READY margin, mean + 3 sigma for
+for the signed errors, mean - 3 sigma for the READY margin, mean + 3 sigma for
 the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
 row, from the CI run of commit 1f4b526, whose control-voltage amplifier was still
 the Miller amplifier. The slow and fast columns are the whole-circuit record
@@ -438,6 +438,10 @@ extracted core, with the other blocks as schematics.
      - 10.73
      - not run
      - not run
+   * - VOUT error at 0.1 mA, whole circuit (mV), mean +- 3 sigma
+     - not run
+     - -27.40 to +22.36, worst -18.57 (seed 6)
+     - -22.64 to +22.69, worst -14.44 (seed 6)
    * - Settled VOUT error, whole circuit (mV), mean + 3 sigma
      - not run
      - 16.18, worst 9.52 (seed 2), no value on seeds 6, 7, 8
@@ -468,8 +472,10 @@ settled error, and their overshoot (286.6 and 258.1 mV) is the top of that climb
 Seed 7 falls back and is within 12 mV of 1.2 V about 6 us after the release, too
 late for the bench's quiet window. Every seed at fast regulates. The 3 sigma bound
 of the settled error at slow covers the five seeds that print one. The dc bench at
-slow and fast was not run on this netlist. These misses are open items of the
-pending list.
+slow and fast was not run on this netlist. The error at 0.1 mA spreads about twice
+as widely as at tt with the Miller amplifier, and its 3 sigma bound at slow
+(-27.4 mV) lies beyond the 24 mV band, though no seed of the eight does. These
+misses are open items of the pending list.
 
 Stability and supply rejection
 ------------------------------

@@ -165,15 +165,17 @@ Whole circuit, 8 seeds (run mm_tran8)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tran bench wakes the regulator at 0.5 us, steps the load from 0.1 to 5 mA at
-14 us and back at 24 us into 200 pF, and ends at 32 us. The settled error is the
-largest of the three settled levels' distance from 1.2 V, so a seed without a
-quiet level after the release prints none.
+14 us and back at 24 us into 200 pF, and ends at 32 us. The error at 0.1 mA is
+the settled level before the step less 1.2 V, which every seed prints. The
+settled error is the largest of the three settled levels' distance from 1.2 V, so
+a seed without a quiet level after the release prints none.
 
 .. list-table:: Seeds of run mm_tran8 (extracted core)
    :header-rows: 1
 
    * - Corner
      - Seed
+     - VOUT error at 0.1 mA (mV)
      - Settled VOUT error (mV)
      - Undershoot (mV)
      - Overshoot (mV)
@@ -181,6 +183,7 @@ quiet level after the release prints none.
      - READY margin (us)
    * - slow
      - 1
+     - +3.33
      - 3.33
      - 120.9
      - 110.8
@@ -188,6 +191,7 @@ quiet level after the release prints none.
      - 4.43
    * - slow
      - 2
+     - +9.52
      - 9.52
      - 115.0
      - 110.4
@@ -195,6 +199,7 @@ quiet level after the release prints none.
      - 3.98
    * - slow
      - 3
+     - -0.44
      - 0.83
      - 117.6
      - 104.6
@@ -202,6 +207,7 @@ quiet level after the release prints none.
      - 4.70
    * - slow
      - 4
+     - -8.13
      - 8.47
      - 109.1
      - 122.6
@@ -209,6 +215,7 @@ quiet level after the release prints none.
      - 3.75
    * - slow
      - 5
+     - -4.18
      - 4.56
      - 115.1
      - 110.4
@@ -216,6 +223,7 @@ quiet level after the release prints none.
      - 4.60
    * - slow
      - 6
+     - -18.57
      - no value
      - 112.3
      - 286.6
@@ -223,6 +231,7 @@ quiet level after the release prints none.
      - 4.30
    * - slow
      - 7
+     - -0.38
      - no value
      - 116.8
      - 125.9
@@ -230,6 +239,7 @@ quiet level after the release prints none.
      - 4.48
    * - slow
      - 8
+     - -1.30
      - no value
      - 113.8
      - 258.1
@@ -237,6 +247,7 @@ quiet level after the release prints none.
      - 4.29
    * - fast
      - 1
+     - +5.53
      - 5.53
      - 136.3
      - 121.1
@@ -244,6 +255,7 @@ quiet level after the release prints none.
      - 6.18
    * - fast
      - 2
+     - +11.05
      - 11.05
      - 132.5
      - 120.3
@@ -251,6 +263,7 @@ quiet level after the release prints none.
      - 6.40
    * - fast
      - 3
+     - +0.73
      - 0.73
      - 133.9
      - 113.4
@@ -258,6 +271,7 @@ quiet level after the release prints none.
      - 6.11
    * - fast
      - 4
+     - -5.28
      - 5.84
      - 126.3
      - 133.5
@@ -265,6 +279,7 @@ quiet level after the release prints none.
      - 6.36
    * - fast
      - 5
+     - -1.32
      - 1.93
      - 133.8
      - 121.8
@@ -272,6 +287,7 @@ quiet level after the release prints none.
      - 6.10
    * - fast
      - 6
+     - -14.44
      - 15.04
      - 125.9
      - 123.7
@@ -279,6 +295,7 @@ quiet level after the release prints none.
      - 6.10
    * - fast
      - 7
+     - +2.43
      - 2.43
      - 129.5
      - 134.5
@@ -286,6 +303,7 @@ quiet level after the release prints none.
      - 6.08
    * - fast
      - 8
+     - +1.53
      - 1.53
      - 126.0
      - 123.2
@@ -303,6 +321,22 @@ quiet level after the release prints none.
      - Mean - 3 sigma
      - Mean + 3 sigma
      - Worst (seed)
+   * - VOUT error at 0.1 mA (mV)
+     - slow
+     - 8
+     - -2.52
+     - 8.29
+     - -27.40
+     - +22.36
+     - -18.57 (6)
+   * - VOUT error at 0.1 mA (mV)
+     - fast
+     - 8
+     - +0.03
+     - 7.56
+     - -22.64
+     - +22.69
+     - -14.44 (6)
    * - Settled VOUT error (mV)
      - slow
      - 5 (no value: 6, 7, 8)
@@ -396,7 +430,11 @@ later and is back within 12 mV of its level 0.10 us after the step. After the
 release it peaks at 1.326 V and is back within 12 mV after 1.65 us. The largest
 settled error is seed 6's, 1.1856 V at 0.1 mA and 1.1850 V at 5 mA, 15.0 mV low
 but inside the 24 mV of the function row. The same sample number at slow settles
-lowest too (1.1814 V).
+lowest too (1.1814 V). The error at 0.1 mA spreads with a sigma of 8.3 mV at slow
+and 7.6 mV at fast, against 4.2 mV for the dc bench's 16 seeds at tt with the
+Miller amplifier (CI run of commit 1f4b526), so its 3 sigma bound at slow
+(-27.4 mV) lies beyond the 24 mV of the function row, although none of the eight
+seeds does.
 
 At slow, seeds 6 and 8 do not regulate after the release. VOUT overshoots to 1.30
 and 1.31 V, falls back at the load's rate to 1.16 and 1.18 V at 24.34 us, and MP

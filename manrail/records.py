@@ -13,6 +13,7 @@ SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<number>\d+)$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 EXTRACTED = "manrail_core, extracted by Magic"
 CORNER_ORDER = ("tt", "slow", "fast")
+VREF = 1.2
 
 
 class RecordError(ValueError):
@@ -31,7 +32,8 @@ class Figure:
 
 KINDS = {
     "dc": (Figure("vout_signed_error_mv", "VOUT error", "mV", "abs"),),
-    "tran": (Figure("settled_error_mv", "Settled VOUT error", "mV", "max"),
+    "tran": (Figure("light_error_mv", "VOUT error at 0.1 mA", "mV", "abs"),
+             Figure("settled_error_mv", "Settled VOUT error", "mV", "max"),
              Figure("undershoot_mv", "Undershoot", "mV", "max", 1),
              Figure("overshoot_mv", "Overshoot", "mV", "max", 1),
              Figure("wake_us", "Wake-up", "us", "max"),
@@ -145,6 +147,9 @@ def read_run(root, label=None, samples=None, corners=None):
         kinds.add(kind_of(folder))
         extracted.add(is_extracted(folder))
         figures, errors = read_post(folder / "post.log")
+        # the tran post prints the level, not its error
+        if "vout_light_v" in figures:
+            figures["light_error_mv"] = (figures["vout_light_v"] - VREF) * 1e3
         seeds.append(Seed(match["corner"], int(match["number"]), figures, errors))
     if len(kinds) != 1:
         raise RecordError(f"{bench}: samples of different measurements ({', '.join(sorted(kinds))})")
@@ -264,17 +269,18 @@ def seed_table(run):
                                                      figure.digits, signed) for corner in run.corners])
     else:
         header = ["Corner", "Seed"] + [f"{figure.title} ({figure.unit})" for figure in figures]
-        rows = [[corner, str(seed.number)] + [number(seed.value(figure), figure.digits) for figure in figures]
+        rows = [[corner, str(seed.number)] + [number(seed.value(figure), figure.digits, figure.worst == "abs")
+                                              for figure in figures]
                 for corner in run.corners for seed in run.of_corner(corner)]
     caption = f"Seeds of run {run.label} ({netlist(run)})"
     return list_table(caption, header, rows)
 
 
 def summary_table(run):
-    signed = run.kind == "dc"
     header = ["Figure", "Corner", "Seeds", "Mean", "Sigma", "Mean - 3 sigma", "Mean + 3 sigma", "Worst (seed)"]
     rows = []
     for figure in KINDS[run.kind]:
+        signed = figure.worst == "abs"
         for corner in run.corners:
             summary = summarize(run.of_corner(corner), figure)
             seeds = str(summary.count)

@@ -144,3 +144,10 @@ def test_sheet_refuses_two_runs_of_one_bench_at_one_corner(tmp_path):
     second = records.read_run(write_run(tmp_path / "second", "dc"))
     with pytest.raises(records.RecordError, match="dc at slow"):
         records.sheet_report([first, second])
+
+
+def test_tran_error_at_light_load_keeps_its_sign(tmp_path):
+    run = records.read_run(write_run(tmp_path, "tran"))
+    summary = records.summarize(run.of_corner("slow"), figure("tran", "light_error_mv"))
+    assert (summary.worst_seed, summary.worst) == (2, pytest.approx(-7.5))
+    assert summary.mean == pytest.approx((3.0 - 7.5 - 1.0) / 3)
