@@ -259,6 +259,17 @@ Release at 20 pF still rings (open)
    within 12 mV after 2.0, 3.1 and 1.0 us. The load steps of the specification use
    200 pF, so this is recorded and listed as crossings_20p.
 
+Release under mismatch at slow (open)
+   In the whole circuit under mismatch (8 seeds at slow and fast, run mm_tran8,
+   extracted core, netlist of commit dc661b7) two slow seeds lose regulation after
+   the 5 to 0.1 mA release. VOUT falls back to 1.16 and 1.18 V, MP then conducts in
+   bursts of up to 2.1 mA, and VOUT passes 1.4 V within 2.5 us and stays between
+   1.39 and 1.47 V in a limit cycle of 210 to 240 ns until the run ends 8 us after
+   the release. The same target on the Miller amplifier's netlist (commit 1f4b526,
+   stopped early) showed it on three slow seeds, so the gate drive and not the
+   amplifier is the cause. The dc bench under mismatch never steps the load, which
+   is why its 16 seeds at slow regulated. Not mended; listed as mismatch_records.
+
 Bias generator
 --------------
 
