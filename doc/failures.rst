@@ -266,8 +266,8 @@ Release under mismatch at slow (open)
    bursts of up to 2.1 mA, and VOUT passes 1.4 V within 2.5 us and stays between
    1.39 and 1.47 V in a limit cycle of 210 to 240 ns until the run ends 8 us after
    the release. The same target on the Miller amplifier's netlist (commit 1f4b526,
-   stopped early) showed it on three slow seeds, so the gate drive and not the
-   amplifier is the cause. The dc bench under mismatch never steps the load, which
+   stopped early) showed it on three slow seeds, which points to the gate drive
+   rather than the amplifier. The dc bench under mismatch never steps the load, which
    is why its 16 seeds at slow regulated. Not mended; listed as mismatch_records.
 
 Bias generator
