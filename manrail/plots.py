@@ -1,4 +1,4 @@
-"""Datasheet plots from the raw files of a sign-off run."""
+"""Plots of tran raw files, the datasheet set and the load-edge figures."""
 
 import argparse
 import csv
@@ -13,6 +13,7 @@ import numpy as np
 
 from manrail.measure import MeasureError, settled
 from manrail.raw import RawError, read_plot
+from manrail.records import RecordError, post_figures
 
 CORNERS = ("tt", "slow", "fast")
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -97,6 +98,61 @@ def worst_case(spec, row):
     folder = where.replace("=", "_").replace(" ", "_")
     case = ", ".join(part.replace("=", " ") for part in where.split())
     return folder, value, case
+
+
+# one tran raw file
+
+def plot_tran_file(raw, png, title="Wake-up and load steps, tt"):
+    plot = waveform(raw, "transient")
+    time = real(plot, "time") * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True,
+                                gridspec_kw={"height_ratios": [3, 1, 1]})
+    axes[0].plot(time, real(plot, "v(vout)"), color="tab:blue", linewidth=1)
+    axes[0].axhspan(*BAND, color="tab:green", alpha=0.15, linewidth=0)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].set_title(title)
+    axes[1].plot(time, real(plot, "v(en)"), label="EN", linewidth=1)
+    axes[1].plot(time, real(plot, "v(ready)"), label="READY", linewidth=1)
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="lower right", fontsize=8)
+    axes[2].plot(time, real(plot, "i(vsense)") * 1e3, color="tab:red", linewidth=1)
+    axes[2].set_ylabel("step leg (mA)")
+    axes[2].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=80)
+    plt.close(figure)
+    return Path(png)
+
+
+def plot_steps_file(raw, png, compare=None, title="Load steps, tt, 200 pF"):
+    """VOUT around both load steps, with an optional second run overlaid."""
+    runs = [(raw, "with spike detection")]
+    if compare:
+        runs.append((compare, "coupling capacitors removed"))
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for path, label in runs:
+        plot = waveform(path, "transient")
+        time = real(plot, "time")
+        vout = real(plot, "v(vout)")
+        for axis, start in zip(axes, (STEP_UP, STEP_DOWN)):
+            window_time, window = span(time, vout, start - 0.5e-6, start + 4e-6)
+            axis.plot((window_time - start) * 1e6, window, linewidth=1, label=label)
+    axes[0].set_title("0.1 to 5 mA")
+    axes[1].set_title("5 to 0.1 mA")
+    axes[0].set_ylabel("VOUT (V)")
+    for axis in axes:
+        axis.set_xlabel("time after the step (us)")
+        axis.grid(True, linewidth=0.3)
+    axes[1].legend(fontsize=7, loc="upper right")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=80)
+    plt.close(figure)
+    return Path(png)
 
 
 # whole-circuit transient
@@ -262,6 +318,54 @@ def plot_model(spec, png, label, corner="tt"):
     return save(figure, png)
 
 
+# load edges
+
+EDGES = (("100n", 0.1), ("1u", 1.0), ("10u", 10.0))
+
+
+def edge_figures(folder, corners=CORNERS):
+    """Undershoot and overshoot in mV for each corner and gate edge of an edges run."""
+    table = {}
+    for corner in corners:
+        path = Path(folder) / "spec" / "edges" / corner / "post.log"
+        try:
+            figures, errors = post_figures(path)
+        except RecordError as error:
+            raise PlotError(str(error)) from error
+        if errors:
+            raise PlotError(f"{path}: measure error: {errors[0]}")
+        table[corner] = {}
+        for kind in ("undershoot", "overshoot"):
+            values = []
+            for name, _ in EDGES:
+                key = f"{kind}_{name}_mv"
+                if key not in figures:
+                    raise PlotError(f"{path} has no {key}")
+                values.append(figures[key])
+            table[corner][kind] = values
+    return table
+
+
+def plot_edges(folder, png, label, corners=CORNERS, limit_mv=150):
+    table = edge_figures(folder, corners)
+    times = [edge for _, edge in EDGES]
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, kind, title in ((axes[0], "undershoot", "0.1 to 5 mA"), (axes[1], "overshoot", "5 to 0.1 mA")):
+        for corner in corners:
+            axis.plot(times, table[corner][kind], color=COLORS.get(corner), marker="o",
+                      linewidth=1, label=corner)
+        axis.axhline(limit_mv, color="black", linewidth=0.6, linestyle="--")
+        axis.set_xscale("log")
+        axis.set_xticks(times, ["100 ns", "1 us", "10 us"])
+        axis.set_xlabel("gate edge of the load leg")
+        axis.set_title(f"{kind}, {title}", fontsize=9)
+    axes[0].set_ylabel("mV from the settled level")
+    axes[0].set_ylim(bottom=0)
+    axes[0].legend(fontsize=8, loc="upper right")
+    finish(figure, axes, f"Load edges, 200 pF, limit {limit_mv} mV on the 100 ns step", label)
+    return save(figure, png)
+
+
 PLOTS = {
     "tran": ("sheet_tran.png", plot_tran),
     "nocap": ("sheet_nocap.png", plot_nocap),
@@ -273,13 +377,7 @@ PLOTS = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run's raw files")
-    parser.add_argument("--spec", default="build/signoff/manrail/spec", help="spec folder of the run")
-    parser.add_argument("--out", default="doc/img")
-    parser.add_argument("--run", required=True, help="the run, as the titles name it")
-    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="make these plots alone")
-    args = parser.parse_args(argv)
+def sheet(args):
     failed = []
     for name in args.only or PLOTS:
         stem, function = PLOTS[name]
@@ -290,6 +388,52 @@ def main(argv=None):
     for line in failed:
         print(f"plot error: {line}", file=sys.stderr)
     return 1 if failed else 0
+
+
+def tran(args):
+    if args.steps:
+        print(plot_steps_file(args.raw, args.png, args.compare))
+    else:
+        print(plot_tran_file(args.raw, args.png, args.title))
+    return 0
+
+
+def edges(args):
+    print(f"wrote {plot_edges(args.folder, args.out, args.run)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plots of raw files and recorded runs")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("tran", help="one tran raw file")
+    one.add_argument("raw")
+    one.add_argument("png")
+    one.add_argument("--title", default="Wake-up and load steps, tt")
+    one.add_argument("--steps", action="store_true", help="zoom on the two load steps")
+    one.add_argument("--compare", help="second raw file to overlay on the steps")
+    one.set_defaults(action=tran)
+
+    data = commands.add_parser("sheet", help="datasheet plots from a sign-off run's raw files")
+    data.add_argument("--spec", default="build/signoff/manrail/spec", help="spec folder of the run")
+    data.add_argument("--out", default="doc/img")
+    data.add_argument("--run", required=True, help="the run, as the titles name it")
+    data.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="make these plots alone")
+    data.set_defaults(action=sheet)
+
+    edge = commands.add_parser("edges", help="undershoot and overshoot against edge time")
+    edge.add_argument("folder", help="--out folder of a signoff sim run of the edges bench")
+    edge.add_argument("--out", default="doc/img/sheet_edges.png")
+    edge.add_argument("--run", required=True, help="the run, as the title names it")
+    edge.set_defaults(action=edges)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.action(args)
+    except PlotError as error:
+        print(f"plot error: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -75,7 +75,7 @@ def spec(tmp_path):
 
 def test_every_plot_is_written_small(spec, tmp_path):
     out = tmp_path / "img"
-    assert plots.main(["--spec", str(spec), "--out", str(out), "--run", LABEL]) == 0
+    assert plots.main(["sheet", "--spec", str(spec), "--out", str(out), "--run", LABEL]) == 0
     for stem, _ in plots.PLOTS.values():
         path = out / stem
         assert png_size(path) == (800, 500), stem
@@ -85,7 +85,7 @@ def test_every_plot_is_written_small(spec, tmp_path):
 def test_a_missing_raw_file_fails_and_names_it(spec, tmp_path, capsys):
     (spec / "model" / "tt" / "transistor_step.raw").unlink()
     out = tmp_path / "img"
-    assert plots.main(["--spec", str(spec), "--out", str(out), "--run", LABEL]) == 1
+    assert plots.main(["sheet", "--spec", str(spec), "--out", str(out), "--run", LABEL]) == 1
     error = capsys.readouterr().err
     assert "transistor_step.raw" in error and "model" in error
     assert not (out / "sheet_model.png").exists()
@@ -156,3 +156,90 @@ def test_the_dc_level_is_read_at_the_end_of_a_shorter_run(spec, tmp_path):
                 folder = spec / "dc" / f"{corner}_iload_{load}_vdd_{supply}"
                 write_raw(folder / "dc.raw", ["time", "v(vout)"], [time, vout])
     assert png_size(plots.plot_dc(spec, tmp_path / "dc.png", LABEL)) == (800, 500)
+
+
+# load-edge plot from a run folder
+
+EDGE_FIGURES = {"tt": ((115.3, 52.0, 42.9), (119.7, 80.4, 68.8)),
+                "slow": ((98.0, 40.0, 38.0), (106.0, 68.0, 54.0)),
+                "fast": ((117.0, 71.0, 38.0), (119.0, 97.0, 75.0))}
+
+
+def write_edges_run(root, figures=EDGE_FIGURES):
+    for corner, (under, over) in figures.items():
+        folder = root / "spec" / "edges" / corner
+        folder.mkdir(parents=True)
+        lines = []
+        for name, low, high in zip(("100n", "1u", "10u"), under, over):
+            lines += [f"undershoot_{name}_mv = {low}", f"overshoot_{name}_mv = {high}",
+                      f"settled_{name}_mv = 1.86"]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return root
+
+
+def test_the_edge_figures_are_read_in_edge_order(tmp_path):
+    table = plots.edge_figures(write_edges_run(tmp_path / "edges"))
+    assert table["tt"]["undershoot"] == [115.3, 52.0, 42.9]
+    assert table["fast"]["overshoot"] == [119.0, 97.0, 75.0]
+    assert table["slow"]["undershoot"][0] == pytest.approx(98.0)
+
+
+def test_the_edge_plot_is_written_small(tmp_path):
+    run = write_edges_run(tmp_path / "edges")
+    png = tmp_path / "img" / "sheet_edges.png"
+    assert plots.main(["edges", str(run), "--out", str(png), "--run", LABEL]) == 0
+    assert png_size(png) == (800, 500)
+    assert png.stat().st_size < 100_000
+
+
+def test_a_missing_corner_of_the_edges_run_fails(tmp_path, capsys):
+    run = write_edges_run(tmp_path / "edges", {"tt": EDGE_FIGURES["tt"]})
+    png = tmp_path / "sheet_edges.png"
+    assert plots.main(["edges", str(run), "--out", str(png), "--run", LABEL]) == 1
+    assert "slow" in capsys.readouterr().err
+    assert not png.exists()
+
+
+def test_a_measure_error_in_the_edges_run_fails(tmp_path):
+    run = write_edges_run(tmp_path / "edges")
+    log = run / "spec" / "edges" / "fast" / "post.log"
+    log.write_text(log.read_text() + "measure error: 10u edge: not settled\n")
+    with pytest.raises(plots.PlotError, match="not settled"):
+        plots.edge_figures(run)
+
+
+def test_a_missing_edge_figure_fails(tmp_path):
+    run = write_edges_run(tmp_path / "edges")
+    log = run / "spec" / "edges" / "slow" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("overshoot_1u")) + "\n")
+    with pytest.raises(plots.PlotError, match="overshoot_1u_mv"):
+        plots.edge_figures(run)
+
+
+def test_a_garbled_number_fails(tmp_path):
+    run = write_edges_run(tmp_path / "edges")
+    log = run / "spec" / "edges" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("= 115.3", "= 115.3.1"))
+    with pytest.raises(plots.PlotError, match="line 1"):
+        plots.edge_figures(run)
+
+
+# one tran raw file
+
+def test_a_tran_file_is_plotted(tmp_path):
+    raw = write_case(tmp_path / "tran.raw", load_case("step"))
+    png = tmp_path / "tran_tt.png"
+    assert plots.main(["tran", str(raw), str(png)]) == 0
+    assert png_size(png) == (560, 440)
+    steps = tmp_path / "steps.png"
+    assert plots.main(["tran", str(raw), str(steps), "--steps", "--compare", str(raw)]) == 0
+    assert png_size(steps) == (640, 256)
+
+
+def test_a_tran_file_without_ready_fails(tmp_path, capsys):
+    case = load_case("step")
+    time = np.linspace(0, case["stop_us"] * 1e-6, 101)
+    raw = write_raw(tmp_path / "tran.raw", ["time", "v(vout)", "v(en)"], [time, 1.2 + 0 * time, 0 * time])
+    assert plots.main(["tran", str(raw), str(tmp_path / "tran.png")]) == 1
+    assert "v(ready)" in capsys.readouterr().err

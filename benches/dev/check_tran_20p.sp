@@ -28,10 +28,11 @@ Rstep step_source step_gate 1k
 * Tight truncation-error control, because with the default trtol the kit flops
 * in the sequencer can step over their own transitions and miscount.
 .option method=gear trtol=1
+* No device currents are saved, because the extracted core renumbers its devices.
 .control
 set num_threads=1
-save v(vout) v(en) v(ready) i(vsense) i(vin) v(step_gate) v(x1.xanalog.xcore.vg) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(en) v(ready) i(vsense) i(vin) v(step_gate) v(x1.xanalog.xcore.vg)
 tran 2n 32u
-write tran.raw v(vout) v(en) v(ready) i(vsense) i(vin) v(step_gate) v(x1.xanalog.xcore.vg) @m.x1.xanalog.xcore.xmubs.msky130_fd_pr__pfet_01v8[id] @m.x1.xanalog.xcore.xmdbs.msky130_fd_pr__nfet_01v8[id]
+write tran.raw v(vout) v(en) v(ready) i(vsense) i(vin) v(step_gate) v(x1.xanalog.xcore.vg)
 .endc
 .end
