@@ -360,8 +360,9 @@ def plot_edges(folder, png, label, corners=CORNERS, limit_mv=150):
         axis.set_xlabel("gate edge of the load leg")
         axis.set_title(f"{kind}, {title}", fontsize=9)
     axes[0].set_ylabel("mV from the settled level")
-    axes[0].set_ylim(bottom=0)
-    axes[0].legend(fontsize=8, loc="upper right")
+    highest = max(max(values) for corner in table.values() for values in corner.values())
+    axes[0].set_ylim(0, max(limit_mv, highest) * 1.15)
+    axes[0].legend(fontsize=8, loc="lower left")
     finish(figure, axes, f"Load edges, 200 pF, limit {limit_mv} mV on the 100 ns step", label)
     return save(figure, png)
 
