@@ -45,7 +45,7 @@ REC := build/rec
 REC_CONFIG := dev/manrail_dev.toml
 REC_JOBS ?= 3
 REC_NETLIST = $(shell git log -1 --format=%h -- spice/)
-CROSSINGS := x_slow_hot x_slow_hot_leg x_fast_cold x_fast_1v5 x_slow_1v95 x_ss_rclow x_ff_rchigh
+CROSSINGS := x_slow_hot x_slow_hot_leg x_fast_cold x_fast_1v5 x_slow_1v95 x_ss_rclow x_ff_rchigh x_ff_rchigh_leg
 RECORDS := t20 edges $(CROSSINGS)
 
 .PHONY: $(addprefix rec-,$(RECORDS))
@@ -65,7 +65,8 @@ rec-t20: | $(REC)
 rec-x_slow_hot: | $(REC)
 	signoff sim $(REC_CONFIG) tran core_step --corner slow --at temp=85 --out $(REC)/x_slow_hot -j 1 > $(REC)/x_slow_hot.log 2>&1
 
-# At slow and 85 C the sign-off leg draws 4.4 mA, and a 17 um leg about 5.1 mA.
+# The sign-off leg draws 4.4 mA at slow and 85 C and 4.6 mA at ff_rchigh, where legs of
+# 17 and 18 um draw about 5.1 mA.
 rec-x_slow_hot_leg: | $(REC)
 	signoff sim $(REC_CONFIG) tran_leg core_step_leg --corner slow --at temp=85 --at leg_l=17 --out $(REC)/x_slow_hot_leg -j 1 > $(REC)/x_slow_hot_leg.log 2>&1
 
@@ -83,6 +84,9 @@ rec-x_ss_rclow: | $(REC)
 
 rec-x_ff_rchigh: | $(REC)
 	signoff sim $(REC_CONFIG) tran core_step --corner ff_rchigh --out $(REC)/x_ff_rchigh -j 1 > $(REC)/x_ff_rchigh.log 2>&1
+
+rec-x_ff_rchigh_leg: | $(REC)
+	signoff sim $(REC_CONFIG) tran_leg core_step_leg --corner ff_rchigh --at leg_l=18 --out $(REC)/x_ff_rchigh_leg -j 1 > $(REC)/x_ff_rchigh_leg.log 2>&1
 
 $(REC):
 	mkdir -p $@

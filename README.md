@@ -118,7 +118,7 @@ SIGNOFF FAIL or ERROR fails CI.
 | dev/ | development configuration with the crossing corners, for `signoff sim` only |
 | rtl/manrail_seq.sv | wake-up sequencer |
 | benches/ | ngspice testbenches of the sign-off rows, and development benches in benches/dev |
-| manrail/ | raw-file reader, measurements, gm/ID tables, sequencer netlister, plots |
+| manrail/ | raw-file reader, measurements, gm/ID tables, sequencer netlister, plots, figure tables of run folders |
 | tests/ | pytest cases of the measurement code, with inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design description, datasheet, review findings and design failures |
@@ -139,6 +139,7 @@ project's root.
 | RTL of the sequencer | rtl/manrail_seq.sv | hand-written |
 | Placed and routed sequencer, stock OpenROAD flow on sky130hd | build/flow/results/sky130hd/manrail_seq/base (6_final.odb, 6_final.gds), from flow/config.mk and flow/manrail_seq.sdc | `make flow` (flow/seq_flow.py, slow ss_n40C_1v40 and fast ff_n40C_1v95 Liberty) |
 | Datasheet plots | doc/img | `make plots`, after `make test` |
+| Load-edge plot of the datasheet | doc/img/sheet_edges.png | `make plot-edges`, after `make records-edges` |
 
 ## Operating conditions
 
