@@ -354,7 +354,7 @@ When EN rises, the sequencer enables the bias and the amplifier after 0.25 us an
 the core after 0.95 us. The output discharge stays on until the pass device starts
 to conduct, so the gate's first swing does not pull a floating VOUT below ground:
 the lowest VOUT during the wake-up is -11, -10 and -6 mV with 200 pF at tt, slow
-and fast, and -16, -11 and -14 mV with 20 pF (schematic, run t20). The low-side
+and fast, and -17, -11 and -16 mV with 20 pF (extracted core, run t20). The low-side
 window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
 the last 70 to 150 mV below the target, so VOUT comes into band from below with a
 peak of 1.22 to 1.23 V with 200 pF. The spike detector is released at 4.95 us and
@@ -378,10 +378,21 @@ After the 0.1 to 5 mA step VOUT rises back above its level once, by 94, 70 and
 69 mV at tt, slow and fast, and is within 12 mV after 0.06, 0.65 and 0.10 us. After
 the release it falls back at the load's 0.5 V/us, then rises a second time by up
 to 104 mV at tt and 115 mV at slow, and is within 12 mV after 2.3, 3.8 and 1.6 us.
-Load edges of 1 us and 10 us give less undershoot and overshoot than the 100 ns
-step at every corner (schematic, development deck edges). With 20 pF the release
-overshoots 162/185/138 mV and rings six to ten times at tt and slow before it
-settles (schematic, run t20).
+With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
+4.4 us or more after that), but the release does not. On the extracted core it
+overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V
+for 0.4 to 0.6 us before it settles, and at fast it overshoots 143 mV (run t20 of
+``make records-edges``, netlist of commit dc661b7). This is an open item of the
+pending list.
+
+At the slow process with VIN at 1.95 V (-40 C, passives high), which lies between
+the sign-off corners, the regulator does not recover from the release with
+200 pF. VOUT climbs in steps of about 0.23 us to 1.89 V within 7 us and stays
+between 1.83 and 1.89 V until the run ends (extracted core, run x_slow_1v95 of
+``make records-edges``, netlist of commit dc661b7). The other crossings of the
+development configuration meet the undershoot, overshoot, wake-up and READY rows.
+This is an open item of the pending list.
+
 The second plot puts the same circuit with its four coupling capacitors removed
 beside the main one.
 
@@ -391,6 +402,19 @@ beside the main one.
    (CI run of commit 285d507). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
+
+A slower load edge is easier on the regulator. With gate edges of 1 us and 10 us
+the undershoot and overshoot are smaller than with the 100 ns edge of the
+load-step benches at every corner, and the largest figure on a slow edge is
+99.2 mV, on the 1 us release at fast.
+
+.. figure:: img/sheet_edges.png
+
+   Undershoot and overshoot against the gate edge of the load leg (0.1 to 5 mA
+   and back, 200 pF), regulator without the sequencer, at tt, slow and fast,
+   extracted core (development deck edges, run edges of ``make records-edges``,
+   netlist of commit dc661b7). The dashed line is the 150 mV limit of the
+   100 ns step.
 
 Regulation
 ----------

@@ -127,6 +127,303 @@ Ground current of each block (development deck iq_split, tt, 0.1 and 5 mA)
    Core 17.4 and 17.3 uA, bias generator 8.8 uA, amplifier 5.5 uA, 31.7 and
    31.6 uA in all.
 
+Edges, crossings and 20 pF, second version
+------------------------------------------
+
+These records are on the netlist of commit dc661b7 (the control-voltage amplifier
+as a single-stage OTA) with the core extracted. The development configuration
+names the drawn core's layout, so signoff extracts it for every run, and the bias
+generator, the amplifier and the sequencer come from their netlists, as in CI.
+``make records-edges`` runs every record below, three at a time, each with
+``signoff sim dev/manrail_dev.toml ... -j 1`` into its own folder under build/rec
+and its log beside it. It then writes the figures of every folder to
+build/rec/records_edges.txt (``python3 -m manrail.records``) and draws
+doc/img/sheet_edges.png (``make plot-edges``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - Benches and case
+   * - build/rec/edges
+     - edges, ``--corner tt,slow,fast``
+   * - build/rec/t20
+     - check_tran_20p, ``--corner tt,slow,fast``
+   * - build/rec/x_slow_hot
+     - tran and core_step, ``--corner slow --at temp=85``
+   * - build/rec/x_slow_hot_leg
+     - tran_leg and core_step_leg, ``--corner slow --at temp=85 --at leg_l=17``
+   * - build/rec/x_fast_cold
+     - tran and core_step, ``--corner fast --at temp=-40``
+   * - build/rec/x_fast_1v5
+     - tran and core_step, ``--corner fast --at vdd=1.5``
+   * - build/rec/x_slow_1v95
+     - tran and core_step, ``--corner slow --at vdd=1.95``
+   * - build/rec/x_ss_rclow
+     - tran and core_step, ``--corner ss_rclow``
+   * - build/rec/x_ff_rchigh
+     - tran and core_step, ``--corner ff_rchigh``
+   * - build/rec/x_ff_rchigh_leg
+     - tran_leg and core_step_leg, ``--corner ff_rchigh --at leg_l=18``
+
+Load edges (run edges)
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/dev/edges.sp steps the load from 0.1 to 5 mA and back with gate edges of
+100 ns, 1 us and 10 us, regulator without the sequencer, 200 pF. The figures are
+measured from the level settled before each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot 100 ns, 1 us, 10 us (mV)
+     - Overshoot 100 ns, 1 us, 10 us (mV)
+   * - tt
+     - 115.3, 52.3, 44.2
+     - 119.6, 80.7, 70.5
+   * - slow
+     - 109.6, 43.0, 42.7
+     - 115.1, 71.1, 57.4
+   * - fast
+     - 123.8, 71.5, 41.1
+     - 124.7, 99.2, 83.3
+
+No slower edge is worse than the 100 ns step at any corner, so the row slow_edge
+is met on the extracted core and has left the pending list. The largest figure
+on a slow edge is the 1 us release at fast (99.2 mV, 25 mV under the 100 ns
+one), where the earlier core of section "Drawn core, second pass" overshot
+168.3 mV (run edges2_fast).
+
+Wake-up and steps with 20 pF (run t20)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/dev/check_tran_20p.sp is the tran bench with 20 pF in place of 200 pF,
+measured by the tran bench's own code. It no longer saves the currents of MUBS and
+MDBS, because the extracted core renumbers its devices and ngspice then writes no
+raw file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lowest VOUT in the wake-up (V, at least -0.1)
+     - -0.017
+     - -0.011
+     - -0.016
+   * - wake-up (us, at most 10)
+     - 2.16
+     - 3.71
+     - 1.73
+   * - READY margin (us, at least 0)
+     - 5.99
+     - 4.44
+     - 6.42
+   * - undershoot, 0.1 to 5 mA (mV)
+     - 133.9
+     - 120.0
+     - 137.8
+   * - overshoot, 5 to 0.1 mA (mV)
+     - 440.7
+     - 332.0
+     - 143.3
+   * - dip below the level after the overshoot (mV)
+     - 180.2
+     - 286.9
+     - 62.6
+   * - crossings by more than 12 mV, up and down
+     - 2, 12
+     - 2, 8
+     - 2, 2
+   * - recovery to 12 mV, up and down (us)
+     - 0.33, 3.66
+     - 0.30, 3.45
+     - 0.32, 1.03
+
+The wake-up is met at every corner, so the row wake_small_load has left the
+pending list. The release is not. At tt VOUT swings between 0.98 and 1.64 V with
+a period of about 0.12 us from 24.13 to 24.75 us, 0.1 us after the load leg's
+gate starts to fall, then rings between 1.26 and 1.36 V until 25.9 us and stays
+above 1.224 V until 27.2 us. At slow it swings between 0.91 and 1.53 V until
+24.5 us and stays above 1.224 V until 26.6 us. At fast it peaks at 1.344 V, dips
+once to 1.139 V and is back in the band at 24.8 us. The schematic (run t20,
+netlist of commit 285d507) overshot 162, 185 and 138 mV and crossed its level 6,
+10 and 2 times, so at tt and slow the extracted core swings two to three times as
+far. The gain stages' nodes were not probed in these runs. The row crossings_20p
+stays open with these figures.
+
+Whole circuit and core at the crossings (runs x_*)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings are those of the bias and the amplifier (section "Crossings of the
+bias and the amplifier"). ``--at`` replaces the corner's temperature or supply and
+keeps its process and passives, so slow at 85 C is ss, 1.5 V and high passives at
+85 C, and fast at 1.5 V is ff, low passives and 85 C. ss_rclow (ss, 1.5 V, -40 C)
+and ff_rchigh (ff, 1.95 V, 85 C) swap the passives against the transistors. The
+tran bench gives every row but the last, which is core_step, the core alone with
+its bias from bench mirrors. Step figures are from the 0.1 to 5 mA step and the
+release of the tran bench with 200 pF.
+
+The sign-off benches' switched leg (res_generic_po, 5 by 20 um) draws 4.42 mA at
+slow and 85 C and 4.64 mA at ff_rchigh, where the resistor is high and hot, and
+core_step stops there with its own error (the switched leg draws less than
+4.9 mA). tran_leg and core_step_leg are copies of the two benches with the leg's
+length as a parameter. With 17 um at slow and 85 C and 18 um at ff_rchigh they
+draw about 5.1 mA. At their default of 20 um they are the sign-off benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, 85 C
+     - slow, 85 C, 17 um leg
+     - fast, -40 C
+     - fast, 1.5 V
+     - slow, 1.95 V
+     - ss_rclow
+     - ff_rchigh
+     - ff_rchigh, 18 um leg
+   * - switched leg (mA)
+     - 4.42
+     - 5.07
+     - 7.01
+     - 5.75
+     - 5.23
+     - 6.44
+     - 4.64
+     - 5.11
+   * - undershoot (mV, at most 150)
+     - 134.1
+     - 135.7
+     - 104.1
+     - 120.1
+     - 120.6
+     - 102.4
+     - 141.1
+     - 143.2
+   * - overshoot (mV, at most 150)
+     - 133.2
+     - 134.4
+     - 109.8
+     - 118.4
+     - 693.0, not settled
+     - 101.1
+     - 134.5
+     - 136.7
+   * - crossings by more than 12 mV, up and down
+     - 1, 2
+     - 1, 2
+     - 1, 0
+     - 1, 0
+     - 1, no value
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - recovery to 12 mV, up and down (us)
+     - 0.33, 2.44
+     - 0.38, 2.40
+     - 0.06, 1.69
+     - 0.17, 1.74
+     - 0.05, no value
+     - 0.17, 2.24
+     - 0.28, 1.91
+     - 0.28, 1.83
+   * - rebound after the undershoot (mV)
+     - 90.9
+     - 84.9
+     - 86.7
+     - 28.7
+     - 125.9
+     - 66.1
+     - 77.4
+     - 74.5
+   * - wake-up (us, at most 10)
+     - 3.05
+     - 3.05
+     - 1.72
+     - 2.25
+     - 2.46
+     - 2.47
+     - 2.18
+     - 2.18
+   * - READY margin (us, at least 0)
+     - 5.11
+     - 5.11
+     - 6.43
+     - 5.90
+     - 5.69
+     - 5.68
+     - 5.97
+     - 5.97
+   * - lowest VOUT in the wake-up (V)
+     - -0.007
+     - -0.007
+     - -0.012
+     - -0.003
+     - -0.015
+     - -0.009
+     - -0.007
+     - -0.007
+   * - settled error (mV, at most 24)
+     - 0.6
+     - 0.6
+     - 0.4
+     - 3.5
+     - no value
+     - 1.1
+     - 1.6
+     - 1.6
+   * - core_step undershoot (mV), switched leg (mA)
+     - no value
+     - 137.6, 5.08
+     - 100.6, 7.03
+     - 134.9, 5.77
+     - 103.1, 5.22
+     - 99.7, 6.46
+     - no value
+     - 146.5, 5.11
+
+Every crossing meets the undershoot, overshoot, wake-up and READY rows except slow
+at 1.95 V. The least margin is on the undershoot at ff_rchigh, 143.2 mV with the
+18 um leg and 146.5 mV on core_step_leg. The longer legs add 1.6 and 2.1 mV to
+the sign-off leg's figures on the tran bench, so the last half milliampere
+matters little. After the release VOUT crosses its level by more than 12 mV at
+most twice (slow at 85 C), and it comes back within 12 mV after 1.7 to 2.4 us.
+
+At slow and 1.95 V VOUT does not come back after the release. It peaks at 1.32 V,
+falls to 1.18 V at 24.35 us and then climbs in a sawtooth of about 0.23 us period
+and 120 to 140 mV, from 1.35 V at 24.4 us to 1.89 V at 31 us, and it stays
+between 1.83 and 1.89 V until the run ends at 32 us. VIN draws 0.4 to 0.7 mA
+meanwhile, with 0.1 mA of load. The tran bench finds no settled level after the
+release (196 mV peak to peak from 30 to 32 us), so the release's crossings and
+recovery and the settled error have no value there, and signoff reports the
+function rows as not measured. The step up at the same crossing is normal
+(120.6 mV, within 12 mV after 0.05 us), and so is core_step (103.1 mV), which
+takes its bias and VS3 from the bench. The row crossings stays open with this
+miss.
+
+signoff did not judge the function rows at slow and 85 C and at fast and -40 C,
+because a settled error below 1 mV looked to it like a figure without its unit
+prefix. The development configuration's tran bench lacked the as_printed key that
+signoff/manrail.toml gives it. The key is now set for tran, tran_leg and
+check_tran_20p, and those runs were not repeated. Their settled errors are
+0.55 and 0.40 mV, against 24 mV.
+
+Before the netlist of commit dc661b7
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same target ran once on the netlist of commit 1f4b526 (the core of commit
+285d507 with the earlier control-voltage amplifier), without the ff_rchigh leg
+run. Its folders were moved to build/rec/pre_1f4b526. The edges and the step
+figures at the crossings were within 2 mV of those above, and the wake-up took
+longer (3.34 us at fast and -40 C, 6.00 us at slow and 1.95 V). At slow and
+1.95 V the release ran away in the same way (overshoot 701.6 mV, 152 mV peak to
+peak from 30 to 32 us), so the new amplifier has not changed it. With 20 pF the
+release overshot 451.4, 363.4 and 143.8 mV at tt, slow and fast.
+
 Control-voltage amplifier
 -------------------------
 

@@ -88,9 +88,8 @@ at tt and slow, before it settles; this and the 20 pF release are open in
 signoff/pending.
 
 The drawn core is 215.6 x 108.8 um (23,446 um2), with zero DRC errors in KLayout
-and Magic and an LVS match. The line step, the slow load edges on the drawn core,
-the mismatch records, the crossings and the VIN ramps are open in signoff/pending
-with their figures.
+and Magic and an LVS match. The line step, the mismatch records, the crossings
+and the VIN ramps are open in signoff/pending with their figures.
 
 ## Using it
 
