@@ -245,7 +245,7 @@ raw file.
 
 The wake-up is met at every corner, so the row wake_small_load has left the
 pending list. The release is not. At tt VOUT swings between 0.98 and 1.64 V with
-a period of about 0.12 us from 24.13 to 24.75 us, 0.1 us after the load leg's
+a period of about 0.12 us from 24.13 to 24.75 us, 0.13 us after the load leg's
 gate starts to fall, then rings between 1.26 and 1.36 V until 25.9 us and stays
 above 1.224 V until 27.2 us. At slow it swings between 0.91 and 1.53 V until
 24.5 us and stays above 1.224 V until 26.6 us. At fast it peaks at 1.344 V, dips

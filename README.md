@@ -101,6 +101,7 @@ Two commands on a fresh machine do the rest:
 | `make layout` | draws the core, build/gds/manrail_core.gds |
 | `signoff extract signoff/manrail_core.toml manrail_core` | extracts the drawn core and matches it against its netlist, build/extracted/manrail_core.spice |
 | `make test` | builds everything from source, runs the pytest cases of the measurement code and then `signoff run` on each configuration in signoff/ (manrail.toml, the whole regulator, and manrail_core.toml, the drawn core alone) |
+| `make records-edges` | runs the load-edge, 20 pF and crossing records of doc/verification.rst on the extracted core into build/rec (about an hour at three cores) and redraws doc/img/sheet_edges.png |
 
 `.ci/run` installs what the project uses and calls `make test`.
 
