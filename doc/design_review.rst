@@ -137,8 +137,8 @@ Where a covering run has not been made yet, the row says so.
        error level (R26).
      - ``wake_peak_v`` and ``wake_min_v`` printed by tran: 1.237 to 1.282 V and
        -0.012 to -0.042 V over the corners with 200 pF (schematic). With 20 pF
-       the dip at slow is -0.198 V, listed in signoff/pending as
-       wake_small_load.
+       the lowest point is -0.011 to -0.017 V on the extracted core (run t20 of
+       ``make records-edges``), so wake_small_load is met.
    * - R16
      - Wake-up at fast with 5 mA: the UP gain stage fires on the rising VOUT
        and fights the boost.
@@ -218,7 +218,8 @@ Where a covering run has not been made yet, the row says so.
        low side sank 14 uA when START rose. VOUT was at 1.175 V at count 48.
      - tran at slow: in band 6.44 us after EN, READY 1.71 us later
        (schematic). The tail of the taper still crosses the release and leaves a
-       20 mV bump, listed as wake_small_load.
+       20 mV bump. The wake-up and READY rows hold with 20 pF on the extracted
+       core (wake_small_load met, run t20 of ``make records-edges``).
    * - R25
      - Fast, 85 C, 1.95 V, EN low: nothing turns off the bias floor and the
        trip loop in shutdown.
@@ -236,15 +237,18 @@ Where a covering run has not been made yet, the row says so.
        8 I0 once VOUT is about 50 mV outside its target, and the bias keeps a
        floor of 2 IT under I0.
      - line bench (printed), edges deck, tran. Met for the load steps at
-       every corner on the schematic. Open for the line step (line_step) and
-       the 1 us load release at fast (slow_edge, 168.3 mV on the drawn core).
+       every corner on the schematic. Open for the line step (line_step). The
+       1 us load release at fast, 168.3 mV on the earlier drawn core, is
+       99.2 mV on the extracted core (slow_edge met, run edges of ``make
+       records-edges``).
    * - R27
      - Wake-up peak of 1.45 V at fast, a dip below ground with 20 pF, and a
        second bump at the release of HOLD.
      - serious
      - Start-up boost and its replica replaced by the low-side window drive.
-     - ``wake_peak_v`` and ``wake_min_v`` (R15). The 20 pF dip at slow and a
-       20 mV bump at slow are open (wake_small_load).
+     - ``wake_peak_v`` and ``wake_min_v`` (R15). With 20 pF the wake-up rows
+       are met on the extracted core (wake_small_load, run t20 of ``make
+       records-edges``).
    * - R28
      - A second enable: MB's gate pulled below ground through CB while
        disabled left the bias outputs near zero for about 1.5 us, so at slow
@@ -337,7 +341,8 @@ Where a covering run has not been made yet, the row says so.
        most once on the schematic and on the extracted core, except the release
        at slow on the extracted core (twice). VOUT still rises a second time by 70
        to 100 mV after the release (release_rebound), and at 20 pF the release
-       crosses six to ten times at tt and slow (crossings_20p); both open.
+       on the extracted core overshoots 441 and 332 mV and crosses 12 and 8
+       times at tt and slow (crossings_20p); both open.
    * - G7
      - Fast, 5 to 0.1 mA: the plan's UP stage peaks near 80 uA, below the
        0.1 to 0.2 mA that a 2 pC gate charge needs within a 15 ns edge.
