@@ -405,12 +405,13 @@ function rows as not measured. The step up at the same crossing is normal
 takes its bias and VS3 from the bench. The row crossings stays open with this
 miss.
 
-signoff did not judge the function rows at slow and 85 C and at fast and -40 C,
-because a settled error below 1 mV looked to it like a figure without its unit
-prefix. The development configuration's tran bench lacked the as_printed key that
-signoff/manrail.toml gives it. The key is now set for tran, tran_leg and
-check_tran_20p, and those runs were not repeated. Their settled errors are
-0.55 and 0.40 mV, against 24 mV.
+In the first pass of the target signoff did not judge the function rows at slow
+and 85 C and at fast and -40 C, because a settled error below 1 mV looked to it
+like a figure without its unit prefix. The development configuration's tran bench
+lacked the as_printed key that signoff/manrail.toml gives it. With the key set
+for tran, tran_leg and check_tran_20p, the two folders were run again with
+``make rec-x_slow_hot rec-x_fast_cold``, which gave the same figures and met the
+function rows (0.55 and 0.40 mV against 24 mV).
 
 Before the netlist of commit dc661b7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
