@@ -88,9 +88,8 @@ at tt and slow, before it settles; this and the 20 pF release are open in
 signoff/pending.
 
 The drawn core is 215.6 x 108.8 um (23,446 um2), with zero DRC errors in KLayout
-and Magic and an LVS match. The line step, the slow load edges on the drawn core,
-the mismatch records, the crossings and the VIN ramps are open in signoff/pending
-with their figures.
+and Magic and an LVS match. The line step, the mismatch records, the crossings
+and the VIN ramps are open in signoff/pending with their figures.
 
 ## Using it
 
@@ -102,6 +101,7 @@ Two commands on a fresh machine do the rest:
 | `make layout` | draws the core, build/gds/manrail_core.gds |
 | `signoff extract signoff/manrail_core.toml manrail_core` | extracts the drawn core and matches it against its netlist, build/extracted/manrail_core.spice |
 | `make test` | builds everything from source, runs the pytest cases of the measurement code and then `signoff run` on each configuration in signoff/ (manrail.toml, the whole regulator, and manrail_core.toml, the drawn core alone) |
+| `make records-edges` | runs the load-edge, 20 pF and crossing records of doc/verification.rst on the extracted core into build/rec (about an hour at three cores) and redraws doc/img/sheet_edges.png |
 
 `.ci/run` installs what the project uses and calls `make test`.
 
@@ -118,7 +118,7 @@ SIGNOFF FAIL or ERROR fails CI.
 | dev/ | development configuration with the crossing corners, for `signoff sim` only |
 | rtl/manrail_seq.sv | wake-up sequencer |
 | benches/ | ngspice testbenches of the sign-off rows, and development benches in benches/dev |
-| manrail/ | raw-file reader, measurements, gm/ID tables, sequencer netlister, plots |
+| manrail/ | raw-file reader, measurements, gm/ID tables, sequencer netlister, plots, figure tables of run folders |
 | tests/ | pytest cases of the measurement code, with inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design description, datasheet, review findings and design failures |
@@ -139,6 +139,7 @@ project's root.
 | RTL of the sequencer | rtl/manrail_seq.sv | hand-written |
 | Placed and routed sequencer, stock OpenROAD flow on sky130hd | build/flow/results/sky130hd/manrail_seq/base (6_final.odb, 6_final.gds), from flow/config.mk and flow/manrail_seq.sdc | `make flow` (flow/seq_flow.py, slow ss_n40C_1v40 and fast ff_n40C_1v95 Liberty) |
 | Datasheet plots | doc/img | `make plots`, after `make test` |
+| Load-edge plot of the datasheet | doc/img/sheet_edges.png | `make plot-edges`, after `make records-edges` |
 
 ## Operating conditions
 
