@@ -270,6 +270,18 @@ Release under mismatch at slow (open)
    rather than the amplifier. The dc bench under mismatch never steps the load, which
    is why its 16 seeds at slow regulated. Not mended; listed as mismatch_records.
 
+Release at slow and 1.95 V runs away (open)
+   At the crossing of the slow corner with VIN at 1.95 V (tran, run x_slow_1v95,
+   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step is normal
+   (120.6 mV), but after the release VOUT climbs in a sawtooth of about 0.23 us and
+   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stays between
+   1.83 and 1.89 V until the run ends, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
+   The netlist with the Miller amplifier did the same (701.6 mV of overshoot, run
+   pre_1f4b526). The gain-stage nodes were not probed, so the cause is not
+   established. It looks like the slow-seed failure above, which suggests the UP
+   and DN stages driving each other after the release. Not mended; listed as
+   crossings.
+
 Bias generator
 --------------
 
