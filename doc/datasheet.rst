@@ -141,15 +141,15 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-1f4b526 (SIGNOFF PASS for both configurations, 24.9 min), the run of the README's
-results table; the run at commit 285d507 gave the same spec/values.csv byte for byte
-and its waveforms drew the plots below, which name it. The schematic figures come from the sign-off benches on the
-schematic of the same netlist (run sch, doc/verification.rst, section
-"Second-version gate drive").
-The model figures come from the model bench of the same CI run, whose transistor
-step is the extracted core alone with the bias from the bench. At slow the line
-bench's measurement stops at the rising step, because VOUT is still 12 mV peak to
-peak off its level 6 us later, so signoff reports no value there.
+65d94cc (SIGNOFF PASS for both configurations), the run of the README's results
+table, and its waveforms drew the plots below. The control-voltage amplifier is the
+single-stage OTA of that commit. The schematic figures of the amplifier's rows
+(vset_stability, ground_current, line_up, line_down) come from the schematic of
+the same netlist (runs fin_sch and l9, doc/verification.rst, section
+"Control-voltage amplifier"). The other schematic figures are from run sch, on the
+netlist of commit 285d507 with the Miller amplifier, and were not rerun. The model
+figures come from the model bench of the CI run, whose transistor step is the
+extracted core alone with the bias from the bench.
 
 .. list-table::
    :header-rows: 1
@@ -165,78 +165,78 @@ peak off its level 6 us later, so signoff reports no value there.
    * - function_typical
      - settled VOUT error after wake-up, at 5 mA and after the release, tt
      - at most 24 mV
-     - 1.83 mV (tt)
-     - 1.83 mV (tt)
+     - 1.13 mV (tt)
+     - 1.83 mV (tt, Miller)
      -
      - met
    * - function
      - the same at every corner
      - at most 24 mV
-     - 1.93 mV (fast)
-     - 2.14 mV (fast)
+     - 1.58 mV (fast)
+     - 2.14 mV (fast, Miller)
      -
      - met
    * - undershoot
      - 0.1 to 5 mA, 200 pF
      - at most 150 mV
      - 128.5 mV (fast; tt 120.5, slow 113.4)
-     - 121.4 mV (fast)
+     - 121.4 mV (fast, Miller)
      -
      - met
    * - overshoot
      - 5 to 0.1 mA, 200 pF
      - at most 150 mV
-     - 124.8 mV (fast; tt 119.8, slow 115.6)
-     - 119.1 mV (fast)
+     - 124.7 mV (fast; tt 119.7, slow 115.4)
+     - 119.1 mV (fast, Miller)
      -
      - met
    * - phase_margin
      - loop broken at VSNS, 0.1 and 5 mA, 20, 60 and 200 pF
      - at least 45 deg
-     - 71.8 deg (fast, 0.1 mA, 200 pF)
-     - 73.0 deg (fast)
+     - 69.2 deg (fast, 0.1 mA, 200 pF)
+     - 73.0 deg (fast, Miller)
      -
      - met
    * - vout
      - VIN 1.5 and 1.95 V, 0.1 and 5 mA, nominal devices
      - 1.176 to 1.224 V
-     - 1.2009 to 1.2020 V (all)
-     - 1.2009 to 1.2022 V (all)
+     - 1.1966 to 1.2021 V (all)
+     - 1.2009 to 1.2022 V (all, Miller)
      -
      - met
    * - wake_up
      - EN to VOUT within 2% of final, slow
      - at most 10 us
-     - 4.29 us (slow)
-     - 4.21 us (slow)
+     - 3.65 us (slow)
+     - 4.21 us (slow, Miller)
      -
      - met
    * - ready_order
      - READY rising less VOUT entering 2% for good
      - at least 0 us
-     - 3.86 us (slow)
-     - 3.94 us (slow)
+     - 4.50 us (slow)
+     - 3.94 us (slow, Miller)
      -
      - met
    * - ground_current
      - VIN current less the load, 0.1 mA, tt
      - at most 40 uA
-     - 31.9 uA (tt)
-     - 31.9 uA (tt)
+     - 33.9 uA (tt)
+     - 33.9 uA (tt)
      -
      - met
    * - shutdown_current
      - EN low, CLK running, VOUT discharged, fast
      - at most 5 uA
-     - 0.90 uA (fast)
-     - 0.90 uA (fast)
+     - 0.91 uA (fast)
+     - 0.90 uA (fast, Miller)
      -
      - met
    * - vset_stability
      - control-voltage amplifier, loop broken, loaded by the core
      - at least 45 deg
-     - 125.9 deg (fast)
-     -
+     - 74.4 deg (fast)
+     - 74.3 deg (fast)
      -
      - met
    * - bias_startup
@@ -250,7 +250,7 @@ peak off its level 6 us later, so signoff reports no value there.
      - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
      - at most 150 mV
      - 137.8 mV (fast; tt 120.5, slow 101.1)
-     - 131.7 mV (fast)
+     - 131.7 mV (fast, Miller)
      -
      - met
    * - undershoot_model
@@ -279,63 +279,63 @@ peak off its level 6 us later, so signoff reports no value there.
      - as undershoot
      - at most 80 mV (stretch)
      - 128.5 mV (fast)
-     - 121.4 mV (fast)
+     - 121.4 mV (fast, Miller)
      -
      - missed
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
-     - 3.80 us (slow)
-     - 2.42 us (slow)
+     - 3.21 us (slow)
+     - 2.42 us (slow, Miller)
      -
      - missed
    * - nocap_undershoot, nocap_overshoot, nocap_recovery
      - coupling capacitors removed, reported
      -
      -
-     - 302.0 mV, 272.0 mV (fast), 1.51 us (tt)
+     - 299.5 mV, 267.8 mV (fast), 1.51 us (fast)
      -
      - reported
    * - vout_mismatch
      - untrimmed VOUT error, 16 seeds, 3 sigma, tt
      - 24 mV, reported
-     - 10.7 mV, every seed regulates (-4.8 to +8.7 mV)
+     - 16.2 mV, every seed regulates (-15.5 to +10.8 mV)
      -
      -
      - reported
    * - psrr_1khz
      - VIN ripple rejection at 1 kHz, 0.1 and 5 mA, 200 pF
      - reported
-     - 46.0 dB (slow, 5 mA), 48.0 dB at tt
+     - 38.4 dB (slow, 5 mA), 45.0 dB at tt
      -
      -
      - reported
    * - psrr_100khz
      - the same at 100 kHz
      - reported
-     - 7.3 dB (slow, 0.1 mA), 8.8 dB at tt
+     - 11.2 dB (slow, 5 mA), 12.3 dB at tt
      -
      -
      - reported
    * - psrr_1mhz
      - the same at 1 MHz
      - reported
-     - -1.2 dB (fast, 0.1 mA), -1.0 dB at tt
+     - -0.04 dB (slow, 0.1 mA), 0.16 dB at tt
      -
      -
      - reported
    * - line_up
      - 1 us VIN step 1.5 to 1.95 V, 5 mA
      - reported
-     - 192.5 mV (tt), 172.6 mV (fast), no value at slow
-     - 229 mV (slow, waveform of run sch)
+     - 129.9 mV (slow; tt 114.0, fast 116.2), back within 2% in 2.73 us
+     - 121.2 mV (slow, run l9), 2.76 us
      -
      - reported
    * - line_down
      - 1 us VIN step 1.95 to 1.5 V, 5 mA
      - reported
-     - 224.4 mV (tt), 198.5 mV (fast), no value at slow
-     - about 222 mV (slow, waveform of run sch)
+     - 212.5 mV (slow; tt 150.2, fast 129.2), back within 2% in 3.006 us
+     - 185.1 mV (slow, run l9), 2.70 us
      -
      - reported
 
@@ -353,7 +353,7 @@ Wake-up and power-down
 When EN rises, the sequencer enables the bias and the amplifier after 0.25 us and
 the core after 0.95 us. The output discharge stays on until the pass device starts
 to conduct, so the gate's first swing does not pull a floating VOUT below ground:
-the lowest VOUT during the wake-up is -11, -10 and -6 mV with 200 pF at tt, slow
+the lowest VOUT during the wake-up is -11, -9 and -7 mV with 200 pF at tt, slow
 and fast, and -17, -11 and -16 mV with 20 pF (extracted core, run t20). The low-side
 window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
 the last 70 to 150 mV below the target, so VOUT comes into band from below with a
@@ -364,20 +364,21 @@ through the discharge switch.
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit 285d507). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit 65d94cc). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit 285d507 the current edge is 23 ns
-(10 to 90%) at tt, 24 ns at slow and 26 ns at fast, and the switched leg carries
-5.57, 5.08 and 5.95 mA. The static leg draws 100 uA at tt.
+has 100 ns edges. In the CI run of commit 65d94cc the current edge is 23 ns
+(10 to 90%) at tt, 24 ns at slow and 25 ns at fast, and the switched leg carries
+5.57, 5.07 and 5.95 mA. The static leg draws 100 uA at tt.
 
 After the 0.1 to 5 mA step VOUT rises back above its level once, by 94, 70 and
-69 mV at tt, slow and fast, and is within 12 mV after 0.06, 0.65 and 0.10 us. After
+70 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.07 us. After
 the release it falls back at the load's 0.5 V/us, then rises a second time by up
-to 104 mV at tt and 115 mV at slow, and is within 12 mV after 2.3, 3.8 and 1.6 us.
+to 104 mV at tt and 115 mV at slow (82 mV at fast), and is within 12 mV after 2.5,
+3.2 and 1.8 us.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
 4.4 us or more after that), but the release does not. On the extracted core it
 overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V
@@ -399,7 +400,7 @@ beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit 285d507). The run with the capacitors uses the extracted
+   (CI run of commit 65d94cc). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -422,12 +423,15 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit 285d507).
+   extracted core (CI run of commit 65d94cc). VOUT moves by 3 to 5 mV from VIN 1.5
+   to 1.95 V, the single-stage control-voltage amplifier's line term.
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit 285d507).
+   sequencer, extracted core (CI run of commit 65d94cc). VOUT is back within 2%
+   2.1 to 2.7 us after the rising step and 1.9 to 3.0 us after the falling one
+   (3.006 us at slow, an open item of the pending list).
 
 Mismatch
 --------
@@ -437,14 +441,14 @@ the core's replicas, and the gain stages' thresholds move with their devices. Th
 table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
 for the signed errors, mean - 3 sigma for the READY margin, mean + 3 sigma for
 the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
-row, from the CI run of commit 1f4b526, whose control-voltage amplifier was still
-the Miller amplifier. The slow and fast columns are the whole-circuit record
+row, from the CI run of commit 65d94cc (the Miller amplifier of commit 1f4b526 gave
+3 sigma 10.73 mV there). The slow and fast columns are the whole-circuit record
 mm_tran8 on the netlist of commit dc661b7, outside CI (doc/verification.rst,
 section "Mismatch records, second version"). Every figure comes from the
 extracted core, with the other blocks as schematics.
 
 .. The table and the Runs line below are printed by
-   python3 -m manrail.records sheet "CI run of commit 1f4b526=CI_RUN/spec/mismatch"
+   python3 -m manrail.records sheet "CI run of commit 65d94cc=CI_RUN/spec/mismatch"
    build/rec/mm_tran8 --samples 16,8 (make records-mismatch-sheet without the dc run).
 
 .. list-table:: VOUT error and load steps under mismatch
@@ -455,11 +459,11 @@ extracted core, with the other blocks as schematics.
      - slow
      - fast
    * - VOUT error, dc bench (mV), mean +- 3 sigma
-     - -11.07 to +14.21, worst +8.72 (seed 16)
+     - -17.50 to +18.31, worst -15.53 (seed 6)
      - not run
      - not run
    * - \|VOUT error\|, dc bench (mV), mean + 3 sigma, the vout_mismatch row's statistic
-     - 10.73
+     - 16.23
      - not run
      - not run
    * - VOUT error at 0.1 mA, whole circuit (mV), mean +- 3 sigma
@@ -487,7 +491,7 @@ extracted core, with the other blocks as schematics.
      - 3.37, worst 3.75 (seed 4)
      - 5.81, worst 6.08 (seed 7)
 
-Runs: CI run of commit 1f4b526 (tt, 16 seeds, extracted core); mm_tran8 (slow, fast, 8 seeds, extracted core).
+Runs: CI run of commit 65d94cc (tt, 16 seeds, extracted core); mm_tran8 (slow, fast, 8 seeds, extracted core).
 
 At slow, seeds 6 and 8 do not regulate after the 5 to 0.1 mA release. VOUT
 passes 1.4 V within 2.5 us and stays between 1.39 and 1.47 V in a limit cycle of
@@ -496,9 +500,9 @@ settled error, and their overshoot (286.6 and 258.1 mV) is the top of that climb
 Seed 7 falls back and is within 12 mV of 1.2 V about 6 us after the release, too
 late for the bench's quiet window. Every seed at fast regulates. The 3 sigma bound
 of the settled error at slow covers the five seeds that print one. The dc bench at
-slow and fast was not run on this netlist. The error at 0.1 mA spreads about twice
-as widely as at tt with the Miller amplifier, and its 3 sigma bound at slow
-(-27.4 mV) lies beyond the 24 mV band, though no seed of the eight does. These
+slow and fast was not run on this netlist. The error at 0.1 mA spreads wider at
+slow than the dc bench's at tt (3 sigma bounds -27.4 and -17.5 mV), and the bound
+at slow lies beyond the 24 mV band, though no seed of the eight does. These
 misses are open items of the pending list.
 
 Stability and supply rejection
@@ -507,37 +511,39 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit 285d507).
+   phase margin, extracted core (CI run of commit 65d94cc).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit 285d507). The sequencer's outputs that sit at
+   extracted core (CI run of commit 65d94cc). The sequencer's outputs that sit at
    VIN carry the ripple too.
 
-The loop crosses over at 0.47, 0.40 and 0.53 MHz at 0.1 mA and 200 pF (tt, slow,
-fast). The rejection follows the loop gain: it is 46 to 50 dB at 1 kHz, 7 to 10 dB
-at 100 kHz, and gone at 1 MHz, where VOUT carries up to 1.2 dB more ripple than VIN
-(0.1 mA). A supply with ripple near 1 MHz needs its own filter ahead of VIN.
+The loop crosses over at 0.46, 0.40 and 0.52 MHz at 0.1 mA and 200 pF (tt, slow,
+fast). The rejection is 38 to 46 dB at 1 kHz, where the single-stage
+control-voltage amplifier's driver sets it (the Miller amplifier gave 46 to 50 dB),
+11 to 14 dB at 100 kHz, and gone at 1 MHz (-0.04 to 1.5 dB). A supply with ripple
+near 1 MHz needs its own filter ahead of VIN.
 
 Model
 -----
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit 285d507 it undershoots 119.2 / 100.3 /
+own 0.1 to 5 mA step. In the CI run of commit 65d94cc it undershoots 119.2 / 100.2 /
 136.4 mV at tt / slow / fast against 120.5 / 101.1 / 137.8 mV on the transistors,
 1.3 / 0.9 / 1.4 mV apart, and its step runs in 0.32 to 0.33 s against 12.8 to
 14.6 s for the transistors. It is fitted for the undershoot and not for what
 follows: its level before the step sits 7.5 mV above the transistors' at tt, its
 rebound peaks 29 mV higher, 0.2 to 0.8 us after the step it is still 30 to 41 mV
-above them, and 2 us after the step 10 mV (model_step and transistor_step raw files of that run). Use it for
+above them, and 2 us after the step 10 mV (model_step and transistor_step raw files of
+the CI run of commit 285d507, whose model bench gave the same figures). Use it for
 the depth of a fast load step, not for the recovery or the overshoot.
 
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit 285d507).
+   extracted core (CI run of commit 65d94cc).
 
 Layout
 ------

@@ -39,57 +39,63 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit 1f4b526, with an empty HOME, taken from spec/table.md and spec/values.csv of
-that run. It ended SIGNOFF PASS for signoff/manrail.toml and for
-signoff/manrail_core.toml, in 24.9 min. The earlier runs at commits 285d507 (25.7 min)
-and 98162ed (28.6 min), before changes to comments, development decks and documents
-only, gave the same spec/values.csv byte for byte; the plots are drawn from the
-waveforms of the run at 285d507. The whole-circuit rows (signoff/manrail.toml)
-simulate the drawn core from its extracted netlist (Magic, capacitance only), with
-the bias generator and the amplifier as schematics and the sequencer as kit standard
-cells; signoff labels these rows "schematic" because those blocks are. The core's own
-row (signoff/manrail_core.toml) is on the extracted core alone. The schematic column
-is from the sign-off benches on the schematic of the same netlist (run sch,
-doc/verification.rst, section "Second-version gate drive"), and the model column from the model bench of
+commit 65d94cc, with an empty HOME, taken from spec/table.md and spec/values.csv of
+that run; its waveforms drew the plots in doc/img. It ended SIGNOFF PASS for
+signoff/manrail.toml and for signoff/manrail_core.toml, in 32.9 min. The runs at
+commits 1f4b526 and 285d507 took 24.9 and 25.7 min, and in this one even the core's
+own checks, whose netlist did not change, took about 1.5 times as long, so the
+machine ran slower than in those runs. The whole-circuit
+rows (signoff/manrail.toml) simulate the drawn core from its extracted netlist
+(Magic, capacitance only), with the bias generator and the control-voltage
+amplifier as schematics and the sequencer as kit standard cells; signoff labels
+these rows "schematic" because those blocks are. The core's own row
+(signoff/manrail_core.toml) is on the extracted core alone. The control-voltage
+amplifier is the single-stage OTA of commit dc661b7. In the schematic column the
+amplifier's rows (vset_stability, ground_current, line) come from the schematic of
+that netlist (runs fin_sch and l9, doc/verification.rst, section "Control-voltage
+amplifier"); the others are from run sch on the netlist of commit 285d507, with the
+Miller amplifier, and were not rerun. The model column is from the model bench of
 the CI run, fitted on the extracted core.
 
 | Row | Limit | Extracted core, tt / slow / fast | Schematic, tt / slow / fast | Status |
 |---|---|---|---|---|
-| function_typical | at most 24 mV | 1.83 mV | 1.83 mV | met |
-| function | at most 24 mV | 1.83 / 1.54 / 1.93 mV | 1.83 / 1.27 / 2.14 mV | met |
-| undershoot | at most 150 mV | 120.5 / 113.4 / 128.5 mV | 111.4 / 104.4 / 121.4 mV | met |
-| overshoot | at most 150 mV | 119.8 / 115.6 / 124.8 mV | 112.0 / 105.6 / 119.1 mV | met |
-| phase_margin | at least 45 deg | 71.8 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF) | met |
-| vout | 1.176 to 1.224 V | 1.2009 to 1.2020 V | 1.2009 to 1.2022 V | met |
-| wake_up | at most 10 us | 4.29 us (slow) | 4.21 us (slow) | met |
-| ready_order | at least 0 us | 4.15 / 3.86 / 5.04 us | 4.24 / 3.94 / 5.07 us | met |
-| ground_current | at most 40 uA | 31.9 uA (tt) | 31.9 uA (tt) | met |
-| shutdown_current | at most 5 uA | 0.90 uA (fast) | 0.90 uA (fast) | met |
-| vset_stability | at least 45 deg | 130.8 / 136.1 / 125.9 deg | | met |
+| function_typical | at most 24 mV | 1.13 mV | 1.83 mV (Miller) | met |
+| function | at most 24 mV | 1.13 / 1.01 / 1.58 mV | 1.83 / 1.27 / 2.14 mV (Miller) | met |
+| undershoot | at most 150 mV | 120.5 / 113.4 / 128.5 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met |
+| overshoot | at most 150 mV | 119.7 / 115.4 / 124.7 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
+| phase_margin | at least 45 deg | 69.2 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF, Miller) | met |
+| vout | 1.176 to 1.224 V | 1.1966 to 1.2021 V | 1.2009 to 1.2022 V (Miller) | met |
+| wake_up | at most 10 us | 3.65 us (slow) | 4.21 us (slow, Miller) | met |
+| ready_order | at least 0 us | 6.05 / 4.50 / 6.11 us | 4.24 / 3.94 / 5.07 us (Miller) | met |
+| ground_current | at most 40 uA | 33.9 uA (tt) | 33.9 uA (tt) | met |
+| shutdown_current | at most 5 uA | 0.91 uA (fast) | 0.90 uA (fast, Miller) | met |
+| vset_stability | at least 45 deg | 78.5 / 83.0 / 74.4 deg | 78.6 / 83.3 / 74.3 deg | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
 | core_undershoot (core alone) | at most 150 mV | 120.5 / 101.1 / 137.8 mV | 111.3 / 94.1 / 131.7 mV | met |
-| undershoot_model (model) | at most 150 mV | 119.2 / 100.3 / 136.4 mV | | met |
-| model_agreement (model against the extracted core alone) | at most 20 mV | 1.32 mV at tt (0.89 at slow, 1.36 at fast) | | met |
+| undershoot_model (model) | at most 150 mV | 119.2 / 100.2 / 136.4 mV | | met |
+| model_agreement (model against the extracted core alone) | at most 20 mV | 1.32 mV at tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
 | undershoot_stretch | at most 80 mV | 128.5 mV (fast) | | missed (stretch) |
-| recovery_stretch | at most 1 us | 2.25 / 3.80 / 1.61 us | 1.50 / 2.42 / 1.23 us | missed (stretch) |
-| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 302.0 mV, 272.0 mV (fast), 1.51 us (tt) | reported; the comparison copy is the schematic core less its coupling capacitors |
-| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 10.7 mV (3 sigma), every seed regulates, -4.8 to +8.7 mV | | reported |
-| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 46.0, 7.3, -1.2 dB worst (slow, slow, fast) | | reported |
-| line_up, line_down | reported | 192.5 / - / 172.6 mV and 224.4 / - / 198.5 mV | 190 / 229 / 171 and 227 / 222 / 192 mV (slow read from the waveform of run sch: the peak less the level before the step, the level at the falling step less the dip) | no value at slow, where VOUT is still 12 mV peak to peak off its level 6 us after the rising step; pending as line_step |
+| recovery_stretch | at most 1 us | 2.47 / 3.21 / 1.81 us | 1.50 / 2.42 / 1.23 us (Miller) | missed (stretch) |
+| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 299.5 mV, 267.8 mV, 1.51 us (fast) | reported; the comparison copy is the schematic core less its coupling capacitors |
+| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 16.2 mV (3 sigma), every seed regulates, -15.5 to +10.8 mV | -12.1 to +7.7 mV (run mm_l9) | reported |
+| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.4, 11.2, -0.04 dB worst (slow) | | reported |
+| line_up, line_down | reported | 114.0 / 129.9 / 116.2 mV and 150.2 / 212.5 / 129.2 mV; back within 2% after 2.37 / 2.73 / 2.12 us and 2.30 / 3.006 / 1.91 us (run line_ext, same netlist) | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 6 ns; pending as line_step |
 
-In the same run the loop crosses over at 0.47 / 0.40 / 0.53 MHz at 0.1 mA and
-200 pF (tt / slow / fast), against 0.20 / 0.16 / 0.24 MHz for the first version's
-schematic on the same bench. After each load step VOUT crosses its settled value by
+In the same run the loop crosses over at 0.46 / 0.40 / 0.52 MHz at 0.1 mA and
+200 pF (tt / slow / fast). After each load step VOUT crosses its settled value by
 more than 12 mV at most once, except after the release at slow (twice). After the
-release VOUT falls back to its level and then rises a second time, by 70 to 100 mV
-at tt and slow, before it settles; this and the 20 pF release are open in
+release VOUT falls back to its level and then rises a second time, by 104 mV at tt
+and 115 mV at slow, before it settles; this and the 20 pF release are open in
 signoff/pending.
 
 The drawn core is 215.6 x 108.8 um (23,446 um2), with zero DRC errors in KLayout
-and Magic and an LVS match. The line step, the mismatch records, the crossings
-and the VIN ramps are open in signoff/pending with their figures.
+and Magic and an LVS match. Open in signoff/pending with their figures: the line
+step at slow, the whole circuit under mismatch at slow (two of eight seeds lose
+regulation after the release), the release at the slow process with VIN 1.95 V,
+the 20 pF release, the 10 us VIN ramp with EN low, and the second rise after the
+release. The records outside CI are in doc/verification.rst.
 
 ## Using it
 
