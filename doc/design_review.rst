@@ -378,7 +378,8 @@ Where a covering run has not been made yet, the row says so.
      - The pair, the diodes and the tail keep the current densities of the
        Miller design. The driver's VDS term is the line term below.
      - dc bench at every corner and both VIN ends (vout row, extracted core in
-       CI): -2.8 to +2.7 mV with nominal devices on the schematic (run ota_sch).
+       CI): 1.1966 to 1.2021 V with nominal devices in the CI run of commit
+       65d94cc, -3.4 to +2.1 mV from VREF.
    * - A3
      - VS3 starts slowly from zero: the driver slews it at 9 I0 over 10 pF, the
        bias sits at its floor while VOUT is low, and VS3 could settle 3 to 8 us
