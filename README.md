@@ -41,10 +41,13 @@ doc/architecture.rst.
 The figures below come from one run of `.ci/run` on a clean clone of main at
 commit 65d94cc, with an empty HOME, taken from spec/table.md and spec/values.csv of
 that run; its waveforms drew the plots in doc/img. It ended SIGNOFF PASS for
-signoff/manrail.toml and for signoff/manrail_core.toml, in 32.9 min. The runs at
-commits 1f4b526 and 285d507 took 24.9 and 25.7 min, and in this one even the core's
-own checks, whose netlist did not change, took about 1.5 times as long, so the
-machine ran slower than in those runs. The whole-circuit
+signoff/manrail.toml and for signoff/manrail_core.toml, in 32.9 min. A second run
+on another clean clone of the same commit, with nothing else running, also took
+32.9 min and gave the same spec/values.csv and table.md byte for byte. The runs at
+commits 1f4b526 and 285d507 took 24.9 and 25.7 min. Every bench ran 20 to 45%
+longer than there, the dc and mismatch decks most, and even the core's own checks,
+whose netlist did not change, took 1.2 to 1.4 times as long, so part of the
+difference is the machine. The whole-circuit
 rows (signoff/manrail.toml) simulate the drawn core from its extracted netlist
 (Magic, capacitance only), with the bias generator and the control-voltage
 amplifier as schematics and the sequencer as kit standard cells; signoff labels
