@@ -42,10 +42,10 @@ The figures below come from one run of `.ci/run` on a clean clone of main at
 commit 65d94cc, with an empty HOME, taken from spec/table.md and spec/values.csv of
 that run; its waveforms drew the plots in doc/img. It ended SIGNOFF PASS for
 signoff/manrail.toml and for signoff/manrail_core.toml, in 32.9 min. A second run
-on another clean clone of the same commit, with nothing else running, also took
+on another clean clone of the same commit, with no other simulation running, also took
 32.9 min and gave the same spec/values.csv and table.md byte for byte. The runs at
-commits 1f4b526 and 285d507 took 24.9 and 25.7 min. Every bench ran 20 to 45%
-longer than there, the dc and mismatch decks most, and even the core's own checks,
+commits 1f4b526 and 285d507 took 24.9 and 25.7 min. The benches ran 10 to 45%
+longer than there, the mismatch seeds most, and even the core's own checks,
 whose netlist did not change, took 1.2 to 1.4 times as long, so part of the
 difference is the machine. The whole-circuit
 rows (signoff/manrail.toml) simulate the drawn core from its extracted netlist
