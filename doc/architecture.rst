@@ -505,21 +505,22 @@ stays put on a supply step. The first amplifier was a two-stage Miller design (m
 load, 2 pF and about 100 kohm from X to VS3). On a supply ramp X has to follow VIN to
 keep the driver's VSG, so the Miller capacitor needs CC times the supply slope from
 the first stage, 0.9 uA at 0.45 V/us. That is about the whole tail current, so the
-pair slewed and VS3 rose with VIN by 100 mV at tt and 155 mV at slow during the 1 us
-line step. The ratio of that current to the tail is set by the crossover alone
+pair slewed and VS3 rose with VIN by 97 mV at tt and 155 mV at slow during the 1 us
+line step (line bench with the core's nodes saved, schematic, runs ls_L0 and lp0). The ratio of that current to the tail is set by the crossover alone
 (CC/Itail = 1/(2 n UT 2 pi fc)), so no resizing of the Miller design helps at 1 MHz.
 
-The price is DC gain and offset. The vset_loop bench gives 38 to 46 dB against 70 to
-74 dB before, with unity gain at 0.51 to 0.86 MHz and 74 to 83 degrees of phase
-margin. Only the X side reaches VS3, so a ratio error between the driver's current
+The price is DC gain and offset. The vset_loop bench on the schematic gives 38 to
+46 dB against 70 to 74 dB before, with unity gain at 0.51 to 0.86 MHz and 74 to 83
+degrees of phase margin (run fin_sch, commit dc661b7; 74.4 to 83.0 degrees on the
+extracted core in the CI run of commit 65d94cc). Only the X side reaches VS3, so a ratio error between the driver's current
 and the sinks reaches the input as about 2 n UT (73 mV in weak inversion, more at
 85 C) times that error. Two terms dominate. The first is mismatch of MLX against
 MDRV and of the tail against IAMP, which is why the tail runs at 3 I0 with a 3:1
 driver instead of I0 with 9:1, so the diode and the tail's reference can be three
 and four times larger in area at the same driver gate. The second is the driver's
 VDS, which is VIN less 1.2 V, and L = 4 um halves it. VOUT moves by 3.3 to 4.5 mV
-from VIN 1.5 to 1.95 V at 5 mA (line bench, schematic), against 1.3 mV with the
-Miller design. The VOUT row allows 24 mV either side.
+from VIN 1.5 to 1.95 V at 5 mA (line bench, schematic, run l9), against 1.3 mV at tt
+with the Miller design (run lq_L0). The VOUT row allows 24 mV either side.
 
 Wake-up
 -------

@@ -59,9 +59,9 @@ def real(plot, name):
         raise PlotError(str(error)) from error
 
 
-def save(figure, png):
+def save(figure, png, dpi=DPI):
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=DPI)
+    figure.savefig(png, dpi=dpi)
     plt.close(figure)
     return Path(png)
 
@@ -121,10 +121,7 @@ def plot_tran_file(raw, png, title="Wake-up and load steps, tt"):
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    Path(png).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
-    return Path(png)
+    return save(figure, png, dpi=80)
 
 
 def plot_steps_file(raw, png, compare=None, title="Load steps, tt, 200 pF"):
@@ -149,10 +146,7 @@ def plot_steps_file(raw, png, compare=None, title="Load steps, tt, 200 pF"):
     axes[1].legend(fontsize=7, loc="upper right")
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    Path(png).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
-    return Path(png)
+    return save(figure, png, dpi=80)
 
 
 # whole-circuit transient
