@@ -180,18 +180,21 @@ XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 p
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMLD DGD DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
-* two and a half copies of MUX, about twice MDB's current near the trip level
-XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=2.9 as=3.5 pd=23 ps=28
+* three copies of MUX, about 2.4 times MDB's current near the trip level
+XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=2.9 as=3.5 pd=23 ps=28
 XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.4 pd=24 ps=35
 XSDB NDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * UP gain stage
 * UPX is coupled to VSNS through CUX and held at the MUXR diode level through RUX.
-* MUXR's 1/gm adds to RUX, so the high-pass is about 0.2 us, and MUX rises with the
-* spike itself. MUX idles at 2 I0 from MUXR's I0.
-XMUXI NUXR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMUXR NUXR NUXR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* MUXR's 1/gm adds to RUX, so the high-pass is about 0.1 us, and MUX rises with the
+* spike itself. MUX idles at 2 I0 from MUXR's 3 I0.
+* MUXR runs at 3 I0 because CUX passes about 2 uA on the 0.5 V/us fall after the
+* release. At I0 that starved the diode, UPX sagged, MDBK let go and the DN stage
+* fired on the fall, which under mismatch became an UP and DN limit cycle.
+XMUXI NUXR IDN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=1.2 as=2.3 pd=9 ps=18
+XMUXR NUXR NUXR VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRUX NUXR UPX VSS sky130_fd_pr__res_high_po w=0.35 l=10.6
 XCUX UPX VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMUX NUB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
