@@ -144,13 +144,13 @@ opposite direction's coupled device discharges it.
 - DN stage. CDG (about 4 pF) drives the source of the common-gate nfet MGD, whose
   idle I0 comes from an IFIX copy. The capacitor current flows through MGD from the
   first nanosecond of a fall, so the stage follows the slope of VOUT. The lvt
-  mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, two and a
-  half copies of the UP stage's MUX, sinks 5 I0. MDBD and MDBS copy the excess 20 times into VG.
-- UP stage. UPX is coupled to VSNS through CUX (about 4 pF) and held at the MUXR
-  diode level through RUX (10 kohm). With MUXR's 1/gm in series the high-pass is
-  about 0.2 us, and UPX follows the spike itself. MUX (nfet 8/1 um) idles at
-  2 I0 and drains node NUB, which MUBK, five copies of MDN1, feeds with 5 I0. MUBD
-  and MUBS copy the excess 12 times into VG.
+  mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, three
+  copies of the UP stage's MUX, sinks 6 I0. MDBD and MDBS copy the excess 20 times into VG.
+- UP stage. UPX is coupled to VSNS through CUX (about 4 pF) and held through RUX
+  (10 kohm) at the level of the MUXR diode, which MUXI feeds with 3 I0. With
+  MUXR's 1/gm in series the high-pass is about 0.1 us, and UPX follows the spike
+  itself. MUX (nfet 8/1 um) idles at 2 I0 and drains node NUB, which MUBK, five
+  copies of MDN1, feeds with 5 I0. MUBD and MUBS copy the excess 12 times into VG.
 
 Because each stage's comparison current is the other direction's coupled device,
 it collapses while VOUT moves the stage's way and grows as soon as VOUT turns. On a
@@ -171,9 +171,26 @@ on that fall and VOUT swings up again. MPR, a 1/25 copy of MP, meets I0 at node
 RP, so RP falls once MP carries less than about 25 uA, and it then stops the UP
 stage and the window's high side. RP falls only late in the UP burst, so VG still
 goes about 0.18 V past its light-load level at tt (0.3 V without RP). When VOUT is
-back at its level the DN stage pulls VG about 75 mV below it, and VOUT rises a
-second time by 70 to 100 mV before it settles. This is open (release_rebound in the
-pending list).
+back at its level the DN stage fires once at tt and fast and twice at slow. It
+pulls VG 94 and 115 mV below its level at tt and slow (9 mV at fast), and VOUT
+rises a second time by 81, 98 and 9 mV before it settles (release bench with
+probe=1, extracted core, nominal devices). This
+is open (release_rebound in the pending list).
+
+The light-load fall after the release is where this collapse hurts. With MP off,
+the 0.1 mA load discharges 200 pF at about 0.5 V/us, and CUX then draws about
+2 uA from UPX for as long as the fall lasts. The DN stage's own trip slope lies
+below that fall at every corner, so the stage fires at its end and pulls VG below
+its light-load level, and the rebound fires the UP stage. With MUXR at I0 the
+diode starved during the fall, MDBK let go completely, and under mismatch the
+exchange between the two stages grew into a limit cycle in which VOUT climbed to
+1.76 V (two draws in 100 at tt, see "Release under mismatch at tt" in
+doc/failures.rst). MUXR is now fed with 3 I0 (4.1, 2.6 and 5.9 uA at tt, slow and
+fast) and MDBK is three copies of MUX, which weakens each firing enough that the
+exchange dies out. At slow the feed only just exceeds CUX's current, so the margin
+is smallest there. A floor on NDB that kept the stage quiet through the fall cost
+30 mV of undershoot or more, because the stage fires early in the load step's
+current edge. The release_mismatch row runs the 100 draws at tt.
 
 The stage outputs are nfet_01v8 and pfet_01v8 at L = 0.18 um, because an off lvt
 device still leaks into VG at fast, and every 0.1 uA into VG moves VOUT by about
@@ -326,7 +343,7 @@ MLD's share.
      - 4-sigma spread of the ratio (hand sum)
    * - NDB
      - MDB, 2.95 / 1.95 / 4.09 uA
-     - MDBK (2.5 MUX copies) with its drain at 0.4 V
+     - MDBK (then 2.5 MUX copies) with its drain at 0.4 V
      - 1.97 / 1.87 / 2.04
      - 1.8: MLD:MDB 4.7 mV, SGD:MFIXR 2.4 mV, MDBK:MUXR 1.9 mV, MUXI:MDNR
        5.5 mV, IFIX against IDN 6 %
@@ -351,7 +368,12 @@ device beside the first, its drain held near the trip level by a source (kept
 outside the project, regulator without the sequencer, at 9.8 us). Every ratio clears
 its 4-sigma spread, the DN stage by the least: 1.87 against 1.8 at slow, about
 4.3 sigma. The 48 mismatch seeds of the extracted core at tt, slow and fast all
-regulate (doc/verification.rst).
+regulate on the dc bench, which never steps the load (doc/verification.rst).
+
+The NDB row was read with MDBK at 2.5 copies of MUX and MUXR at I0. MDBK is now
+three copies, which raises the ratio by 3/2.5 to about 2.4, 2.2 and 2.4, and MUXI
+and MUXR are three times larger, which narrows their terms of the spread. Neither
+was read again.
 
 Hand figures
 ------------
@@ -425,8 +447,8 @@ switches off until VOUT is back.
      - 0.1 mA (uA)
      - 5 mA (uA)
    * - core (MP's current less the load and the bias block's draw from VOUT)
-     - 17.3
-     - 17.3
+     - 19.7
+     - 19.7
    * - bias generator, with its 2.4 uA from VOUT
      - 8.8
      - 8.8
@@ -434,16 +456,17 @@ switches off until VOUT is back.
      - 7.5
      - 7.5
    * - sum
-     - 33.6
-     - 33.6
+     - 36.0
+     - 36.0
 
-The figures are from runs iq01_sch and iq5_sch on commit dc661b7. The amplifier
-drew 5.5 uA before its tail went to 3 I0. In the core, MC1 and the window replicas
-draw about 4.6 uA from VOUT, the gain
-stages about 7.8 uA at rest (MLD and MDB, MUXR and MUX), the UP and DN mirrors with
-the IDN diode about 2.9 uA, MPR against its sink 1 uA and the window's comparison
-copies about 0.6 uA (core_op operating points). No current tracks the load, so the
-figure is the same at 5 mA.
+The figures are from runs iq01_fix and iq5_fix, on the netlist with MUXR at 3 I0.
+The amplifier drew 5.5 uA before its tail went to 3 I0, and the core 17.3 uA before
+MUXR did (runs iq01_sch and iq5_sch, commit dc661b7). In the core, MC1 and the
+window replicas draw about 4.6 uA from VOUT, the gain stages about 7.8 uA at rest
+with MUXR at I0 (MLD and MDB, MUXR and MUX), the UP and DN mirrors with the IDN
+diode about 2.9 uA, MPR against its sink 1 uA and the window's comparison copies
+about 0.6 uA (core_op operating points, read before the change). No current tracks
+the load, so the figure is the same at 5 mA.
 
 Bias generator
 --------------
@@ -592,9 +615,9 @@ capacitors have their bottom plates on the low-impedance side (VOUT for CM, VSNS
 the coupling capacitors).
 
 The wiring of the gain stages' inner nodes is 7.5 fF on DGD, 11.3 fF on NDB and
-16.8 fF on NUB (extracted, capacitance only), and it costs about 9 mV of undershoot
-at fast against the schematic, mostly on NDB. The core measures 215.6 x 108.8 um,
-23,446 um\ :sup:`2` (0.023 mm\ :sup:`2`).
+16.0 fF on NUB (extracted, capacitance only), and it costs about 9 mV of undershoot
+at fast against the schematic, mostly on NDB. The core measures 224.6 x 109.2 um,
+24,532 um\ :sup:`2` (0.025 mm\ :sup:`2`).
 
 .. image:: img/layout_core.png
    :width: 100%
@@ -621,6 +644,8 @@ Changes since the reviewed plan
   that compare a copy of a fast signal with a copy of the opposite direction's
   coupled device, rest states by construction with 4-sigma margins, MC1 at
   2.5 I0, CM of 8 pF, and the output discharge released by a replica of MP.
+- MUXR fed with 3 I0 and MDBK at three copies of MUX, so the light-load fall
+  after the release no longer fires the DN stage into a limit cycle (M1).
 
 Behavioural model
 -----------------

@@ -13,7 +13,9 @@ the plan's own review of its rules, G1 to G5, and one fresh reading of the chang
 plan against the specification, which added G6 and G7. The single-stage
 control-voltage amplifier (doc/architecture.rst, section "Control-voltage
 amplifier") had one fresh reading against the specification, which added A1 to
-A6. The cases were then
+A6. M1 records a fault that the release_mismatch row found after those
+readings, and the change that mends it had one fresh reading against the
+specification, which added M2 to M5. The cases were then
 run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
@@ -411,3 +413,39 @@ Where a covering run has not been made yet, the row says so.
      - remark
      - None.
      - vset_stability row: 74 to 83 degrees on the schematic (run l9).
+   * - M1
+     - tt, 2 of 100 mismatch draws: the 0.5 V/us fall after the release starves
+       MUXR, MDBK lets go, and the DN and UP stages cycle to 1.76 V.
+     - serious
+     - MUXR at 3 I0, MDBK three MUX copies.
+     - release_mismatch row (100 draws, tt, CI).
+   * - M2
+     - The DN stage's trip slope (0.1 to 0.3 V/us by hand, UPX drooping) lies below
+       the 0.43 to 0.57 V/us light-load fall at every corner, so the stage still
+       fires after the release.
+     - serious
+     - Not mended. A floor on NDB of 4 I0 or more cost 30 to 75 mV of undershoot,
+       and one switched by RP fired later with VOUT lower. The change bounds the
+       firings instead.
+     - Runs relx_fix (one, two and one firings at tt, slow and fast) and the
+       release_mismatch row at tt. Slow and fast draws are not run on this netlist
+       (mismatch_records).
+   * - M3
+     - At slow, 3 I0 is 2.6 uA against 2.1 to 2.3 uA through CUX at 0.11 mA, so MUXR
+       nearly starves and MDBK keeps about a tenth of its current.
+     - serious
+     - None yet. Six I0 would take the ground current over 40 uA.
+     - Run relx_fix at slow (two firings, second rise 98.4 mV), and
+       mismatch_records, which stays pending.
+   * - M4
+     - With 20 pF the fall after the release is about 2.6 V/us and CUX draws about
+       10 uA, well past 3 I0 at every corner.
+     - risk
+     - None. The load steps of the specification use 200 pF.
+     - crossings_20p in the pending list (check_tran_20p, not run on this netlist).
+   * - M5
+     - The lower UPX impedance bleeds the UP stage's drive on a release, about 15%
+       less current near its peak at tt by hand.
+     - remark
+     - None needed unless the overshoot row moves.
+     - overshoot row at every corner (CI); relx_fix gives 2 to 6 mV more overshoot.

@@ -268,7 +268,8 @@ Release under mismatch at slow (open)
    the release. The same target on the Miller amplifier's netlist (commit 1f4b526,
    stopped early) showed it on three slow seeds, which points to the gate drive
    rather than the amplifier. The dc bench under mismatch never steps the load, which
-   is why its 16 seeds at slow regulated. Not mended; listed as mismatch_records.
+   is why its 16 seeds at slow regulated. Listed as mismatch_records. The seeds
+   were not run again after MUXR went to 3 I0 (Release under mismatch at tt).
 
 Release at slow and 1.95 V runs away (open)
    At the crossing of the slow corner with VIN at 1.95 V (tran, run x_slow_1v95,
@@ -279,8 +280,46 @@ Release at slow and 1.95 V runs away (open)
    The netlist with the Miller amplifier did the same (701.6 mV of overshoot, run
    pre_1f4b526). The gain-stage nodes were not probed, so the cause is not
    established. It looks like the slow-seed failure above, which suggests the UP
-   and DN stages driving each other after the release. Not mended; listed as
-   crossings.
+   and DN stages driving each other after the release. Listed as crossings, and
+   not run again after MUXR went to 3 I0 (below).
+
+Release under mismatch at tt
+   Draws 12 and 69 of 100 at tt (release bench, extracted core, netlist of commit
+   b03fcab, run rel100_b03fcab) lost regulation after the 5 to 0.1 mA release.
+   VOUT climbed in a sawtooth of about 0.2 us to 1.70 and 1.61 V within 6 us and
+   touched 1.76 V by 8 us, with 0.31 to 0.35 mA from VIN at a 0.1 mA load. The
+   gate-drive nodes (probe=1) showed the cause. With MP off, the 0.1 mA load
+   discharges 200 pF at about 0.6 V/us, and CUX passes about 2 uA from UPX. MUXR
+   had only I0 (0.86 to 1.96 uA over the corners), so the diode starved. On the
+   nominal schematic at tt UPX sagged about 40 mV and SGD fell about 35 mV during
+   the fall, which in weak inversion takes about two thirds of MDBK's current and
+   nearly triples MGD's. NDB reached 0.75 V, MDBS pulled VG 0.1 to 0.15 V below
+   its light-load level, MP's burst lifted VOUT by about 100 mV, the UP stage and
+   the high side cut MP off again, and the next fall fired the DN stage once
+   more. The nominal extracted core did this two, five and one times at tt, slow
+   and fast before it settled, which is the second rise of release_rebound, and
+   the failing draws never stopped.
+
+   Four attempts, on the schematic unless marked. A fixed IFIX sink of 4, 8 or
+   12 I0 on NDB cost 30, 53 and 75 mV of undershoot at tt (135, 158 and 181 mV),
+   because the stage fires early in the load step's current edge. The same sink
+   switched in by an inverter on RP, only while MP is nearly off, left the
+   undershoot alone, but the DN stage then fired as soon as RP rose, with VOUT
+   already 20 to 60 mV below its level, and VOUT rose again to 1.28 V. MDBK at
+   three copies of MUX (extracted) held draw 12 but left two and three firings at
+   tt and slow. MUXR at 3 I0 alone cost 3 to 6 mV of overshoot and also held
+   draw 12 on the extracted core, but draw 1 still fired twice. Both together are
+   the fix. MUXI and MUXR are three times wider, so the diode keeps part of its
+   current through CUX's 2 uA (3 I0 is 4.1, 2.6 and 5.9 uA at tt, slow and fast,
+   from MUX's rest currents in the design's Rest states table, so least at slow),
+   the high-pass of UPX
+   falls to about 0.1 us, and MDBK is three copies of MUX. On the nominal
+   extracted core (release bench, probe=1) the DN stage now fires once after the
+   release at tt and fast and twice at slow (two, five and one before), the
+   second rise is 80.9, 98.4 and 9.3 mV (103.8, 107.3 and 82.5 mV), and VOUT is
+   back within 12 mV after 1.87, 1.96 and 0.30 us (2.52, 3.24 and 1.85 us). It
+   costs about 3 mV of undershoot, 2 to 6 mV of overshoot and 2.4 uA of ground
+   current at tt (run iq01_fix). All 100 draws of the release_mismatch row now regulate.
 
 Bias generator
 --------------

@@ -584,6 +584,88 @@ gate drive"), made before the amplifier became an OTA, whose offset now sets
 VOUT's error directly. On the frozen netlist the settled levels of the tran seeds
 above stand in for them at 0.1 and 5 mA.
 
+Release under mismatch at tt
+----------------------------
+
+The release bench (benches/release.sp) applies the sequencer's settled levels to
+the regulator without the sequencer, starts from the operating point, steps the
+tran bench's load leg from 0.1 to 5.6 mA at 1 us and back at 9 us into 200 pF, and
+ends at 17 us. Its drift is the largest distance of VOUT from the draw's own level
+before the step, 4 to 8 us after the release, so the draw's offset stays out of
+it. The row release_mismatch in signoff/manrail.toml holds it to 12 mV on the
+first 100 draws at tt (signoff's default seed, samples 1 to 100), which CI runs.
+With ``--at probe=1`` the bench also saves the gate-drive nodes (VG, NDB, DGD,
+SGD, UPX, NUB, DNG, RP, NL, NH and NA).
+
+.. code-block:: sh
+
+   signoff sim signoff/manrail.toml release --corner tt --samples 100 --out build/rec/rel100_b03fcab -j 7
+   signoff sim dev/manrail_dev.toml release --corner tt,slow,fast --at probe=1 --out build/rec/relx_fix -j 3
+
+.. list-table:: Release bench, 100 draws at tt, extracted core
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Draws that lose regulation
+     - Drift of the others (mV)
+     - Undershoot (mV)
+     - Overshoot (mV)
+   * - rel100_b03fcab
+     - commit b03fcab (MUXR at I0, MDBK 2.5 MUX copies)
+     - 12 and 69: drift 561.9 and 560.1 mV, 0.35 and 0.31 mA from VIN
+     - 0.016 to 2.08
+     - 97.7 to 131.5
+     - 108.8 to 132.5 (the 98 others)
+   * - rel100_fix
+     - MUXR at 3 I0, MDBK three MUX copies
+     - none
+     - at most 1.02
+     - 107.7 to 137.2
+     - 113.0 to 135.4
+
+In rel100_b03fcab draw 12 lies between 1.195 and 1.478 V from 9 to 11 us, 1.398 and
+1.704 V to 13 us, 1.612 and 1.757 V to 15 us and 1.701 and 1.757 V to 17 us, and
+draw 69 between 1.188 and 1.421, 1.355 and 1.553, 1.478 and 1.689, and 1.614 and
+1.748 V. Run rel100_fix was made with an earlier copy of the deck that ran to
+20 us and printed the worst distance from 1.2 V from 15 us on; its drift was read
+from the raw files over the row's window. The sign-off figure of the row is in
+the README.
+
+The nominal core at the three corners (release bench with probe=1, runs
+relx_b03fcab and relx_fix, extracted core) shows the same trigger without
+mismatch. NDB fires after the release as many times as the table gives, each time
+pulling VG below its light-load level, and VOUT then rises a second time.
+
+.. list-table:: Nominal release, extracted core (tt / slow / fast)
+   :header-rows: 1
+
+   * - Netlist
+     - Undershoot (mV)
+     - Overshoot (mV)
+     - NDB firings after the release
+     - Second rise (mV)
+     - Back within 12 mV after the release (us)
+   * - commit b03fcab
+     - 115.3 / 109.5 / 123.9
+     - 119.1 / 115.1 / 124.1
+     - 2 / 5 / 1
+     - 103.8 / 107.3 / 82.5
+     - 2.52 / 3.24 / 1.85
+   * - MUXR at 3 I0, MDBK three MUX copies
+     - 118.3 / 112.7 / 127.6
+     - 122.9 / 117.2 / 129.8
+     - 1 / 2 / 1
+     - 80.9 / 98.4 / 9.3
+     - 1.87 / 1.96 / 0.30
+
+A firing is counted where NDB passes 0.3 V after 9.15 us. The second rise is the
+highest point of VOUT within 2 us after its first minimum following the release
+peak, taken from the raw files. The attempts that led to this sizing are in
+doc/failures.rst, "Release under mismatch at tt". The slow and fast mismatch
+seeds of mm_tran8 and the crossing at slow and 1.95 V were not run again on this
+netlist.
+
 Edges, crossings and 20 pF, second version
 ------------------------------------------
 
