@@ -141,11 +141,13 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-65d94cc (SIGNOFF PASS for both configurations), the run of the README's results
+d596ce4 (SIGNOFF PASS for both configurations), the run of the README's results
 table, and its waveforms drew the plots below. The control-voltage amplifier is the
-single-stage OTA of that commit. The schematic figures of the amplifier's rows
-(vset_stability, ground_current, line_up, line_down) come from the schematic of
-the same netlist (runs fin_sch and l9, doc/verification.rst, section
+single-stage OTA of commit dc661b7, and in commit d596ce4 the UP stage's reference
+diode MUXR runs at 3 I0 and MDBK is three copies of MUX. The schematic ground
+current is from run iq01_fix on that netlist. The schematic figures of the other
+amplifier rows (vset_stability, line_up, line_down) come from the schematic of
+commit dc661b7 (runs fin_sch and l9, doc/verification.rst, section
 "Control-voltage amplifier"). The other schematic figures are from run sch, on the
 netlist of commit 285d507 with the Miller amplifier, and were not rerun. The model
 figures come from the model bench of the CI run, whose transistor step is the
@@ -179,21 +181,21 @@ extracted core alone with the bias from the bench.
    * - undershoot
      - 0.1 to 5 mA, 200 pF
      - at most 150 mV
-     - 128.5 mV (fast; tt 120.5, slow 113.4)
+     - 133.0 mV (fast; tt 124.2, slow 116.4)
      - 121.4 mV (fast, Miller)
      -
      - met
    * - overshoot
      - 5 to 0.1 mA, 200 pF
      - at most 150 mV
-     - 124.7 mV (fast; tt 119.7, slow 115.4)
+     - 130.4 mV (fast; tt 123.4, slow 117.4)
      - 119.1 mV (fast, Miller)
      -
      - met
    * - phase_margin
      - loop broken at VSNS, 0.1 and 5 mA, 20, 60 and 200 pF
      - at least 45 deg
-     - 69.2 deg (fast, 0.1 mA, 200 pF)
+     - 69.0 deg (fast, 0.1 mA, 200 pF)
      - 73.0 deg (fast, Miller)
      -
      - met
@@ -207,7 +209,7 @@ extracted core alone with the bias from the bench.
    * - wake_up
      - EN to VOUT within 2% of final, slow
      - at most 10 us
-     - 3.65 us (slow)
+     - 3.66 us (slow)
      - 4.21 us (slow, Miller)
      -
      - met
@@ -221,14 +223,14 @@ extracted core alone with the bias from the bench.
    * - ground_current
      - VIN current less the load, 0.1 mA, tt
      - at most 40 uA
-     - 33.9 uA (tt)
-     - 33.9 uA (tt)
+     - 36.3 uA (tt)
+     - 36.0 uA (tt, run iq01_fix)
      -
      - met
    * - shutdown_current
      - EN low, CLK running, VOUT discharged, fast
      - at most 5 uA
-     - 0.91 uA (fast)
+     - 0.92 uA (fast)
      - 0.90 uA (fast, Miller)
      -
      - met
@@ -249,7 +251,7 @@ extracted core alone with the bias from the bench.
    * - core_undershoot
      - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
      - at most 150 mV
-     - 137.8 mV (fast; tt 120.5, slow 101.1)
+     - 142.4 mV (fast; tt 123.2, slow 106.0)
      - 131.7 mV (fast, Miller)
      -
      - met
@@ -258,14 +260,14 @@ extracted core alone with the bias from the bench.
      - at most 150 mV
      -
      -
-     - 136.4 mV (fast; tt 119.2, slow 100.3)
+     - 137.0 mV (fast; tt 120.9, slow 104.4)
      - met
    * - model_agreement
      - model against transistors on the same step, tt
      - at most 20 mV
-     - 120.5 mV on the core alone (tt)
+     - 123.2 mV on the core alone (tt)
      -
-     - 1.32 mV (tt; 0.89 at slow, 1.36 at fast)
+     - 2.29 mV (tt; 1.56 at slow, 5.40 at fast)
      - met
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
      - sequencer bench and reset test in Icarus, stock OpenROAD flow with a 5%
@@ -278,14 +280,14 @@ extracted core alone with the bias from the bench.
    * - undershoot_stretch
      - as undershoot
      - at most 80 mV (stretch)
-     - 128.5 mV (fast)
+     - 133.0 mV (fast)
      - 121.4 mV (fast, Miller)
      -
      - missed
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
-     - 3.21 us (slow)
+     - 1.84 us (tt; slow 1.83, fast 0.27)
      - 2.42 us (slow, Miller)
      -
      - missed
@@ -293,16 +295,25 @@ extracted core alone with the bias from the bench.
      - coupling capacitors removed, reported
      -
      -
-     - 299.5 mV, 267.8 mV (fast), 1.51 us (fast)
+     - 299.5 mV, 267.8 mV (fast), 1.46 us (fast)
      -
      - reported
    * - vout_mismatch
      - untrimmed VOUT error, 16 seeds, 3 sigma, tt
      - 24 mV, reported
-     - 16.2 mV, every seed regulates (-15.5 to +10.8 mV)
+     - 18.8 mV (-12.8 to +12.7 mV), every seed regulates on the dc bench,
+       which never steps the load
      -
      -
      - reported
+   * - release_mismatch
+     - VOUT 4 to 8 us after the 5 to 0.1 mA release against its level before the
+       step, 100 draws, tt
+     - at most 12 mV
+     - 1.02 mV (draw 59), every draw regulates
+     -
+     -
+     - met
    * - psrr_1khz
      - VIN ripple rejection at 1 kHz, 0.1 and 5 mA, 200 pF
      - reported
@@ -320,21 +331,21 @@ extracted core alone with the bias from the bench.
    * - psrr_1mhz
      - the same at 1 MHz
      - reported
-     - -0.04 dB (slow, 0.1 mA), 0.16 dB at tt
+     - -0.02 dB (slow, 0.1 mA), 0.17 dB at tt
      -
      -
      - reported
    * - line_up
      - 1 us VIN step 1.5 to 1.95 V, 5 mA
      - reported
-     - 129.9 mV (slow; tt 114.0, fast 116.2), back within 2% in 2.73 us
+     - 130.2 mV (slow; tt 114.0, fast 116.4), back within 2% in 2.69 us
      - 121.2 mV (slow, run l9), 2.76 us
      -
      - reported
    * - line_down
      - 1 us VIN step 1.95 to 1.5 V, 5 mA
      - reported
-     - 212.5 mV (slow; tt 150.2, fast 129.2), back within 2% in 3.006 us
+     - 243.1 mV (slow; tt 159.5, fast 132.0), back within 2% in 3.357 us
      - 185.1 mV (slow, run l9), 2.70 us
      -
      - reported
@@ -344,7 +355,7 @@ its four coupling capacitors, so they sit in the schematic column. The line step
 the second rise of VOUT after the release and the 20 pF release are open items of
 the pending list.
 
-The drawn core measures 215.6 x 108.8 um (23,446 um\ :sup:`2`), with zero DRC
+The drawn core measures 224.6 x 109.2 um (24,532 um\ :sup:`2`), with zero DRC
 errors in KLayout and Magic and an LVS match.
 
 Wake-up and power-down
@@ -364,21 +375,21 @@ through the discharge switch.
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit 65d94cc). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit d596ce4). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit 65d94cc the current edge is 23 ns
-(10 to 90%) at tt, 24 ns at slow and 25 ns at fast, and the switched leg carries
+has 100 ns edges. In the CI run of commit d596ce4 the current edge is 23 ns
+(10 to 90%) at tt, 24 ns at slow and 26 ns at fast, and the switched leg carries
 5.57, 5.07 and 5.95 mA. The static leg draws 100 uA at tt.
 
-After the 0.1 to 5 mA step VOUT rises back above its level once, by 94, 70 and
-70 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.07 us. After
-the release it falls back at the load's 0.5 V/us, then rises a second time by up
-to 104 mV at tt and 115 mV at slow (82 mV at fast), and is within 12 mV after 2.5,
-3.2 and 1.8 us.
+After the 0.1 to 5 mA step VOUT rises back above its level once, by 90, 67 and
+65 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.06 us. After
+the release it falls back at the load's 0.5 V/us, then rises a second time by
+81 mV at tt, 98 mV at slow and 9 mV at fast, and is within 12 mV after 1.84,
+1.83 and 0.27 us.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
 4.4 us or more after that), but the release does not. On the extracted core it
 overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V
@@ -400,7 +411,7 @@ beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit 65d94cc). The run with the capacitors uses the extracted
+   (CI run of commit d596ce4). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -423,15 +434,15 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit 65d94cc). VOUT moves by 3 to 5 mV from VIN 1.5
+   extracted core (CI run of commit d596ce4). VOUT moves by 3 to 5 mV from VIN 1.5
    to 1.95 V, the single-stage control-voltage amplifier's line term.
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit 65d94cc). VOUT is back within 2%
-   2.1 to 2.7 us after the rising step and 1.9 to 3.0 us after the falling one
-   (3.006 us at slow, an open item of the pending list).
+   sequencer, extracted core (CI run of commit d596ce4). VOUT is back within 2%
+   2.1 to 2.7 us after the rising step and 1.9 to 3.4 us after the falling one
+   (3.357 us at slow, an open item of the pending list).
 
 Mismatch
 --------
@@ -442,7 +453,8 @@ table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
 for the signed errors, mean - 3 sigma for the READY margin, mean + 3 sigma for
 the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
 row, from the CI run of commit 65d94cc (the Miller amplifier of commit 1f4b526 gave
-3 sigma 10.73 mV there). The slow and fast columns are the whole-circuit record
+3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit d596ce4
+the same row gives 18.8 mV, with seeds from -12.8 to +12.7 mV. The slow and fast columns are the whole-circuit record
 mm_tran8 on the netlist of commit dc661b7, outside CI (doc/verification.rst,
 section "Mismatch records, second version"). Every figure comes from the
 extracted core, with the other blocks as schematics.
@@ -493,7 +505,8 @@ extracted core, with the other blocks as schematics.
 
 Runs: CI run of commit 65d94cc (tt, 16 seeds, extracted core); mm_tran8 (slow, fast, 8 seeds, extracted core).
 
-At slow, seeds 6 and 8 do not regulate after the 5 to 0.1 mA release. VOUT
+At slow, seeds 6 and 8 do not regulate after the 5 to 0.1 mA release on that
+netlist, which has MUXR at I0 and was not run again. VOUT
 passes 1.4 V within 2.5 us and stays between 1.39 and 1.47 V in a limit cycle of
 53 and 64 mV peak to peak until the run ends 8 us after the release, so they print no
 settled error, and their overshoot (286.6 and 258.1 mV) is the top of that climb.
@@ -505,24 +518,31 @@ slow than the dc bench's at tt (3 sigma bounds -27.4 and -17.5 mV), and the boun
 at slow lies beyond the 24 mV band, though no seed of the eight does. These
 misses are open items of the pending list.
 
+At tt the release under mismatch is held by its own row, release_mismatch, which
+runs the regulator without the sequencer through both load steps on 100 draws and
+requires VOUT to be back within 12 mV of its level before the step 4 to 8 us after
+the release. With MUXR at I0, draws 12 and 69 lost regulation there and climbed to
+1.76 V. In the CI run of commit d596ce4 every draw regulates, the worst within
+1.02 mV.
+
 Stability and supply rejection
 ------------------------------
 
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit 65d94cc).
+   phase margin, extracted core (CI run of commit d596ce4).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit 65d94cc). The sequencer's outputs that sit at
+   extracted core (CI run of commit d596ce4). The sequencer's outputs that sit at
    VIN carry the ripple too.
 
 The loop crosses over at 0.46, 0.40 and 0.52 MHz at 0.1 mA and 200 pF (tt, slow,
 fast). The rejection is 38 to 46 dB at 1 kHz, where the single-stage
 control-voltage amplifier's driver sets it (the Miller amplifier gave 46 to 50 dB),
-11 to 14 dB at 100 kHz, and gone at 1 MHz (-0.04 to 1.5 dB). A supply with ripple
+11 to 14 dB at 100 kHz, and gone at 1 MHz (-0.02 to 1.5 dB). A supply with ripple
 near 1 MHz needs its own filter ahead of VIN.
 
 Model
@@ -530,10 +550,10 @@ Model
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit 65d94cc it undershoots 119.2 / 100.2 /
-136.4 mV at tt / slow / fast against 120.5 / 101.1 / 137.8 mV on the transistors,
-1.3 / 0.9 / 1.4 mV apart, and its step runs in 0.32 to 0.33 s against 12.8 to
-14.6 s for the transistors. It is fitted for the undershoot and not for what
+own 0.1 to 5 mA step. In the CI run of commit d596ce4 it undershoots 120.9 / 104.4 /
+137.0 mV at tt / slow / fast against 123.2 / 106.0 / 142.4 mV on the transistors,
+2.3 / 1.6 / 5.4 mV apart. In the CI run of commit 65d94cc its step ran in 0.32 to
+0.33 s against 12.8 to 14.6 s for the transistors. It is fitted for the undershoot and not for what
 follows: its level before the step sits 7.5 mV above the transistors' at tt, its
 rebound peaks 29 mV higher, 0.2 to 0.8 us after the step it is still 30 to 41 mV
 above them, and 2 us after the step 10 mV (model_step and transistor_step raw files of
@@ -543,7 +563,7 @@ the depth of a fast load step, not for the recovery or the overshoot.
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit 65d94cc).
+   extracted core (CI run of commit d596ce4).
 
 Layout
 ------
@@ -551,5 +571,5 @@ Layout
 .. figure:: img/layout_core.png
    :width: 100%
 
-   The drawn core, 215.6 x 108.8 um (layout/plot_core.py on the GDS of
+   The drawn core, 224.6 x 109.2 um (layout/plot_core.py on the GDS of
    ``make layout``).

@@ -319,7 +319,11 @@ Release under mismatch at tt
    second rise is 80.9, 98.4 and 9.3 mV (103.8, 107.3 and 82.5 mV), and VOUT is
    back within 12 mV after 1.87, 1.96 and 0.30 us (2.52, 3.24 and 1.85 us). It
    costs about 3 mV of undershoot, 2 to 6 mV of overshoot and 2.4 uA of ground
-   current at tt (run iq01_fix). All 100 draws of the release_mismatch row now regulate.
+   current at tt (run iq01_fix). All 100 draws of the release_mismatch row now
+   regulate (CI run of commit d596ce4, drift at most 1.02 mV). The same stiffer
+   comparison slows the falling line step at slow, where VOUT now dips to 0.960 V
+   and needs 3.357 us to come back within 2% (3.006 us before), so line_step
+   misses its 3 us by more.
 
 Bias generator
 --------------

@@ -39,66 +39,65 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit 65d94cc, with an empty HOME, taken from spec/table.md and spec/values.csv of
+commit d596ce4, with an empty HOME, taken from spec/table.md and spec/values.csv of
 that run; its waveforms drew the plots in doc/img. It ended SIGNOFF PASS for
-signoff/manrail.toml and for signoff/manrail_core.toml, in 32.9 min. A second run
-on another clean clone of the same commit, with no other simulation running, also took
-32.9 min and gave the same spec/values.csv and table.md byte for byte. The runs at
-commits 1f4b526 and 285d507 took 24.9 and 25.7 min. The benches ran 10 to 45%
-longer than there, the mismatch seeds most, and even the core's own checks,
-whose netlist did not change, took 1.2 to 1.4 times as long, so part of the
-difference is the machine. The whole-circuit
-rows (signoff/manrail.toml) simulate the drawn core from its extracted netlist
-(Magic, capacitance only), with the bias generator and the control-voltage
-amplifier as schematics and the sequencer as kit standard cells; signoff labels
-these rows "schematic" because those blocks are. The core's own row
-(signoff/manrail_core.toml) is on the extracted core alone. The control-voltage
-amplifier is the single-stage OTA of commit dc661b7. In the schematic column the
-amplifier's rows (vset_stability, ground_current, line) come from the schematic of
-that netlist (runs fin_sch and l9, doc/verification.rst, section "Control-voltage
-amplifier"); the others are from run sch on the netlist of commit 285d507, with the
-Miller amplifier, and were not rerun. The model column is from the model bench of
-the CI run, fitted on the extracted core.
+signoff/manrail.toml and for signoff/manrail_core.toml, in 34.7 min. The
+whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
+extracted netlist (Magic, capacitance only), with the bias generator and the
+control-voltage amplifier as schematics and the sequencer as kit standard cells;
+signoff labels these rows "schematic" because those blocks are. The core's own
+row (signoff/manrail_core.toml) is on the extracted core alone. Commit d596ce4
+feeds the UP stage's reference diode MUXR with 3 I0 and makes MDBK three copies of
+MUX (doc/architecture.rst, section "Gate drive"). The schematic column was not
+rerun on it, apart from the ground current (run iq01_fix). Its amplifier rows
+(vset_stability, line) come from the schematic of commit dc661b7 (runs fin_sch and
+l9, doc/verification.rst, section "Control-voltage amplifier"), and the others
+from run sch on the netlist of commit 285d507, with the Miller amplifier. The
+model column is from the model bench of the CI run, fitted on the extracted core.
 
 | Row | Limit | Extracted core, tt / slow / fast | Schematic, tt / slow / fast | Status |
 |---|---|---|---|---|
 | function_typical | at most 24 mV | 1.13 mV | 1.83 mV (Miller) | met |
 | function | at most 24 mV | 1.13 / 1.01 / 1.58 mV | 1.83 / 1.27 / 2.14 mV (Miller) | met |
-| undershoot | at most 150 mV | 120.5 / 113.4 / 128.5 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met |
-| overshoot | at most 150 mV | 119.7 / 115.4 / 124.7 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
-| phase_margin | at least 45 deg | 69.2 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF, Miller) | met |
+| undershoot | at most 150 mV | 124.2 / 116.4 / 133.0 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met |
+| overshoot | at most 150 mV | 123.4 / 117.4 / 130.4 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
+| phase_margin | at least 45 deg | 69.0 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF, Miller) | met |
 | vout | 1.176 to 1.224 V | 1.1966 to 1.2021 V | 1.2009 to 1.2022 V (Miller) | met |
-| wake_up | at most 10 us | 3.65 us (slow) | 4.21 us (slow, Miller) | met |
-| ready_order | at least 0 us | 6.05 / 4.50 / 6.11 us | 4.24 / 3.94 / 5.07 us (Miller) | met |
-| ground_current | at most 40 uA | 33.9 uA (tt) | 33.9 uA (tt) | met |
-| shutdown_current | at most 5 uA | 0.91 uA (fast) | 0.90 uA (fast, Miller) | met |
+| wake_up | at most 10 us | 3.66 us (slow) | 4.21 us (slow, Miller) | met |
+| ready_order | at least 0 us | 6.04 / 4.50 / 6.11 us | 4.24 / 3.94 / 5.07 us (Miller) | met |
+| ground_current | at most 40 uA | 36.3 uA (tt) | 36.0 uA (tt, run iq01_fix) | met |
+| shutdown_current | at most 5 uA | 0.92 uA (fast) | 0.90 uA (fast, Miller) | met |
 | vset_stability | at least 45 deg | 78.5 / 83.0 / 74.4 deg | 78.6 / 83.3 / 74.3 deg | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
-| core_undershoot (core alone) | at most 150 mV | 120.5 / 101.1 / 137.8 mV | 111.3 / 94.1 / 131.7 mV | met |
-| undershoot_model (model) | at most 150 mV | 119.2 / 100.2 / 136.4 mV | | met |
-| model_agreement (model against the extracted core alone) | at most 20 mV | 1.32 mV at tt | | met |
+| release_mismatch (100 draws, tt) | at most 12 mV | 1.02 mV worst (draw 59), every draw regulates after the release | | met |
+| core_undershoot (core alone) | at most 150 mV | 123.2 / 106.0 / 142.4 mV | 111.3 / 94.1 / 131.7 mV | met |
+| undershoot_model (model) | at most 150 mV | 120.9 / 104.4 / 137.0 mV | | met |
+| model_agreement (model against the extracted core alone) | at most 20 mV | 2.29 mV at tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
-| undershoot_stretch | at most 80 mV | 128.5 mV (fast) | | missed (stretch) |
-| recovery_stretch | at most 1 us | 2.47 / 3.21 / 1.81 us | 1.50 / 2.42 / 1.23 us (Miller) | missed (stretch) |
-| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 299.5 mV, 267.8 mV, 1.51 us (fast) | reported; the comparison copy is the schematic core less its coupling capacitors |
-| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 16.2 mV (3 sigma), every seed regulates, -15.5 to +10.8 mV | -12.1 to +7.7 mV (run mm_l9) | reported |
-| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.4, 11.2, -0.04 dB worst (slow) | | reported |
-| line_up, line_down | reported | 114.0 / 129.9 / 116.2 mV and 150.2 / 212.5 / 129.2 mV; back within 2% after 2.37 / 2.73 / 2.12 us and 2.30 / 3.006 / 1.91 us (run line_ext, same netlist) | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 6 ns; pending as line_step |
+| undershoot_stretch | at most 80 mV | 133.0 mV (fast) | | missed (stretch) |
+| recovery_stretch | at most 1 us | 1.84 / 1.83 / 0.27 us | 1.50 / 2.42 / 1.23 us (Miller) | missed (stretch) |
+| nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 299.5 mV, 267.8 mV, 1.46 us (fast) | reported; the comparison copy is the schematic core less its coupling capacitors |
+| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 18.8 mV (mean + 3 sigma of the magnitude), -12.8 to +12.7 mV on the dc bench, which never steps the load | -12.1 to +7.7 mV (run mm_l9) | reported |
+| psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.4, 11.2, -0.02 dB worst (slow) | | reported |
+| line_up, line_down | reported | 114.0 / 130.2 / 116.4 mV and 159.5 / 243.1 / 132.0 mV; back within 2% after 2.37 / 2.69 / 2.11 us and 2.29 / 3.357 / 1.88 us | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 357 ns; pending as line_step |
 
 In the same run the loop crosses over at 0.46 / 0.40 / 0.52 MHz at 0.1 mA and
-200 pF (tt / slow / fast). After each load step VOUT crosses its settled value by
-more than 12 mV at most once, except after the release at slow (twice). After the
-release VOUT falls back to its level and then rises a second time, by 104 mV at tt
-and 115 mV at slow, before it settles; this and the 20 pF release are open in
-signoff/pending.
+200 pF (tt / slow / fast). After each load step VOUT
+crosses its settled value by more than 12 mV at most once. After the release VOUT
+falls back to its level and then rises a second time, by 81 mV at tt, 98 mV at
+slow and 9 mV at fast, before it settles. This is open in signoff/pending as
+release_rebound. Before commit d596ce4 two of the 100 draws of release_mismatch
+lost regulation after the release and climbed to 1.76 V (doc/failures.rst,
+"Release under mismatch at tt").
 
-The drawn core is 215.6 x 108.8 um (23,446 um2), with zero DRC errors in KLayout
+The drawn core is 224.6 x 109.2 um (24,532 um2), with zero DRC errors in KLayout
 and Magic and an LVS match. Open in signoff/pending with their figures: the line
-step at slow, the whole circuit under mismatch at slow (two of eight seeds lose
-regulation after the release), the release at the slow process with VIN 1.95 V,
-the 20 pF release, the 10 us VIN ramp with EN low, and the second rise after the
-release. The records outside CI are in doc/verification.rst.
+step at slow, the whole circuit under mismatch at slow (two of eight seeds lost
+regulation after the release on the netlist of commit dc661b7, not run again), the
+release at the slow process with VIN 1.95 V, the 20 pF release, the 10 us VIN ramp
+with EN low, and the second rise after the release. The records outside CI are in
+doc/verification.rst.
 
 ## Using it
 
