@@ -576,7 +576,7 @@ synchroniser stage and the gate see CLK.
 While START is high the low-side window drive pulls VG down and VOUT ramps
 through CM, as described under "Wake-up drive". The count releases the detector
 hold. Power-down (CORE_EN low) pulls VG to VIN through
-a pfet and discharges VOUT through an nfet and a res_high_po in 220 to 335 ns.
+a pfet and discharges VOUT through an nfet and a res_high_po.
 
 Core layout
 -----------

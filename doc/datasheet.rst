@@ -179,14 +179,15 @@ extracted core alone with the bias from the bench.
      -
      - met
    * - undershoot
-     - 0.1 to 5 mA, 200 pF
+     - 0.1 to 5 mA, 200 pF, load switch nfet_01v8 W 40 um L 0.15 um, 100 ns gate
+       edges, 23 to 26 ns current edge
      - at most 150 mV
      - 133.0 mV (fast; tt 124.2, slow 116.4)
      - 121.4 mV (fast, Miller)
      -
      - met
    * - overshoot
-     - 5 to 0.1 mA, 200 pF
+     - 5 to 0.1 mA, 200 pF, the same switch and edges
      - at most 150 mV
      - 130.4 mV (fast; tt 123.4, slow 117.4)
      - 119.1 mV (fast, Miller)
@@ -364,11 +365,12 @@ Wake-up and power-down
 When EN rises, the sequencer enables the bias and the amplifier after 0.25 us and
 the core after 0.95 us. The output discharge stays on until the pass device starts
 to conduct, so the gate's first swing does not pull a floating VOUT below ground:
-the lowest VOUT during the wake-up is -11, -9 and -7 mV with 200 pF at tt, slow
-and fast, and -17, -11 and -16 mV with 20 pF (extracted core, run t20). The low-side
+the lowest VOUT during the wake-up is -9, -8 and -7 mV with 200 pF at tt, slow
+and fast (CI run of commit d596ce4), and -17, -11 and -16 mV with 20 pF (extracted
+core, run t20, netlist of commit dc661b7). The low-side
 window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
 the last 70 to 150 mV below the target, so VOUT comes into band from below with a
-peak of 1.22 to 1.23 V with 200 pF. The spike detector is released at 4.95 us and
+peak of 1.20 to 1.23 V with 200 pF. The spike detector is released at 4.95 us and
 READY rises at 8.15 us. EN low pulls the pass gate to VIN and discharges VOUT
 through the discharge switch.
 
@@ -380,10 +382,13 @@ through the discharge switch.
 Load steps
 ----------
 
-The load-step benches switch a res_generic_po leg through an nfet_01v8 whose gate
-has 100 ns edges. In the CI run of commit d596ce4 the current edge is 23 ns
-(10 to 90%) at tt, 24 ns at slow and 26 ns at fast, and the switched leg carries
-5.57, 5.07 and 5.95 mA. The static leg draws 100 uA at tt.
+The load-step benches switch a res_generic_po leg (W 5 um, L 20 um) through an
+nfet_01v8 of W 40 um and L 0.15 um (four fingers) whose gate has 100 ns edges. In
+the CI run of commit d596ce4 the current edge is 23 ns (10 to 90%) at tt, 24 ns at
+slow and 26 ns at fast, and the switched leg carries 5.57, 5.07 and 5.95 mA. The
+static leg draws 100 uA at tt. The specification leaves the switch's size open,
+and the undershoot and overshoot rows hold for this one. A stiffer switch gives a
+faster current edge from the same 100 ns gate edge, and with it more undershoot.
 
 After the 0.1 to 5 mA step VOUT rises back above its level once, by 90, 67 and
 65 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.06 us. After

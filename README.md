@@ -59,8 +59,8 @@ model column is from the model bench of the CI run, fitted on the extracted core
 |---|---|---|---|---|
 | function_typical | at most 24 mV | 1.13 mV | 1.83 mV (Miller) | met |
 | function | at most 24 mV | 1.13 / 1.01 / 1.58 mV | 1.83 / 1.27 / 2.14 mV (Miller) | met |
-| undershoot | at most 150 mV | 124.2 / 116.4 / 133.0 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met |
-| overshoot | at most 150 mV | 123.4 / 117.4 / 130.4 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
+| undershoot (0.1 to 5 mA, 200 pF, load switch nfet_01v8 W 40 um L 0.15 um, 100 ns gate edges, 23 to 26 ns current edge) | at most 150 mV | 124.2 / 116.4 / 133.0 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met |
+| overshoot (5 to 0.1 mA, the same switch and edges) | at most 150 mV | 123.4 / 117.4 / 130.4 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
 | phase_margin | at least 45 deg | 69.0 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF, Miller) | met |
 | vout | 1.176 to 1.224 V | 1.1966 to 1.2021 V | 1.2009 to 1.2022 V (Miller) | met |
 | wake_up | at most 10 us | 3.66 us (slow) | 4.21 us (slow, Miller) | met |
@@ -83,7 +83,9 @@ model column is from the model bench of the CI run, fitted on the extracted core
 | line_up, line_down | reported | 114.0 / 130.2 / 116.4 mV and 159.5 / 243.1 / 132.0 mV; back within 2% after 2.37 / 2.69 / 2.11 us and 2.29 / 3.357 / 1.88 us | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 357 ns; pending as line_step |
 
 In the same run the loop crosses over at 0.46 / 0.40 / 0.52 MHz at 0.1 mA and
-200 pF (tt / slow / fast). After each load step VOUT
+200 pF (tt / slow / fast). The undershoot and overshoot rows hold for the load
+switch of the benches. A stiffer switch gives a faster current edge from the same
+100 ns gate edge, and with it more undershoot. After each load step VOUT
 crosses its settled value by more than 12 mV at most once. After the release VOUT
 falls back to its level and then rises a second time, by 81 mV at tt, 98 mV at
 slow and 9 mV at fast, before it settles. This is open in signoff/pending as
