@@ -528,7 +528,10 @@ runs the regulator without the sequencer through both load steps on 100 draws an
 requires VOUT to be back within 12 mV of its level before the step 4 to 8 us after
 the release. With MUXR at I0, draws 12 and 69 lost regulation there and climbed to
 1.76 V. In the CI run of commit d596ce4 every draw regulates, the worst within
-1.02 mV.
+1.02 mV. The same 100 draws at fast all regulate, but at slow two of them (17 and
+84) still settle into a limit cycle between 1.40 and 1.48 V after the release, and
+two more come back within 12 mV only 5 to 7 us after it (run rel100_sf, outside
+CI). This is an open item of the pending list.
 
 Stability and supply rejection
 ------------------------------

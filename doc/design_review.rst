@@ -427,15 +427,16 @@ Where a covering run has not been made yet, the row says so.
      - Not mended. A floor on NDB of 4 I0 or more cost 30 to 75 mV of undershoot,
        and one switched by RP fired later with VOUT lower. The change bounds the
        firings instead.
-     - Runs relx_fix (one, two and one firings at tt, slow and fast) and the
-       release_mismatch row at tt. Slow and fast draws are not run on this netlist
+     - Runs relx_fix (one, two and one firings at tt, slow and fast), the
+       release_mismatch row at tt and run rel100_sf at slow and fast
        (mismatch_records).
    * - M3
      - At slow, 3 I0 is 2.6 uA against 2.1 to 2.3 uA through CUX at 0.11 mA, so MUXR
        nearly starves and MDBK keeps about a tenth of its current.
      - serious
      - None yet. Six I0 would take the ground current over 40 uA.
-     - Run relx_fix at slow (two firings, second rise 98.4 mV), and
+     - Runs relx_fix at slow (two firings, second rise 98.4 mV) and rel100_sf
+       (two of 100 slow draws in a limit cycle at 1.40 to 1.48 V), and
        mismatch_records, which stays pending.
    * - M4
      - With 20 pF the fall after the release is about 2.6 V/us and CUX draws about

@@ -268,8 +268,14 @@ Release under mismatch at slow (open)
    the release. The same target on the Miller amplifier's netlist (commit 1f4b526,
    stopped early) showed it on three slow seeds, which points to the gate drive
    rather than the amplifier. The dc bench under mismatch never steps the load, which
-   is why its 16 seeds at slow regulated. Listed as mismatch_records. The seeds
-   were not run again after MUXR went to 3 I0 (Release under mismatch at tt).
+   is why its 16 seeds at slow regulated. Listed as mismatch_records. With MUXR at
+   3 I0 (Release under mismatch at tt) the release bench at slow still loses two
+   draws of 100 (run rel100_sf). Draws 17 and 84 settle into a limit cycle between
+   1.40 and 1.47 V and between 1.42 and 1.48 V, about 0.2 us a period, and draws 45
+   and 86 fall back from 1.33 and 1.35 V only 5 to 7 us after the release. At slow
+   3 I0 is 2.6 uA against CUX's 2.1 to 2.3 uA, so the diode still nearly starves
+   there (review finding M3). The 8 whole-circuit seeds of mm_tran8 were not run
+   again.
 
 Release at slow and 1.95 V runs away (open)
    At the crossing of the slow corner with VIN at 1.95 V (tran, run x_slow_1v95,

@@ -659,12 +659,24 @@ pulling VG below its light-load level, and VOUT then rises a second time.
      - 80.9 / 98.4 / 9.3
      - 1.87 / 1.96 / 0.30
 
+The same bench at slow and fast, 100 draws each (run rel100_sf), shows where the
+fix ends. At fast every draw regulates, with the drift at most 0.10 mV, undershoot
+109.8 to 147.8 mV (draw 73) and overshoot 120.1 to 142.4 mV. At slow draws 17 and
+84 lose regulation after the release and settle into a limit cycle of about 0.2 us
+between 1.40 and 1.47 V and between 1.42 and 1.48 V, drawing up to 0.20 mA from
+VIN, and draws 45 and 86 fall back from 1.33 and 1.35 V so slowly that they are
+26.4 and 45.2 mV off 4 us after the release and back within 12 mV only after 5 to
+7 us. Draw 11 is 9.6 mV off. Undershoot there is 98.7 to 131.8 mV.
+
+.. code-block:: sh
+
+   signoff sim dev/manrail_dev.toml release --corner slow,fast --samples 100 --out build/rec/rel100_sf -j 8
+
 A firing is counted where NDB passes 0.3 V after 9.15 us. The second rise is the
 highest point of VOUT within 2 us after its first minimum following the release
 peak, taken from the raw files. The attempts that led to this sizing are in
-doc/failures.rst, "Release under mismatch at tt". The slow and fast mismatch
-seeds of mm_tran8 and the crossing at slow and 1.95 V were not run again on this
-netlist.
+doc/failures.rst, "Release under mismatch at tt". The whole-circuit seeds of
+mm_tran8 and the crossing at slow and 1.95 V were not run again on this netlist.
 
 Edges, crossings and 20 pF, second version
 ------------------------------------------
