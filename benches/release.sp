@@ -49,19 +49,35 @@ end
 * window 4 to 8 us after the release is judged on its worst point against the
 * draw's own level before the step, which leaves its offset out.
 let light = -1
+let heavy = -1
+let heavy_load = -1
 let low = -1
 let high = -1
 let late_low = -1
 let late_high = -1
 let supply = 1
 meas tran light avg v(vout) from=0.5u to=0.95u
+meas tran heavy avg v(vout) from=8.5u to=8.95u
+meas tran heavy_load avg i(vsense) from=8.5u to=8.95u
 meas tran low min v(vout) from=0.95u to=8.95u
 meas tran high max v(vout) from=8.95u to=17u
 meas tran late_low min v(vout) from=13u to=17u
 meas tran late_high max v(vout) from=13u to=17u
 meas tran supply avg i(vin) from=13u to=17u
-if (light lt 0) | (low lt 0) | (high lt 0) | (late_low lt 0) | (late_high lt 0) | (supply gt 0)
+if (light lt 0) | (heavy lt 0) | (heavy_load lt 0) | (low lt 0) | (high lt 0) | (late_low lt 0) | (late_high lt 0) | (supply gt 0)
   echo "ERROR: a measurement found no point"
+  quit 1
+end
+
+* The operating point can land in the bias generator's zero-current state, where
+* VOUT sits near 0 V and the drift is small too. Both levels must regulate, within
+* a band wide enough for an untrimmed offset, and the leg must carry its 4.9 mA.
+if (light lt 1.1) | (light gt 1.3) | (heavy lt 1.1) | (heavy gt 1.3)
+  echo "ERROR: VOUT does not regulate before the release"
+  quit 1
+end
+if heavy_load lt 4.9e-3
+  echo "ERROR: the switched leg carries less than 4.9 mA"
   quit 1
 end
 let light_error_mv = (light - 1.2)*1e3
@@ -70,7 +86,9 @@ let overshoot_mv = (high - light)*1e3
 let drift_mv = max(abs(late_high - light), abs(late_low - light))*1e3
 let late_pp_mv = (late_high - late_low)*1e3
 let late_supply_ua = -supply*1e6
+let heavy_load_ma = heavy_load*1e3
 echo "light_error_mv = $&light_error_mv"
+echo "heavy_load_ma = $&heavy_load_ma"
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "drift_mv = $&drift_mv"

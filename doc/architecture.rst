@@ -174,23 +174,26 @@ goes about 0.18 V past its light-load level at tt (0.3 V without RP). When VOUT 
 back at its level the DN stage fires once at tt and fast and twice at slow. It
 pulls VG 94 and 115 mV below its level at tt and slow (9 mV at fast), and VOUT
 rises a second time by 81, 98 and 9 mV before it settles (release bench with
-probe=1, extracted core, nominal devices). This
+probe=1, extracted core, nominal devices, run relx_fix, read from its raw files). This
 is open (release_rebound in the pending list).
 
 The light-load fall after the release is where this collapse hurts. With MP off,
 the 0.1 mA load discharges 200 pF at about 0.5 V/us, and CUX then draws about
 2 uA from UPX for as long as the fall lasts. The DN stage's own trip slope lies
-below that fall at every corner, so the stage fires at its end and pulls VG below
+below that fall at every corner (by hand, and the nominal extracted core fires at
+tt, slow and fast, run relx_fix), so the stage fires at its end and pulls VG below
 its light-load level, and the rebound fires the UP stage. With MUXR at I0 the
-diode starved during the fall, MDBK let go completely, and under mismatch the
+diode starved during the fall, MDBK let go, and under mismatch the
 exchange between the two stages grew into a limit cycle in which VOUT climbed to
 1.76 V (two draws in 100 at tt, see "Release under mismatch at tt" in
 doc/failures.rst). MUXR is now fed with 3 I0 (4.1, 2.6 and 5.9 uA at tt, slow and
-fast) and MDBK is three copies of MUX, which weakens each firing enough that the
-exchange dies out. At slow the feed only just exceeds CUX's current, so the margin
-is smallest there. A floor on NDB that kept the stage quiet through the fall cost
-30 mV of undershoot or more, because the stage fires early in the load step's
-current edge. The release_mismatch row runs the 100 draws at tt.
+fast, three halves of MUX's rest current in the table under "Rest states") and
+MDBK is three copies of MUX, which weakens each firing enough that the
+exchange dies out at tt and fast. At slow the feed only just exceeds CUX's
+current, and two of 100 draws there still settle into a limit cycle (run
+rel100_sf, open in the pending list). A floor on NDB that kept the stage quiet
+through the fall cost 30 mV of undershoot or more on the schematic, because the
+stage fires early in the load step's current edge. The release_mismatch row runs the 100 draws at tt.
 
 The stage outputs are nfet_01v8 and pfet_01v8 at L = 0.18 um, because an off lvt
 device still leaks into VG at fast, and every 0.1 uA into VG moves VOUT by about
@@ -615,8 +618,9 @@ capacitors have their bottom plates on the low-impedance side (VOUT for CM, VSNS
 the coupling capacitors).
 
 The wiring of the gain stages' inner nodes is 7.5 fF on DGD, 11.3 fF on NDB and
-16.0 fF on NUB (extracted, capacitance only), and it costs about 9 mV of undershoot
-at fast against the schematic, mostly on NDB. The core measures 224.6 x 109.2 um,
+16.0 fF on NUB (``signoff extract`` of commit d596ce4, capacitance only). Before
+MUXR went to 3 I0 this wiring cost about 9 mV of undershoot at fast against the
+schematic, mostly on NDB, which was not measured again. The core measures 224.6 x 109.2 um,
 24,532 um\ :sup:`2` (0.025 mm\ :sup:`2`).
 
 .. image:: img/layout_core.png

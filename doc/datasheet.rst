@@ -393,8 +393,8 @@ faster current edge from the same 100 ns gate edge, and with it more undershoot.
 After the 0.1 to 5 mA step VOUT rises back above its level once, by 90, 67 and
 65 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.06 us. After
 the release it falls back at the load's 0.5 V/us, then rises a second time by
-81 mV at tt, 98 mV at slow and 9 mV at fast, and is within 12 mV after 1.84,
-1.83 and 0.27 us.
+81 mV at tt, 98 mV at slow and 9 mV at fast (read from the tran raw files of that
+run), and is within 12 mV after 1.84, 1.83 and 0.27 us.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
 4.4 us or more after that), but the release does not. On the extracted core it
 overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V

@@ -297,24 +297,29 @@ Release under mismatch at tt
    gate-drive nodes (probe=1) showed the cause. With MP off, the 0.1 mA load
    discharges 200 pF at about 0.6 V/us, and CUX passes about 2 uA from UPX. MUXR
    had only I0 (0.86 to 1.96 uA over the corners), so the diode starved. On the
-   nominal schematic at tt UPX sagged about 40 mV and SGD fell about 35 mV during
-   the fall, which in weak inversion takes about two thirds of MDBK's current and
-   nearly triples MGD's. NDB reached 0.75 V, MDBS pulled VG 0.1 to 0.15 V below
-   its light-load level, MP's burst lifted VOUT by about 100 mV, the UP stage and
+   nominal schematic at tt (run attempts/sch_base) UPX sagged about 40 mV and SGD
+   fell about 35 mV during the fall, which by hand, in weak inversion, takes about
+   two thirds of MDBK's current and nearly triples MGD's. On the extracted core NDB
+   reached 0.75 V and MDBS pulled VG 0.1 to 0.15 V below its light-load level (draw
+   12, run attempts/ext_base_probe12, and the nominal core, run relx_b03fcab), MP's burst lifted VOUT by about 100 mV, the UP stage and
    the high side cut MP off again, and the next fall fired the DN stage once
    more. The nominal extracted core did this two, five and one times at tt, slow
    and fast before it settled, which is the second rise of release_rebound, and
    the failing draws never stopped.
 
-   Four attempts, on the schematic unless marked. A fixed IFIX sink of 4, 8 or
-   12 I0 on NDB cost 30, 53 and 75 mV of undershoot at tt (135, 158 and 181 mV),
+   Four attempts, each on the release bench at tt, slow and fast and on its first
+   12 draws at tt, on the schematic unless marked (runs under build/rec/attempts).
+   A fixed IFIX sink of 4, 8 or 12 I0 on NDB (sch_f4, sch_f8, sch_f12) cost 30, 53
+   and 75 mV of undershoot at tt (135, 158 and 181 mV against 105.6 mV),
    because the stage fires early in the load step's current edge. The same sink
-   switched in by an inverter on RP, only while MP is nearly off, left the
+   switched in by an inverter on RP, only while MP is nearly off (sch_h4, sch_h8),
+   left the
    undershoot alone, but the DN stage then fired as soon as RP rose, with VOUT
    already 20 to 60 mV below its level, and VOUT rose again to 1.28 V. MDBK at
-   three copies of MUX (extracted) held draw 12 but left two and three firings at
-   tt and slow. MUXR at 3 I0 alone cost 3 to 6 mV of overshoot and also held
-   draw 12 on the extracted core, but draw 1 still fired twice. Both together are
+   three copies of MUX (extracted, ext_k3) held draw 12 but left two and three
+   firings at tt and slow. MUXR at 3 I0 alone cost 3 to 6 mV of overshoot on the
+   schematic (sch_u3) and also held draw 12 on the extracted core (ext_u3), but
+   draw 1 still fired twice. Both together are
    the fix. MUXI and MUXR are three times wider, so the diode keeps part of its
    current through CUX's 2 uA (3 I0 is 4.1, 2.6 and 5.9 uA at tt, slow and fast,
    from MUX's rest currents in the design's Rest states table, so least at slow),

@@ -593,7 +593,12 @@ tran bench's load leg from 0.1 to 5.6 mA at 1 us and back at 9 us into 200 pF, a
 ends at 17 us. Its drift is the largest distance of VOUT from the draw's own level
 before the step, 4 to 8 us after the release, so the draw's offset stays out of
 it. The row release_mismatch in signoff/manrail.toml holds it to 12 mV on the
-first 100 draws at tt (signoff's default seed, samples 1 to 100), which CI runs.
+first 100 draws at tt (signoff's default seed, samples 1 to 100), which CI runs. The
+bench stops with an error unless VOUT lies between 1.1 and 1.3 V both before the
+step and at 5 mA and the switched leg carries at least 4.9 mA, so that an
+operating point in the bias generator's zero-current state cannot pass as a small
+drift. The runs below were made before that check was added and all regulated
+before the release.
 With ``--at probe=1`` the bench also saves the gate-drive nodes (VG, NDB, DGD,
 SGD, UPX, NUB, DNG, RP, NL, NH and NA).
 

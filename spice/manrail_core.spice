@@ -180,7 +180,7 @@ XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 p
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMLD DGD DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
-* three copies of MUX, about 2.4 times MDB's current near the trip level
+* three copies of MUX, 1.2 times the 2.5 copies that held twice MDB's current
 XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=2.9 as=3.5 pd=23 ps=28
 XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.4 pd=24 ps=35

@@ -88,7 +88,8 @@ switch of the benches. A stiffer switch gives a faster current edge from the sam
 100 ns gate edge, and with it more undershoot. After each load step VOUT
 crosses its settled value by more than 12 mV at most once. After the release VOUT
 falls back to its level and then rises a second time, by 81 mV at tt, 98 mV at
-slow and 9 mV at fast, before it settles. This is open in signoff/pending as
+slow and 9 mV at fast (read from the tran raw files of the same run), before it
+settles. This is open in signoff/pending as
 release_rebound. Before commit d596ce4 two of the 100 draws of release_mismatch
 lost regulation after the release and climbed to 1.76 V (doc/failures.rst,
 "Release under mismatch at tt").
