@@ -19,6 +19,11 @@ Rref vref_source vref 10k
 * probe=1 saves the gate-drive nodes of the core
 .param probe=0
 .csparam probe_on={probe}
+* leg_l sets the switched leg's length (20 um draws 5.4 mA or more at tt) and
+* tmax the largest time step
+.param leg_l=20
+.param tmax=2n
+.csparam tmax_s={tmax}
 
 x1 vin 0 vout vout vref vs3 vs3 bias_en bias_en_n core_en core_en_n hold hold_n start start_n manrail_analog
 
@@ -26,7 +31,7 @@ x1 vin 0 vout vout vref vs3 vs3 bias_en bias_en_n core_en core_en_n hold hold_n 
 Cload vout 0 200p
 XRstatic vout 0 sky130_fd_pr__res_generic_po w=1 l=235
 Vsense vout step_top 0
-XRstep step_top step_mid sky130_fd_pr__res_generic_po w=5 l=20
+XRstep step_top step_mid sky130_fd_pr__res_generic_po w=5 l={leg_l}
 XMstep step_mid step_gate 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.38 as=6.38 pd=86 ps=86
 Vstep step_source 0 pwl(0 0 1u 0 1.1u {vdd} 9u {vdd} 9.1u 0)
 Rstep step_source step_gate 1k
@@ -38,7 +43,7 @@ save v(vout) i(vsense) i(vin)
 if probe_on = 1
   save v(x1.xcore.vg) v(x1.xcore.ndb) v(x1.xcore.dgd) v(x1.xcore.sgd) v(x1.xcore.upx) v(x1.xcore.nub) v(x1.xcore.dng) v(x1.xcore.rp) v(x1.xcore.nl) v(x1.xcore.nh) v(x1.xcore.na)
 end
-tran 2n 17u
+tran 2n 17u 0 $&tmax_s
 if probe_on = 1
   write release.raw v(vout) i(vsense) i(vin) v(x1.xcore.vg) v(x1.xcore.ndb) v(x1.xcore.dgd) v(x1.xcore.sgd) v(x1.xcore.upx) v(x1.xcore.nub) v(x1.xcore.dng) v(x1.xcore.rp) v(x1.xcore.nl) v(x1.xcore.nh) v(x1.xcore.na)
 else
