@@ -46,7 +46,7 @@ REC := build/rec
 REC_CONFIG := dev/manrail_dev.toml
 REC_JOBS ?= 3
 REC_NETLIST = $(shell git log -1 --format=%h -- spice/)
-CROSSINGS := x_slow_hot x_slow_hot_leg x_fast_cold x_fast_1v5 x_slow_1v95 x_ss_rclow x_ff_rchigh x_ff_rchigh_leg
+CROSSINGS := x_slow_hot x_slow_hot_leg x_slow_hot_1v95 x_fast_cold x_fast_1v5 x_slow_1v95 x_ss_rclow x_ff_rchigh x_ff_rchigh_leg
 EDGE_RECORDS := t20 edges $(CROSSINGS)
 
 .PHONY: $(addprefix rec-,$(EDGE_RECORDS))
@@ -70,6 +70,11 @@ rec-x_slow_hot: | $(REC)
 # 17 and 18 um draw about 5.1 mA.
 rec-x_slow_hot_leg: | $(REC)
 	signoff sim $(REC_CONFIG) tran_leg core_step_leg --corner slow --at temp=85 --at leg_l=17 --out $(REC)/x_slow_hot_leg -j 1 > $(REC)/x_slow_hot_leg.log 2>&1
+
+# slow at 85 C and 1.95 V, the crossing of the row undershoot_slow_hot, with the
+# 18 um leg that carries 5 mA there
+rec-x_slow_hot_1v95: | $(REC)
+	signoff sim $(REC_CONFIG) tran_leg core_step_leg --corner slow --at temp=85 --at vdd=1.95 --at leg_l=18 --out $(REC)/x_slow_hot_1v95 -j 1 > $(REC)/x_slow_hot_1v95.log 2>&1
 
 rec-x_fast_cold: | $(REC)
 	signoff sim $(REC_CONFIG) tran core_step --corner fast --at temp=-40 --out $(REC)/x_fast_cold -j 1 > $(REC)/x_fast_cold.log 2>&1

@@ -336,6 +336,63 @@ Release under mismatch at tt
    and needs 3.357 us to come back within 2% (3.006 us before), so line_step
    misses its 3 us by more.
 
+Undershoot at slow, 85 C, 1.95 V
+   The 0.1 to 5 mA step at the slow process and passives with 85 C and VIN at
+   1.95 V, a crossing that no record had run, dipped 151.5 mV against 150 mV
+   (row undershoot_slow_hot: release bench, 18 um leg for 5.04 mA, 0.5 ns steps,
+   extracted core, netlist of commit 3e68500, run hot_3e68500). VOUT held 1.204 V
+   until the load passed about 0.2 mA, fell to 1.052 V in about 20 ns as the
+   current edge rose, turned within 5 ns once the DN stage pulled VG, swung up
+   to 1.336 V and was back within 12 mV 35 ns after the dip. The netlist of
+   commit b03fcab gave 147.8 mV there (run hotp_b03fcab), so MDBK at three MUX
+   copies and MUXR at 3 I0 had taken the last 3.7 mV. The same bench with 2 ns
+   steps reads 143.9 mV, because the dip lasts only about 10 ns, and the tran
+   bench's 20 um leg carries less than 4.9 mA at this crossing.
+   The nodes showed the cause (run hotp_3e68500, and run hots on the schematic,
+   which dips 141.2 mV). Until NDB rises MP's gate follows VOUT through CM, so
+   the whole step comes out of the 200 pF. MDBK, in triode at rest, carries MDB's
+   2.7 uA until MDB passes MDBK's saturated current, which falls with UPX. MDB
+   lagged MGD: with VOUT 58 mV down, MGD carried 3.6 times its rest current and
+   MDB only 2.1 times, because DGD carries 24 um2 of 1 um lvt gate. NDB
+   crossed 0.4 V only when VOUT was about 85 mV down.
+
+   Attempts, each on the extracted core with this step and with the nominal
+   release bench at tt, slow and fast (probe=1, second rise after the release
+   against 80.9, 98.4 and 9.3 mV on the same netlist, run att_base), runs att_c1
+   to att_c25 kept outside the project:
+
+   - MDBS 24 um: 150.1 mV, second rise 88.7, 107.1 and 22.2 mV.
+   - MDBD 0.84 um: 149.9 mV, second rise 12.1 mV at fast.
+   - MDB 20/1 um: 143.8 mV, second rise 100.5, 112.6 and 70.4 mV.
+   - MDBS and MDBD as nfet_01v8_lvt: 146.2 mV, second rise 92.1 mV at fast.
+   - MDB 24/1 and MDBK 36/1 um (the comparison scaled by 1.5): 147.8 mV, second
+     rise 96.4, 114.6 and 24.0 mV.
+   - CDG at 36 or 31 um with MDB 20/1 um: 145.9 and 148.2 mV, second rise above
+     100 mV at tt. The line step at slow improved to 3.08 us with the smaller CDG.
+   - RUX at half length alone: 151.6 mV, second rise 69.9, 93.9 and 0 mV.
+   - RUX at half length with MDB 20/1 um: 143.9 mV, second rise 93.8, 108.2 and
+     40.3 mV.
+   - MLD and MDB at 0.5 um (8/0.5 and 16/0.5): 122.4 mV, second rise 101.3,
+     100.0 and 97.7 mV.
+   - MLD 4/1 and MDB 8/1 um (half the gate area at 1 um) with RUX at half
+     length: 148.1 mV.
+   - MLD 8/0.5 and MDB 12/0.5 um with RUX at half length: 137.7 mV, second rise
+     66.7, 79.1 and 0 mV, but MDB carries 3.3, 2.8 and 3.7 times MGD's current at
+     rest (schematic, tt, slow, fast), so MDBK at three copies left the NDB
+     comparison about 1.9, 2.1 and 1.8 against a 4-sigma spread of about 1.9 (by
+     hand), under its margin at tt and fast.
+
+   The fix is the last of these with MDBK at three and a half MUX copies (28/1
+   um): MLD 8/0.5 and MDB 12/0.5 um, so DGD has 10 um2 of gate instead of 24, and
+   RUX at 5.3 um (about 5 kohm), so that CUX's current on the light-load fall
+   drops about 10 mV less across it. The step dips 142.4 mV (run att_c24), and
+   the second rise after the release is 41.8, 73.6 and 0.4 mV (run relx_fix2,
+   one, one and no DN firing). A short lvt device copies with its drain voltage
+   (MDB carries 3.3 times MLD's current at rest against 1.5 by geometry), which
+   is what failed in "DN stage idle under mismatch", so the rest state was run
+   on 100 draws at each corner (run rest_fix, regulator without the sequencer):
+   NDB stays at 12 to 43 mV, far below MDBS's threshold, in every draw.
+
 Bias generator
 --------------
 
