@@ -356,7 +356,7 @@ its four coupling capacitors, so they sit in the schematic column. The line step
 the second rise of VOUT after the release and the 20 pF release are open items of
 the pending list.
 
-The drawn core measures 224.6 x 109.2 um (24,532 um\ :sup:`2`), with zero DRC
+The drawn core measures 222.1 x 109.2 um (24,259 um\ :sup:`2`), with zero DRC
 errors in KLayout and Magic and an LVS match.
 
 Wake-up and power-down
@@ -579,5 +579,5 @@ Layout
 .. figure:: img/layout_core.png
    :width: 100%
 
-   The drawn core, 224.6 x 109.2 um (layout/plot_core.py on the GDS of
+   The drawn core, 222.1 x 109.2 um (layout/plot_core.py on the GDS of
    ``make layout``).

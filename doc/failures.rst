@@ -381,17 +381,24 @@ Undershoot at slow, 85 C, 1.95 V
      rest (schematic, tt, slow, fast), so MDBK at three copies left the NDB
      comparison about 1.9, 2.1 and 1.8 against a 4-sigma spread of about 1.9 (by
      hand), under its margin at tt and fast.
+   - The same with MDBK at three and a half MUX copies: 142.4 mV, second rise
+     41.8, 73.6 and 0.4 mV, but 3 to 4 mV more overshoot from the shorter RUX,
+     and with 20 pF at slow VOUT stays about 45 mV high after the release and is
+     back within 12 mV only after 2.40 us (check_tran_20p, 0.91 us on the
+     netlist of commit 3e68500).
 
-   The fix is the last of these with MDBK at three and a half MUX copies (28/1
-   um): MLD 8/0.5 and MDB 12/0.5 um, so DGD has 10 um2 of gate instead of 24, and
-   RUX at 5.3 um (about 5 kohm), so that CUX's current on the light-load fall
-   drops about 10 mV less across it. The step dips 142.4 mV (run att_c24), and
-   the second rise after the release is 41.8, 73.6 and 0.4 mV (run relx_fix2,
-   one, one and no DN firing). A short lvt device copies with its drain voltage
-   (MDB carries 3.3 times MLD's current at rest against 1.5 by geometry), which
-   is what failed in "DN stage idle under mismatch", so the rest state was run
-   on 100 draws at each corner (run rest_fix, regulator without the sequencer):
-   NDB stays at 12 to 43 mV, far below MDBS's threshold, in every draw.
+   The fix keeps RUX and changes the DN stage alone: MLD 8/0.5 and MDB 12/0.5 um,
+   so DGD carries 10 um2 of gate instead of 24, and MDBK at three and a half MUX
+   copies (28/1 um), which keeps the NDB comparison about 2.2, 2.5 and 2.1
+   against its spread (doc/architecture.rst, "Rest states"). The step dips
+   142.3 mV (run att_c26), and the second rise after the release on the nominal
+   release bench is 68.6, 77.8 and 6.6 mV with one DN firing at each corner
+   (run att_c26), with the overshoot within 0.6 mV of the netlist before. A
+   short lvt device copies with its drain voltage, which is what failed in "DN
+   stage idle under mismatch", so the rest state was run on 100 draws at each
+   corner (release bench to 1 us, kept outside the project): NDB stays at 12 to
+   43 mV, far below MDBS's threshold, in every draw (run rest_fix; 13 to 29 mV
+   with the 1 um mirror, run rest_base).
 
 Bias generator
 --------------

@@ -94,7 +94,7 @@ release_rebound. Before commit d596ce4 two of the 100 draws of release_mismatch
 lost regulation after the release and climbed to 1.76 V (doc/failures.rst,
 "Release under mismatch at tt").
 
-The drawn core is 224.6 x 109.2 um (24,532 um2), with zero DRC errors in KLayout
+The drawn core is 222.1 x 109.2 um (24,259 um2), with zero DRC errors in KLayout
 and Magic and an LVS match. Open in signoff/pending with their figures: the line
 step at slow, the release under mismatch at slow (two of 100 draws of the
 release bench settle into a limit cycle at 1.40 to 1.48 V, run rel100_sf), the
