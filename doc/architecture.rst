@@ -195,10 +195,12 @@ exchange between the two stages grew into a limit cycle in which VOUT climbed to
 1.76 V (two draws in 100 at tt, see "Release under mismatch at tt" in
 doc/failures.rst). MUXR is now fed with 3 I0 (4.1, 2.6 and 5.9 uA at tt, slow and
 fast, three halves of MUX's rest current in the table under "Rest states") and
-MDBK is three copies of MUX, which weakens each firing enough that the
-exchange dies out at tt and fast. At slow the feed only just exceeds CUX's
-current, and two of 100 draws there still settle into a limit cycle (run
-rel100_sf, open in the pending list). A floor on NDB that kept the stage quiet
+MDBK three copies of MUX, which weakened each firing enough that the exchange
+died out at tt and fast. At slow, where the feed only just exceeds CUX's current,
+two of 100 draws still settled into a limit cycle (run rel100_sf). With the
+0.5 um DN mirror and MDBK at three and a half copies the stage fires once at each
+corner, and all 100 draws at tt, slow and fast regulate after the release, back
+within 5.3 mV of their level 4 us after it (run rel100_c26). A floor on NDB that kept the stage quiet
 through the fall cost 30 mV of undershoot or more on the schematic, because the
 stage fires early in the load step's current edge. The release_mismatch row runs the 100 draws at tt.
 
@@ -387,8 +389,8 @@ scaled from that reading by 3.5/2.5 for MDBK and by MDB's present rest current,
 and was not read again. MDB, 0.5 um long with its drain near VSS, carries 3.3, 2.8
 and 3.7 times MLD's current at rest against 1.5 by geometry. The shorter pair
 widens its term of the spread, and the larger MDBK, MUXI and MUXR narrow theirs.
-On the extracted core NDB rests at 12 to 43 mV in each of 100 draws at tt, slow
-and fast, far below MDBS's threshold (run rest_fix, regulator without the
+On the extracted core NDB rests at 9 to 39 mV in each of 100 draws at tt, slow
+and fast, far below MDBS's threshold (run rest_fix2, regulator without the
 sequencer; 13 to 29 mV with the 1 um mirror, run rest_base).
 
 Hand figures

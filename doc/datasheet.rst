@@ -527,11 +527,10 @@ At tt the release under mismatch is held by its own row, release_mismatch, which
 runs the regulator without the sequencer through both load steps on 100 draws and
 requires VOUT to be back within 12 mV of its level before the step 4 to 8 us after
 the release. With MUXR at I0, draws 12 and 69 lost regulation there and climbed to
-1.76 V. In the CI run of commit d596ce4 every draw regulates, the worst within
-1.02 mV. The same 100 draws at fast all regulate, but at slow two of them (17 and
-84) still settle into a limit cycle between 1.40 and 1.48 V after the release, and
-two more come back within 12 mV only 5 to 7 us after it (run rel100_sf, outside
-CI). This is an open item of the pending list.
+1.76 V. The same 100 draws at slow and fast also regulate, the worst within
+5.3 mV at slow and 0.11 mV at fast (run rel100_c26, outside CI, with the 0.5 um
+DN mirror). With the 1 um mirror two of the slow draws (17 and 84) settled into a
+limit cycle between 1.40 and 1.48 V after the release (run rel100_sf).
 
 Stability and supply rejection
 ------------------------------

@@ -15,7 +15,9 @@ control-voltage amplifier (doc/architecture.rst, section "Control-voltage
 amplifier") had one fresh reading against the specification, which added A1 to
 A6. M1 records a fault that the release_mismatch row found after those
 readings, and the change that mends it had one fresh reading against the
-specification, which added M2 to M5. The cases were then
+specification, which added M2 to M5. M6 records a fault that the row
+undershoot_slow_hot found at a crossing of the stated ranges. Its mend resizes
+devices within the reviewed structure and had no fresh reading. The cases were then
 run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
@@ -450,3 +452,9 @@ Where a covering run has not been made yet, the row says so.
      - remark
      - None needed unless the overshoot row moves.
      - overshoot row at every corner (CI); relx_fix gives 2 to 6 mV more overshoot.
+   * - M6
+     - Slow, 85 C, 1.95 V: MDB's 1 um gates lagged MGD, so the DN stage fired
+       after VOUT fell 151.5 mV.
+     - serious
+     - MLD:MDB at 8/0.5 and 12/0.5 um, MDBK at 3.5 MUX copies.
+     - undershoot_slow_hot row (CI).

@@ -396,8 +396,8 @@ Undershoot at slow, 85 C, 1.95 V
    (run att_c26), with the overshoot within 0.6 mV of the netlist before. A
    short lvt device copies with its drain voltage, which is what failed in "DN
    stage idle under mismatch", so the rest state was run on 100 draws at each
-   corner (release bench to 1 us, kept outside the project): NDB stays at 12 to
-   43 mV, far below MDBS's threshold, in every draw (run rest_fix; 13 to 29 mV
+   corner (release bench to 1 us, kept outside the project): NDB stays at 9 to
+   39 mV, far below MDBS's threshold, in every draw (run rest_fix2; 13 to 29 mV
    with the 1 um mirror, run rest_base).
 
 Bias generator
