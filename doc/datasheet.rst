@@ -224,14 +224,14 @@ extracted core alone with the bias from the bench.
    * - ground_current
      - VIN current less the load, 0.1 mA, tt
      - at most 40 uA
-     - 36.3 uA (tt)
-     - 36.0 uA (tt, run iq01_fix)
+     - 37.0 uA (tt)
+     - 36.0 uA (tt, run iq01_fix, 1 um DN mirror)
      -
      - met
    * - shutdown_current
      - EN low, CLK running, VOUT discharged, fast
      - at most 5 uA
-     - 0.92 uA (fast)
+     - 1.19 uA (fast)
      - 0.90 uA (fast, Miller)
      -
      - met
@@ -261,14 +261,14 @@ extracted core alone with the bias from the bench.
      - at most 150 mV
      -
      -
-     - 137.0 mV (fast; tt 120.9, slow 104.4)
+     - 132.4 mV (fast; tt 113.8, slow 100.6)
      - met
    * - model_agreement
      - model against transistors on the same step, tt
      - at most 20 mV
-     - 123.2 mV on the core alone (tt)
+     - 118.1 mV on the core alone (tt)
      -
-     - 2.29 mV (tt; 1.56 at slow, 5.40 at fast)
+     - 4.33 mV (tt; 3.50 at slow, 1.53 at fast)
      - met
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
      - sequencer bench and reset test in Icarus, stock OpenROAD flow with a 5%
@@ -396,19 +396,25 @@ the release it falls back at the load's 0.5 V/us, then rises a second time by
 81 mV at tt, 98 mV at slow and 9 mV at fast (read from the tran raw files of that
 run), and is within 12 mV after 1.84, 1.83 and 0.27 us.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
-4.4 us or more after that), but the release does not. On the extracted core it
-overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V
-for 0.4 to 0.6 us before it settles, and at fast it overshoots 143 mV (run t20 of
-``make records-edges``, netlist of commit dc661b7). This is an open item of the
-pending list.
+4.4 us or more after that). On the netlist before the 0.5 um DN mirror (commit
+3e68500, run att_base/t20, extracted core) the release overshoots 137.5, 122.1 and
+150.3 mV at tt, slow and fast and is back within 12 mV after 1.96, 0.91 and
+1.32 us. With the 0.5 um mirror only slow was run: 122.7 mV, and VOUT stays about
+40 mV high after the first peak and is back within 12 mV after 2.16 us (run
+att_c26/t20). The 20 pF release is an open item of the pending list.
 
 At the slow process with VIN at 1.95 V (-40 C, passives high), which lies between
-the sign-off corners, the regulator does not recover from the release with
-200 pF. VOUT climbs in steps of about 0.23 us to 1.89 V within 7 us and stays
-between 1.83 and 1.89 V until the run ends (extracted core, run x_slow_1v95 of
-``make records-edges``, netlist of commit dc661b7). The other crossings of the
-development configuration meet the undershoot, overshoot, wake-up and READY rows.
-This is an open item of the pending list.
+the sign-off corners, the regulator without the sequencer regulates after the
+release (overshoot 120.7 mV, second rise 109.5 mV, back within 12 mV after
+2.10 us, run rel_slow_1v95), where the whole circuit on the netlist of commit
+dc661b7 climbed to 1.89 V. The whole circuit at this crossing was not run on the
+present netlist. At the slow process, 85 C and 1.95 V the row
+undershoot_slow_hot holds the step to 150 mV. Of the other crossings of the
+development configuration, only slow at 85 C with a 17 um leg was run on the
+present netlist (undershoot 138.5 mV, overshoot 138.4 mV, run x_slow_hot_leg).
+The records of the rest (fast at -40 C and at 1.5 V, ss_rclow, ff_rchigh) are
+from the netlist of commit dc661b7 (doc/verification.rst). This is an open item
+of the pending list.
 
 The second plot puts the same circuit with its four coupling capacitors removed
 beside the main one.
@@ -458,8 +464,8 @@ table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
 for the signed errors, mean - 3 sigma for the READY margin, mean + 3 sigma for
 the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
 row, from the CI run of commit 65d94cc (the Miller amplifier of commit 1f4b526 gave
-3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit d596ce4
-the same row gives 18.8 mV, with seeds from -12.8 to +12.7 mV. The slow and fast columns are the whole-circuit record
+3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit 3c63446
+(0.5 um DN mirror) the same row gives 19.7 mV, with seeds from -16.4 to +6.5 mV. The slow and fast columns are the whole-circuit record
 mm_tran8 on the netlist of commit dc661b7, outside CI (doc/verification.rst,
 section "Mismatch records, second version"). Every figure comes from the
 extracted core, with the other blocks as schematics.
@@ -527,7 +533,8 @@ At tt the release under mismatch is held by its own row, release_mismatch, which
 runs the regulator without the sequencer through both load steps on 100 draws and
 requires VOUT to be back within 12 mV of its level before the step 4 to 8 us after
 the release. With MUXR at I0, draws 12 and 69 lost regulation there and climbed to
-1.76 V. The same 100 draws at slow and fast also regulate, the worst within
+1.76 V. In the CI run of commit 3c63446 every draw regulates, the worst within
+1.08 mV (draw 43). The same 100 draws at slow and fast also regulate, the worst within
 5.3 mV at slow and 0.11 mV at fast (run rel100_c26, outside CI, with the 0.5 um
 DN mirror). With the 1 um mirror two of the slow draws (17 and 84) settled into a
 limit cycle between 1.40 and 1.48 V after the release (run rel100_sf).
@@ -557,9 +564,9 @@ Model
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit d596ce4 it undershoots 120.9 / 104.4 /
-137.0 mV at tt / slow / fast against 123.2 / 106.0 / 142.4 mV on the transistors,
-2.3 / 1.6 / 5.4 mV apart. In the CI run of commit 65d94cc its step ran in 0.32 to
+own 0.1 to 5 mA step. In the CI run of commit 3c63446 it undershoots 113.8 / 100.6 /
+132.4 mV at tt / slow / fast against 118.1 / 104.1 / 130.9 mV on the transistors,
+4.3 / 3.5 / 1.5 mV apart. In the CI run of commit 65d94cc its step ran in 0.32 to
 0.33 s against 12.8 to 14.6 s for the transistors. It is fitted for the undershoot and not for what
 follows: its level before the step sits 7.5 mV above the transistors' at tt, its
 rebound peaks 29 mV higher, 0.2 to 0.8 us after the step it is still 30 to 41 mV

@@ -279,15 +279,19 @@ Release under mismatch at slow (open)
 
 Release at slow and 1.95 V runs away (open)
    At the crossing of the slow corner with VIN at 1.95 V (tran, run x_slow_1v95,
-   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step is normal
-   (120.6 mV), but after the release VOUT climbs in a sawtooth of about 0.23 us and
-   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stays between
-   1.83 and 1.89 V until the run ends, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
+   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step was normal
+   (120.6 mV), but after the release VOUT climbed in a sawtooth of about 0.23 us and
+   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stayed between
+   1.83 and 1.89 V until the run ended, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
    The netlist with the Miller amplifier did the same (701.6 mV of overshoot, run
-   pre_1f4b526). The gain-stage nodes were not probed, so the cause is not
-   established. It looks like the slow-seed failure above, which suggests the UP
-   and DN stages driving each other after the release. Listed as crossings, and
-   not run again after MUXR went to 3 I0 (below).
+   pre_1f4b526). The gain-stage nodes were not probed there. On the netlist with
+   the 0.5 um DN mirror the regulator without the sequencer regulates after the
+   release at this crossing: overshoot 120.7 mV, two DN firings, a second rise of
+   109.5 mV, back within 12 mV after 2.10 us and 0.6 mV off its level 4 to 8 us
+   after it (release bench with probe=1, run rel_slow_1v95). The whole circuit
+   there was started again (make records-edges) but its tran run outlasted the
+   30 minute time-out while other runs shared the cores, so it has no figure on
+   this netlist, and the case stays in the pending list as crossings.
 
 Release under mismatch at tt
    Draws 12 and 69 of 100 at tt (release bench, extracted core, netlist of commit

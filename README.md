@@ -65,22 +65,23 @@ model column is from the model bench of the CI run, fitted on the extracted core
 | vout | 1.176 to 1.224 V | 1.1966 to 1.2021 V | 1.2009 to 1.2022 V (Miller) | met |
 | wake_up | at most 10 us | 3.66 us (slow) | 4.21 us (slow, Miller) | met |
 | ready_order | at least 0 us | 6.04 / 4.50 / 6.11 us | 4.24 / 3.94 / 5.07 us (Miller) | met |
-| ground_current | at most 40 uA | 36.3 uA (tt) | 36.0 uA (tt, run iq01_fix) | met |
-| shutdown_current | at most 5 uA | 0.92 uA (fast) | 0.90 uA (fast, Miller) | met |
+| ground_current | at most 40 uA | 37.0 uA (tt) | 36.0 uA (tt, run iq01_fix, 1 um DN mirror) | met |
+| shutdown_current | at most 5 uA | 1.19 uA (fast) | 0.90 uA (fast, Miller) | met |
 | vset_stability | at least 45 deg | 78.5 / 83.0 / 74.4 deg | 78.6 / 83.3 / 74.3 deg | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
-| release_mismatch (100 draws, tt) | at most 12 mV | 1.02 mV worst (draw 59), every draw regulates after the release | | met |
+| release_mismatch (100 draws, tt) | at most 12 mV | 1.08 mV worst (draw 43), every draw regulates after the release | | met |
+| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5.0 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 142.3 mV (151.5 mV with the 1 um DN mirror, run hot_3e68500) | | met |
 | core_undershoot (core alone) | at most 150 mV | 123.2 / 106.0 / 142.4 mV | 111.3 / 94.1 / 131.7 mV | met |
-| undershoot_model (model) | at most 150 mV | 120.9 / 104.4 / 137.0 mV | | met |
-| model_agreement (model against the extracted core alone) | at most 20 mV | 2.29 mV at tt | | met |
+| undershoot_model (model) | at most 150 mV | 113.8 / 100.6 / 132.4 mV | | met |
+| model_agreement (model against the extracted core alone) | at most 20 mV | 4.33 mV at tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
 | undershoot_stretch | at most 80 mV | 133.0 mV (fast) | | missed (stretch) |
 | recovery_stretch | at most 1 us | 1.84 / 1.83 / 0.27 us | 1.50 / 2.42 / 1.23 us (Miller) | missed (stretch) |
 | nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 299.5 mV, 267.8 mV, 1.46 us (fast) | reported; the comparison copy is the schematic core less its coupling capacitors |
-| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 18.8 mV (mean + 3 sigma of the magnitude), -12.8 to +12.7 mV on the dc bench, which never steps the load | -12.1 to +7.7 mV (run mm_l9) | reported |
+| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 19.7 mV (mean + 3 sigma of the magnitude), -16.4 to +6.5 mV on the dc bench, which never steps the load | -12.1 to +7.7 mV (run mm_l9) | reported |
 | psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.4, 11.2, -0.02 dB worst (slow) | | reported |
-| line_up, line_down | reported | 114.0 / 130.2 / 116.4 mV and 159.5 / 243.1 / 132.0 mV; back within 2% after 2.37 / 2.69 / 2.11 us and 2.29 / 3.357 / 1.88 us | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 357 ns; pending as line_step |
+| line_up, line_down | reported | 114.1 / 130.2 / 116.4 mV and 159.5 / 245.3 / 132.0 mV; back within 2% after 2.37 / 2.69 / 2.12 us and 2.29 / 3.386 / 1.88 us | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 386 ns; pending as line_step |
 
 In the same run the loop crosses over at 0.46 / 0.40 / 0.52 MHz at 0.1 mA and
 200 pF (tt / slow / fast). The undershoot and overshoot rows hold for the load
@@ -96,10 +97,11 @@ lost regulation after the release and climbed to 1.76 V (doc/failures.rst,
 
 The drawn core is 222.1 x 109.2 um (24,259 um2), with zero DRC errors in KLayout
 and Magic and an LVS match. Open in signoff/pending with their figures: the line
-step at slow, the release under mismatch at slow (two of 100 draws of the
-release bench settle into a limit cycle at 1.40 to 1.48 V, run rel100_sf), the
-release at the slow process with VIN 1.95 V, the 20 pF release, the 10 us VIN ramp
-with EN low, and the second rise after the release. The records outside CI are in
+step at slow, the whole-circuit mismatch record at slow (run on an earlier
+netlist; the release bench now regulates on all 100 draws at tt, slow and fast,
+run rel100_c26), the crossing records, most of which were not run again on the
+present netlist, the 20 pF release, the 10 us VIN ramp with EN low, and the
+second rise after the release. The records outside CI are in
 doc/verification.rst.
 
 ## Using it
