@@ -429,14 +429,16 @@ beside the main one.
 A slower load edge is easier on the regulator. With gate edges of 1 us and 10 us
 the undershoot and overshoot are smaller than with the 100 ns edge of the
 load-step benches at every corner, and the largest figure on a slow edge is
-99.2 mV, on the 1 us release at fast.
+118.3 mV, on the 1 us release at fast (99.2 mV with the 1 um DN mirror on the
+netlist of commit dc661b7). The 1 us steps grew by 14 to 35 mV with the stiffer
+NDB comparison, which fires later on a slow fall.
 
 .. figure:: img/sheet_edges.png
 
    Undershoot and overshoot against the gate edge of the load leg (0.1 to 5 mA
    and back, 200 pF), regulator without the sequencer, at tt, slow and fast,
    extracted core (development deck edges, run edges of ``make records-edges``,
-   netlist of commit dc661b7). The dashed line is the 150 mV limit of the
+   netlist with the 0.5 um DN mirror, commit 5739d57). The dashed line is the 150 mV limit of the
    100 ns step.
 
 Regulation

@@ -858,12 +858,25 @@ measured from the level settled before each step.
    * - fast
      - 123.8, 71.5, 41.1
      - 124.7, 99.2, 83.3
+   * - tt, 0.5 um DN mirror
+     - 110.9, 87.5, 44.2
+     - 123.8, 98.4, 70.6
+   * - slow, 0.5 um DN mirror
+     - 110.1, 74.6, 42.7
+     - 117.9, 85.0, 57.5
+   * - fast, 0.5 um DN mirror
+     - 117.9, 106.9, 41.1
+     - 131.0, 118.3, 83.4
 
-No slower edge is worse than the 100 ns step at any corner, so the row slow_edge
-is met on the extracted core and has left the pending list. The largest figure
-on a slow edge is the 1 us release at fast (99.2 mV, 25 mV under the 100 ns
-one), where the earlier core of section "Drawn core, second pass" overshot
-168.3 mV (run edges2_fast).
+The first three rows are on the netlist of commit dc661b7, the last three on the
+netlist with the 0.5 um DN mirror (run edges of ``make records-edges``, commit
+5739d57, the only record of that set that completed on it). No slower edge is
+worse than the 100 ns step at any corner on either netlist, so the row slow_edge
+is met on the extracted core. The largest figure on a slow edge is the 1 us
+release at fast, 99.2 mV on the earlier netlist and 118.3 mV with the 0.5 um
+mirror, where the stiffer NDB comparison fires later on the slower fall. The
+earlier core of section "Drawn core, second pass" overshot 168.3 mV there (run
+edges2_fast).
 
 Wake-up and steps with 20 pF (run t20)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
