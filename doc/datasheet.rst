@@ -430,8 +430,8 @@ A slower load edge is easier on the regulator. With gate edges of 1 us and 10 us
 the undershoot and overshoot are smaller than with the 100 ns edge of the
 load-step benches at every corner, and the largest figure on a slow edge is
 118.3 mV, on the 1 us release at fast (99.2 mV with the 1 um DN mirror on the
-netlist of commit dc661b7). The 1 us steps grew by 14 to 35 mV with the stiffer
-NDB comparison, which fires later on a slow fall.
+netlist of commit dc661b7). The 1 us steps are 14 to 35 mV larger than on that
+netlist, and no record between the two separates the two core changes since.
 
 .. figure:: img/sheet_edges.png
 

@@ -874,7 +874,8 @@ netlist with the 0.5 um DN mirror (run edges of ``make records-edges``, commit
 worse than the 100 ns step at any corner on either netlist, so the row slow_edge
 is met on the extracted core. The largest figure on a slow edge is the 1 us
 release at fast, 99.2 mV on the earlier netlist and 118.3 mV with the 0.5 um
-mirror, where the stiffer NDB comparison fires later on the slower fall. The
+mirror. No edge record was made on the netlist between the two, so the share of
+each core change since commit dc661b7 is not known. The
 earlier core of section "Drawn core, second pass" overshot 168.3 mV there (run
 edges2_fast).
 
