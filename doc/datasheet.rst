@@ -141,11 +141,12 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-d596ce4 (SIGNOFF PASS for both configurations), the run of the README's results
-table, and its waveforms drew the plots below. The control-voltage amplifier is the
-single-stage OTA of commit dc661b7, and in commit d596ce4 the UP stage's reference
-diode MUXR runs at 3 I0 and MDBK is three copies of MUX. The schematic ground
-current is from run iq01_fix on that netlist. The schematic figures of the other
+3c63446, the run of the README's results table, and its waveforms drew the plots
+below. The control-voltage amplifier is the single-stage OTA of commit dc661b7, in
+commit d596ce4 the UP stage's reference diode MUXR went to 3 I0, and in commit
+5739d57 the DN stage's mirror went to 0.5 um with MDBK at three and a half copies
+of MUX. The schematic ground current is from run iq01_fix, before the DN mirror
+change. The schematic figures of the other
 amplifier rows (vset_stability, line_up, line_down) come from the schematic of
 commit dc661b7 (runs fin_sch and l9, doc/verification.rst, section
 "Control-voltage amplifier"). The other schematic figures are from run sch, on the
@@ -180,16 +181,16 @@ extracted core alone with the bias from the bench.
      - met
    * - undershoot
      - 0.1 to 5 mA, 200 pF, load switch nfet_01v8 W 40 um L 0.15 um, 100 ns gate
-       edges, 23 to 26 ns current edge
+       edges, 24 to 27 ns current edge
      - at most 150 mV
-     - 133.0 mV (fast; tt 124.2, slow 116.4)
+     - 122.2 mV (fast; tt 117.5, slow 114.5)
      - 121.4 mV (fast, Miller)
      -
      - met
    * - overshoot
      - 5 to 0.1 mA, 200 pF, the same switch and edges
      - at most 150 mV
-     - 130.4 mV (fast; tt 123.4, slow 117.4)
+     - 131.0 mV (fast; tt 123.9, slow 117.8)
      - 119.1 mV (fast, Miller)
      -
      - met
@@ -281,14 +282,14 @@ extracted core alone with the bias from the bench.
    * - undershoot_stretch
      - as undershoot
      - at most 80 mV (stretch)
-     - 133.0 mV (fast)
+     - 122.2 mV (fast)
      - 121.4 mV (fast, Miller)
      -
      - missed
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
-     - 1.84 us (tt; slow 1.83, fast 0.27)
+     - 2.20 us (tt; slow 1.99, fast 0.27)
      - 2.42 us (slow, Miller)
      -
      - missed
@@ -366,7 +367,7 @@ When EN rises, the sequencer enables the bias and the amplifier after 0.25 us an
 the core after 0.95 us. The output discharge stays on until the pass device starts
 to conduct, so the gate's first swing does not pull a floating VOUT below ground:
 the lowest VOUT during the wake-up is -9, -8 and -7 mV with 200 pF at tt, slow
-and fast (CI run of commit d596ce4), and -17, -11 and -16 mV with 20 pF (extracted
+and fast (CI run of commit 3c63446), and -17, -11 and -16 mV with 20 pF (extracted
 core, run t20, netlist of commit dc661b7). The low-side
 window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
 the last 70 to 150 mV below the target, so VOUT comes into band from below with a
@@ -377,24 +378,23 @@ through the discharge switch.
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit d596ce4). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit 3c63446). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
 
 The load-step benches switch a res_generic_po leg (W 5 um, L 20 um) through an
 nfet_01v8 of W 40 um and L 0.15 um (four fingers) whose gate has 100 ns edges. In
-the CI run of commit d596ce4 the current edge is 23 ns (10 to 90%) at tt, 24 ns at
-slow and 26 ns at fast, and the switched leg carries 5.57, 5.07 and 5.95 mA. The
+the CI run of commit 3c63446 the current edge is 24 ns (10 to 90%) at tt, 25 ns at
+slow and 27 ns at fast, and the switched leg carries 5.57, 5.07 and 5.95 mA. The
 static leg draws 100 uA at tt. The specification leaves the switch's size open,
 and the undershoot and overshoot rows hold for this one. A stiffer switch gives a
 faster current edge from the same 100 ns gate edge, and with it more undershoot.
 
-After the 0.1 to 5 mA step VOUT rises back above its level once, by 90, 67 and
-65 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.06 us. After
-the release it falls back at the load's 0.5 V/us, then rises a second time by
-81 mV at tt, 98 mV at slow and 9 mV at fast (read from the tran raw files of that
-run), and is within 12 mV after 1.84, 1.83 and 0.27 us.
+After the release VOUT falls back at the load's 0.5 V/us, then rises a second
+time by 68 mV at tt, 77 mV at slow and 7 mV at fast (read from the tran raw files
+of that run), and is within 12 mV after 2.20, 1.99 and 0.27 us. At slow it dips
+14.5 mV below its level before the second rise.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
 4.4 us or more after that). On the netlist before the 0.5 um DN mirror (commit
 3e68500, run att_base/t20, extracted core) the release overshoots 137.5, 122.1 and
@@ -422,7 +422,7 @@ beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit d596ce4). The run with the capacitors uses the extracted
+   (CI run of commit 3c63446). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -447,13 +447,13 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit d596ce4). VOUT moves by 3 to 5 mV from VIN 1.5
+   extracted core (CI run of commit 3c63446). VOUT moves by 3 to 5 mV from VIN 1.5
    to 1.95 V, the single-stage control-voltage amplifier's line term.
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit d596ce4). VOUT is back within 2%
+   sequencer, extracted core (CI run of commit 3c63446). VOUT is back within 2%
    2.1 to 2.7 us after the rising step and 1.9 to 3.4 us after the falling one
    (3.357 us at slow, an open item of the pending list).
 
@@ -547,12 +547,12 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit d596ce4).
+   phase margin, extracted core (CI run of commit 3c63446).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit d596ce4). The sequencer's outputs that sit at
+   extracted core (CI run of commit 3c63446). The sequencer's outputs that sit at
    VIN carry the ripple too.
 
 The loop crosses over at 0.46, 0.40 and 0.52 MHz at 0.1 mA and 200 pF (tt, slow,
@@ -579,7 +579,7 @@ the depth of a fast load step, not for the recovery or the overshoot.
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit d596ce4).
+   extracted core (CI run of commit 3c63446).
 
 Layout
 ------
