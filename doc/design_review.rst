@@ -438,8 +438,9 @@ Where a covering run has not been made yet, the row says so.
      - serious
      - None yet. Six I0 would take the ground current over 40 uA.
      - Runs relx_fix at slow (two firings, second rise 98.4 mV) and rel100_sf
-       (two of 100 slow draws in a limit cycle at 1.40 to 1.48 V), and
-       mismatch_records, which stays pending.
+       (two of 100 slow draws in a limit cycle at 1.40 to 1.48 V); with the
+       0.5 um DN mirror all 100 slow draws regulate (run rel100_c26), and
+       mismatch_records stays pending for the whole-circuit record.
    * - M4
      - With 20 pF the fall after the release is about 2.6 V/us and CUX draws about
        10 uA, well past 3 I0 at every corner.
