@@ -141,8 +141,9 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-3c63446, the run of the README's results table, and its waveforms drew the plots
-below. The control-voltage amplifier is the single-stage OTA of commit dc661b7, in
+3c63446 and the runs that the README's results table names beside it. The plots
+below, apart from the load-edge plot, are from the CI run of commit d596ce4 and were
+not redrawn. The control-voltage amplifier is the single-stage OTA of commit dc661b7, in
 commit d596ce4 the UP stage's reference diode MUXR went to 3 I0, and in commit
 5739d57 the DN stage's mirror went to 0.5 um with MDBK at three and a half copies
 of MUX. The schematic ground current is from run iq01_fix, before the DN mirror
@@ -253,7 +254,7 @@ extracted core alone with the bias from the bench.
    * - core_undershoot
      - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
      - at most 150 mV
-     - 142.4 mV (fast; tt 123.2, slow 106.0)
+     - 130.9 mV (fast; tt 118.1, slow 104.1)
      - 131.7 mV (fast, Miller)
      -
      - met
@@ -378,7 +379,7 @@ through the discharge switch.
 .. figure:: img/sheet_tran.png
 
    VOUT through the wake-up and both load steps at tt, slow and fast, 200 pF,
-   extracted core (CI run of commit 3c63446). The band is 1.176 to 1.224 V.
+   extracted core (CI run of commit d596ce4). The band is 1.176 to 1.224 V.
 
 Load steps
 ----------
@@ -422,7 +423,7 @@ beside the main one.
 .. figure:: img/sheet_nocap.png
 
    Both load steps at tt with and without the coupling capacitors, 200 pF
-   (CI run of commit 3c63446). The run with the capacitors uses the extracted
+   (CI run of commit d596ce4). The run with the capacitors uses the extracted
    core, and the comparison copy is the schematic core less its coupling
    capacitors.
 
@@ -447,13 +448,13 @@ Regulation
 .. figure:: img/sheet_dc.png
 
    Settled VOUT at 0.1 and 5 mA and at VIN 1.5 and 1.95 V, nominal devices,
-   extracted core (CI run of commit 3c63446). VOUT moves by 3 to 5 mV from VIN 1.5
+   extracted core (CI run of commit d596ce4). VOUT moves by 3 to 5 mV from VIN 1.5
    to 1.95 V, the single-stage control-voltage amplifier's line term.
 
 .. figure:: img/sheet_line.png
 
    1 us VIN step from 1.5 to 1.95 V and back at 5 mA, regulator without the
-   sequencer, extracted core (CI run of commit 3c63446). VOUT is back within 2%
+   sequencer, extracted core (CI run of commit d596ce4). VOUT is back within 2%
    2.1 to 2.7 us after the rising step and 1.9 to 3.4 us after the falling one
    (3.357 us at slow, an open item of the pending list).
 
@@ -466,7 +467,7 @@ table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
 for the signed errors, mean - 3 sigma for the READY margin, mean + 3 sigma for
 the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
 row, from the CI run of commit 65d94cc (the Miller amplifier of commit 1f4b526 gave
-3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit 3c63446
+3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit 98a8d49
 (0.5 um DN mirror) the same row gives 19.7 mV, with seeds from -16.4 to +6.5 mV. The slow and fast columns are the whole-circuit record
 mm_tran8 on the netlist of commit dc661b7, outside CI (doc/verification.rst,
 section "Mismatch records, second version"). Every figure comes from the
@@ -535,7 +536,7 @@ At tt the release under mismatch is held by its own row, release_mismatch, which
 runs the regulator without the sequencer through both load steps on 100 draws and
 requires VOUT to be back within 12 mV of its level before the step 4 to 8 us after
 the release. With MUXR at I0, draws 12 and 69 lost regulation there and climbed to
-1.76 V. In the CI run of commit 3c63446 every draw regulates, the worst within
+1.76 V. In the CI run of commit 98a8d49 every draw regulates, the worst within
 1.08 mV (draw 43). The same 100 draws at slow and fast also regulate, the worst within
 5.3 mV at slow and 0.11 mV at fast (run rel100_c26, outside CI, with the 0.5 um
 DN mirror). With the 1 um mirror two of the slow draws (17 and 84) settled into a
@@ -547,12 +548,12 @@ Stability and supply rejection
 .. figure:: img/sheet_loop.png
 
    Loop gain and phase with the loop broken at VSNS, at the case with the least
-   phase margin, extracted core (CI run of commit 3c63446).
+   phase margin, extracted core (CI run of commit d596ce4).
 
 .. figure:: img/sheet_psrr.png
 
    Rejection of VIN ripple at VOUT with the loop closed, 0.1 and 5 mA, 200 pF,
-   extracted core (CI run of commit 3c63446). The sequencer's outputs that sit at
+   extracted core (CI run of commit d596ce4). The sequencer's outputs that sit at
    VIN carry the ripple too.
 
 The loop crosses over at 0.46, 0.40 and 0.52 MHz at 0.1 mA and 200 pF (tt, slow,
@@ -579,7 +580,7 @@ the depth of a fast load step, not for the recovery or the overshoot.
 .. figure:: img/sheet_model.png
 
    The core's 0.1 to 5 mA step at tt, 200 pF, Verilog-A model against the
-   extracted core (CI run of commit 3c63446).
+   extracted core (CI run of commit d596ce4).
 
 Layout
 ------

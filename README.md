@@ -40,7 +40,14 @@ doc/architecture.rst.
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
 commit 3c63446, with an empty HOME, taken from spec/table.md and spec/values.csv of
-that run; its waveforms drew the plots in doc/img. @@VERDICT@@ The
+that run, with two exceptions. That run had not ended when this table was
+written: its whole-circuit tran, dc, loop, startup, iq, shutdown, model and
+sequencer rows are from it, the line, PSRR, mismatch and release rows from the
+CI run of commit 98a8d49 on the same netlist, whose tran rows ran past their
+time-out while other runs shared the cores (SIGNOFF FAIL for that reason), and
+core_undershoot from `signoff run signoff/manrail_core.toml` on commit 5739d57
+(SIGNOFF PASS). The plots in doc/img were not redrawn from it, apart from the
+load-edge plot. The
 whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
 extracted netlist (Magic, capacitance only), with the bias generator and the
 control-voltage amplifier as schematics and the sequencer as kit standard cells;
@@ -72,7 +79,7 @@ model column is from the model bench of the CI run, fitted on the extracted core
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
 | release_mismatch (100 draws, tt) | at most 12 mV | 1.08 mV worst (draw 43), every draw regulates after the release | | met |
 | undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5.0 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 142.3 mV (151.5 mV with the 1 um DN mirror, run hot_3e68500) | | met |
-| core_undershoot (core alone) | at most 150 mV | 123.2 / 106.0 / 142.4 mV | 111.3 / 94.1 / 131.7 mV | met |
+| core_undershoot (core alone) | at most 150 mV | 118.1 / 104.1 / 130.9 mV | 111.3 / 94.1 / 131.7 mV | met |
 | undershoot_model (model) | at most 150 mV | 113.8 / 100.6 / 132.4 mV | | met |
 | model_agreement (model against the extracted core alone) | at most 20 mV | 4.33 mV at tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
