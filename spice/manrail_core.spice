@@ -173,11 +173,11 @@ XNG3 NNG RP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2
 * DN gain stage
 * CDG drives the source of the common-gate MGD, so its current follows the slope of
 * VSNS from the first nanosecond. MLD and MDB are 0.5 um long, so DGD has less than
-* half the gate area of the 1 um pair (8/1 and 16/1) and MDB keeps up with MGD inside
-* the load step's current edge. With the 1 um pair the stage fired after VOUT had
-* fallen 151 mV at slow, 85 C and 1.95 V. MDB is 1.5 times MLD, and with its drain
-* near VSS the short lvt device carries about 3 times MGD's current at rest. The pair
-* matches to 7 mV (sigma).
+* half the gate area of the 1 um pair (8/1 and 16/1), with which MDB lagged MGD on a
+* load step and the step at slow, 85 C and 1.95 V dipped 151 mV. MDB is 1.5 times
+* MLD, and with its drain near VSS the short lvt device carries 2.8 to 3.7 times
+* MGD's current at rest (schematic). The pair matches to about 7 mV (sigma, by
+* hand).
 XSGD SGD IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44

@@ -78,7 +78,7 @@ model column is from the model bench of the CI run, fitted on the extracted core
 | vset_stability | at least 45 deg | 78.5 / 83.0 / 74.4 deg | 78.6 / 83.3 / 74.3 deg | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
 | release_mismatch (100 draws, tt) | at most 12 mV | 1.08 mV worst (draw 43), every draw regulates after the release | | met |
-| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5.0 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 142.3 mV (151.5 mV with the 1 um DN mirror, run hot_3e68500) | | met |
+| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5.0 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 142.3 mV (151.5 mV with the 1 um DN mirror, run hot_3e68500); the leg carries 5.04 mA, held to at least 5 mA by row undershoot_slow_hot_load (run hot_load_check) | | met |
 | core_undershoot (core alone) | at most 150 mV | 118.1 / 104.1 / 130.9 mV | 111.3 / 94.1 / 131.7 mV | met |
 | undershoot_model (model) | at most 150 mV | 113.8 / 100.6 / 132.4 mV | | met |
 | model_agreement (model against the extracted core alone) | at most 20 mV | 4.33 mV at tt | | met |
