@@ -172,20 +172,16 @@ XNG3 NNG RP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2
 
 * DN gain stage
 * CDG drives the source of the common-gate MGD, so its current follows the slope of
-* VSNS from the first nanosecond. MLD and MDB are 0.5 um long, so DGD has less than
-* half the gate area of the 1 um pair (8/1 and 16/1), with which MDB lagged MGD on a
-* load step and the step at slow, 85 C and 1.95 V dipped 151 mV. MDB is 1.5 times
-* MLD, and with its drain near VSS the short lvt device carries 2.8 to 3.7 times
-* MGD's current at rest (schematic). The pair matches to about 7 mV (sigma, by
-* hand).
+* VSNS from the first nanosecond. MLD and MDB are large enough to match (4.7 mV for
+* the pair, sigma). MDB runs 1.3 times its share at rest, because its drain sits
+* near VSS.
 XSGD SGD IFIX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.6 as=1.2 pd=4.6 ps=9.2
 XMGD DGD VIN SGD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
 XCDG SGD VSNS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XMLD DGD DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.2 as=2.3 pd=9 ps=18
-XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=1.7 as=1.7 pd=13 ps=13
-* three and a half copies of MUX (7 I0), which keeps the 4-sigma margin (by hand)
-* against MDB's rest current
-XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 nf=7 ad=3.5 as=3.5 pd=27 ps=27
+XMLD DGD DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9 ps=18
+XMDB NDB DGD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.3 as=3.5 pd=19 ps=28
+* three copies of MUX, 1.2 times the 2.5 copies that held twice MDB's current
+XMDBK NDB UPX VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=2.9 as=3.5 pd=23 ps=28
 XMDBD NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XMDBS VG NDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.4 pd=24 ps=35
 XSDB NDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.3 as=0.3 pd=2.6 ps=2.6
