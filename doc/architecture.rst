@@ -144,15 +144,8 @@ opposite direction's coupled device discharges it.
 - DN stage. CDG (about 4 pF) drives the source of the common-gate nfet MGD, whose
   idle I0 comes from an IFIX copy. The capacitor current flows through MGD from the
   first nanosecond of a fall, so the stage follows the slope of VOUT. The lvt
-  mirror MLD:MDB (8/0.5 and 12/0.5 um) copies it into node NDB, where MDBK, three
-  and a half copies of the UP stage's MUX, sinks 7 I0. MDBD and MDBS copy the
-  excess 20 times into VG. The mirror is 0.5 um long so that DGD, with 10 um2 of
-  gate, follows MGD within the load step's current edge. With the 1 um pair
-  (24 um2) MDB lagged MGD, and the step at slow, 85 C and 1.95 V dipped 151.5 mV
-  (row undershoot_slow_hot, doc/failures.rst, "Undershoot at slow, 85 C, 1.95 V").
-  With its drain near VSS the short MDB carries 2.8 to 3.7 times MGD's current at
-  rest against 1.5 by geometry (schematic, run ops_fix), which is why MDBK has
-  three and a half copies.
+  mirror MLD:MDB (8/1 and 16/1 um) doubles it into node NDB, where MDBK, three
+  copies of the UP stage's MUX, sinks 6 I0. MDBD and MDBS copy the excess 20 times into VG.
 - UP stage. UPX is coupled to VSNS through CUX (about 4 pF) and held through RUX
   (10 kohm) at the level of the MUXR diode, which MUXI feeds with 3 I0. With
   MUXR's 1/gm in series the high-pass is about 0.1 us, and UPX follows the spike
@@ -178,29 +171,27 @@ on that fall and VOUT swings up again. MPR, a 1/25 copy of MP, meets I0 at node
 RP, so RP falls once MP carries less than about 25 uA, and it then stops the UP
 stage and the window's high side. RP falls only late in the UP burst, so VG still
 goes about 0.18 V past its light-load level at tt (0.3 V without RP). When VOUT is
-back at its level the DN stage fires once at each corner. It pulls VG 73, 91 and
-4 mV below its level at tt, slow and fast, and VOUT rises a second time by 69, 78
-and 7 mV before it settles (release bench with probe=1, extracted core, nominal
-devices, run att_c26, read from its raw files). This is open (release_rebound in
-the pending list).
+back at its level the DN stage fires once at tt and fast and twice at slow. It
+pulls VG 94 and 115 mV below its level at tt and slow (9 mV at fast), and VOUT
+rises a second time by 81, 98 and 9 mV before it settles (release bench with
+probe=1, extracted core, nominal devices, run relx_fix, read from its raw files). This
+is open (release_rebound in the pending list).
 
 The light-load fall after the release is where this collapse hurts. With MP off,
 the 0.1 mA load discharges 200 pF at about 0.5 V/us, and CUX then draws about
 2 uA from UPX for as long as the fall lasts. The DN stage's own trip slope lies
 below that fall at every corner (by hand, and the nominal extracted core fires at
-tt, slow and fast, run att_c26), so the stage fires at its end and pulls VG below
+tt, slow and fast, run relx_fix), so the stage fires at its end and pulls VG below
 its light-load level, and the rebound fires the UP stage. With MUXR at I0 the
 diode starved during the fall, MDBK let go, and under mismatch the
 exchange between the two stages grew into a limit cycle in which VOUT climbed to
 1.76 V (two draws in 100 at tt, see "Release under mismatch at tt" in
 doc/failures.rst). MUXR is now fed with 3 I0 (4.1, 2.6 and 5.9 uA at tt, slow and
 fast, three halves of MUX's rest current in the table under "Rest states") and
-MDBK three copies of MUX, which weakened each firing enough that the exchange
-died out at tt and fast. At slow, where the feed only just exceeds CUX's current,
-two of 100 draws still settled into a limit cycle (run rel100_sf). With the
-0.5 um DN mirror and MDBK at three and a half copies the stage fires once at each
-corner, and all 100 draws at tt, slow and fast regulate after the release, back
-within 5.3 mV of their level 4 us after it (run rel100_c26). A floor on NDB that kept the stage quiet
+MDBK is three copies of MUX, which weakens each firing enough that the
+exchange dies out at tt and fast. At slow the feed only just exceeds CUX's
+current, and two of 100 draws there still settle into a limit cycle (run
+rel100_sf, open in the pending list). A floor on NDB that kept the stage quiet
 through the fall cost 30 mV of undershoot or more on the schematic, because the
 stage fires early in the load step's current edge. The release_mismatch row runs the 100 draws at tt.
 
@@ -354,12 +345,11 @@ MLD's share.
      - Measured ratio
      - 4-sigma spread of the ratio (hand sum)
    * - NDB
-     - MDB, 3.67 / 2.07 / 5.63 uA (run ops_fix)
-     - MDBK (3.5 MUX copies) with its drain at 0.4 V, scaled from the reading of
-       2.5 copies
-     - 2.22 / 2.47 / 2.07 (scaled)
-     - 1.9: MLD:MDB 7.0 mV, SGD:MFIXR 2.4 mV, MDBK:MUXR 1.2 mV, MUXI:MDNR
-       4.5 mV, IFIX against IDN 6 %
+     - MDB, 2.95 / 1.95 / 4.09 uA
+     - MDBK (then 2.5 MUX copies) with its drain at 0.4 V
+     - 1.97 / 1.87 / 2.04
+     - 1.8: MLD:MDB 4.7 mV, SGD:MFIXR 2.4 mV, MDBK:MUXR 1.9 mV, MUXI:MDNR
+       5.5 mV, IFIX against IDN 6 %
    * - NUB
      - MUX, 2.75 / 1.72 / 3.92 uA
      - MUBK (five MDN1 copies) with its drain 0.5 V below VIN
@@ -379,19 +369,14 @@ MLD's share.
 The ratios were read on a copy of the core with a second instance of each holding
 device beside the first, its drain held near the trip level by a source (kept
 outside the project, regulator without the sequencer, at 9.8 us). Every ratio clears
-its 4-sigma spread, the DN stage by the least: 2.07 against 1.9 at fast, about
-4.5 sigma. The 48 mismatch seeds of the extracted core at tt, slow and fast all
+its 4-sigma spread, the DN stage by the least: 1.87 against 1.8 at slow, about
+4.3 sigma. The 48 mismatch seeds of the extracted core at tt, slow and fast all
 regulate on the dc bench, which never steps the load (doc/verification.rst).
 
-The NDB row was read with MDBK at 2.5 copies of MUX, MUXR at I0 and the 1 um
-mirror (MDB then 2.95, 1.95 and 4.09 uA, ratio 1.97, 1.87 and 2.04). Its ratio is
-scaled from that reading by 3.5/2.5 for MDBK and by MDB's present rest current,
-and was not read again. MDB, 0.5 um long with its drain near VSS, carries 3.3, 2.8
-and 3.7 times MLD's current at rest against 1.5 by geometry. The shorter pair
-widens its term of the spread, and the larger MDBK, MUXI and MUXR narrow theirs.
-On the extracted core NDB rests at 9 to 39 mV in each of 100 draws at tt, slow
-and fast, far below MDBS's threshold (run rest_fix2, regulator without the
-sequencer; 13 to 29 mV with the 1 um mirror, run rest_base).
+The NDB row was read with MDBK at 2.5 copies of MUX and MUXR at I0. MDBK is now
+three copies, which raises the ratio by 3/2.5 to about 2.4, 2.2 and 2.4, and MUXI
+and MUXR are three times larger, which narrows their terms of the spread. Neither
+was read again.
 
 Hand figures
 ------------
@@ -632,12 +617,11 @@ alternating ends, with a dummy strip on each side of every group. The MIM
 capacitors have their bottom plates on the low-impedance side (VOUT for CM, VSNS for
 the coupling capacitors).
 
-The wiring of the gain stages' inner nodes is 5.9 fF on DGD, 12.3 fF on NDB and
-16.0 fF on NUB (``signoff extract`` of the netlist with the 0.5 um DN mirror,
-capacitance only). Before
+The wiring of the gain stages' inner nodes is 7.5 fF on DGD, 11.3 fF on NDB and
+16.0 fF on NUB (``signoff extract`` of commit d596ce4, capacitance only). Before
 MUXR went to 3 I0 this wiring cost about 9 mV of undershoot at fast against the
-schematic, mostly on NDB, which was not measured again. The core measures 222.1 x 109.2 um,
-24,259 um\ :sup:`2` (0.024 mm\ :sup:`2`).
+schematic, mostly on NDB, which was not measured again. The core measures 224.6 x 109.2 um,
+24,532 um\ :sup:`2` (0.025 mm\ :sup:`2`).
 
 .. image:: img/layout_core.png
    :width: 100%

@@ -141,13 +141,11 @@ capacitors high) and fast (ff, 1.95 V, 85 C, resistors and capacitors low). Each
 figure is the worst over the corners of its row, with the corner in parentheses.
 
 The extracted figures come from the run of ``.ci/run`` on a clean clone at commit
-3c63446 and the runs that the README's results table names beside it. The plots
-below, apart from the load-edge plot, are from the CI run of commit d596ce4 and were
-not redrawn. The control-voltage amplifier is the single-stage OTA of commit dc661b7, in
-commit d596ce4 the UP stage's reference diode MUXR went to 3 I0, and in commit
-5739d57 the DN stage's mirror went to 0.5 um with MDBK at three and a half copies
-of MUX. The schematic ground current is from run iq01_fix, before the DN mirror
-change. The schematic figures of the other
+d596ce4 (SIGNOFF PASS for both configurations), the run of the README's results
+table, and its waveforms drew the plots below. The control-voltage amplifier is the
+single-stage OTA of commit dc661b7, and in commit d596ce4 the UP stage's reference
+diode MUXR runs at 3 I0 and MDBK is three copies of MUX. The schematic ground
+current is from run iq01_fix on that netlist. The schematic figures of the other
 amplifier rows (vset_stability, line_up, line_down) come from the schematic of
 commit dc661b7 (runs fin_sch and l9, doc/verification.rst, section
 "Control-voltage amplifier"). The other schematic figures are from run sch, on the
@@ -182,16 +180,25 @@ extracted core alone with the bias from the bench.
      - met
    * - undershoot
      - 0.1 to 5 mA, 200 pF, load switch nfet_01v8 W 40 um L 0.15 um, 100 ns gate
-       edges, 24 to 27 ns current edge
+       edges, 23 to 26 ns current edge
      - at most 150 mV
-     - 122.2 mV (fast; tt 117.5, slow 114.5)
+     - 133.0 mV (fast; tt 124.2, slow 116.4)
      - 121.4 mV (fast, Miller)
      -
-     - met
+     - met at tt, slow and fast; missed at the slow process, 85 C, VIN 1.95 V
+       (row undershoot_slow_hot below)
+   * - undershoot_slow_hot
+     - the same step at ss with passives high, 85 C, VIN 1.95 V, 18 um leg for
+       5 mA, 0.5 ns steps, regulator without the sequencer
+     - at most 150 mV
+     - 151.5 mV (run hot_3e68500)
+     -
+     -
+     - missed by 1.5 mV
    * - overshoot
      - 5 to 0.1 mA, 200 pF, the same switch and edges
      - at most 150 mV
-     - 131.0 mV (fast; tt 123.9, slow 117.8)
+     - 130.4 mV (fast; tt 123.4, slow 117.4)
      - 119.1 mV (fast, Miller)
      -
      - met
@@ -226,14 +233,14 @@ extracted core alone with the bias from the bench.
    * - ground_current
      - VIN current less the load, 0.1 mA, tt
      - at most 40 uA
-     - 37.0 uA (tt)
-     - 36.0 uA (tt, run iq01_fix, 1 um DN mirror)
+     - 36.3 uA (tt)
+     - 36.0 uA (tt, run iq01_fix)
      -
      - met
    * - shutdown_current
      - EN low, CLK running, VOUT discharged, fast
      - at most 5 uA
-     - 1.19 uA (fast)
+     - 0.92 uA (fast)
      - 0.90 uA (fast, Miller)
      -
      - met
@@ -254,7 +261,7 @@ extracted core alone with the bias from the bench.
    * - core_undershoot
      - the core alone, 0.1 to 5 mA, 200 pF, 1 uA bias from the bench
      - at most 150 mV
-     - 130.9 mV (fast; tt 118.1, slow 104.1)
+     - 142.4 mV (fast; tt 123.2, slow 106.0)
      - 131.7 mV (fast, Miller)
      -
      - met
@@ -263,14 +270,14 @@ extracted core alone with the bias from the bench.
      - at most 150 mV
      -
      -
-     - 132.4 mV (fast; tt 113.8, slow 100.6)
+     - 137.0 mV (fast; tt 120.9, slow 104.4)
      - met
    * - model_agreement
      - model against transistors on the same step, tt
      - at most 20 mV
-     - 118.1 mV on the core alone (tt)
+     - 123.2 mV on the core alone (tt)
      -
-     - 4.33 mV (tt; 3.50 at slow, 1.53 at fast)
+     - 2.29 mV (tt; 1.56 at slow, 5.40 at fast)
      - met
    * - logic_bench, logic_reset, logic_route, logic_setup, logic_hold
      - sequencer bench and reset test in Icarus, stock OpenROAD flow with a 5%
@@ -283,14 +290,14 @@ extracted core alone with the bias from the bench.
    * - undershoot_stretch
      - as undershoot
      - at most 80 mV (stretch)
-     - 122.2 mV (fast)
+     - 133.0 mV (fast)
      - 121.4 mV (fast, Miller)
      -
      - missed
    * - recovery_stretch
      - back within 12 mV, worse of both steps
      - at most 1 us (stretch)
-     - 2.20 us (tt; slow 1.99, fast 0.27)
+     - 1.84 us (tt; slow 1.83, fast 0.27)
      - 2.42 us (slow, Miller)
      -
      - missed
@@ -358,7 +365,7 @@ its four coupling capacitors, so they sit in the schematic column. The line step
 the second rise of VOUT after the release and the 20 pF release are open items of
 the pending list.
 
-The drawn core measures 222.1 x 109.2 um (24,259 um\ :sup:`2`), with zero DRC
+The drawn core measures 224.6 x 109.2 um (24,532 um\ :sup:`2`), with zero DRC
 errors in KLayout and Magic and an LVS match.
 
 Wake-up and power-down
@@ -368,7 +375,7 @@ When EN rises, the sequencer enables the bias and the amplifier after 0.25 us an
 the core after 0.95 us. The output discharge stays on until the pass device starts
 to conduct, so the gate's first swing does not pull a floating VOUT below ground:
 the lowest VOUT during the wake-up is -9, -8 and -7 mV with 200 pF at tt, slow
-and fast (CI run of commit 3c63446), and -17, -11 and -16 mV with 20 pF (extracted
+and fast (CI run of commit d596ce4), and -17, -11 and -16 mV with 20 pF (extracted
 core, run t20, netlist of commit dc661b7). The low-side
 window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
 the last 70 to 150 mV below the target, so VOUT comes into band from below with a
@@ -386,36 +393,31 @@ Load steps
 
 The load-step benches switch a res_generic_po leg (W 5 um, L 20 um) through an
 nfet_01v8 of W 40 um and L 0.15 um (four fingers) whose gate has 100 ns edges. In
-the CI run of commit 3c63446 the current edge is 24 ns (10 to 90%) at tt, 25 ns at
-slow and 27 ns at fast, and the switched leg carries 5.57, 5.07 and 5.95 mA. The
+the CI run of commit d596ce4 the current edge is 23 ns (10 to 90%) at tt, 24 ns at
+slow and 26 ns at fast, and the switched leg carries 5.57, 5.07 and 5.95 mA. The
 static leg draws 100 uA at tt. The specification leaves the switch's size open,
 and the undershoot and overshoot rows hold for this one. A stiffer switch gives a
 faster current edge from the same 100 ns gate edge, and with it more undershoot.
 
-After the release VOUT falls back at the load's 0.5 V/us, then rises a second
-time by 68 mV at tt, 77 mV at slow and 7 mV at fast (read from the tran raw files
-of that run), and is within 12 mV after 2.20, 1.99 and 0.27 us. At slow it dips
-14.5 mV below its level before the second rise.
+After the 0.1 to 5 mA step VOUT rises back above its level once, by 90, 67 and
+65 mV at tt, slow and fast, and is within 12 mV after 0.05, 0.63 and 0.06 us. After
+the release it falls back at the load's 0.5 V/us, then rises a second time by
+81 mV at tt, 98 mV at slow and 9 mV at fast (read from the tran raw files of that
+run), and is within 12 mV after 1.84, 1.83 and 0.27 us.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
-4.4 us or more after that). On the netlist before the 0.5 um DN mirror (commit
-3e68500, run att_base/t20, extracted core) the release overshoots 137.5, 122.1 and
-150.3 mV at tt, slow and fast and is back within 12 mV after 1.96, 0.91 and
-1.32 us. With the 0.5 um mirror only slow was run: 122.7 mV, and VOUT stays about
-40 mV high after the first peak and is back within 12 mV after 2.16 us (run
-att_c26/t20). The 20 pF release is an open item of the pending list.
+4.4 us or more after that), but the release does not. On the extracted core it
+overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V
+for 0.4 to 0.6 us before it settles, and at fast it overshoots 143 mV (run t20 of
+``make records-edges``, netlist of commit dc661b7). This is an open item of the
+pending list.
 
 At the slow process with VIN at 1.95 V (-40 C, passives high), which lies between
-the sign-off corners, the regulator without the sequencer regulates after the
-release (overshoot 120.7 mV, second rise 109.5 mV, back within 12 mV after
-2.10 us, run rel_slow_1v95), where the whole circuit on the netlist of commit
-dc661b7 climbed to 1.89 V. The whole circuit at this crossing was not run on the
-present netlist. At the slow process, 85 C and 1.95 V the row
-undershoot_slow_hot holds the step to 150 mV. Of the other crossings of the
-development configuration, only slow at 85 C with a 17 um leg was run on the
-present netlist (undershoot 138.5 mV, overshoot 138.4 mV, run x_slow_hot_leg).
-The records of the rest (fast at -40 C and at 1.5 V, ss_rclow, ff_rchigh) are
-from the netlist of commit dc661b7 (doc/verification.rst). This is an open item
-of the pending list.
+the sign-off corners, the regulator does not recover from the release with
+200 pF. VOUT climbs in steps of about 0.23 us to 1.89 V within 7 us and stays
+between 1.83 and 1.89 V until the run ends (extracted core, run x_slow_1v95 of
+``make records-edges``, netlist of commit dc661b7). The other crossings of the
+development configuration meet the undershoot, overshoot, wake-up and READY rows.
+This is an open item of the pending list.
 
 The second plot puts the same circuit with its four coupling capacitors removed
 beside the main one.
@@ -430,16 +432,14 @@ beside the main one.
 A slower load edge is easier on the regulator. With gate edges of 1 us and 10 us
 the undershoot and overshoot are smaller than with the 100 ns edge of the
 load-step benches at every corner, and the largest figure on a slow edge is
-118.3 mV, on the 1 us release at fast (99.2 mV with the 1 um DN mirror on the
-netlist of commit dc661b7). The 1 us steps are 14 to 35 mV larger than on that
-netlist, and no record between the two separates the two core changes since.
+99.2 mV, on the 1 us release at fast.
 
 .. figure:: img/sheet_edges.png
 
    Undershoot and overshoot against the gate edge of the load leg (0.1 to 5 mA
    and back, 200 pF), regulator without the sequencer, at tt, slow and fast,
    extracted core (development deck edges, run edges of ``make records-edges``,
-   netlist with the 0.5 um DN mirror, commit 5739d57). The dashed line is the 150 mV limit of the
+   netlist of commit dc661b7). The dashed line is the 150 mV limit of the
    100 ns step.
 
 Regulation
@@ -467,8 +467,8 @@ table gives for each corner the bound at 3 sigma over the seeds (mean +- 3 sigma
 for the signed errors, mean - 3 sigma for the READY margin, mean + 3 sigma for
 the rest) and the worst seed with its figure. The tt column is CI's vout_mismatch
 row, from the CI run of commit 65d94cc (the Miller amplifier of commit 1f4b526 gave
-3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit 98a8d49
-(0.5 um DN mirror) the same row gives 19.7 mV, with seeds from -16.4 to +6.5 mV. The slow and fast columns are the whole-circuit record
+3 sigma 10.73 mV there), before MUXR went to 3 I0. In the CI run of commit d596ce4
+the same row gives 18.8 mV, with seeds from -12.8 to +12.7 mV. The slow and fast columns are the whole-circuit record
 mm_tran8 on the netlist of commit dc661b7, outside CI (doc/verification.rst,
 section "Mismatch records, second version"). Every figure comes from the
 extracted core, with the other blocks as schematics.
@@ -536,11 +536,11 @@ At tt the release under mismatch is held by its own row, release_mismatch, which
 runs the regulator without the sequencer through both load steps on 100 draws and
 requires VOUT to be back within 12 mV of its level before the step 4 to 8 us after
 the release. With MUXR at I0, draws 12 and 69 lost regulation there and climbed to
-1.76 V. In the CI run of commit 98a8d49 every draw regulates, the worst within
-1.08 mV (draw 43). The same 100 draws at slow and fast also regulate, the worst within
-5.3 mV at slow and 0.11 mV at fast (run rel100_c26, outside CI, with the 0.5 um
-DN mirror). With the 1 um mirror two of the slow draws (17 and 84) settled into a
-limit cycle between 1.40 and 1.48 V after the release (run rel100_sf).
+1.76 V. In the CI run of commit d596ce4 every draw regulates, the worst within
+1.02 mV. The same 100 draws at fast all regulate, but at slow two of them (17 and
+84) still settle into a limit cycle between 1.40 and 1.48 V after the release, and
+two more come back within 12 mV only 5 to 7 us after it (run rel100_sf, outside
+CI). This is an open item of the pending list.
 
 Stability and supply rejection
 ------------------------------
@@ -567,9 +567,9 @@ Model
 
 The Verilog-A model (model/manrail.va, parameters fitted at the same corner from
 block runs of the extracted core) is compared with the transistors on the core's
-own 0.1 to 5 mA step. In the CI run of commit 3c63446 it undershoots 113.8 / 100.6 /
-132.4 mV at tt / slow / fast against 118.1 / 104.1 / 130.9 mV on the transistors,
-4.3 / 3.5 / 1.5 mV apart. In the CI run of commit 65d94cc its step ran in 0.32 to
+own 0.1 to 5 mA step. In the CI run of commit d596ce4 it undershoots 120.9 / 104.4 /
+137.0 mV at tt / slow / fast against 123.2 / 106.0 / 142.4 mV on the transistors,
+2.3 / 1.6 / 5.4 mV apart. In the CI run of commit 65d94cc its step ran in 0.32 to
 0.33 s against 12.8 to 14.6 s for the transistors. It is fitted for the undershoot and not for what
 follows: its level before the step sits 7.5 mV above the transistors' at tt, its
 rebound peaks 29 mV higher, 0.2 to 0.8 us after the step it is still 30 to 41 mV
@@ -588,5 +588,5 @@ Layout
 .. figure:: img/layout_core.png
    :width: 100%
 
-   The drawn core, 222.1 x 109.2 um (layout/plot_core.py on the GDS of
+   The drawn core, 224.6 x 109.2 um (layout/plot_core.py on the GDS of
    ``make layout``).

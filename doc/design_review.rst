@@ -16,8 +16,8 @@ amplifier") had one fresh reading against the specification, which added A1 to
 A6. M1 records a fault that the release_mismatch row found after those
 readings, and the change that mends it had one fresh reading against the
 specification, which added M2 to M5. M6 records a fault that the row
-undershoot_slow_hot found at a crossing of the stated ranges. Its mend resizes
-devices within the reviewed structure and had no fresh reading. The cases were then
+undershoot_slow_hot found at a crossing of the stated ranges, which stays open
+with no change to the plan. The cases were then
 run on the netlists, and the last column says what those runs showed. Every figure there is from the schematic, from the
 runs recorded in doc/verification.rst or from the sign-off rows of the CI run
 named in the README. Each row names the case that breaks the plan,
@@ -438,9 +438,8 @@ Where a covering run has not been made yet, the row says so.
      - serious
      - None yet. Six I0 would take the ground current over 40 uA.
      - Runs relx_fix at slow (two firings, second rise 98.4 mV) and rel100_sf
-       (two of 100 slow draws in a limit cycle at 1.40 to 1.48 V); with the
-       0.5 um DN mirror all 100 slow draws regulate (run rel100_c26), and
-       mismatch_records stays pending for the whole-circuit record.
+       (two of 100 slow draws in a limit cycle at 1.40 to 1.48 V), and
+       mismatch_records, which stays pending.
    * - M4
      - With 20 pF the fall after the release is about 2.6 V/us and CUX draws about
        10 uA, well past 3 I0 at every corner.
@@ -454,8 +453,9 @@ Where a covering run has not been made yet, the row says so.
      - None needed unless the overshoot row moves.
      - overshoot row at every corner (CI); relx_fix gives 2 to 6 mV more overshoot.
    * - M6
-     - Slow, 85 C, 1.95 V: MDB's 1 um gates lagged MGD, so the DN stage fired
-       after VOUT fell 151.5 mV.
-     - serious
-     - MLD:MDB at 8/0.5 and 12/0.5 um, MDBK at 3.5 MUX copies.
-     - undershoot_slow_hot row (CI).
+     - Slow, 85 C, 1.95 V: MDB's 1 um gates lag MGD, so the step dips
+       151.5 mV.
+     - risk
+     - None kept: each mend that met 150 mV cost a listed miss or the NDB
+       margin.
+     - undershoot_slow_hot row (CI), pending.

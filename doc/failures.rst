@@ -279,19 +279,15 @@ Release under mismatch at slow (open)
 
 Release at slow and 1.95 V runs away (open)
    At the crossing of the slow corner with VIN at 1.95 V (tran, run x_slow_1v95,
-   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step was normal
-   (120.6 mV), but after the release VOUT climbed in a sawtooth of about 0.23 us and
-   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stayed between
-   1.83 and 1.89 V until the run ended, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
+   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step is normal
+   (120.6 mV), but after the release VOUT climbs in a sawtooth of about 0.23 us and
+   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stays between
+   1.83 and 1.89 V until the run ends, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
    The netlist with the Miller amplifier did the same (701.6 mV of overshoot, run
-   pre_1f4b526). The gain-stage nodes were not probed there. On the netlist with
-   the 0.5 um DN mirror the regulator without the sequencer regulates after the
-   release at this crossing: overshoot 120.7 mV, two DN firings, a second rise of
-   109.5 mV, back within 12 mV after 2.10 us and 0.6 mV off its level 4 to 8 us
-   after it (release bench with probe=1, run rel_slow_1v95). The whole circuit
-   there was started again (make records-edges) but its tran run outlasted the
-   30 minute time-out while other runs shared the cores, so it has no figure on
-   this netlist, and the case stays in the pending list as crossings.
+   pre_1f4b526). The gain-stage nodes were not probed, so the cause is not
+   established. It looks like the slow-seed failure above, which suggests the UP
+   and DN stages driving each other after the release. Listed as crossings, and
+   not run again after MUXR went to 3 I0 (below).
 
 Release under mismatch at tt
    Draws 12 and 69 of 100 at tt (release bench, extracted core, netlist of commit
@@ -340,30 +336,31 @@ Release under mismatch at tt
    and needs 3.357 us to come back within 2% (3.006 us before), so line_step
    misses its 3 us by more.
 
-Undershoot at slow, 85 C, 1.95 V
+Undershoot at slow, 85 C, 1.95 V (open)
    The 0.1 to 5 mA step at the slow process and passives with 85 C and VIN at
-   1.95 V, a crossing that no record had run, dipped 151.5 mV against 150 mV
-   (row undershoot_slow_hot: release bench, 18 um leg for 5.04 mA, 0.5 ns steps,
-   extracted core, netlist of commit 3e68500, run hot_3e68500). VOUT held 1.204 V
-   until the load passed about 0.2 mA, fell to 1.052 V in about 20 ns as the
-   current edge rose, turned within 5 ns once the DN stage pulled VG, swung up
-   to 1.336 V and was back within 12 mV 35 ns after the dip. The netlist of
+   1.95 V, a crossing that no record had run, dips 151.5 mV against 150 mV (row
+   undershoot_slow_hot: release bench, 18 um leg for 5.04 mA, 0.5 ns steps,
+   extracted core, netlist of commit 3e68500, run hot_3e68500). VOUT holds
+   1.204 V until the load passes about 0.2 mA, falls to 1.052 V in about 20 ns as
+   the current edge rises, turns within 5 ns once the DN stage pulls VG, swings
+   up to 1.336 V and is back within 12 mV 35 ns after the dip. The netlist of
    commit b03fcab gave 147.8 mV there (run hotp_b03fcab), so MDBK at three MUX
-   copies and MUXR at 3 I0 had taken the last 3.7 mV. The same bench with 2 ns
-   steps reads 143.9 mV, because the dip lasts only about 10 ns, and the tran
-   bench's 20 um leg carries less than 4.9 mA at this crossing.
-   The nodes showed the cause (run hotp_3e68500, and run hots on the schematic,
+   copies and MUXR at 3 I0 took the last 3.7 mV. The same bench with 2 ns steps
+   reads 143.9 mV, because the dip lasts only about 10 ns, and the tran bench's
+   20 um leg carries less than 4.9 mA at this crossing.
+
+   The nodes show the cause (run hotp_3e68500, and run hots on the schematic,
    which dips 141.2 mV). Until NDB rises MP's gate follows VOUT through CM, so
    the whole step comes out of the 200 pF. MDBK, in triode at rest, carries MDB's
    2.7 uA until MDB passes MDBK's saturated current, which falls with UPX. MDB
-   lagged MGD: with VOUT 58 mV down, MGD carried 3.6 times its rest current and
-   MDB only 2.1 times, because DGD carries 24 um2 of 1 um lvt gate. NDB
-   crossed 0.4 V only when VOUT was about 85 mV down.
+   lags MGD: with VOUT 58 mV down, MGD carries 3.6 times its rest current and MDB
+   only 2.1 times, because DGD carries 24 um2 of 1 um lvt gate. NDB crosses
+   0.4 V only when VOUT is about 85 mV down.
 
    Attempts, each on the extracted core with this step and with the nominal
    release bench at tt, slow and fast (probe=1, second rise after the release
    against 80.9, 98.4 and 9.3 mV on the same netlist, run att_base), runs att_c1
-   to att_c25 kept outside the project:
+   to att_c26 kept outside the project:
 
    - MDBS 24 um: 150.1 mV, second rise 88.7, 107.1 and 22.2 mV.
    - MDBD 0.84 um: 149.9 mV, second rise 12.1 mV at fast.
@@ -390,19 +387,23 @@ Undershoot at slow, 85 C, 1.95 V
      and with 20 pF at slow VOUT stays about 45 mV high after the release and is
      back within 12 mV only after 2.40 us (check_tran_20p, 0.91 us on the
      netlist of commit 3e68500).
+   - MLD 8/0.5 and MDB 12/0.5 um with MDBK at three and a half MUX copies
+     (28/1 um) and RUX as it is (commit 5739d57): 142.3 mV (run att_c26), second
+     rise 68.6, 77.8 and 6.6 mV on the nominal release bench. But after the
+     first peak VOUT sinks slowly, so the recovery after the release grows:
+     recovery_stretch 2.20, 1.99 and 0.27 us at tt, slow and fast against 1.84,
+     1.83 and 0.27 us (CI runs of commits 3c63446 and d596ce4), 18 % longer at
+     tt, and at slow VOUT first dips 14.5 mV below its level, a second crossing.
+     With 20 pF at slow VOUT stays about 40 mV high after the first peak and is
+     back within 12 mV after 2.16 us against 0.91 us (runs att_c26/t20 and
+     att_base/t20). The sign-off rows held at every corner (CI runs of commits
+     98a8d49 and 3c63446).
 
-   The fix keeps RUX and changes the DN stage alone: MLD 8/0.5 and MDB 12/0.5 um,
-   so DGD carries 10 um2 of gate instead of 24, and MDBK at three and a half MUX
-   copies (28/1 um), which keeps the NDB comparison about 2.2, 2.5 and 2.1
-   against its spread (doc/architecture.rst, "Rest states"). The step dips
-   142.3 mV (run att_c26), and the second rise after the release on the nominal
-   release bench is 68.6, 77.8 and 6.6 mV with one DN firing at each corner
-   (run att_c26), with the overshoot within 0.6 mV of the netlist before. A
-   short lvt device copies with its drain voltage, which is what failed in "DN
-   stage idle under mismatch", so the rest state was run on 100 draws at each
-   corner (release bench to 1 us, kept outside the project): NDB stays at 9 to
-   39 mV, far below MDBS's threshold, in every draw (run rest_fix2; 13 to 29 mV
-   with the 1 um mirror, run rest_base).
+   Each attempt that met 150 mV lengthened a listed miss (the second rise after
+   the release, the 20 pF release or the recovery) by more than a tenth at some
+   corner, or left the NDB comparison under its 4-sigma margin, so none was
+   kept. The netlist is that of commit 3e68500, and the miss stays in the pending
+   list as undershoot_slow_hot with 151.5 mV.
 
 Bias generator
 --------------

@@ -39,79 +39,68 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit 3c63446, with an empty HOME, taken from spec/table.md and spec/values.csv of
-that run, with two exceptions. That run had not ended when this table was
-written: its whole-circuit tran, dc, loop, startup, iq, shutdown, model and
-sequencer rows are from it, the line, PSRR, mismatch and release rows from the
-CI run of commit 98a8d49 on the same netlist, whose tran rows ran past their
-time-out while other runs shared the cores (SIGNOFF FAIL for that reason), and
-core_undershoot from `signoff run signoff/manrail_core.toml` on commit 5739d57
-(SIGNOFF PASS). The plots in doc/img were not redrawn from it, apart from the
-load-edge plot. The
+commit d596ce4, with an empty HOME, taken from spec/table.md and spec/values.csv of
+that run; its waveforms drew the plots in doc/img. It ended SIGNOFF PASS for
+signoff/manrail.toml and for signoff/manrail_core.toml, in 34.7 min. The
 whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
 extracted netlist (Magic, capacitance only), with the bias generator and the
 control-voltage amplifier as schematics and the sequencer as kit standard cells;
 signoff labels these rows "schematic" because those blocks are. The core's own
-row (signoff/manrail_core.toml) is on the extracted core alone. That netlist has
-the DN stage's mirror MLD:MDB at 8/0.5 and 12/0.5 um and MDBK at three and a half
-copies of MUX (doc/architecture.rst, section "Gate drive"), after commit d596ce4
-fed MUXR with 3 I0. The schematic column was not rerun on either change, apart
-from the ground current before the DN mirror change (run iq01_fix). Its amplifier
-rows (vset_stability, line) come from the schematic of commit dc661b7 (runs
-fin_sch and l9, doc/verification.rst, section "Control-voltage amplifier"), and
-the others from run sch on the netlist of commit 285d507, with the Miller
-amplifier. The
+row (signoff/manrail_core.toml) is on the extracted core alone. Commit d596ce4
+feeds the UP stage's reference diode MUXR with 3 I0 and makes MDBK three copies of
+MUX (doc/architecture.rst, section "Gate drive"). The schematic column was not
+rerun on it, apart from the ground current (run iq01_fix). Its amplifier rows
+(vset_stability, line) come from the schematic of commit dc661b7 (runs fin_sch and
+l9, doc/verification.rst, section "Control-voltage amplifier"), and the others
+from run sch on the netlist of commit 285d507, with the Miller amplifier. The
 model column is from the model bench of the CI run, fitted on the extracted core.
 
 | Row | Limit | Extracted core, tt / slow / fast | Schematic, tt / slow / fast | Status |
 |---|---|---|---|---|
 | function_typical | at most 24 mV | 1.13 mV | 1.83 mV (Miller) | met |
 | function | at most 24 mV | 1.13 / 1.01 / 1.58 mV | 1.83 / 1.27 / 2.14 mV (Miller) | met |
-| undershoot (0.1 to 5 mA, 200 pF, load switch nfet_01v8 W 40 um L 0.15 um, 100 ns gate edges, 24 to 27 ns current edge) | at most 150 mV | 117.5 / 114.5 / 122.2 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met |
-| overshoot (5 to 0.1 mA, the same switch and edges) | at most 150 mV | 123.9 / 117.8 / 131.0 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
+| undershoot (0.1 to 5 mA, 200 pF, load switch nfet_01v8 W 40 um L 0.15 um, 100 ns gate edges, 23 to 26 ns current edge) | at most 150 mV | 124.2 / 116.4 / 133.0 mV | 111.4 / 104.4 / 121.4 mV (Miller) | met at tt, slow and fast; missed at the slow process, 85 C, VIN 1.95 V (undershoot_slow_hot) |
+| overshoot (5 to 0.1 mA, the same switch and edges) | at most 150 mV | 123.4 / 117.4 / 130.4 mV | 112.0 / 105.6 / 119.1 mV (Miller) | met |
 | phase_margin | at least 45 deg | 69.0 deg worst (fast, 0.1 mA, 200 pF) | 73.0 deg (fast, 0.1 mA, 200 pF, Miller) | met |
 | vout | 1.176 to 1.224 V | 1.1966 to 1.2021 V | 1.2009 to 1.2022 V (Miller) | met |
 | wake_up | at most 10 us | 3.66 us (slow) | 4.21 us (slow, Miller) | met |
 | ready_order | at least 0 us | 6.04 / 4.50 / 6.11 us | 4.24 / 3.94 / 5.07 us (Miller) | met |
-| ground_current | at most 40 uA | 37.0 uA (tt) | 36.0 uA (tt, run iq01_fix, 1 um DN mirror) | met |
-| shutdown_current | at most 5 uA | 1.19 uA (fast) | 0.90 uA (fast, Miller) | met |
+| ground_current | at most 40 uA | 36.3 uA (tt) | 36.0 uA (tt, run iq01_fix) | met |
+| shutdown_current | at most 5 uA | 0.92 uA (fast) | 0.90 uA (fast, Miller) | met |
 | vset_stability | at least 45 deg | 78.5 / 83.0 / 74.4 deg | 78.6 / 83.3 / 74.3 deg | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
-| release_mismatch (100 draws, tt) | at most 12 mV | 1.08 mV worst (draw 43), every draw regulates after the release | | met |
-| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5.0 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 142.3 mV (151.5 mV with the 1 um DN mirror, run hot_3e68500); the leg carries 5.04 mA, held to at least 5 mA by row undershoot_slow_hot_load (run hot_load_check) | | met |
-| core_undershoot (core alone) | at most 150 mV | 118.1 / 104.1 / 130.9 mV | 111.3 / 94.1 / 131.7 mV | met |
-| undershoot_model (model) | at most 150 mV | 113.8 / 100.6 / 132.4 mV | | met |
-| model_agreement (model against the extracted core alone) | at most 20 mV | 4.33 mV at tt | | met |
+| release_mismatch (100 draws, tt) | at most 12 mV | 1.02 mV worst (draw 59), every draw regulates after the release | | met |
+| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 151.5 mV (run hot_3e68500) | | missed at the slow process, 85 C, VIN 1.95 V, by 1.5 mV; pending as undershoot_slow_hot |
+| core_undershoot (core alone) | at most 150 mV | 123.2 / 106.0 / 142.4 mV | 111.3 / 94.1 / 131.7 mV | met |
+| undershoot_model (model) | at most 150 mV | 120.9 / 104.4 / 137.0 mV | | met |
+| model_agreement (model against the extracted core alone) | at most 20 mV | 2.29 mV at tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
-| undershoot_stretch | at most 80 mV | 122.2 mV (fast) | | missed (stretch) |
-| recovery_stretch | at most 1 us | 2.20 / 1.99 / 0.27 us | 1.50 / 2.42 / 1.23 us (Miller) | missed (stretch) |
+| undershoot_stretch | at most 80 mV | 133.0 mV (fast) | | missed (stretch) |
+| recovery_stretch | at most 1 us | 1.84 / 1.83 / 0.27 us | 1.50 / 2.42 / 1.23 us (Miller) | missed (stretch) |
 | nocap_undershoot, nocap_overshoot, nocap_recovery | reported | | 299.5 mV, 267.8 mV, 1.46 us (fast) | reported; the comparison copy is the schematic core less its coupling capacitors |
-| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 19.7 mV (mean + 3 sigma of the magnitude), -16.4 to +6.5 mV on the dc bench, which never steps the load | -12.1 to +7.7 mV (run mm_l9) | reported |
+| vout_mismatch (16 seeds, tt) | at most 24 mV, reported | 18.8 mV (mean + 3 sigma of the magnitude), -12.8 to +12.7 mV on the dc bench, which never steps the load | -12.1 to +7.7 mV (run mm_l9) | reported |
 | psrr_1khz, psrr_100khz, psrr_1mhz | reported | 38.4, 11.2, -0.02 dB worst (slow) | | reported |
-| line_up, line_down | reported | 114.1 / 130.2 / 116.4 mV and 159.5 / 245.3 / 132.0 mV; back within 2% after 2.37 / 2.69 / 2.12 us and 2.29 / 3.386 / 1.88 us | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 386 ns; pending as line_step |
+| line_up, line_down | reported | 114.0 / 130.2 / 116.4 mV and 159.5 / 243.1 / 132.0 mV; back within 2% after 2.37 / 2.69 / 2.11 us and 2.29 / 3.357 / 1.88 us | 110.1 / 121.2 / 109.5 mV and 133.1 / 185.1 / 117.9 mV (run l9) | the falling step at slow misses the 3 us target by 357 ns; pending as line_step |
 
 In the same run the loop crosses over at 0.46 / 0.40 / 0.52 MHz at 0.1 mA and
 200 pF (tt / slow / fast). The undershoot and overshoot rows hold for the load
 switch of the benches. A stiffer switch gives a faster current edge from the same
 100 ns gate edge, and with it more undershoot. After each load step VOUT
-crosses its settled value by more than 12 mV at most once, except after the
-release at slow, where it dips 14.5 mV below its level before the second rise.
-After the release VOUT
-falls back to its level and then rises a second time, by 68 mV at tt, 77 mV at
-slow and 7 mV at fast (read from the tran raw files of the same run), before it
+crosses its settled value by more than 12 mV at most once. After the release VOUT
+falls back to its level and then rises a second time, by 81 mV at tt, 98 mV at
+slow and 9 mV at fast (read from the tran raw files of the same run), before it
 settles. This is open in signoff/pending as
 release_rebound. Before commit d596ce4 two of the 100 draws of release_mismatch
 lost regulation after the release and climbed to 1.76 V (doc/failures.rst,
 "Release under mismatch at tt").
 
-The drawn core is 222.1 x 109.2 um (24,259 um2), with zero DRC errors in KLayout
+The drawn core is 224.6 x 109.2 um (24,532 um2), with zero DRC errors in KLayout
 and Magic and an LVS match. Open in signoff/pending with their figures: the line
-step at slow, the whole-circuit mismatch record at slow (run on an earlier
-netlist; the release bench now regulates on all 100 draws at tt, slow and fast,
-run rel100_c26), the crossing records, most of which were not run again on the
-present netlist, the 20 pF release, the 10 us VIN ramp with EN low, and the
-second rise after the release. The records outside CI are in
+step at slow, the release under mismatch at slow (two of 100 draws of the
+release bench settle into a limit cycle at 1.40 to 1.48 V, run rel100_sf), the
+release at the slow process with VIN 1.95 V, the 20 pF release, the 10 us VIN ramp
+with EN low, and the second rise after the release. The records outside CI are in
 doc/verification.rst.
 
 ## Using it
