@@ -375,8 +375,8 @@ When EN rises, the sequencer enables the bias and the amplifier after 0.25 us an
 the core after 0.95 us. The output discharge stays on until the pass device starts
 to conduct, so the gate's first swing does not pull a floating VOUT below ground:
 the lowest VOUT during the wake-up is -9, -8 and -7 mV with 200 pF at tt, slow
-and fast (CI run of commit d596ce4), and -17, -11 and -16 mV with 20 pF (extracted
-core, run t20, netlist of commit dc661b7). The low-side
+and fast (CI run of commit d596ce4), and -15, -10 and -16 mV with 20 pF (extracted
+core, run t20, netlist of commit 4f26179). The low-side
 window drive then pulls the pass gate down and ramps VOUT, and it tapers off over
 the last 70 to 150 mV below the target, so VOUT comes into band from below with a
 peak of 1.20 to 1.23 V with 200 pF. The spike detector is released at 4.95 us and
@@ -405,19 +405,27 @@ the release it falls back at the load's 0.5 V/us, then rises a second time by
 81 mV at tt, 98 mV at slow and 9 mV at fast (read from the tran raw files of that
 run), and is within 12 mV after 1.84, 1.83 and 0.27 us.
 With 20 pF the wake-up meets its rows (in band 1.7 to 3.7 us after EN, READY
-4.4 us or more after that), but the release does not. On the extracted core it
-overshoots 441 and 332 mV at tt and slow and swings between about 0.9 and 1.6 V
-for 0.4 to 0.6 us before it settles, and at fast it overshoots 143 mV (run t20 of
-``make records-edges``, netlist of commit dc661b7). This is an open item of the
-pending list.
+4.4 us or more after that). After the release VOUT overshoots 137.5, 122.1 and
+150.3 mV at tt, slow and fast, dips 56, 46 and 27 mV below its level, rises a
+second time to 135, 110 and 83 mV over it and is back within 12 mV after 1.96,
+0.91 and 1.32 us (extracted core, run t20 of ``make records-edges``, netlist of
+commit 4f26179, the circuit of commit d596ce4). The overshoot at fast is 0.3 mV
+over the 150 mV that the overshoot row sets for 200 pF. This is an open item of
+the pending list.
 
-At the slow process with VIN at 1.95 V (-40 C, passives high), which lies between
-the sign-off corners, the regulator does not recover from the release with
-200 pF. VOUT climbs in steps of about 0.23 us to 1.89 V within 7 us and stays
-between 1.83 and 1.89 V until the run ends (extracted core, run x_slow_1v95 of
-``make records-edges``, netlist of commit dc661b7). The other crossings of the
-development configuration meet the undershoot, overshoot, wake-up and READY rows.
-This is an open item of the pending list.
+The crossings of the development configuration were run on the same netlist
+(runs x_* of ``make records-edges``): slow at 85 C, slow at 85 C and 1.95 V,
+fast at -40 C, fast at 1.5 V, slow at 1.95 V, ss_rclow and ff_rchigh, the whole
+circuit and the core alone, with longer legs where the sign-off leg carries less
+than 5 mA. On the tran bench every one of them meets the undershoot, overshoot,
+wake-up and READY rows. At slow, 85 C and 1.95 V the undershoot is 149.9 mV on the
+tran bench's 2 ns steps and 151.5 mV with 0.5 ns steps on the release bench, which
+misses (row undershoot_slow_hot). On the core alone at ff_rchigh with an 18 um leg
+it is 149.6 mV, on 2 ns steps. At the slow process with VIN at 1.95 V (-40 C,
+passives high) VOUT regulates after the release but comes back slowly: it
+overshoots 122.2 mV, rises a second time to 114 mV over its level 0.7 us after
+the release, and is back within 12 mV 3.8 us after it (run x_slow_1v95). The
+crossings are an open item of the pending list.
 
 The second plot puts the same circuit with its four coupling capacitors removed
 beside the main one.
@@ -432,14 +440,14 @@ beside the main one.
 A slower load edge is easier on the regulator. With gate edges of 1 us and 10 us
 the undershoot and overshoot are smaller than with the 100 ns edge of the
 load-step benches at every corner, and the largest figure on a slow edge is
-99.2 mV, on the 1 us release at fast.
+118.3 mV, on the 1 us release at fast.
 
 .. figure:: img/sheet_edges.png
 
    Undershoot and overshoot against the gate edge of the load leg (0.1 to 5 mA
    and back, 200 pF), regulator without the sequencer, at tt, slow and fast,
    extracted core (development deck edges, run edges of ``make records-edges``,
-   netlist of commit dc661b7). The dashed line is the 150 mV limit of the
+   netlist of commit 4f26179, the circuit of commit d596ce4). The dashed line is the 150 mV limit of the
    100 ns step.
 
 Regulation

@@ -348,8 +348,8 @@ Where a covering run has not been made yet, the row says so.
        most once on the schematic and on the extracted core, except the release
        at slow on the extracted core (twice). VOUT still rises a second time by 70
        to 100 mV after the release (release_rebound), and at 20 pF the release
-       on the extracted core overshoots 441 and 332 mV and crosses 12 and 8
-       times at tt and slow (crossings_20p); both open.
+       on the extracted core overshoots up to 150.3 mV (fast) and crosses twice
+       at each corner (crossings_20p, run t20); both open.
    * - G7
      - Fast, 5 to 0.1 mA: the plan's UP stage peaks near 80 uA, below the
        0.1 to 0.2 mA that a 2 pC gate charge needs within a 15 ns edge.
@@ -445,7 +445,8 @@ Where a covering run has not been made yet, the row says so.
        10 uA, well past 3 I0 at every corner.
      - risk
      - None. The load steps of the specification use 200 pF.
-     - crossings_20p in the pending list (check_tran_20p, not run on this netlist).
+     - crossings_20p in the pending list (check_tran_20p, run t20: back within
+       12 mV after 1.96, 0.91 and 1.32 us, overshoot 150.3 mV at fast).
    * - M5
      - The lower UPX impedance bleeds the UP stage's drive on a release, about 15%
        less current near its peak at tt by hand.

@@ -256,8 +256,16 @@ Release at 20 pF still rings (open)
    stage fires on it, and the release rings (check_tran_20p, run t20, schematic):
    it overshoots 162, 185 and 138 mV at tt, slow and fast, dips 43, 92 and 28 mV
    below its level, crosses it by more than 12 mV 6, 10 and 2 times, and is back
-   within 12 mV after 2.0, 3.1 and 1.0 us. The load steps of the specification use
-   200 pF, so this is recorded and listed as crossings_20p.
+   within 12 mV after 2.0, 3.1 and 1.0 us. The extracted core of commit dc661b7
+   rang harder (overshoot 440.7, 332.0 and 143.3 mV, 12, 8 and 2 crossings, run
+   t20). With MUXR at 3 I0 and MDBK at three MUX copies (Release under mismatch
+   at tt) the extracted core no longer rings: it overshoots 137.5, 122.1 and
+   150.3 mV, crosses its level by more than 12 mV twice, and is back within
+   12 mV after 1.96, 0.91 and 1.32 us (run t20 of make records-edges, netlist
+   of commit 4f26179). The
+   overshoot at fast is 0.3 mV over the 150 mV that the overshoot row sets for
+   200 pF. The load steps of the specification use 200 pF, so this is recorded
+   and listed as crossings_20p.
 
 Release under mismatch at slow (open)
    In the whole circuit under mismatch (8 seeds at slow and fast, run mm_tran8,
@@ -277,17 +285,22 @@ Release under mismatch at slow (open)
    there (review finding M3). The 8 whole-circuit seeds of mm_tran8 were not run
    again.
 
-Release at slow and 1.95 V runs away (open)
+Release at slow and 1.95 V runs away (mended)
    At the crossing of the slow corner with VIN at 1.95 V (tran, run x_slow_1v95,
-   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step is normal
-   (120.6 mV), but after the release VOUT climbs in a sawtooth of about 0.23 us and
-   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stays between
-   1.83 and 1.89 V until the run ends, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
+   extracted core, netlist of commit dc661b7) the 0.1 to 5 mA step was normal
+   (120.6 mV), but after the release VOUT climbed in a sawtooth of about 0.23 us and
+   120 to 140 mV from 1.35 V at 24.4 us to 1.89 V at 31 us, and stayed between
+   1.83 and 1.89 V until the run ended, drawing 0.4 to 0.7 mA from VIN at 0.1 mA.
    The netlist with the Miller amplifier did the same (701.6 mV of overshoot, run
-   pre_1f4b526). The gain-stage nodes were not probed, so the cause is not
-   established. It looks like the slow-seed failure above, which suggests the UP
-   and DN stages driving each other after the release. Listed as crossings, and
-   not run again after MUXR went to 3 I0 (below).
+   pre_1f4b526). The gain-stage nodes were not probed there. It looked like the
+   slow-seed failure above, the UP and DN stages driving each other after the
+   release, and the fix of that exchange mends it: with MUXR at 3 I0 and MDBK at
+   three MUX copies (Release under mismatch at tt) VOUT regulates after the
+   release at this crossing (run x_slow_1v95 of make records-edges, netlist of
+   commit 4f26179). It overshoots 122.2 mV, rises a second time to 113.7 mV over
+   its level 0.7 us after the release edge, sinks at about 13 mV/us and is back
+   within 12 mV 3.8 us after the release, then settles 2.2 mV off its level. The
+   slow recovery is listed with the crossings.
 
 Release under mismatch at tt
    Draws 12 and 69 of 100 at tt (release bench, extracted core, netlist of commit

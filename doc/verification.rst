@@ -733,11 +733,12 @@ only in the sequencer, so the undershoot row likely reads the dip 1 to 3 mV shor
 Edges, crossings and 20 pF, second version
 ------------------------------------------
 
-These records are on the netlist of commit dc661b7 (the control-voltage amplifier
-as a single-stage OTA) with the core extracted. The development configuration
+These records are on the netlist of commit 4f26179, the circuit of commit d596ce4
+(MUXR at 3 I0, MDBK three MUX copies), with the core extracted. The development configuration
 names the drawn core's layout, so signoff extracts it for every run, and the bias
 generator, the amplifier and the sequencer come from their netlists, as in CI.
-``make records-edges`` runs every record below, three at a time, each with
+``make records-edges`` runs every record below, three at a time (seven for
+these records), each with
 ``signoff sim dev/manrail_dev.toml ... -j 1`` into its own folder under build/rec
 and its log beside it. It then writes the figures of every folder to
 build/rec/records_edges.txt (``python3 -m manrail.runfigures``) and draws
@@ -756,6 +757,8 @@ doc/img/sheet_edges.png (``make plot-edges``).
      - tran and core_step, ``--corner slow --at temp=85``
    * - build/rec/x_slow_hot_leg
      - tran_leg and core_step_leg, ``--corner slow --at temp=85 --at leg_l=17``
+   * - build/rec/x_slow_hot_1v95
+     - tran_leg and core_step_leg, ``--corner slow --at temp=85 --at vdd=1.95 --at leg_l=18``
    * - build/rec/x_fast_cold
      - tran and core_step, ``--corner fast --at temp=-40``
    * - build/rec/x_fast_1v5
@@ -783,20 +786,23 @@ measured from the level settled before each step.
      - Undershoot 100 ns, 1 us, 10 us (mV)
      - Overshoot 100 ns, 1 us, 10 us (mV)
    * - tt
-     - 115.3, 52.3, 44.2
-     - 119.6, 80.7, 70.5
+     - 118.3, 76.5, 44.2
+     - 123.3, 98.4, 70.6
    * - slow
-     - 109.6, 43.0, 42.7
-     - 115.1, 71.1, 57.4
+     - 111.6, 54.5, 42.7
+     - 117.6, 85.0, 57.5
    * - fast
-     - 123.8, 71.5, 41.1
-     - 124.7, 99.2, 83.3
+     - 127.6, 101.8, 41.1
+     - 130.4, 118.3, 83.4
 
 No slower edge is worse than the 100 ns step at any corner, so the row slow_edge
-is met on the extracted core and has left the pending list. The largest figure
-on a slow edge is the 1 us release at fast (99.2 mV, 25 mV under the 100 ns
-one), where the earlier core of section "Drawn core, second pass" overshot
-168.3 mV (run edges2_fast).
+is met on the extracted core. The largest figure on a slow edge is the 1 us
+release at fast (118.3 mV, 12 mV under the 100 ns one). On the netlist of commit
+dc661b7, before MUXR went to 3 I0, the 1 us steps were 12 to 30 mV smaller
+(undershoot 52.3, 43.0 and 71.5 mV, overshoot 80.7, 71.1 and 99.2 mV at tt, slow
+and fast) and the 10 us steps the same within 0.1 mV. The earlier core of
+section "Drawn core, second pass" overshot 168.3 mV on the 1 us release at fast
+(run edges2_fast).
 
 Wake-up and steps with 20 pF (run t20)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -814,49 +820,53 @@ raw file.
      - slow
      - fast
    * - lowest VOUT in the wake-up (V, at least -0.1)
-     - -0.017
-     - -0.011
+     - -0.015
+     - -0.010
      - -0.016
    * - wake-up (us, at most 10)
-     - 2.16
-     - 3.71
+     - 2.17
+     - 3.72
      - 1.73
    * - READY margin (us, at least 0)
-     - 5.99
-     - 4.44
+     - 5.98
+     - 4.43
      - 6.42
    * - undershoot, 0.1 to 5 mA (mV)
-     - 133.9
-     - 120.0
-     - 137.8
-   * - overshoot, 5 to 0.1 mA (mV)
-     - 440.7
-     - 332.0
+     - 136.1
+     - 122.1
      - 143.3
+   * - overshoot, 5 to 0.1 mA (mV)
+     - 137.5
+     - 122.1
+     - 150.3
    * - dip below the level after the overshoot (mV)
-     - 180.2
-     - 286.9
-     - 62.6
+     - 56.0
+     - 46.4
+     - 27.1
    * - crossings by more than 12 mV, up and down
-     - 2, 12
-     - 2, 8
+     - 2, 2
+     - 2, 2
      - 2, 2
    * - recovery to 12 mV, up and down (us)
-     - 0.33, 3.66
-     - 0.30, 3.45
-     - 0.32, 1.03
+     - 0.35, 1.96
+     - 0.53, 0.91
+     - 0.47, 1.32
 
 The wake-up is met at every corner, so the row wake_small_load has left the
-pending list. The release is not. At tt VOUT swings between 0.98 and 1.64 V with
-a period of about 0.12 us from 24.13 to 24.75 us, 0.13 us after the load leg's
-gate starts to fall, then rings between 1.26 and 1.36 V until 25.9 us and stays
-above 1.224 V until 27.2 us. At slow it swings between 0.91 and 1.53 V until
-24.5 us and stays above 1.224 V until 26.6 us. At fast it peaks at 1.344 V, dips
-once to 1.139 V and is back in the band at 24.8 us. The schematic (run t20,
+pending list. After the release VOUT peaks 0.06 to 0.08 us after the load leg's
+gate starts to fall, dips once below its level (by 56, 46 and 27 mV at tt, slow
+and fast), rises a second time to 135, 110 and 83 mV over its level within
+0.2 us of the release and then sinks back. It is still 50, 19 and 46 mV high at
+24.5 us and back within 12 mV after 1.96, 0.91 and 1.32 us. At fast the first
+peak is 150.3 mV, 0.3 mV over the 150 mV that the overshoot row sets for 200 pF.
+The row crossings_20p stays open with these figures.
+
+On the netlist of commit dc661b7, before MUXR went to 3 I0, the release rang:
+VOUT overshot 440.7, 332.0 and 143.3 mV, swung between about 0.9 and 1.6 V with a
+period of about 0.12 us at tt and slow, crossed its level 12, 8 and 2 times and
+was back within 12 mV after 3.66, 3.45 and 1.03 us. The schematic (run t20,
 netlist of commit 285d507) overshot 162, 185 and 138 mV and crossed its level 6,
-10 and 2 times, so at tt and slow the extracted core swings two to three times as
-far. The gain stages' nodes were not probed in these runs. The row crossings_20p
-stays open with these figures.
+10 and 2 times. The gain stages' nodes were not probed in these runs.
 
 Whole circuit and core at the crossings (runs x_*)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -875,7 +885,8 @@ slow and 85 C and 4.64 mA at ff_rchigh, where the resistor is high and hot, and
 core_step stops there with its own error (the switched leg draws less than
 4.9 mA). tran_leg and core_step_leg are copies of the two benches with the leg's
 length as a parameter. With 17 um at slow and 85 C and 18 um at ff_rchigh they
-draw about 5.1 mA. At their default of 20 um they are the sign-off benches.
+draw about 5.1 mA, and with 18 um at slow, 85 C and 1.95 V 5.04 mA. At their
+default of 20 um they are the sign-off benches.
 
 .. list-table::
    :header-rows: 1
@@ -883,6 +894,7 @@ draw about 5.1 mA. At their default of 20 um they are the sign-off benches.
    * - Figure
      - slow, 85 C
      - slow, 85 C, 17 um leg
+     - slow, 85 C, 1.95 V, 18 um leg
      - fast, -40 C
      - fast, 1.5 V
      - slow, 1.95 V
@@ -892,60 +904,67 @@ draw about 5.1 mA. At their default of 20 um they are the sign-off benches.
    * - switched leg (mA)
      - 4.42
      - 5.07
+     - 5.04
      - 7.01
      - 5.75
      - 5.23
-     - 6.44
+     - 6.45
      - 4.64
      - 5.11
    * - undershoot (mV, at most 150)
-     - 134.1
-     - 135.7
-     - 104.1
-     - 120.1
-     - 120.6
-     - 102.4
-     - 141.1
-     - 143.2
+     - 137.2
+     - 138.0
+     - 149.9
+     - 107.6
+     - 123.8
+     - 123.3
+     - 106.4
+     - 144.3
+     - 145.9
    * - overshoot (mV, at most 150)
-     - 133.2
-     - 134.4
-     - 109.8
-     - 118.4
-     - 693.0, not settled
-     - 101.1
-     - 134.5
-     - 136.7
+     - 136.1
+     - 138.0
+     - 143.1
+     - 114.2
+     - 125.7
+     - 122.2
+     - 107.4
+     - 137.0
+     - 139.5
    * - crossings by more than 12 mV, up and down
-     - 1, 2
-     - 1, 2
      - 1, 0
      - 1, 0
-     - 1, no value
+     - 1, 0
+     - 1, 0
+     - 1, 1
+     - 1, 0
      - 1, 0
      - 1, 0
      - 1, 0
    * - recovery to 12 mV, up and down (us)
-     - 0.33, 2.44
-     - 0.38, 2.40
-     - 0.06, 1.69
-     - 0.17, 1.74
-     - 0.05, no value
-     - 0.17, 2.24
-     - 0.28, 1.91
-     - 0.28, 1.83
+     - 0.30, 1.99
+     - 0.34, 1.94
+     - 0.05, 0.93
+     - 0.06, 1.42
+     - 0.07, 0.78
+     - 0.05, 3.78
+     - 0.14, 1.14
+     - 0.24, 2.62
+     - 0.24, 2.76
    * - rebound after the undershoot (mV)
-     - 90.9
-     - 84.9
-     - 86.7
-     - 28.7
-     - 125.9
-     - 66.1
-     - 77.4
-     - 74.5
+     - 86.2
+     - 80.1
+     - 132.4
+     - 84.3
+     - 23.1
+     - 122.7
+     - 61.8
+     - 72.6
+     - 71.1
    * - wake-up (us, at most 10)
      - 3.05
      - 3.05
+     - 2.20
      - 1.72
      - 2.25
      - 2.46
@@ -953,8 +972,9 @@ draw about 5.1 mA. At their default of 20 um they are the sign-off benches.
      - 2.18
      - 2.18
    * - READY margin (us, at least 0)
-     - 5.11
-     - 5.11
+     - 5.10
+     - 5.10
+     - 5.95
      - 6.43
      - 5.90
      - 5.69
@@ -962,53 +982,64 @@ draw about 5.1 mA. At their default of 20 um they are the sign-off benches.
      - 5.97
      - 5.97
    * - lowest VOUT in the wake-up (V)
-     - -0.007
-     - -0.007
-     - -0.012
+     - -0.006
+     - -0.006
+     - -0.010
+     - -0.013
      - -0.003
-     - -0.015
-     - -0.009
-     - -0.007
-     - -0.007
+     - -0.013
+     - -0.008
+     - -0.006
+     - -0.006
    * - settled error (mV, at most 24)
      - 0.6
      - 0.6
+     - 3.6
      - 0.4
      - 3.5
-     - no value
+     - 2.2
      - 1.1
      - 1.6
      - 1.6
    * - core_step undershoot (mV), switched leg (mA)
      - no value
-     - 137.6, 5.08
-     - 100.6, 7.03
-     - 134.9, 5.77
-     - 103.1, 5.22
-     - 99.7, 6.46
+     - 140.7, 5.08
+     - 140.8, 5.03
+     - 105.2, 7.03
+     - 138.7, 5.77
+     - 104.7, 5.23
+     - 101.9, 6.46
      - no value
-     - 146.5, 5.11
+     - 149.6, 5.11
 
-Every crossing meets the undershoot, overshoot, wake-up and READY rows except slow
-at 1.95 V. The least margin is on the undershoot at ff_rchigh, 143.2 mV with the
-18 um leg and 146.5 mV on core_step_leg. The longer legs add 1.6 and 2.1 mV to
-the sign-off leg's figures on the tran bench, so the last half milliampere
-matters little. After the release VOUT crosses its level by more than 12 mV at
-most twice (slow at 85 C), and it comes back within 12 mV after 1.7 to 2.4 us.
+On the tran bench every crossing meets the undershoot, overshoot, wake-up and
+READY rows, and core_step meets the undershoot row. Two margins are thinner than
+the 1 to 3 mV by which the 2 ns largest step of these benches reads the dip short
+(section "Load step at slow, 85 C, 1.95 V"): 149.9 mV at slow, 85 C, 1.95 V with
+the 18 um leg, which the release bench with 0.5 ns steps reads as 151.5 mV (row
+undershoot_slow_hot), and 149.6 mV on core_step_leg at ff_rchigh, which was not
+run with finer steps. The row crossings stays open for these two. After the
+release VOUT crosses its level by more than 12 mV at most once (fast at 1.5 V,
+where it dips 25.6 mV below its level) and comes back within 12 mV after 0.8 to
+2.8 us, except at slow and 1.95 V.
 
-At slow and 1.95 V VOUT does not come back after the release. It peaks at 1.32 V,
-falls to 1.18 V at 24.35 us and then climbs in a sawtooth of about 0.23 us period
-and 120 to 140 mV, from 1.35 V at 24.4 us to 1.89 V at 31 us, and it stays
-between 1.83 and 1.89 V until the run ends at 32 us. VIN draws 0.4 to 0.7 mA
-meanwhile, with 0.1 mA of load. The tran bench finds no settled level after the
-release (196 mV peak to peak from 30 to 32 us), so the release's crossings and
-recovery and the settled error have no value there, and signoff reports the
-function rows as not measured. The step up at the same crossing is normal
-(120.6 mV, within 12 mV after 0.05 us), and so is core_step (103.1 mV), which
-takes its bias and VS3 from the bench. The row crossings stays open with this
-miss.
+At slow and 1.95 V VOUT now regulates after the release (run x_slow_1v95). It
+peaks at 1.324 V, 122.2 mV over its level, 0.39 us after the load leg's gate
+starts to fall, comes back to 23 mV over at 24.63 us, rises a second time to
+1.315 V at 24.70 us and then sinks at about 13 mV/us, so it is still 37 mV high
+2 us after the release edge and back within 12 mV only at 27.85 us, 3.8 us
+after it. It then settles 2.2 mV off its level. The step up there is 123.3 mV and
+core_step 104.7 mV.
 
-In the first pass of the target signoff did not judge the function rows at slow
+On the netlist of commit dc661b7, before MUXR went to 3 I0, VOUT did not come
+back after this release: it climbed in a sawtooth of about 0.23 us period from
+1.35 V to 1.89 V within 7 us and stayed between 1.83 and 1.89 V until the run
+ended, drawing 0.4 to 0.7 mA from VIN at a 0.1 mA load. The other crossings
+there met the rows with the least margin at ff_rchigh (143.2 mV with the 18 um
+leg, 146.5 mV on core_step_leg), so MUXR at 3 I0 and MDBK at three copies add
+2.7 and 3.1 mV there.
+
+In the first pass of the target on the netlist of commit dc661b7 signoff did not judge the function rows at slow
 and 85 C and at fast and -40 C, because a settled error below 1 mV looked to it
 like a figure without its unit prefix. The development configuration's tran bench
 lacked the as_printed key that signoff/manrail.toml gives it. With the key set

@@ -99,8 +99,11 @@ The drawn core is 224.6 x 109.2 um (24,532 um2), with zero DRC errors in KLayout
 and Magic and an LVS match. Open in signoff/pending with their figures: the line
 step at slow, the release under mismatch at slow (two of 100 draws of the
 release bench settle into a limit cycle at 1.40 to 1.48 V, run rel100_sf), the
-release at the slow process with VIN 1.95 V, the 20 pF release, the 10 us VIN ramp
-with EN low, and the second rise after the release. The records outside CI are in
+undershoot at the slow process, 85 C, VIN 1.95 V (151.5 mV against 150 mV, row
+undershoot_slow_hot), the crossing records (two undershoot margins within the
+time step's error, and a recovery of 3.8 us after the release at the slow
+process with VIN 1.95 V), the 20 pF release, the 10 us VIN ramp with EN low, and
+the second rise after the release. The records outside CI are in
 doc/verification.rst.
 
 ## Using it
