@@ -681,7 +681,9 @@ A firing is counted where NDB passes 0.3 V after 9.15 us. The second rise is the
 highest point of VOUT within 2 us after its first minimum following the release
 peak, taken from the raw files. The attempts that led to this sizing are in
 doc/failures.rst, "Release under mismatch at tt". The whole-circuit seeds of
-mm_tran8 and the crossing at slow and 1.95 V were not run again on this netlist.
+mm_tran8 were not run again on this netlist. The crossing at slow and 1.95 V now
+regulates after the release (section "Edges, crossings and 20 pF, second
+version").
 
 Load step at slow, 85 C, 1.95 V
 --------------------------------
