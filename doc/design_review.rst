@@ -457,6 +457,5 @@ Where a covering run has not been made yet, the row says so.
      - Slow, 85 C, 1.95 V: MDB's 1 um gates lag MGD, so the step dips
        151.5 mV.
      - risk
-     - None kept: each mend that met 150 mV cost a listed miss or the NDB
-       margin.
+     - None kept; thirteen attempts are in the failure record.
      - undershoot_slow_hot row (CI), pending.

@@ -412,10 +412,11 @@ Undershoot at slow, 85 C, 1.95 V (open)
      att_base/t20). The sign-off rows held at every corner (CI runs of commits
      98a8d49 and 3c63446).
 
-   Each attempt that met 150 mV lengthened a listed miss (the second rise after
-   the release, the 20 pF release or the recovery) by more than a tenth at some
-   corner, or left the NDB comparison under its 4-sigma margin, so none was
-   kept. The netlist is that of commit 3e68500, and the miss stays in the pending
+   Each attempt that met 150 mV and was run through the release lengthened a
+   listed miss (the second rise after the release, the 20 pF release or the
+   recovery) by more than a tenth at some corner, or left the NDB comparison
+   under its 4-sigma margin. The release figures of MLD 4/1 and MDB 8/1 um with
+   RUX at half length were not recorded. None was kept. The netlist is that of commit 3e68500, and the miss stays in the pending
    list as undershoot_slow_hot with 151.5 mV.
 
 Bias generator
