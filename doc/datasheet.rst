@@ -423,8 +423,9 @@ tran bench's 2 ns steps and 151.5 mV with 0.5 ns steps on the release bench, whi
 misses (row undershoot_slow_hot). On the core alone at ff_rchigh with an 18 um leg
 it is 149.6 mV, on 2 ns steps. At the slow process with VIN at 1.95 V (-40 C,
 passives high) VOUT regulates after the release but comes back slowly: it
-overshoots 122.2 mV, rises a second time to 114 mV over its level 0.7 us after
-the release, and is back within 12 mV 3.8 us after it (run x_slow_1v95). The
+rings in a decaying sawtooth of about 0.3 us with peaks of 121, 122, 114 and
+97 mV over its level, then sinks at about 13 mV/us and is back within 12 mV
+3.8 us after the release (run x_slow_1v95). The
 crossings are an open item of the pending list.
 
 The second plot puts the same circuit with its four coupling capacitors removed

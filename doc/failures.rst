@@ -297,10 +297,10 @@ Release at slow and 1.95 V runs away (mended)
    release, and the fix of that exchange mends it: with MUXR at 3 I0 and MDBK at
    three MUX copies (Release under mismatch at tt) VOUT regulates after the
    release at this crossing (run x_slow_1v95 of make records-edges, netlist of
-   commit 4f26179). It overshoots 122.2 mV, rises a second time to 113.7 mV over
-   its level 0.7 us after the release edge, sinks at about 13 mV/us and is back
-   within 12 mV 3.8 us after the release, then settles 2.2 mV off its level. The
-   slow recovery is listed with the crossings.
+   commit 4f26179). The sawtooth is still there but decays: VOUT peaks 121, 122,
+   114 and 97 mV over its level about 0.3 us apart, then sinks at about
+   13 mV/us and is back within 12 mV 3.8 us after the release, and settles
+   2.2 mV off its level. The slow recovery is listed with the crossings.
 
 Release under mismatch at tt
    Draws 12 and 69 of 100 at tt (release bench, extracted core, netlist of commit

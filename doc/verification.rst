@@ -1025,12 +1025,14 @@ release VOUT crosses its level by more than 12 mV at most once (fast at 1.5 V,
 where it dips 25.6 mV below its level) and comes back within 12 mV after 0.8 to
 2.8 us, except at slow and 1.95 V.
 
-At slow and 1.95 V VOUT now regulates after the release (run x_slow_1v95). It
-peaks at 1.324 V, 122.2 mV over its level, 0.39 us after the load leg's gate
-starts to fall, comes back to 23 mV over at 24.63 us, rises a second time to
-1.315 V at 24.70 us and then sinks at about 13 mV/us, so it is still 37 mV high
-2 us after the release edge and back within 12 mV only at 27.85 us, 3.8 us
-after it. It then settles 2.2 mV off its level. The step up there is 123.3 mV and
+At slow and 1.95 V VOUT now regulates after the release (run x_slow_1v95), after
+a decaying sawtooth of about 0.3 us period. It peaks 120.9, 122.2, 113.6 and
+96.9 mV over its level at 24.08, 24.39, 24.70 and 25.05 us (the load leg's gate
+starts to fall at 24.0 us), falling at the load's 0.5 V/us between the peaks to
+9.0 mV under its level, then 23.4 and 40.9 mV over it. After the last peak it
+sinks at about 13 mV/us, so it is still 37 mV high at 26 us and back within
+12 mV only at 27.85 us, 3.8 us after the release. It then settles 2.2 mV off its
+level. The step up there is 123.3 mV and
 core_step 104.7 mV.
 
 On the netlist of commit dc661b7, before MUXR went to 3 I0, VOUT did not come
