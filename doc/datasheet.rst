@@ -191,7 +191,8 @@ extracted core alone with the bias from the bench.
      - the same step at ss with passives high, 85 C, VIN 1.95 V, 18 um leg for
        5 mA, 0.5 ns steps, regulator without the sequencer
      - at most 150 mV
-     - 151.5 mV (run hot_3e68500)
+     - 151.5 mV (run hot_3e68500 and the CI run of commit 9405156, with the leg
+       at 5.04 mA)
      -
      -
      - missed by 1.5 mV

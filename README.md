@@ -39,9 +39,13 @@ doc/architecture.rst.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main at
-commit d596ce4, with an empty HOME, taken from spec/table.md and spec/values.csv of
-that run; its waveforms drew the plots in doc/img. It ended SIGNOFF PASS for
-signoff/manrail.toml and for signoff/manrail_core.toml, in 34.7 min. The
+commit 9405156, with an empty HOME, taken from spec/table.md and spec/values.csv of
+that run. It ended SIGNOFF OPEN for signoff/manrail.toml, whose only failing row
+is undershoot_slow_hot (on the pending list), and SIGNOFF PASS for
+signoff/manrail_core.toml, in 77.4 min. Its netlist is the circuit of commit
+d596ce4, whose CI run (SIGNOFF PASS for both configurations, before the row
+undershoot_slow_hot existed) gave the same figures apart from model_agreement
+(2.29 mV) and drew the plots in doc/img. The
 whole-circuit rows (signoff/manrail.toml) simulate the drawn core from its
 extracted netlist (Magic, capacitance only), with the bias generator and the
 control-voltage amplifier as schematics and the sequencer as kit standard cells;
@@ -70,10 +74,10 @@ model column is from the model bench of the CI run, fitted on the extracted core
 | vset_stability | at least 45 deg | 78.5 / 83.0 / 74.4 deg | 78.6 / 83.3 / 74.3 deg | met |
 | bias_startup | at least 0.5 | 0.735 / 0.712 / 0.673 | | met |
 | release_mismatch (100 draws, tt) | at most 12 mV | 1.02 mV worst (draw 59), every draw regulates after the release | | met |
-| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 151.5 mV (run hot_3e68500) | | missed at the slow process, 85 C, VIN 1.95 V, by 1.5 mV; pending as undershoot_slow_hot |
+| undershoot_slow_hot (0.1 to 5 mA at ss, passives high, 85 C, VIN 1.95 V, 18 um leg for 5 mA, 0.5 ns steps, regulator without the sequencer) | at most 150 mV | 151.47 mV; the leg carries 5.04 mA (row undershoot_slow_hot_load, at least 5 mA, met) | | missed at the slow process, 85 C, VIN 1.95 V, by 1.5 mV; pending as undershoot_slow_hot |
 | core_undershoot (core alone) | at most 150 mV | 123.2 / 106.0 / 142.4 mV | 111.3 / 94.1 / 131.7 mV | met |
 | undershoot_model (model) | at most 150 mV | 120.9 / 104.4 / 137.0 mV | | met |
-| model_agreement (model against the extracted core alone) | at most 20 mV | 2.29 mV at tt | | met |
+| model_agreement (model against the extracted core alone) | at most 20 mV | 2.24 mV at tt | | met |
 | logic_bench, logic_reset, logic_route | 0 | 0, 0, 0 | | met |
 | logic_setup, logic_hold | at least 0 ns | 19.48 ns, 0.142 ns | | met |
 | undershoot_stretch | at most 80 mV | 133.0 mV (fast) | | missed (stretch) |
